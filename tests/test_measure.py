@@ -1,0 +1,153 @@
+import os
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+
+def square(frequency, stop, step=1e-12, delay=0.0, duty=0.5):
+    time = np.arange(0.0, stop, step)
+    phase = ((time - delay) * frequency) % 1.0
+    return time, np.where(phase < duty, 1.0, 0.0)
+
+
+class Edges(unittest.TestCase):
+    def test_rising_and_falling(self):
+        time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+        value = np.array([0.0, 1.0, 0.0, 1.0, 0.0])
+        self.assertTrue(np.allclose(measure.crossings(time, value, 0.25), [0.25, 2.25]))
+        self.assertTrue(np.allclose(measure.crossings(time, value, 0.25, rising=False), [1.75, 3.75]))
+
+    def test_differential_sign(self):
+        time = np.linspace(0, 1, 101)
+        plus = -np.cos(2 * np.pi * time)
+        rising = measure.differential_edges(time, plus, -plus)
+        falling = measure.differential_edges(time, plus, -plus, rising=False)
+        swapped = measure.differential_edges(time, -plus, plus)
+        self.assertTrue(np.allclose(rising, [0.25], atol=1e-4))
+        self.assertTrue(np.allclose(falling, [0.75], atol=1e-4))
+        self.assertTrue(np.allclose(swapped, [0.75], atol=1e-4))
+
+    def test_frequency_known(self):
+        time, value = square(3.0e9, 10e-9)
+        edges = measure.crossings(time, value, 0.5)
+        self.assertAlmostEqual(measure.frequency(edges) / 3.0e9, 1.0, places=3)
+
+    def test_frequency_too_few(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.frequency([1e-9, 2e-9])
+
+    def test_mismatched_lengths(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.crossings([0, 1, 2], [0, 1], 0.5)
+
+
+class Overlap(unittest.TestCase):
+    def test_known(self):
+        # spans of 1.0; the second pair shares 0.25, the first 0.5
+        self.assertAlmostEqual(measure.overlap_pct([(1.0, 2.0), (1.5, 2.5), (2.25, 3.25)]), 25.0)
+        self.assertAlmostEqual(measure.overlap_pct([(1.0, 2.0), (1.75, 2.75), (2.25, 3.25)]), 25.0)
+
+    def test_gap_is_negative(self):
+        self.assertLess(measure.overlap_pct([(1.0, 2.0), (2.5, 3.0)]), 0)
+
+    def test_out_of_order(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.overlap_pct([(2.0, 3.0), (1.0, 2.5)])
+        with self.assertRaises(measure.MeasureError):
+            measure.overlap_pct([(1.0, 0.5), (1.2, 2.0)])
+
+
+class Lock(unittest.TestCase):
+    def test_sign_and_size(self):
+        reference = np.arange(20) * 10e-9
+        divider = reference + 5e-12
+        self.assertTrue(np.allclose(measure.time_errors(reference, divider), 5e-12))
+        self.assertTrue(np.allclose(measure.time_errors(reference, reference - 7e-12), -7e-12))
+        self.assertAlmostEqual(measure.lock_error(reference, divider) * 1e12, 5.0, places=6)
+
+    def test_worst_in_both_orders(self):
+        reference = np.arange(20) * 10e-9
+        offsets = np.zeros(20)
+        offsets[-3], offsets[-10] = 12e-12, -20e-12
+        self.assertAlmostEqual(measure.lock_error(reference, reference + offsets) * 1e12, 20.0, places=6)
+        offsets[-3], offsets[-10] = -20e-12, 12e-12
+        self.assertAlmostEqual(measure.lock_error(reference, reference + offsets) * 1e12, 20.0, places=6)
+
+    def test_only_last_cycles(self):
+        reference = np.arange(40) * 10e-9
+        offsets = np.zeros(40)
+        offsets[5] = 3e-9
+        self.assertEqual(measure.lock_error(reference, reference + offsets), 0.0)
+
+    def test_unlocked_fails(self):
+        reference = np.arange(20) * 10e-9
+        with self.assertRaises(measure.MeasureError):
+            measure.lock_error(reference, np.arange(20) * 12e-9)
+        with self.assertRaises(measure.MeasureError):
+            measure.lock_error(reference, np.arange(40) * 5e-9)
+        with self.assertRaises(measure.MeasureError):
+            measure.lock_error(reference[:5], reference[:5])
+
+
+class Ratio(unittest.TestCase):
+    def test_exact_fraction(self):
+        fast = np.arange(4000) / 3.0e9
+        slow = 1e-12 + np.arange(100) * 29.75 / 3.0e9
+        self.assertEqual(measure.ratio_errors(fast, slow, 29.75), 0)
+        self.assertEqual(measure.ratio_errors(fast, slow, 29.5), 99)
+
+    def test_lost_cycle_and_late_tap(self):
+        fast = np.arange(4000) / 3.0e9
+        slow = 1e-12 + np.arange(100) * 29.75 / 3.0e9
+        lost = slow.copy()
+        lost[50:] += 1 / 3.0e9
+        self.assertEqual(measure.ratio_errors(fast, lost, 29.75), 50)
+        late = slow.copy()
+        late[30] += 0.25 / 3.0e9  # one tap (a quarter of a DCO cycle) late, for one cycle
+        self.assertEqual(measure.ratio_errors(fast, late, 29.75), 1)
+
+    def test_outside_train_fails(self):
+        fast = np.arange(100) / 3.0e9
+        with self.assertRaises(measure.MeasureError):
+            measure.ratio_errors(fast, [0.0, 1e-6], 30)
+
+
+class Files(unittest.TestCase):
+    def write(self, text):
+        handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
+        handle.write(text)
+        handle.close()
+        self.addCleanup(os.unlink, handle.name)
+        return handle.name
+
+    def test_read(self):
+        path = self.write("0 1 0 2\n1e-9 3 1e-9 4\n")
+        columns = measure.read_wrdata(path, ["a", "b"])
+        self.assertEqual(list(columns["b"]), [2.0, 4.0])
+        self.assertEqual(list(columns["time"]), [0.0, 1e-9])
+
+    def test_garbled_and_missing(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.read_wrdata(self.write("0 1 0\n1 x 1\n"), ["a", "b"])
+        with self.assertRaises(measure.MeasureError):
+            measure.read_wrdata(self.write("0 1\n1 2\n"), ["a", "b"])
+        with self.assertRaises(measure.MeasureError):
+            measure.read_wrdata(self.write("0 nan 0 1\n1 2 1 3\n"), ["a", "b"])
+        with self.assertRaises(measure.MeasureError):
+            measure.read_wrdata("/nonexistent/wave.txt", ["a"])
+
+    def test_average(self):
+        time = np.linspace(0, 1e-6, 1001)
+        self.assertAlmostEqual(measure.average(time, 2.0 + 0 * time, 0.1e-6, 0.9e-6), 2.0)
+        self.assertAlmostEqual(measure.average(time, time * 1e6, 0.0, 1e-6), 0.5)
+        with self.assertRaises(measure.MeasureError):
+            measure.average(time, time, 0.5e-6, 2e-6)
+
+
+if __name__ == "__main__":
+    unittest.main()
