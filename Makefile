@@ -3,17 +3,48 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
 
-.PHONY: all test unit signoff clean
+RTL := rtl/pi_filter.sv rtl/dl_servo.sv rtl/regs.sv rtl/pll_ctrl.sv
+LOGIC_TESTS := pi_filter dl_servo pll_ctrl
+# pll_cosim parameters for Verilator, e.g. -GLSB_PPB=42000; rebuild with make -B model
+COSIM_PARAMETERS ?=
 
-all:
+.PHONY: all test unit signoff clean logic-tb model model-loop
+
+all: model
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
+# logic testbenches, Icarus
+logic-tb:
+	mkdir -p $(BUILD)/tb
+	set -e; for name in $(LOGIC_TESTS); do \
+		iverilog -g2012 -o $(BUILD)/tb/$$name.vvp tb/$${name}_tb.sv $(RTL); \
+		vvp -n $(BUILD)/tb/$$name.vvp; \
+	done
+
+# behavioural loop: pll_ctrl for d_cosim, and the Verilog-A DCO and reference
+model: $(BUILD)/model/pll_cosim.so $(BUILD)/model/dco_phase.osdi $(BUILD)/model/ref_clock.osdi
+
+$(BUILD)/model/pll_cosim.so: model/pll_cosim.v $(RTL)
+	rm -rf $(BUILD)/model/pll_cosim_obj_dir $@
+	mkdir -p $(BUILD)/model
+	cd $(BUILD)/model && ngspice -b vlnggen -- -j 2 --top-module pll_cosim $(COSIM_PARAMETERS) \
+		$(abspath model/pll_cosim.v $(RTL)) > vlnggen.log 2>&1
+	test -f $@ || { tail -20 $(BUILD)/model/vlnggen.log; exit 1; }
+
+$(BUILD)/model/%.osdi: model/%.va
+	mkdir -p $(BUILD)/model
+	openvaf $< -o $@
+
+model-loop: model
+	ngspice -b model/loop.sp > $(BUILD)/model/loop.log 2>&1
+	$(PYTHON) model/loop_post.py $(BUILD)/model
+
 signoff: all
 	$(SIGNOFF) run signoff/kilocoreclock.toml
 
-test: unit signoff
+test: unit logic-tb signoff
 
 clean:
 	rm -rf $(BUILD)

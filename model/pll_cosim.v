@@ -1,0 +1,63 @@
+// pll_ctrl for ngspice's d_cosim, on one input and one output vector (bit 31 is the first
+// node of each list in the instance line).
+module pll_cosim #(
+    parameter int LSB_PPB = 37400,
+    parameter int ACQUIRE_CYCLES = 256,
+    parameter bit SERVO_ACQUIRE = 1'b0
+) (
+    input  logic [31:0] inputs,
+    output logic [31:0] outputs
+);
+
+    logic       ref_clock, early, late, guard;
+    logic [5:0] preset_band;
+    logic [9:0] preset_fine;
+    logic [1:0] preset_dlc;
+    logic [9:0] preset_dlf;
+    assign {ref_clock, early, late, guard, preset_band, preset_fine, preset_dlc, preset_dlf} = inputs;
+
+    // Reset for the first three reference edges, from initial values: the deck has no pin for
+    // it, and the codes show the presets meanwhile.
+    logic [1:0] power_on = 2'd0;
+    always_ff @(posedge ref_clock)
+        if (power_on != 2'd3)
+            power_on <= power_on + 2'd1;
+
+    logic [5:0] band;
+    logic [9:0] fine;
+    logic [1:0] dlc;
+    logic [9:0] dlf;
+    logic       tracking, servo_tracking, servo_error, fine_rail;
+    logic [15:0] unused_read;
+
+    pll_ctrl #(
+        .LSB_PPB(LSB_PPB),
+        .ACQUIRE_CYCLES(ACQUIRE_CYCLES),
+        .SERVO_ACQUIRE(SERVO_ACQUIRE)
+    ) logic_core (
+        .clk(ref_clock),
+        .rst(power_on != 2'd3),
+        .early,
+        .late,
+        .guard,
+        .preset_band,
+        .preset_fine,
+        .preset_dlc,
+        .preset_dlf,
+        .reg_write(1'b0),
+        .reg_address(3'd0),
+        .reg_write_data(16'd0),
+        .reg_read_data(unused_read),
+        .band,
+        .fine,
+        .dlc,
+        .dlf,
+        .tracking,
+        .servo_tracking,
+        .servo_error,
+        .fine_rail
+    );
+
+    assign outputs = {band, fine, dlc, dlf, tracking, servo_tracking, servo_error, fine_rail};
+
+endmodule

@@ -1,0 +1,145 @@
+import os
+import re
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+sys.path.insert(0, os.path.join(ROOT, "model"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import loop_post  # noqa: E402
+import measure  # noqa: E402
+
+
+def eprint_text(names, rows):
+    header = "\n**** Results Data ****\n\nTime or Step\n" + "\n".join(names) + "\n\n\n"
+    body = "\n".join(f"{time:.9e}    " + "    ".join(states) for time, states in rows)
+    return header + body + "\n"
+
+
+class EventTable(unittest.TestCase):
+    def write(self, text):
+        handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
+        handle.write(text)
+        handle.close()
+        self.addCleanup(os.unlink, handle.name)
+        return handle.name
+
+    def test_known_table(self):
+        path = self.write(eprint_text(["refd", "div"], [(0.0, ["0s", "1s"]), (1e-9, ["1s", "1s"]), (2e-9, ["1s", "Us"])]))
+        time, nodes = loop_post.read_eprint(path, ["refd", "div"])
+        self.assertTrue(np.allclose(time, [0.0, 1e-9, 2e-9]))
+        self.assertTrue(np.array_equal(nodes["refd"], [0.0, 1.0, 1.0]))
+        self.assertEqual(nodes["div"][1], 1.0)
+        self.assertTrue(np.isnan(nodes["div"][2]))
+
+    def test_missing_column(self):
+        path = self.write(eprint_text(["refd"], [(0.0, ["0s"]), (1e-9, ["1s"])]))
+        with self.assertRaises(measure.MeasureError):
+            loop_post.read_eprint(path, ["refd", "div"])
+
+    def test_garbled_state(self):
+        path = self.write(eprint_text(["refd"], [(0.0, ["0s"]), (1e-9, ["0.6"])]))
+        with self.assertRaises(measure.MeasureError):
+            loop_post.read_eprint(path, ["refd"])
+
+    def test_time_backwards(self):
+        path = self.write(eprint_text(["refd"], [(2e-9, ["0s"]), (1e-9, ["1s"])]))
+        with self.assertRaises(measure.MeasureError):
+            loop_post.read_eprint(path, ["refd"])
+
+    def test_missing_file(self):
+        with self.assertRaises(measure.MeasureError):
+            loop_post.read_eprint(os.path.join(ROOT, "build", "no_such_table.txt"), ["refd"])
+
+
+class Edges(unittest.TestCase):
+    def test_rising_only(self):
+        time = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+        state = np.array([0.0, 1.0, 0.0, 1.0, 1.0, 0.0])
+        self.assertTrue(np.array_equal(loop_post.rising_edges(time, state), [1.0, 3.0]))
+        self.assertTrue(np.array_equal(loop_post.rising_edges(time, 1.0 - state), [2.0, 5.0]))
+
+    def test_unknown_is_no_edge(self):
+        time = np.array([0.0, 1.0, 2.0])
+        self.assertEqual(loop_post.rising_edges(time, [np.nan, 1.0, 1.0]).size, 0)
+
+    def test_code_most_significant_first(self):
+        time = np.array([0.0, 10.0])
+        bits = [[1.0, 0.0], [0.0, 0.0], [0.0, 1.0]]
+        self.assertTrue(np.array_equal(loop_post.code_at(time, bits, [5.0, 10.0]), [4.0, 1.0]))
+        self.assertTrue(np.array_equal(loop_post.code_at(time, bits[::-1], [5.0, 10.0]), [1.0, 4.0]))
+
+    def test_code_before_first_event(self):
+        with self.assertRaises(measure.MeasureError):
+            loop_post.code_at(np.array([1.0, 2.0]), [[0.0, 1.0]], [0.5])
+
+    def test_code_unknown_bit(self):
+        with self.assertRaises(measure.MeasureError):
+            loop_post.code_at(np.array([1.0, 2.0]), [[np.nan, 1.0]], [1.5])
+
+
+class Settle(unittest.TestCase):
+    def test_known(self):
+        reference = np.arange(6.0)
+        self.assertEqual(loop_post.settle_time(reference, np.array([9, -9, 2, -1, 0, 1]) * 1e-12, 5e-12), 2.0)
+        self.assertEqual(loop_post.settle_time(reference, np.array([-9, 9, -9, 1, 0, -1]) * 1e-12, 5e-12), 3.0)
+        self.assertEqual(loop_post.settle_time(reference, np.zeros(6), 5e-12), 0.0)
+
+    def test_never_settles(self):
+        with self.assertRaises(measure.MeasureError):
+            loop_post.settle_time(np.arange(4.0), np.array([0, 0, 0, 7]) * 1e-12, 5e-12)
+
+
+class DividerTables(unittest.TestCase):
+    """The lookup tables in model/divider.inc against the functions that they stand for."""
+
+    @classmethod
+    def setUpClass(cls):
+        with open(os.path.join(ROOT, "model", "divider.inc")) as handle:
+            text = handle.read().replace("\n+", " ")
+        cls.tables = dict(re.findall(r"\.model (\w+) d_(?:gen)?lut .*?table_values=\"([01]+)\"", text))
+
+    def lookup(self, name, inputs, outputs=1):
+        table = self.tables[name]
+        self.assertEqual(len(table), outputs * 2 ** inputs)
+        size = 2 ** inputs
+        return lambda index, output=0: int(table[output * size + index])
+
+    def test_walk_one_tap_toward_target(self):
+        walk = self.lookup("walk", 6, 3)
+        for select in range(8):
+            for target in range(8):
+                index = select + 8 * target
+                step = sum(walk(index, bit) << bit for bit in range(3))
+                expected = select + (target > select) - (target < select)
+                self.assertEqual(step, expected, f"select {select} target {target}")
+                self.assertLessEqual(abs(step - select), 1)
+
+    def test_walk_never_wraps(self):
+        walk = self.lookup("walk", 6, 3)
+        for select, target in ((7, 0), (0, 7)):
+            step = sum(walk(select + 8 * target, bit) << bit for bit in range(3))
+            self.assertEqual(step, 6 if select == 7 else 1)
+
+    def test_decode_one_hot(self):
+        decode = self.lookup("decode", 3, 8)
+        for select in range(8):
+            self.assertEqual([decode(select, line) for line in range(8)], [int(line == select) for line in range(8)])
+
+    def test_small_gates(self):
+        mux = self.lookup("gate_mux", 3)
+        majority = self.lookup("gate_majority", 3)
+        hold = self.lookup("div_hold", 3)
+        for index in range(8):
+            first, second, third = index & 1, index >> 1 & 1, index >> 2
+            self.assertEqual(mux(index), second if third else first)
+            self.assertEqual(majority(index), int(first + second + third >= 2))
+            # inputs [half div zero]: set entering Ndiv/2, held until the reload
+            self.assertEqual(hold(index), int(first or (second and not third)))
+
+
+if __name__ == "__main__":
+    unittest.main()
