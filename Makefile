@@ -24,7 +24,7 @@ logic-tb:
 	done
 
 # behavioural loop: pll_ctrl for d_cosim, and the Verilog-A DCO and reference
-model: $(BUILD)/model/pll_cosim.so $(BUILD)/model/dco_phase.osdi $(BUILD)/model/ref_clock.osdi
+model: $(BUILD)/model/pll_cosim.so $(BUILD)/model/loop/pll_cosim.so $(BUILD)/model/dco_phase.osdi $(BUILD)/model/ref_clock.osdi
 
 $(BUILD)/model/pll_cosim.so: model/pll_cosim.v $(RTL)
 	rm -rf $(BUILD)/model/pll_cosim_obj_dir $@
@@ -32,6 +32,15 @@ $(BUILD)/model/pll_cosim.so: model/pll_cosim.v $(RTL)
 	cd $(BUILD)/model && ngspice -b vlnggen -- -j 2 --top-module pll_cosim $(COSIM_PARAMETERS) \
 		$(abspath model/pll_cosim.v $(RTL)) > vlnggen.log 2>&1
 	test -f $@ || { tail -20 $(BUILD)/model/vlnggen.log; exit 1; }
+
+# the logic of the transistor loop: lock detection is not built yet, so the gear shift comes on a
+# count, and 64 cycles keep the whole transistor run in the acquisition gear
+$(BUILD)/model/loop/pll_cosim.so: model/pll_cosim.v $(RTL)
+	rm -rf $(BUILD)/model/loop
+	mkdir -p $(BUILD)/model/loop
+	cd $(BUILD)/model/loop && ngspice -b vlnggen -- -j 2 --top-module pll_cosim -GACQUIRE_CYCLES=64 \
+		$(abspath model/pll_cosim.v $(RTL)) > vlnggen.log 2>&1
+	test -f $@ || { tail -20 $(BUILD)/model/loop/vlnggen.log; exit 1; }
 
 $(BUILD)/model/%.osdi: model/%.va
 	mkdir -p $(BUILD)/model

@@ -32,7 +32,7 @@ xmn2 h n vss vss sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 
 * output line, 50 uA
 xmd h h vcc vcc sg13_hv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u
-xch h vcc cap_cmim w=26u l=26u
+xch h vcc cap_cmim w=16u l=16u
 
 * outputs, 100 uA each
 xo1 ibdco h vcc vcc sg13_hv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u
@@ -45,11 +45,13 @@ xo7 ibc2c h vcc vcc sg13_hv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.1u pd=3
 xo8 ibpd h vcc vcc sg13_hv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u
 
 * start-up
-* s is held up by a 1 uA pull-up while the core is dead, so xmz pulls the mirror gate down.
-* A running core sinks about 9 uA in xms and lets go.
-xmup s vss vcc vcc sg13_hv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* s is held up by a 4 uA pull-up while the core is dead, so xmz pulls the mirror gate down and
+* xmzh the output line. A running core holds s near 0.1 V through xms and lets go. From a 2 ns supply
+* ramp the outputs reach 99% in 16 ns (tt), 41 ns (slow) and 9 ns (fast).
+xmup s vss vcc vcc sg13_hv_pmos w=0.5u l=5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xms s n vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmz g s vss vss sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmz g s vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmzh h s vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * power-down
 xmpc c pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -1,0 +1,161 @@
+* eight-stage CML delay line with a common coarse and fine delay control
+
+* one delay stage, also the first buffer
+* Every HBT here runs with selft=0: the kit's VBIC thermal node turns NaN in ngspice's operating
+* point, and none of these dissipates over 0.4 mW.
+* The input pair and the degenerated cross pair share 300 uA. The delay goes as the total over
+* the input pair's share, so a control that sets that ratio D sets the delay linearly.
+* Four separate HBTs set each stage's delay (mismatch is drawn per instance).
+.subckt dline_stage vcc vss ga gb inp inn outp outn
+xq1 outn inp e1 vss npn13G2 Nx=2 selft=0
+xq2 outp inn e1 vss npn13G2 Nx=2 selft=0
+xq3 outn outp e2a vss npn13G2 Nx=1 selft=0
+xq4 outp outn e2b vss npn13G2 Nx=1 selft=0
+* 1.33 kohm against 1 kohm loads keeps the cross pair's loop gain under 0.8 at every current
+xre e2a e2b vss rppd w=1u l=4.9u b=0
+xr1 vcc outp vss rppd w=2u l=7.5u b=0
+xr2 vcc outn vss rppd w=2u l=7.5u b=0
+xm1 e1 ga vss vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
+xm2 e2a gb vss vss sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
+xm3 e2b gb vss vss sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
+xcw1 outp vss cparasitic c=5f
+xcw2 outn vss cparasitic c=5f
+xcw3 e1 vss cparasitic c=2f
+xcw4 e2a vss cparasitic c=1f
+xcw5 e2b vss cparasitic c=1f
+.ends dline_stage
+
+.subckt dline vcc vddl vss pd ib inp inn dlc0 dlc1 dlf0 dlf1 dlf2 dlf3 dlf4 dlf5 dlf6 dlf7 dlf8 dlf9
++ t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n
+
+* bias, 100 uA in a 10u/1u diode
+xmb ib ib vss vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
+xmpd ib pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* pmos reference and the two fixed currents: 127.5 uA into ga, 150 uA into gb
+xmr pr ib vss vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
+xmpr pr pr vcc vcc sg13_hv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u
+xmpa ga pr vcc vcc sg13_hv_pmos w=25.5u l=1u ng=5 as=6.3p ad=5.1p ps=38.5u pd=30.6u
+xmpb gb pr vcc vcc sg13_hv_pmos w=30u l=1u ng=6 as=7.6p ad=6.1p ps=45.4u pd=36.4u
+
+* input-pair line: a diode whose width grows as D = 1 + 1.15 coarse + fine/788
+* The stage input tails are twice the diode, so they carry 255 uA / D. Every unit that the
+* codes add sits in parallel with the diode, so the delay stays linear in the code.
+xga ga ga vss vss sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
+xuc0 ga ga sc0 vss sg13_hv_nmos w=5.75u l=1u ng=1 as=1.96p ad=1.96p ps=12.2u pd=12.2u
+xuc1 ga ga sc1 vss sg13_hv_nmos w=11.5u l=1u ng=2 as=3.9p ad=2.2p ps=24.4u pd=12.2u
+xsc0 sc0 dlc0 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xsc1 sc1 dlc1 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.5p ps=17.4u pd=8.8u
+
+* fine units: a copy of the ga diode current feeds a line of 788 units
+* A fine unit on that line carries 1/788 of the diode current, too small a current for a unit
+* on ga itself.
+xfx pf ga vss vss sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
+xpf pf pf vcc vcc sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
+xpf2 gf pf vcc vcc sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
+xgf gf gf vss vss sg13_hv_nmos w=0.3u l=0.5u ng=1 m=788 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xuf0 ga gf sf0 vss sg13_hv_nmos w=0.3u l=0.5u ng=1 m=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xuf1 ga gf sf1 vss sg13_hv_nmos w=0.3u l=0.5u ng=1 m=2 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xuf2 ga gf sf2 vss sg13_hv_nmos w=0.3u l=0.5u ng=1 m=4 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xuf3 ga gf sf3 vss sg13_hv_nmos w=0.3u l=0.5u ng=1 m=8 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xuf4 ga gf sf4 vss sg13_hv_nmos w=0.3u l=0.5u ng=1 m=16 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xuf5 ga gf sf5 vss sg13_hv_nmos w=0.3u l=0.5u ng=1 m=32 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xuf6 ga gf sf6 vss sg13_hv_nmos w=0.3u l=0.5u ng=1 m=64 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xuf7 ga gf sf7 vss sg13_hv_nmos w=0.3u l=0.5u ng=1 m=128 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xuf8 ga gf sf8 vss sg13_hv_nmos w=0.3u l=0.5u ng=1 m=256 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xuf9 ga gf sf9 vss sg13_hv_nmos w=0.3u l=0.5u ng=1 m=512 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* switches scaled with their units, so each drops the same few millivolts
+xsf0 sf0 dlf0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xsf1 sf1 dlf1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=2 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xsf2 sf2 dlf2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=4 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xsf3 sf3 dlf3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=8 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xsf4 sf4 dlf4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=16 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xsf5 sf5 dlf5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=32 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xsf6 sf6 dlf6 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=64 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xsf7 sf7 dlf7 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=128 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xsf8 sf8 dlf8 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=256 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xsf9 sf9 dlf9 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=512 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+
+* cross-pair line: 150 uA less the input-pair share, so every stage keeps 300 uA
+xsub gb ga vss vss sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
+xgb gb gb vss vss sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
+
+* buffer and eight stages
+xs0 vcc vss ga gb inp inn t0p t0n dline_stage
+xs1 vcc vss ga gb t0p t0n t1p t1n dline_stage
+xs2 vcc vss ga gb t1p t1n t2p t2n dline_stage
+xs3 vcc vss ga gb t2p t2n t3p t3n dline_stage
+xs4 vcc vss ga gb t3p t3n t4p t4n dline_stage
+xs5 vcc vss ga gb t4p t4n t5p t5n dline_stage
+xs6 vcc vss ga gb t5p t5n t6p t6n dline_stage
+xs7 vcc vss ga gb t6p t6n t7p t7n dline_stage
+xs8 vcc vss ga gb t7p t7n t8p t8n dline_stage
+
+* t8's missing loads: a next-stage input pair on its own loads, and a phase-mux input
+* The mux input's followers get a sink of their own: an emitter node held only by leakage
+* left the whole IP without a DC operating point.
+xqd1 dn t8p ed vss npn13G2 Nx=2 selft=0
+xqd2 dp t8n ed vss npn13G2 Nx=2 selft=0
+xrd1 vcc dp vss rppd w=2u l=7.5u b=0
+xrd2 vcc dn vss rppd w=2u l=7.5u b=0
+xmd ed ga vss vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
+xqm1 vcc t8p arm vss npn13G2 Nx=1 selft=0
+xqm2 vcc t8n arm vss npn13G2 Nx=1 selft=0
+xmm3 arm ib vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xqm4 vcc t8n tap vss npn13G2 Nx=1 selft=0
+xmm4 tap ib vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* the detector's input load on the taps that do not feed it
+xcd1p t1p vss cparasitic c=1.2f
+xcd1n t1n vss cparasitic c=1.2f
+xcd2p t2p vss cparasitic c=1.2f
+xcd2n t2n vss cparasitic c=1.2f
+xcd3p t3p vss cparasitic c=1.2f
+xcd3n t3n vss cparasitic c=1.2f
+xcd4p t4p vss cparasitic c=1.2f
+xcd4n t4n vss cparasitic c=1.2f
+xcd5p t5p vss cparasitic c=1.2f
+xcd5n t5n vss cparasitic c=1.2f
+xcd7p t7p vss cparasitic c=1.2f
+xcd7n t7n vss cparasitic c=1.2f
+
+* wire loads
+xcw1 ib vss cparasitic c=10f
+xcw2 pd vss cparasitic c=5f
+xcw3 pr vss cparasitic c=3f
+xcw4 ga vss cparasitic c=40f
+xcw5 gb vss cparasitic c=40f
+xcw6 gf vss cparasitic c=10f
+xcw7 pf vss cparasitic c=2f
+xcw8 sc0 vss cparasitic c=1f
+xcw9 sc1 vss cparasitic c=1f
+xcw10 inp vss cparasitic c=3f
+xcw11 inn vss cparasitic c=3f
+xcw12 dlc0 vss cparasitic c=3f
+xcw13 dlc1 vss cparasitic c=3f
+xcw14 dp vss cparasitic c=2f
+xcw15 dn vss cparasitic c=2f
+xcw16 ed vss cparasitic c=2f
+xcw17 arm vss cparasitic c=2f
+xcw18 tap vss cparasitic c=2f
+xcw20 sf0 vss cparasitic c=1f
+xcw21 sf1 vss cparasitic c=1f
+xcw22 sf2 vss cparasitic c=1f
+xcw23 sf3 vss cparasitic c=1f
+xcw24 sf4 vss cparasitic c=1f
+xcw25 sf5 vss cparasitic c=1f
+xcw26 sf6 vss cparasitic c=1f
+xcw27 sf7 vss cparasitic c=1f
+xcw28 sf8 vss cparasitic c=1f
+xcw29 sf9 vss cparasitic c=1f
+xcw30 dlf0 vss cparasitic c=3f
+xcw31 dlf1 vss cparasitic c=3f
+xcw32 dlf2 vss cparasitic c=3f
+xcw33 dlf3 vss cparasitic c=3f
+xcw34 dlf4 vss cparasitic c=3f
+xcw35 dlf5 vss cparasitic c=3f
+xcw36 dlf6 vss cparasitic c=3f
+xcw37 dlf7 vss cparasitic c=3f
+xcw38 dlf8 vss cparasitic c=3f
+xcw39 dlf9 vss cparasitic c=3f
+.ends dline

@@ -1,0 +1,408 @@
+#!/usr/bin/env python3
+"""Loop bench: the codes for 2.975 GHz at this corner, then the whole transistor loop from them.
+
+Signoff runs it at each corner with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set. Every
+deck here is transistors from analog/: first the DCO and the delay line alone to find their codes,
+then analog/pll.sp whole, with the logic acting through d_cosim.
+"""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+LOGIC = ROOT / "build/model/loop/pll_cosim.so"
+
+FREF = 100e6
+NDIV, NPI = 14, 7
+RATIO = 2 * (NDIV + NPI / 8)
+FOUT = RATIO * FREF
+TPRE = 2 / FOUT
+
+# Every deck starts from its supplies ramping up: the whole IP has no DC operating point that
+# ngspice finds, and from zero supplies the bias block is running within 41 ns at every corner.
+RAMP = 2e-9
+STARTED = 50e-9         # code decks read their first window here
+
+# loop run schedule
+RELEASE = 45e-9         # counter, accumulator and mux hold released
+PAUSE = 55e-9           # divider phase read here, and the reference started after it
+START_ERROR = 60e-12    # the first reference edges come this much after the divider's
+CYCLES = 30             # reference cycles from the first
+LAST = 16               # cycles judged
+
+WIDTHS = {"band": 6, "fine": 10, "dlc": 2, "dlf": 10, "n": 4, "npi": 3}
+CODE_PORTS = [f"{name}{bit}" for name in ("band", "fine", "dlc", "dlf") for bit in range(WIDTHS[name])]
+TAPS = " ".join(f"t{k}p t{k}n" for k in range(9))
+
+
+class BenchError(RuntimeError):
+    """A simulation failed or gave nothing to measure."""
+
+
+def environment():
+    try:
+        return {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
+                "folder": Path(os.environ["SIGNOFF_DIR"])}
+    except KeyError as missing:
+        raise BenchError(f"{missing} is not set: the loop bench runs under signoff") from None
+
+
+def ports(name):
+    return " ".join(f"{name}{bit}" for bit in range(WIDTHS[name]))
+
+
+def levels(name, value):
+    return {f"{name}{bit}": (value >> bit) & 1 for bit in range(WIDTHS[name])}
+
+
+def kit_cells(env, wanted):
+    """The kit's standard cells that the decks use and the netlist lacks, into kitcells.spice."""
+    netlist = Path(env["netlist"]).read_text()
+    library = (Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice").read_text()
+    parts = []
+    for name in sorted(set(wanted) | set(re.findall(r"\b(sg13g2_[a-z0-9]+_[0-9]+)\b", netlist))):
+        if re.search(rf"(?im)^\.subckt\s+{name}\s", netlist):
+            continue
+        match = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends", library)
+        if not match:
+            raise BenchError(f"the kit has no cell {name}")
+        parts.append(match.group(0))
+    (env["folder"] / "kitcells.spice").write_text("\n".join(parts) + "\n")
+
+
+def pwl(times, bits, ramp=50e-12):
+    """Source text for the inverse of a bit that holds bits[k] from times[k] on (times[0] = 0)."""
+    points = [f"0 {{{1 - bits[0]}*vddl}}"]
+    for time, before, after in zip(times[1:], bits, bits[1:]):
+        if before != after:
+            points += [f"{time:.6e} {{{1 - before}*vddl}}", f"{time + ramp:.6e} {{{1 - after}*vddl}}"]
+    return f"pwl({' '.join(points)})"
+
+
+def drivers(inputs):
+    """A kit inverter on vddl in front of each control input, fed the inverse of a level or PWL."""
+    lines = []
+    for port, level in inputs.items():
+        source = level if isinstance(level, str) else f"{{{1 - level}*vddl}}"
+        lines += [f"v_{port} {port}_n 0 {source}", f"xi_{port} {port} {port}_n vddl 0 sg13g2_inv_1",
+                  f"xcw_{port} {port} 0 cparasitic c=5f"]
+    return lines
+
+
+def preamble(env, title):
+    return [f"* {title}", f'.include "{env["header"]}"', f'.include "{env["netlist"]}"', ".include kitcells.spice",
+            ".options rshunt=1e12 gmin=1e-11 klu",
+            f"vcc vcc 0 pwl(0 0 {RAMP:g} {{vdd}})", f"vddl vddl 0 pwl(0 0 {RAMP:g} {{vddl}})"]
+
+
+def dco_bias(env):
+    """Voltage at the DCO's bias input in operation at this corner, from the bias block alone.
+
+    The DCO's mirrors hang about 12 pF on that input, which its 100 uA would take over 100 ns to
+    charge from zero, so the decks start it there (.ic, released once the transient starts).
+    """
+    lines = preamble(env, "DCO bias input") + drivers({"pd": 0}) + [
+        "xbias vcc 0 pd ibdco ibbuf ibpre ibdl ibdet ibmux ibc2c ibpd bias",
+        "xmib ibdco ibdco 0 0 sg13_hv_nmos w=32u l=1u ng=8",
+        *[f"xmd{k} {port} {port} 0 0 sg13_hv_nmos w=10u l=1u ng=2"
+          for k, port in enumerate(("ibbuf", "ibpre", "ibdl", "ibdet", "ibmux", "ibc2c", "ibpd"))],
+    ]
+    lines = [line.replace(f"pwl(0 0 {RAMP:g} {{vdd}})", "{vdd}").replace(f"pwl(0 0 {RAMP:g} {{vddl}})", "{vddl}")
+             for line in lines]
+    log, _ = run(env, "dco_bias", lines, ["op", "print v(ibdco)"])
+    match = re.search(r"(?m)^v\(ibdco\) = ([-+0-9.eE]+)$", log)
+    if not match:
+        raise BenchError("the bias operating point gave no DCO bias voltage")
+    return float(match.group(1))
+
+
+def run(env, name, lines, control):
+    """Run one deck in the bench's folder. Returns its log and the CPU seconds it took."""
+    deck = env["folder"] / f"{name}.sp"
+    deck.write_text("\n".join(lines + [".control", "set num_threads=1", *control, "quit", ".endc", ".end", ""]))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=env["folder"], capture_output=True, text=True)
+    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    log = done.stdout + done.stderr
+    (env["folder"] / f"{name}.log").write_text(log)
+    bad = re.search(r"(?m)^.*(\bError\b|\bERROR\b|aborted|[Tt]imestep too small|could not be simulated).*$", log)
+    if done.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed on {deck.name}: {bad.group(0).strip() if bad else done.returncode}")
+    return log, seconds
+
+
+def windows(count, start, width):
+    """Change times of a schedule of count windows, the first from time zero, and where each is read."""
+    changes = [0.0] + [start + k * width for k in range(1, count)]
+    reads = [(start + k * width, start + (k + 1) * width) for k in range(count)]
+    return changes, reads
+
+
+# ---------------------------------------------------------------- codes
+
+def dco_frequencies(env, name, points, bias, width=4.5e-9, settle=1.5e-9):
+    """DCO frequency at each (band, fine), one window each in one transient.
+
+    The oscillator drives its loads in the loop: the output buffer into 100 fF a side, and the
+    prescaler into the delay line.
+    """
+    start = STARTED
+    changes, reads = windows(len(points), start, width)
+    inputs = {"pd": 0} | levels("dlc", 1) | levels("dlf", 512)
+    for index, name_ in ((0, "band"), (1, "fine")):
+        for bit in range(WIDTHS[name_]):
+            inputs[f"{name_}{bit}"] = pwl(changes, [(point[index] >> bit) & 1 for point in points])
+    lines = preamble(env, "DCO at band and fine codes") + drivers(inputs) + [
+        "xbias vcc 0 pd ibdco ibbuf ibpre ibdl ibdet ibmux ibc2c ibpd bias",
+        *[f"xmd{k} {port} {port} 0 0 sg13_hv_nmos w=10u l=1u ng=2" for k, port in enumerate(("ibdet", "ibmux", "ibc2c", "ibpd"))],
+        f"xdco vcc vddl 0 pd ibdco {ports('band')} {ports('fine')} dcop dcon dco",
+        "xoutbuf vcc 0 pd ibbuf dcop dcon outp outn outbuf",
+        "xcoutp outp 0 cap_cmim w=8.165u l=8.165u", "xcoutn outn 0 cap_cmim w=8.165u l=8.165u",
+        "xprescaler vcc 0 pd ibpre dcop dcon prep pren prescaler",
+        f"xdline vcc vddl 0 pd ibdl prep pren {ports('dlc')} {ports('dlf')} {TAPS} dline",
+        f".ic v(ibdco)={bias:.6g}",
+    ]
+    stop = reads[-1][1]
+    log, seconds = run(env, name, lines, [f"tran 5p {stop:.6e} 0 5p", f"wrdata {name}.txt v(dcop)-v(dcon)"])
+    columns = measure.read_wrdata(env["folder"] / f"{name}.txt", ["dco"])
+    edges = measure.crossings(columns["time"], columns["dco"], 0.0)
+    return window_frequencies(edges, reads, settle), seconds
+
+
+def window_frequencies(edges, reads, settle):
+    """Frequency from the rising edges inside each read window, after its settling time."""
+    return [measure.frequency(edges[(edges > low + settle) & (edges < high - 0.1e-9)]) for low, high in reads]
+
+
+def dco_code(env, bias):
+    """Band and fine code for FOUT: the band from a scan at mid fine, then fine by interpolation."""
+    cpu = 0.0
+    bands = list(range(4, 64, 8))
+    found, seconds = dco_frequencies(env, "dco_bands", [(band, 512) for band in bands], bias)
+    cpu += seconds
+    band = band_for(FOUT, bands, found)
+    fines = [0, 256, 512, 768, 1023]
+    for attempt in range(3):
+        found, seconds = dco_frequencies(env, f"dco_fine_{band}", [(band, fine) for fine in fines], bias)
+        cpu += seconds
+        if found[0] > FOUT and band > 0:
+            band -= 1
+        elif found[-1] < FOUT and band < 63:
+            band += 1
+        else:
+            break
+    fine, lsb = fine_for(FOUT, fines, found)
+    return band, fine, lsb, cpu
+
+
+def band_for(target, bands, found):
+    """Band whose mid-fine frequency lies nearest the target, interpolating log f between bands."""
+    found = np.asarray(found, float)
+    if len(bands) != found.size or found.size < 2 or np.any(np.diff(found) <= 0):
+        raise BenchError(f"band frequencies do not rise with the band: {found.tolist()}")
+    if not (found[0] <= target <= found[-1]):
+        raise BenchError(f"{target:g} Hz lies outside the bands scanned: {found[0]:g} to {found[-1]:g} Hz")
+    return int(round(np.interp(np.log(target), np.log(found), bands)))
+
+
+def fine_for(target, fines, found):
+    """Fine code for the target by interpolation in one band, and the gain per LSB there."""
+    found = np.asarray(found, float)
+    if len(fines) != found.size or found.size < 2:
+        raise BenchError(f"{found.size} frequencies for {len(fines)} fine codes")
+    if np.any(np.diff(found) <= 0) or not (found[0] < target < found[-1]):
+        raise BenchError(f"the band does not bracket {target:g} Hz monotonically: {found.tolist()}")
+    fine = int(round(np.interp(target, found, fines)))
+    slopes = np.diff(found) / np.diff(fines)
+    segment = min(int(np.searchsorted(fines, fine, side="right")) - 1, slopes.size - 1)
+    return fine, float(slopes[max(segment, 0)])
+
+
+def spans(env, name, points, clock=FOUT, settle=2e-9):
+    """Span from t0 to t8 at each (coarse, fine) delay code, with the prescaler clocked at clock.
+
+    The clock comes from a CML source under vcc through 200 ohm a side; the taps carry their loads in the
+    loop (phase mux, detector).
+    """
+    start = STARTED
+    width = settle + 4 * 2 / clock
+    changes, reads = windows(len(points), start, width)
+    inputs = {"pd": 0, "hold": 1, "tsel0": 0, "tsel1": 0, "tsel2": 0}
+    for index, name_ in ((0, "dlc"), (1, "dlf")):
+        for bit in range(WIDTHS[name_]):
+            inputs[f"{name_}{bit}"] = pwl(changes, [(point[index] >> bit) & 1 for point in points])
+    half = 0.5 / clock
+    lines = preamble(env, "delay-line span at delay codes") + drivers(inputs) + [
+        f"vckp ckps vcc pulse(-0.3 0 0 30p 30p {half - 30e-12:.6e} {2 * half:.6e})",
+        f"vckn ckns vcc pulse(0 -0.3 0 30p 30p {half - 30e-12:.6e} {2 * half:.6e})",
+        "xrckp ckps ckp 0 rppd w=2u l=1.5u b=0", "xrckn ckns ckn 0 rppd w=2u l=1.5u b=0",
+        "xbias vcc 0 pd ibdco ibbuf ibpre ibdl ibdet ibmux ibc2c ibpd bias",
+        *[f"xmd{k} {port} {port} 0 0 sg13_hv_nmos w=10u l=1u ng=2" for k, port in enumerate(("ibdco", "ibbuf", "ibpd"))],
+        "xprescaler vcc 0 pd ibpre ckp ckn prep pren prescaler",
+        f"xdline vcc vddl 0 pd ibdl prep pren {ports('dlc')} {ports('dlf')} {TAPS} dline",
+        "xdldet vcc vddl 0 pd ibdet t0p t0n t6p t6n t8p t8n late guard dldet",
+        "xpmux vcc vddl 0 pd ibmux hold tsel0 tsel1 tsel2 " + " ".join(f"t{k}p t{k}n" for k in range(8)) + " muxp muxn pmux",
+        "xc2c vcc vddl 0 ibc2c muxp muxn mck c2c",
+    ]
+    stop = reads[-1][1]
+    log, seconds = run(env, name, lines, [f"tran 5p {stop:.6e} 0 5p", f"wrdata {name}.txt v(t0p)-v(t0n) v(t8p)-v(t8n)"])
+    columns = measure.read_wrdata(env["folder"] / f"{name}.txt", ["t0", "t8"])
+    first = measure.crossings(columns["time"], columns["t0"], 0.0)
+    last = measure.crossings(columns["time"], columns["t8"], 0.0)
+    return window_spans(first, last, reads, settle), seconds
+
+
+def window_spans(first, last, reads, settle):
+    """Mean time from a t0 edge to the next t8 edge, t8 edges taken inside each read window.
+
+    A span is at most one t0 period, so each t8 edge pairs with the latest t0 edge before it.
+    A window where t8 has fewer than two edges gives nan: at long spans the line's stages are
+    too slow to carry a fast clock.
+    """
+    found = []
+    for low, high in reads:
+        ends = last[(last > low + settle) & (last < high)]
+        if ends.size < 2:
+            found.append(float("nan"))
+            continue
+        index = np.searchsorted(first, ends) - 1
+        if np.any(index < 0):
+            raise BenchError(f"a t8 edge in the window from {low:g} s has no t0 edge before it")
+        found.append(float(np.mean(ends - first[index])))
+    return found
+
+
+def delay_code(env, clock=FOUT):
+    """Coarse and fine delay code whose span is one prescaler period, away from both fine rails.
+
+    Spans are read at the clock they serve: a span longer than the prescaler period reads short
+    by a period, its range is then not monotonic and drops out. The fine code comes from the
+    chosen range's three points; the servo trims what that leaves.
+    """
+    fines = [0, 512, 1023]
+    points = [(coarse, fine) for coarse in range(4) for fine in fines]
+    found, seconds = spans(env, f"spans_{clock / 1e9:.3f}", points, clock)
+    table = np.array(found).reshape(4, len(fines))
+    period = 2 / clock
+    coarse, _ = delay_range(table, fines, period)
+    fine, lsb = fine_for(period, fines, table[coarse])
+    return coarse, fine, lsb, seconds
+
+
+def delay_range(table, fines, target):
+    """Coarse range whose fine code for the target span lies furthest from both rails, and that code.
+
+    table holds a row of spans for each coarse code, at the fine codes given.
+    """
+    best = None
+    for coarse, row in enumerate(np.asarray(table, float)):
+        if np.any(np.isnan(row)) or np.any(np.diff(row) <= 0) or not (row[0] < target < row[-1]):
+            continue
+        fine = float(np.interp(target, row, fines))
+        margin = min(fine - fines[0], fines[-1] - fine)
+        if best is None or margin > best[2]:
+            best = (coarse, fine, margin)
+    if best is None:
+        raise BenchError(f"no coarse range spans {target * 1e12:.1f} ps: {np.round(np.asarray(table) * 1e12, 1).tolist()}")
+    return best[0], int(round(best[1]))
+
+
+# ---------------------------------------------------------------- loop
+
+def loop_run(env, codes, bias):
+    """The whole IP from the preset codes, the logic acting, the reference started with an error.
+
+    The reference stays low until PAUSE, so the logic is still in reset and the codes are the
+    presets. There the run stops, the divider's phase is read, and the reference is set so its
+    edges come START_ERROR after the divider's; then the run resumes for CYCLES cycles.
+    """
+    inputs = {"pd": 0, "fcen": 0, "fcclr": 1} | levels("n", NDIV) | levels("npi", NPI)
+    for port in ("rst", "hold"):
+        inputs[port] = pwl([0.0, RELEASE], [1, 0])
+    preset = " ".join(f"preset_{name}={codes[name]}" for name in ("band", "fine", "dlc", "dlf"))
+    stop = PAUSE + (CYCLES + 1) / FREF
+    lines = preamble(env, "whole transistor loop, 2.975 GHz, Ndiv 14, Npi 7") + drivers(inputs) + [
+        f'.include "{ROOT}/analog/pll.sp"',
+        f'.include "{ROOT}/model/logic.inc"',
+        f'.model pll_logic d_cosim simulation="{LOGIC}" delay=150p',
+        f"vrefs refs 0 pulse(0 {{vddl}} 1 100p 100p {0.5 / FREF - 100e-12:.6e} {1 / FREF:.6e})",
+        "xbref ref refs vddl 0 sg13g2_buf_2",
+        "xcwref ref 0 cparasitic c=10f",
+        "xcoutp outp 0 cap_cmim w=8.165u l=8.165u", "xcoutn outn 0 cap_cmim w=8.165u l=8.165u",
+        f"xlogic vddl 0 ref early late guard {' '.join(CODE_PORTS)} logic {preset}",
+        f"xpll vcc vddl 0 pd ref rst hold {' '.join(CODE_PORTS)} {ports('n')} {ports('npi')} fcen fcclr"
+        f" outp outn early late guard div {' '.join(f'fq{k}' for k in range(10))} pll",
+        f".ic v(xpll.ibdco)={bias:.6g}",
+    ]
+    vddl = float(os.environ["SIGNOFF_VDDL"])
+    control = [
+        f"stop when time = {PAUSE:.6e}",
+        f"tran 5p {stop:.6e} 0 5p",
+        f"meas tran divlast when v(div)={vddl / 2:g} rise=last",
+        f"let period = {1 / FREF:.6e}",
+        f"let first = divlast + period * ceil(({PAUSE + 1e-9:.6e} - divlast) / period) + {START_ERROR:.6e}",
+        "echo reference_start = $&first",
+        f"alter @vrefs[pulse] = [ 0 {vddl:g} $&first 100p 100p {0.5 / FREF - 100e-12:.6e} {1 / FREF:.6e} ]",
+        "resume",
+        "wrdata loop.txt v(ref) v(div) i(vcc) i(vddl)",
+    ]
+    log, seconds = run(env, "loop", lines, control)
+    return log, seconds
+
+
+def loop_figures(env, log):
+    columns = measure.read_wrdata(env["folder"] / "loop.txt", ["ref", "div", "icc", "iddl"])
+    vddl = float(os.environ["SIGNOFF_VDDL"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    reference = measure.crossings(columns["time"], columns["ref"], vddl / 2)
+    divider = measure.crossings(columns["time"], columns["div"], vddl / 2)
+    if reference.size < LAST + 2:
+        raise BenchError(f"{reference.size} reference edges")
+    errors = measure.time_errors(reference, divider)
+    lock = measure.lock_error(reference, divider, LAST)
+    start, stop = reference[-LAST - 1], reference[-1]
+    power = -(vdd * measure.average(columns["time"], columns["icc"], start, stop)
+              + vddl * measure.average(columns["time"], columns["iddl"], start, stop))
+    return {"start_err_ps": errors[0] * 1e12, "lock_err_ps": lock * 1e12, "power_mw": power * 1e3,
+            "errors": errors, "reference": reference}
+
+
+def main():
+    env = environment()
+    kit_cells(env, ["sg13g2_inv_1", "sg13g2_buf_2", "sg13g2_buf_1"])
+    if not LOGIC.exists():
+        raise BenchError(f"{LOGIC} is missing: make model builds it")
+    bias = dco_bias(env)
+    band, fine, lsb_hz, cpu_dco = dco_code(env, bias)
+    print(f"band = {band}")
+    print(f"fine = {fine}")
+    print(f"dco_lsb_ppm = {lsb_hz / FOUT * 1e6:.3f}")
+    coarse, delay_fine, lsb_s, cpu_delay = delay_code(env)
+    print(f"dlc = {coarse}")
+    print(f"dlf = {delay_fine}")
+    print(f"dl_lsb_ps = {lsb_s * 1e12:.3f}")
+    log, cpu_loop = loop_run(env, {"band": band, "fine": fine, "dlc": coarse, "dlf": delay_fine}, bias)
+    figures = loop_figures(env, log)
+    np.savetxt(env["folder"] / "lock_errors.txt", np.column_stack([figures["reference"], figures["errors"]]),
+               header="reference edge (s), divider minus reference (s)")
+    print(f"start_err_ps = {figures['start_err_ps']:.2f}")
+    print(f"lock_err_ps = {figures['lock_err_ps']:.2f}")
+    print(f"power_mw = {figures['power_mw']:.2f}")
+    print(f"cpu_codes_min = {(cpu_dco + cpu_delay) / 60:.1f}")
+    print(f"cpu_loop_min = {cpu_loop / 60:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasureError) as error:
+        sys.exit(f"loop bench: {error}")

@@ -1,0 +1,180 @@
+Design failures
+===============
+
+Each failure met while designing the blocks and closing the loop, with its cause and the fix.
+Figures are from the transistor schematic with estimated wire loads.
+
+Simulation
+----------
+
+HBT self-heating turns NaN
+   The kit's VBIC thermal node went NaN in ngspice's operating point and in transients, in the
+   ring, the prescaler, the line and the bias core alike, which gave failed operating points and
+   'timestep too small'. Every npn13G2 is now simulated with ``selft=0``. Each device dissipates
+   under 1 mW, so the heating left out is under 12 K; the DCO also lost about 100 ppm of slow
+   frequency drift that the thermal node added.
+
+Dynamic nodes without a DC path
+   TSPC cells and the fine DAC's switched nodes have no DC path in some states, and the operating
+   point failed. Decks with those blocks set ``rshunt=1e12``.
+
+Bias
+----
+
+Q1 avalanched
+   Q1's collector sat at Vcb of about 1 V, where npn13G2 avalanches; its base current reversed and
+   the core's high-impedance node saw a negative output conductance, which showed as 'timestep too
+   small' in the phase detector's transients. A diode-connected hv nmos now holds Vcb near 0.
+
+First outputs sagged
+   Output pmos at l = 2 um lost 4% of current at vcc - 0.6 V at 125 C. They are now w = 32 um,
+   l = 1 um.
+
+DCO
+---
+
+Too little range from a latch and input interpolation
+   Interpolating between the input pair and a latch gave only 3.4:1 and sat near latch-up at the
+   low end. The side current now moves between the latch and a pair fed from two stages back,
+   with the main pair fixed, for 4.5:1.
+
+Band steps bent by emitter resistance
+   With Nx = 1 steering pairs the band step fell from 5.1 to 3.3 uA across the range. Nx = 4 pairs
+   made it even.
+
+Fine-to-band ratio varied with band
+   Fine steering in one stage only let the fine range swing from 1.1 to 2.1 band steps. Every
+   stage now has its own fine pair.
+
+Fine code kicked the phase
+   Without dummies each LSB toggle kicked the phase by 0.64 ps through collector-base charge;
+   dummy HBTs brought it to 0.015 ps. With Nx = 1 switches the 511 to 512 carry stepped back by
+   3.2 LSB, because the units feel the switch emitter voltage; bits 7 to 9 now have Nx = 2, 4, 8
+   switches and 12 um units. Line capacitors brought the worst carry glitch from 1.9 to 0.6 ps.
+
+hv nmos switches from 1.2 V
+   Fine steering through hv nmos with a fixed reference starved the units and fed edges through.
+   Band and fine switches are HBT pairs on complementary edges from kit inverters.
+
+Fine sinks tracked poorly over corners
+   Compact sinks tracked the long units only to 30%, and the overlap fell to 16% at fast. The sinks
+   now use the unit geometry.
+
+Phase detector
+--------------
+
+Offset drifted with corner
+   A diode level shift and an RC trim centred the offset at tt, but it moved +2.9 and -4.3 ps at
+   slow and fast. Emitter followers at 40 uA, whose delay tracks the latch aperture, hold it at
+   -0.5, +0.1 and -1.5 ps.
+
+Output buffer
+-------------
+
+Duty read too early
+   The output pair's self-heating took 11 ns to settle from the unequal DC start, and the duty read
+   0.3% off. The bench now measures after 110 cycles (self-heating is since left out, as above).
+
+Delay line and detector
+-----------------------
+
+Fine LSB too coarse, and too many devices
+   The first line steered a separate fine DAC in every stage (302 devices) and its fine range
+   spanned x1.9 at slow but x3 at fast, with a convex curve, so the LSB at 1333 ps reached 2.2 ps.
+   One fine DAC and one coarse decoder now feed all stages through a shared control line whose
+   width grows as D = 1 + 1.15 coarse + fine/788, and the delay is linear in D (146 devices). The
+   LSB is now 0.54 ps at 672 ps (tt), still over the 0.5 ps aim; a third coarse bit would meet it.
+
+Mux-input load floated
+   The dummy load on t8, a pair of followers standing in for a phase-mux input, had its emitter
+   node held only by leakage through an off HBT. That node left the whole IP without an operating
+   point. It now has its own current sink.
+
+Detector slave latch collapsed
+   A slave latch with cross-coupled pmos loads had no DC path for its tail through the off pmos,
+   and both outputs collapsed. It is now a MOS current-mode latch with resistor loads.
+
+Detector clock buffer saturated
+   Clock loads hung 0.8 to 1.2 V under vcc with bases at tap level saturated the HBTs, which gave
+   'timestep too small' where t6 and t0 edges met. Emitter followers feed the clock pairs now, and
+   a thick-oxide clock pair under the MOS slave keeps its drains out of saturation.
+
+Detector flipped late
+   The follower-clocked master flipped 21 ps after the edge, because its outputs lag t0 by the
+   master's own delay. Starving the followers to 15 uA brought the flip to -0.5 ps at tt, but it
+   tracks corners poorly: -3.5 ps at slow and +2.5 ps at fast, where the aim is 2 ps.
+
+Divider chain
+-------------
+
+Walk rule oscillated
+   A first rule, the OR of 'lower neighbour when the target reaches the bit' and 'upper neighbour',
+   oscillated between 0101010 and 1010101 from a start that was no thermometer code. The rule is
+   now a true multiplexer of the two neighbours.
+
+Start-up deadlock
+   A random start selected two opposite taps, the mux output went flat, and the walk clock stopped
+   for good. ``hold`` now clears the walk, and the mux output is offset while it holds.
+
+c2c tail in triode
+   The core nmos pair did not switch fully at slow because its thick-oxide tail was in triode. It
+   now has a thin-oxide tail fed from a thin-oxide diode and a wider pmos mirror.
+
+Counter too slow at slow
+   The decrement and compare chains missed 1.5 GHz at slow. Borrows into bits 2 and 3 are now
+   registered, the selects are transmission gates and the terminal count is one NAND4 of flop
+   outputs.
+
+CMOS walk register too slow
+   The walk register in CMOS, clocked through c2c, could not close a 7/8-period cycle at slow and
+   3.0 GHz (double steps, a 37 ps glitch). The walk is now CML latches clocked by the mux output.
+
+Walk tie decided by line loads
+   The next-position latch decided a tie between two latches' low levels, which line loads moved
+   17 to 20 mV apart. Each neighbour now steers its own tail fully, so equal currents decide.
+
+Late first step at tt
+   A new target arriving late in the output's low half lands its first step after the window in
+   which old and new taps agree: a 30 ps glitch and a lost period on the mux bench at tt. It is
+   still open; the divider runs at tt were clean.
+
+adv pulsed twice at slow
+   ``pre`` and an inverter settled after ``clk`` fell, so the accumulator stepped twice. The flop
+   now gives ``preb`` directly.
+
+Kit flops too costly
+   The accumulator and frequency counter built from kit flops had 218 and 348 devices. TSPC
+   versions have 91 and 104.
+
+Divider errors from the span
+   With delay codes from an old span table the span was 28% long, and the divider gave 13 wrong
+   cycles whose average count was right. Each bench now finds the code for one prescaler period
+   at its own corner and clock, as the servo does.
+
+Whole loop
+----------
+
+No operating point for the whole IP
+   The whole IP had no DC operating point that ngspice could find: each part converged, but
+   gmin and source stepping failed once the detector and the output buffer were both present,
+   with the bias core's HBT named each time. Every transistor deck now starts from zero supplies
+   ramped in 2 ns, whose operating point is trivial.
+
+Bias start-up too slow for that start
+   From a supply ramp the bias outputs took 110 ns to reach 99%: a 1 uA start-up pull-up and
+   a 1 pF output line. A 4 uA pull-up, stronger start-up pull-downs on both mirror lines and a
+   0.38 pF line cap bring it to 16, 41 and 9 ns at tt, slow and fast.
+
+Gear shift on a count left a frequency error
+   In the behavioural loop the filter left its acquisition gear after 24 cycles while the
+   integral was still off by about 5 LSB, and the error then drifted by 1.9 ps a cycle. Lock
+   detection is not built yet, so the transistor run stays in the acquisition gear, whose limit
+   cycle is under 10 ps in the model.
+
+Code search windows too short
+   Windows of 2.2 ns held two DCO edges at the lowest band, too few for a frequency. They are now
+   3 ns after 1.5 ns of settling.
+
+Prescaler stalls on long time steps
+   With time steps over 6 ps the prescaler's transient stops with 'timestep too small'. Every
+   transistor deck runs at a 5 ps largest step.
