@@ -10,6 +10,8 @@ benches/divider_post.py counts the divider cycles whose DCO-cycle count strays.
 import os
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import divider_post  # noqa: E402
 import loop  # noqa: E402
@@ -89,15 +91,36 @@ def deck_lines(env, segments, codes):
     ]
 
 
+def delay_code(table, period):
+    """Delay code for a span of one period, and whether one exists.
+
+    Where no coarse range holds the period, the code with the nearest span stands in, as the
+    servo would leave it at a rail, and the divider's edges show what that costs.
+    """
+    try:
+        coarse, _ = loop.delay_range(table, loop.DELAY_FINES, period)
+        fine, _ = loop.fine_for(period, loop.DELAY_FINES, table[coarse])
+        return coarse, fine, True
+    except loop.BenchError:
+        error = np.abs(np.nan_to_num(np.asarray(table, float), nan=np.inf) - period)
+        coarse, index = np.unravel_index(int(np.argmin(error)), error.shape)
+        if not np.isfinite(error[coarse, index]):
+            raise
+        return int(coarse), int(loop.DELAY_FINES[index]), False
+
+
 def main():
     env = loop.environment()
     loop.kit_cells(env, ["sg13g2_inv_1", "sg13g2_buf_1"])
     codes, cpu = [], 0.0
     for ndiv, npi in SETTINGS:
-        coarse, fine, _, seconds = loop.delay_code(env, 2 * (ndiv + npi / 8) * loop.FREF)
-        codes.append((coarse, fine))
+        clock = 2 * (ndiv + npi / 8) * loop.FREF
+        table, seconds = loop.delay_table(env, clock)
         cpu += seconds
-        print(f"# Ndiv {ndiv} Npi {npi}: delay code {coarse}, {fine}")
+        coarse, fine, exact = delay_code(table, 2 / clock)
+        codes.append((coarse, fine))
+        print(f"# Ndiv {ndiv} Npi {npi}: delay code {coarse}, {fine}" + ("" if exact else
+              f"; no code spans {2e12 / clock:.0f} ps, spans (ps) {np.round(table * 1e12).tolist()}"))
     segments = schedule(SETTINGS, loop.STARTED)
     stop = segments[-1][2]
     names = " ".join(["v(ckp)-v(ckn)", "v(div)"] + [f"v({name})" for name in divider_post.NAMES[2:]])

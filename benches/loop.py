@@ -254,11 +254,23 @@ def spans(env, name, points, clock=FOUT, settle=2e-9):
         "xc2c vcc vddl 0 ibc2c muxp muxn mck c2c",
     ]
     stop = reads[-1][1]
-    log, seconds = run(env, name, lines, [f"tran 5p {stop:.6e} 0 5p", f"wrdata {name}.txt v(t0p)-v(t0n) v(t8p)-v(t8n)"])
-    columns = measure.read_wrdata(env["folder"] / f"{name}.txt", ["t0", "t8"])
-    first = measure.crossings(columns["time"], columns["t0"], 0.0)
-    last = measure.crossings(columns["time"], columns["t8"], 0.0)
-    return window_spans(first, last, reads, settle), seconds
+    taps = " ".join(f"v(t{k}p)-v(t{k}n)" for k in range(9))
+    log, seconds = run(env, name, lines, [f"tran 5p {stop:.6e} 0 5p", f"wrdata {name}.txt {taps}"])
+    columns = measure.read_wrdata(env["folder"] / f"{name}.txt", [f"t{k}" for k in range(9)])
+    edges = [measure.crossings(columns["time"], columns[f"t{k}"], 0.0) for k in range(9)]
+    return chain_spans(edges, reads, settle), seconds
+
+
+def chain_spans(taps, reads, settle):
+    """Span from the first tap to the last in each read window, as the sum of the stage delays.
+
+    A stage's delay is under a clock period even where the whole span is over it, so the sum
+    needs no knowledge of how many periods the span holds.
+    """
+    total = np.zeros(len(reads))
+    for first, last in zip(taps, taps[1:]):
+        total += np.array(window_spans(first, last, reads, settle))
+    return total.tolist()
 
 
 def window_spans(first, last, reads, settle):
@@ -281,20 +293,29 @@ def window_spans(first, last, reads, settle):
     return found
 
 
+DELAY_FINES = [0, 512, 1023]
+
+
+def delay_table(env, clock=FOUT):
+    """Span at each coarse code and at fine codes DELAY_FINES, a row a coarse code.
+
+    Spans are read at the clock they serve: at long spans a fast clock no longer passes, and
+    those points read nan.
+    """
+    points = [(coarse, fine) for coarse in range(4) for fine in DELAY_FINES]
+    found, seconds = spans(env, f"spans_{clock / 1e9:.3f}", points, clock)
+    return np.array(found).reshape(4, len(DELAY_FINES)), seconds
+
+
 def delay_code(env, clock=FOUT):
     """Coarse and fine delay code whose span is one prescaler period, away from both fine rails.
 
-    Spans are read at the clock they serve: a span longer than the prescaler period reads short
-    by a period, its range is then not monotonic and drops out. The fine code comes from the
-    chosen range's three points; the servo trims what that leaves.
+    The fine code comes from the chosen range's three points; the servo trims what that leaves.
     """
-    fines = [0, 512, 1023]
-    points = [(coarse, fine) for coarse in range(4) for fine in fines]
-    found, seconds = spans(env, f"spans_{clock / 1e9:.3f}", points, clock)
-    table = np.array(found).reshape(4, len(fines))
+    table, seconds = delay_table(env, clock)
     period = 2 / clock
-    coarse, _ = delay_range(table, fines, period)
-    fine, lsb = fine_for(period, fines, table[coarse])
+    coarse, _ = delay_range(table, DELAY_FINES, period)
+    fine, lsb = fine_for(period, DELAY_FINES, table[coarse])
     return coarse, fine, lsb, seconds
 
 

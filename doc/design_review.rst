@@ -24,7 +24,7 @@ First review
      - blocks lock
      - The select walks one tap per prescaler cycle numerically toward the target, forward Npi
        or backward 8 - Npi with the carry adding one count.
-     - Divider bench at every corner, Ndiv 14 and 7 with Npi 7: see the table of results. The other 14 settings are not run yet.
+     - Divider bench at every corner, Ndiv 14 and 7 with Npi 7, figures in the Results section of the project overview. The other 14 settings are not run yet.
    * - R2
      - A select landing a fixed delay after the counted edge misses the agree window for some
        Ndiv (Npi 3, Ndiv 8 to 14).
@@ -75,7 +75,7 @@ First review
      - The transistor loop overruns the default time-out.
      - CI time
      - Spur on its own bench, loop time-out of 45 minutes, two-run form past 30 minutes.
-     - Loop bench time-out 120 minutes; its CPU time a corner is in the table of results, and on the pending list where it is over 30 minutes.
+     - Loop bench time-out 120 minutes; its CPU time a corner is in the Results section of the project overview, and on the pending list where it is over 30 minutes.
 
 Second review
 -------------

@@ -85,6 +85,15 @@ Fine LSB too coarse, and too many devices
    width grows as D = 1 + 1.15 coarse + fine/788, and the delay is linear in D (146 devices). The
    LSB is now 0.54 ps at 672 ps (tt), still over the 0.5 ps aim; a third coarse bit would meet it.
 
+Coarse ranges part at the product clock (open)
+   Read at the clock it serves, the line's coarse ranges no longer overlap everywhere: at
+   2.975 GHz on the fast corner coarse 0 tops out at 671.2 ps and coarse 1 starts at 693.1 ps,
+   so no code gives the 672.3 ps period, and at 1.575 GHz on the typical corner coarse 1 tops
+   out at 1194 ps and coarse 2 starts at 1279 ps, around the 1270 ps period (loop and divider
+   benches). Spans measured with a 0.5 GHz clock had overlapped by 15 to 21%. The line is slower
+   to pass a fast clock at long spans, so its ranges must be set and checked at the product
+   clock; a wider fine range or smaller coarse steps would close the gaps.
+
 Mux-input load floated
    The dummy load on t8, a pair of followers standing in for a phase-mux input, had its emitter
    node held only by leakage through an off HBT. That node left the whole IP without an operating

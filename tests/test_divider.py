@@ -121,3 +121,25 @@ class Files(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class DelayCode(unittest.TestCase):
+    def setUp(self):
+        sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+        import divider
+        self.divider = divider
+        self.table = np.array([[290.0, 491.0, 811.0], [852.0, 891.0, 1194.0],
+                               [1279.0, 1286.0, 1622.0], [1575.0, 1732.0, 1977.0]]) * 1e-12
+
+    def test_inside_a_range(self):
+        coarse, fine, exact = self.divider.delay_code(self.table, 672e-12)
+        self.assertEqual((coarse, exact), (0, True))
+        self.assertEqual(fine, 512 + round((672 - 491) / (811 - 491) * 511))
+
+    def test_gap_takes_the_nearest_span(self):
+        self.assertEqual(self.divider.delay_code(self.table, 1270e-12), (2, 0, False))
+        self.assertEqual(self.divider.delay_code(self.table, 1230e-12), (1, 1023, False))
+
+    def test_dead_line_fails(self):
+        with self.assertRaises(Exception):
+            self.divider.delay_code(np.full((4, 3), np.nan), 672e-12)

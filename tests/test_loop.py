@@ -100,6 +100,21 @@ class WindowSpans(unittest.TestCase):
         self.assertTrue(np.isnan(found[1]))
 
 
+class ChainSpans(unittest.TestCase):
+    def test_span_over_a_period(self):
+        # eight stages of 150 ps make a 1200 ps span, longer than the 672 ps clock period
+        first = np.arange(0, 20e-9, 672e-12)
+        taps = [first + k * 150e-12 for k in range(9)]
+        found = loop.chain_spans(taps, [(2e-9, 10e-9), (10e-9, 20e-9)], 0.0)
+        self.assertTrue(np.allclose(np.array(found) * 1e12, 1200, atol=1e-6))
+
+    def test_a_dead_stage_reads_nan(self):
+        first = np.arange(0, 20e-9, 672e-12)
+        taps = [first + k * 150e-12 for k in range(9)]
+        taps[8] = np.array([3e-9])
+        self.assertTrue(np.isnan(loop.chain_spans(taps, [(2e-9, 10e-9)], 0.0)[0]))
+
+
 class DelayRange(unittest.TestCase):
     fines = [0, 341, 682, 1023]
 

@@ -25,7 +25,7 @@ def main(source, target):
     axes.axvline(time_ns[-16], color="0.5", linestyle=":")
     axes.set_xlabel("time from the first reference edge (ns)")
     axes.set_ylabel("divider minus reference (ps)")
-    axes.set_title("transistor loop, tt, 2.975 GHz (Ndiv 14, Npi 7)")
+    axes.set_title("transistor loop, tt, 2.975 GHz (Ndiv 14, Npi 7), schematic")
     axes.legend(loc="lower right", fontsize=8)
     figure.tight_layout()
     figure.savefig(target)

@@ -41,10 +41,10 @@ junction areas and estimated wire loads; no block is drawn yet) or the behaviour
 | DCO lowest frequency | at most 1.5 GHz | 1.027 (tt), 0.883 (slow), 1.224 GHz (fast) | dco bench, schematic |
 | DCO highest frequency | at least 3.0 GHz | 4.593 (tt), 3.618 (slow), 5.857 GHz (fast) | dco bench, schematic |
 | band overlap | at least 25% | 37.3 (tt), 39.5 (slow), 35.0% (fast) | dco bench, schematic |
-| divider ratio errors | 0 | DIVIDER_FIGURES | divider bench, schematic |
+| divider ratio errors | 0 | not met: 10 wrong of 19 cycles (tt), 15 of 18 (slow), 0 of 18 (fast); Ndiv 14 and 7 with Npi 7 only | divider bench, schematic |
 | output duty cycle at 3.0 GHz | 47 to 53% | 49.71 to 50.21% over 3 mismatch samples (tt) | outbuf bench, schematic, CML source in place of the DCO |
-| lock error, last 16 cycles | at most 30 ps | LOCK_FIGURES | loop bench, whole IP on transistors, schematic |
-| power at 2.975 GHz | at most 60 mW | POWER_FIGURE | loop bench, tt, schematic |
+| lock error, last 16 cycles | at most 30 ps | not met: 615 ps at tt, not locked at slow, no delay code at fast (see below) | loop bench, whole IP on transistors, schematic |
+| power at 2.975 GHz | at most 60 mW | 49.1 mW (tt) | loop bench, tt, schematic |
 | tap INL, model rows, logic rows | | not built yet | see the pending list |
 
 ### Blocks
@@ -65,6 +65,28 @@ junction areas and estimated wire loads; no block is drawn yet) or the behaviour
 | fcount | 101 | 350 counts at 1.75 GHz for 0.2 us at every corner | fcount bench, schematic |
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
+
+### The whole loop on transistors
+
+The loop bench joins all twelve blocks and the logic (through d_cosim) and runs them from preset
+codes with a reference phase error, for 30 reference cycles; it costs about 53 CPU minutes a corner
+(9 for the codes, 44 for the loop, tt). The whole IP has no DC operating point that ngspice finds,
+so every transistor deck starts from its supplies ramping up in 2 ns, with the DCO's bias input
+started at its operating voltage. It has not locked yet:
+
+- tt: the divider counts right (29.75 DCO cycles a reference cycle), but the preset fine code
+  found by the bench's own search left the DCO about 2500 ppm slow, and in 30 cycles the
+  acquisition gear pulled the drift of 25 ps a cycle in only a little; the error ran from -157 to
+  +615 ps. The search reads each fine code 1.5 ns after changing it, and that appears to be too
+  short for the fine DAC to settle.
+- slow: the divider miscounts (periods of 9.3 to 14.3 ns), as on the divider bench.
+- fast: the delay line has no code for 672 ps at 2.975 GHz: coarse 0 ends at 671.2 ps and coarse 1
+  starts at 693.1 ps, read at the product clock.
+
+![reference-to-divider error of the transistor loop at tt](doc/lock_transient.png)
+
+The plot is made by `doc/plots/lock_transient.py` from the loop bench's `lock_errors.txt` (tt,
+schematic).
 
 ## Running it
 
