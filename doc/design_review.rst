@@ -107,14 +107,14 @@ Second review
      - The delay line can lock beside a fine-code rail and fail after a 30 C change.
      - misses relock
      - Overlapping coarse ranges, acquisition that chooses one with margin at both ends.
-     - The loop and divider benches choose the coarse range that puts the fine code furthest from both rails; the delay line has at least 100 codes of margin at 672 and 1333 ps at every corner. The one-coarse-step standby exit is not built yet.
+     - Still open. The loop and divider benches choose the coarse range that puts the fine code furthest from both rails, but read at the product clock the ranges leave gaps (no code for 672 ps at fast, 2.975 GHz; none for 1270 ps at tt and slow, 1.575 GHz). The one-coarse-step standby exit is not built yet.
    * - S4
      - At Ndiv 7, Npi 7 the walk has no spare cycle; a step one cycle late makes a 12.5 MHz
        spur that a whole-cycle count misses.
      - misses spur
      - Next target computed a cycle ahead, walk started from a predecoded terminal count;
        every divider edge checked to half a tap.
-     - The accumulator is clocked by adv, two clock periods before div; the divider bench checks every div edge to half a tap, with Ndiv 7, Npi 7 at 1.575 GHz among its settings.
+     - Still open. The accumulator is clocked by adv, two clock periods before div, and the divider bench checks every div edge to half a tap with Ndiv 7, Npi 7 at 1.575 GHz among its settings: 7 of 10 cycles wrong there at tt, 0 at fast. The phase mux bench shows the late first step at tt.
    * - S5
      - An 8-bit frequency count wraps at the fast corner (280 to 348 counts) and band search
        goes the wrong way.

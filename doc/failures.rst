@@ -180,6 +180,13 @@ Gear shift on a count left a frequency error
    detection is not built yet, so the transistor run stays in the acquisition gear, whose limit
    cycle is under 10 ps in the model.
 
+Codes read before the DCO settled (open)
+   The loop bench read the DCO's frequency at 50 to 72 ns after the supply ramp, but the DCO
+   keeps settling for about 150 ns more (1250 ppm between 70 and 200 ns at tt, its bias input
+   overshooting by 3 mV), so the preset fine code sat about 70 LSB low and the loop ran 2500 ppm
+   slow from its start. The codes must be read once the DCO has settled, or its slow node started
+   at its operating value.
+
 Code search windows too short
    Windows of 2.2 ns held two DCO edges at the lowest band, too few for a frequency. They are now
    3 ns after 1.5 ns of settling.

@@ -77,8 +77,10 @@ started at its operating voltage. It has not locked yet:
 - tt: the divider counts right (29.75 DCO cycles a reference cycle), but the preset fine code
   found by the bench's own search left the DCO about 2500 ppm slow, and in 30 cycles the
   acquisition gear pulled the drift of 25 ps a cycle in only a little; the error ran from -157 to
-  +615 ps. The search reads each fine code 1.5 ns after changing it, and that appears to be too
-  short for the fine DAC to settle.
+  +615 ps. The search read the DCO at 50 to 72 ns, before it had settled from the supply-ramp
+  start: a 300 ns run at band 46, fine 1023 gave 3.0462 GHz at 70 ns and 3.0424 GHz from 200 ns
+  on (about 35 ns time constant), with the DCO's bias input overshooting to 0.8608 V before it
+  settled at 0.858 V.
 - slow: the divider miscounts (periods of 9.3 to 14.3 ns), as on the divider bench.
 - fast: the delay line has no code for 672 ps at 2.975 GHz: coarse 0 ends at 671.2 ps and coarse 1
   starts at 693.1 ps, read at the product clock.
