@@ -14,7 +14,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import divider_post  # noqa: E402
-import loop  # noqa: E402
+import decks  # noqa: E402
 import measure  # noqa: E402
 
 # Npi 7 at the 3.0 GHz and the 1.5 GHz ends: seven forward steps in a count of seven at 1.575 GHz
@@ -29,8 +29,8 @@ def schedule(settings, start):
     """(begin, release, end, ndiv, npi, frequency) of each segment, back to back from start."""
     segments, time = [], start
     for ndiv, npi in settings:
-        frequency = 2 * (ndiv + npi / 8) * loop.FREF
-        length = HOLD + (divider_post.SETTLE + STATES[npi] + SPARE) / loop.FREF
+        frequency = 2 * (ndiv + npi / 8) * decks.FREF
+        length = HOLD + (divider_post.SETTLE + STATES[npi] + SPARE) / decks.FREF
         segments.append((time, time + HOLD, time + length, ndiv, npi, frequency))
         time += length
     return segments
@@ -65,29 +65,18 @@ def deck_lines(env, segments, codes):
     times = [0.0] + [segment[0] for segment in segments[1:]]
     inputs = {"pd": 0, "rst": held(segments), "hold": held(segments)}
     for bit in range(4):
-        inputs[f"n{bit}"] = loop.pwl(times, [(segment[3] >> bit) & 1 for segment in segments])
+        inputs[f"n{bit}"] = decks.pwl(times, [(segment[3] >> bit) & 1 for segment in segments])
     for bit in range(3):
-        inputs[f"npi{bit}"] = loop.pwl(times, [(segment[4] >> bit) & 1 for segment in segments])
+        inputs[f"npi{bit}"] = decks.pwl(times, [(segment[4] >> bit) & 1 for segment in segments])
     for bit in range(2):
-        inputs[f"dlc{bit}"] = loop.pwl(times, [(code[0] >> bit) & 1 for code in codes])
+        inputs[f"dlc{bit}"] = decks.pwl(times, [(code[0] >> bit) & 1 for code in codes])
     for bit in range(10):
-        inputs[f"dlf{bit}"] = loop.pwl(times, [(code[1] >> bit) & 1 for code in codes])
-    plus, minus = clock_points(segments, loop.RAMP), clock_points(segments, loop.RAMP, plus=False)
-    return loop.preamble(env, "divider chain at its product frequencies") + loop.drivers(inputs) + [
-        f"vckp ckps vcc pwl({' '.join(plus)})",
-        f"vckn ckns vcc pwl({' '.join(minus)})",
-        "xrckp ckps ckp 0 rppd w=2u l=1.5u b=0", "xrckn ckns ckn 0 rppd w=2u l=1.5u b=0",
-        "xbias vcc 0 pd ibdco ibbuf ibpre ibdl ibdet ibmux ibc2c ibpd bias",
-        *[f"xmd{k} {port} {port} 0 0 sg13_hv_nmos w=10u l=1u ng=2" for k, port in enumerate(("ibdco", "ibbuf", "ibpd"))],
-        "xprescaler vcc 0 pd ibpre ckp ckn prep pren prescaler",
-        f"xdline vcc vddl 0 pd ibdl prep pren {loop.ports('dlc')} {loop.ports('dlf')} {loop.TAPS} dline",
-        "xdldet vcc vddl 0 pd ibdet t0p t0n t6p t6n t8p t8n late guard dldet",
-        "xpmux vcc vddl 0 pd ibmux hold tsel0 tsel1 tsel2 " + " ".join(f"t{k}p t{k}n" for k in range(8)) + " muxp muxn pmux",
-        "xc2c vcc vddl 0 ibc2c muxp muxn mck c2c",
-        f"xcounter vddl 0 mck rst {loop.ports('n')} cout div adv counter",
-        f"xaccum vddl 0 adv rst {loop.ports('npi')} tsel0 tsel1 tsel2 cout accum",
-        "xfcount vddl 0 mck 0 rst fq0 fq1 fq2 fq3 fq4 fq5 fq6 fq7 fq8 fq9 fcount",
-        "xcwdiv div 0 cparasitic c=20f",
+        inputs[f"dlf{bit}"] = decks.pwl(times, [(code[1] >> bit) & 1 for code in codes])
+    plus, minus = clock_points(segments, decks.RAMP), clock_points(segments, decks.RAMP, plus=False)
+    return decks.preamble(env, "divider chain at its product frequencies") + decks.drivers(inputs) + [
+        *decks.cml_clock(f"pwl({' '.join(plus)})", f"pwl({' '.join(minus)})"),
+        *decks.bias_block(("ibdco", "ibbuf", "ibpd")),
+        *decks.divider_chain(),
     ]
 
 
@@ -98,33 +87,33 @@ def delay_code(table, period):
     servo would leave it at a rail, and the divider's edges show what that costs.
     """
     try:
-        coarse, _ = loop.delay_range(table, loop.DELAY_FINES, period)
-        fine, _ = loop.fine_for(period, loop.DELAY_FINES, table[coarse])
+        coarse, _ = decks.delay_range(table, decks.DELAY_FINES, period)
+        fine, _ = decks.fine_for(period, decks.DELAY_FINES, table[coarse])
         return coarse, fine, True
-    except loop.BenchError:
+    except decks.BenchError:
         error = np.abs(np.nan_to_num(np.asarray(table, float), nan=np.inf) - period)
         coarse, index = np.unravel_index(int(np.argmin(error)), error.shape)
         if not np.isfinite(error[coarse, index]):
             raise
-        return int(coarse), int(loop.DELAY_FINES[index]), False
+        return int(coarse), int(decks.DELAY_FINES[index]), False
 
 
 def main():
-    env = loop.environment()
-    loop.kit_cells(env, ["sg13g2_inv_1", "sg13g2_buf_1"])
+    env = decks.environment()
+    decks.kit_cells(env, ["sg13g2_inv_1", "sg13g2_buf_1"])
     codes, cpu = [], 0.0
     for ndiv, npi in SETTINGS:
-        clock = 2 * (ndiv + npi / 8) * loop.FREF
-        table, seconds = loop.delay_table(env, clock)
+        clock = 2 * (ndiv + npi / 8) * decks.FREF
+        table, seconds = decks.delay_table(env, clock)
         cpu += seconds
         coarse, fine, exact = delay_code(table, 2 / clock)
         codes.append((coarse, fine))
         print(f"# Ndiv {ndiv} Npi {npi}: delay code {coarse}, {fine}" + ("" if exact else
               f"; no code spans {2e12 / clock:.0f} ps, spans (ps) {np.round(table * 1e12).tolist()}"))
-    segments = schedule(SETTINGS, loop.STARTED)
+    segments = schedule(SETTINGS, decks.STARTED)
     stop = segments[-1][2]
     names = " ".join(["v(ckp)-v(ckn)", "v(div)"] + [f"v({name})" for name in divider_post.NAMES[2:]])
-    _, seconds = loop.run(env, "divider", deck_lines(env, segments, codes),
+    _, seconds = decks.run(env, "divider", deck_lines(env, segments, codes),
                           [f"tran 5p {stop:.6e} 0 5p", f"wrdata divider_run.txt {names}"])
     cpu += seconds
     divider_post.main(str(env["folder"]))
@@ -134,5 +123,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (loop.BenchError, measure.MeasureError) as error:
+    except (decks.BenchError, measure.MeasureError) as error:
         sys.exit(f"divider bench: {error}")

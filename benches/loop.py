@@ -7,30 +7,21 @@ then analog/pll.sp whole, with the logic acting through d_cosim.
 """
 
 import os
-import re
-import resource
-import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
+from decks import (CODE_PORTS, FREF, ROOT, BenchError, dco_bias, dco_code, delay_code, drivers,  # noqa: E402
+                   environment, kit_cells, levels, ports, preamble, run)
 
-ROOT = Path(__file__).resolve().parent.parent
 LOGIC = ROOT / "build/model/loop/pll_cosim.so"
 
-FREF = 100e6
 NDIV, NPI = 14, 7
 RATIO = 2 * (NDIV + NPI / 8)
 FOUT = RATIO * FREF
 TPRE = 2 / FOUT
-
-# Every deck starts from its supplies ramping up: the whole IP has no DC operating point that
-# ngspice finds, and from zero supplies the bias block is running within 41 ns at every corner.
-RAMP = 2e-9
-STARTED = 50e-9         # code decks read their first window here
 
 # loop run schedule
 RELEASE = 45e-9         # counter, accumulator and mux hold released
@@ -38,304 +29,6 @@ PAUSE = 55e-9           # divider phase read here, and the reference started aft
 START_ERROR = 60e-12    # the first reference edges come this much after the divider's
 CYCLES = 30             # reference cycles from the first
 LAST = 16               # cycles judged
-
-WIDTHS = {"band": 6, "fine": 10, "dlc": 2, "dlf": 10, "n": 4, "npi": 3}
-CODE_PORTS = [f"{name}{bit}" for name in ("band", "fine", "dlc", "dlf") for bit in range(WIDTHS[name])]
-TAPS = " ".join(f"t{k}p t{k}n" for k in range(9))
-
-
-class BenchError(RuntimeError):
-    """A simulation failed or gave nothing to measure."""
-
-
-def environment():
-    try:
-        return {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
-                "folder": Path(os.environ["SIGNOFF_DIR"])}
-    except KeyError as missing:
-        raise BenchError(f"{missing} is not set: the loop bench runs under signoff") from None
-
-
-def ports(name):
-    return " ".join(f"{name}{bit}" for bit in range(WIDTHS[name]))
-
-
-def levels(name, value):
-    return {f"{name}{bit}": (value >> bit) & 1 for bit in range(WIDTHS[name])}
-
-
-def kit_cells(env, wanted):
-    """The kit's standard cells that the decks use and the netlist lacks, into kitcells.spice."""
-    netlist = Path(env["netlist"]).read_text()
-    library = (Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice").read_text()
-    parts = []
-    for name in sorted(set(wanted) | set(re.findall(r"\b(sg13g2_[a-z0-9]+_[0-9]+)\b", netlist))):
-        if re.search(rf"(?im)^\.subckt\s+{name}\s", netlist):
-            continue
-        match = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends", library)
-        if not match:
-            raise BenchError(f"the kit has no cell {name}")
-        parts.append(match.group(0))
-    (env["folder"] / "kitcells.spice").write_text("\n".join(parts) + "\n")
-
-
-def pwl(times, bits, ramp=50e-12):
-    """Source text for the inverse of a bit that holds bits[k] from times[k] on (times[0] = 0)."""
-    points = [f"0 {{{1 - bits[0]}*vddl}}"]
-    for time, before, after in zip(times[1:], bits, bits[1:]):
-        if before != after:
-            points += [f"{time:.6e} {{{1 - before}*vddl}}", f"{time + ramp:.6e} {{{1 - after}*vddl}}"]
-    return f"pwl({' '.join(points)})"
-
-
-def drivers(inputs):
-    """A kit inverter on vddl in front of each control input, fed the inverse of a level or PWL."""
-    lines = []
-    for port, level in inputs.items():
-        source = level if isinstance(level, str) else f"{{{1 - level}*vddl}}"
-        lines += [f"v_{port} {port}_n 0 {source}", f"xi_{port} {port} {port}_n vddl 0 sg13g2_inv_1",
-                  f"xcw_{port} {port} 0 cparasitic c=5f"]
-    return lines
-
-
-def preamble(env, title):
-    return [f"* {title}", f'.include "{env["header"]}"', f'.include "{env["netlist"]}"', ".include kitcells.spice",
-            ".options rshunt=1e12 gmin=1e-11 klu",
-            f"vcc vcc 0 pwl(0 0 {RAMP:g} {{vdd}})", f"vddl vddl 0 pwl(0 0 {RAMP:g} {{vddl}})"]
-
-
-def dco_bias(env):
-    """Voltage at the DCO's bias input in operation at this corner, from the bias block alone.
-
-    The DCO's mirrors hang about 12 pF on that input, which its 100 uA would take over 100 ns to
-    charge from zero, so the decks start it there (.ic, released once the transient starts).
-    """
-    lines = preamble(env, "DCO bias input") + drivers({"pd": 0}) + [
-        "xbias vcc 0 pd ibdco ibbuf ibpre ibdl ibdet ibmux ibc2c ibpd bias",
-        "xmib ibdco ibdco 0 0 sg13_hv_nmos w=32u l=1u ng=8",
-        *[f"xmd{k} {port} {port} 0 0 sg13_hv_nmos w=10u l=1u ng=2"
-          for k, port in enumerate(("ibbuf", "ibpre", "ibdl", "ibdet", "ibmux", "ibc2c", "ibpd"))],
-    ]
-    lines = [line.replace(f"pwl(0 0 {RAMP:g} {{vdd}})", "{vdd}").replace(f"pwl(0 0 {RAMP:g} {{vddl}})", "{vddl}")
-             for line in lines]
-    log, _ = run(env, "dco_bias", lines, ["op", "print v(ibdco)"])
-    match = re.search(r"(?m)^v\(ibdco\) = ([-+0-9.eE]+)$", log)
-    if not match:
-        raise BenchError("the bias operating point gave no DCO bias voltage")
-    return float(match.group(1))
-
-
-def run(env, name, lines, control):
-    """Run one deck in the bench's folder. Returns its log and the CPU seconds it took."""
-    deck = env["folder"] / f"{name}.sp"
-    deck.write_text("\n".join(lines + [".control", "set num_threads=1", *control, "quit", ".endc", ".end", ""]))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=env["folder"], capture_output=True, text=True)
-    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    log = done.stdout + done.stderr
-    (env["folder"] / f"{name}.log").write_text(log)
-    bad = re.search(r"(?m)^.*(\bError\b|\bERROR\b|aborted|[Tt]imestep too small|could not be simulated).*$", log)
-    if done.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed on {deck.name}: {bad.group(0).strip() if bad else done.returncode}")
-    return log, seconds
-
-
-def windows(count, start, width):
-    """Change times of a schedule of count windows, the first from time zero, and where each is read."""
-    changes = [0.0] + [start + k * width for k in range(1, count)]
-    reads = [(start + k * width, start + (k + 1) * width) for k in range(count)]
-    return changes, reads
-
-
-# ---------------------------------------------------------------- codes
-
-def dco_frequencies(env, name, points, bias, width=4.5e-9, settle=1.5e-9):
-    """DCO frequency at each (band, fine), one window each in one transient.
-
-    The oscillator drives its loads in the loop: the output buffer into 100 fF a side, and the
-    prescaler into the delay line.
-    """
-    start = STARTED
-    changes, reads = windows(len(points), start, width)
-    inputs = {"pd": 0} | levels("dlc", 1) | levels("dlf", 512)
-    for index, name_ in ((0, "band"), (1, "fine")):
-        for bit in range(WIDTHS[name_]):
-            inputs[f"{name_}{bit}"] = pwl(changes, [(point[index] >> bit) & 1 for point in points])
-    lines = preamble(env, "DCO at band and fine codes") + drivers(inputs) + [
-        "xbias vcc 0 pd ibdco ibbuf ibpre ibdl ibdet ibmux ibc2c ibpd bias",
-        *[f"xmd{k} {port} {port} 0 0 sg13_hv_nmos w=10u l=1u ng=2" for k, port in enumerate(("ibdet", "ibmux", "ibc2c", "ibpd"))],
-        f"xdco vcc vddl 0 pd ibdco {ports('band')} {ports('fine')} dcop dcon dco",
-        "xoutbuf vcc 0 pd ibbuf dcop dcon outp outn outbuf",
-        "xcoutp outp 0 cap_cmim w=8.165u l=8.165u", "xcoutn outn 0 cap_cmim w=8.165u l=8.165u",
-        "xprescaler vcc 0 pd ibpre dcop dcon prep pren prescaler",
-        f"xdline vcc vddl 0 pd ibdl prep pren {ports('dlc')} {ports('dlf')} {TAPS} dline",
-        f".ic v(ibdco)={bias:.6g}",
-    ]
-    stop = reads[-1][1]
-    log, seconds = run(env, name, lines, [f"tran 5p {stop:.6e} 0 5p", f"wrdata {name}.txt v(dcop)-v(dcon)"])
-    columns = measure.read_wrdata(env["folder"] / f"{name}.txt", ["dco"])
-    edges = measure.crossings(columns["time"], columns["dco"], 0.0)
-    return window_frequencies(edges, reads, settle), seconds
-
-
-def window_frequencies(edges, reads, settle):
-    """Frequency from the rising edges inside each read window, after its settling time."""
-    return [measure.frequency(edges[(edges > low + settle) & (edges < high - 0.1e-9)]) for low, high in reads]
-
-
-def dco_code(env, bias):
-    """Band and fine code for FOUT: the band from a scan at mid fine, then fine by interpolation."""
-    cpu = 0.0
-    bands = list(range(4, 64, 8))
-    found, seconds = dco_frequencies(env, "dco_bands", [(band, 512) for band in bands], bias)
-    cpu += seconds
-    band = band_for(FOUT, bands, found)
-    fines = [0, 256, 512, 768, 1023]
-    for attempt in range(3):
-        found, seconds = dco_frequencies(env, f"dco_fine_{band}", [(band, fine) for fine in fines], bias)
-        cpu += seconds
-        if found[0] > FOUT and band > 0:
-            band -= 1
-        elif found[-1] < FOUT and band < 63:
-            band += 1
-        else:
-            break
-    fine, lsb = fine_for(FOUT, fines, found)
-    return band, fine, lsb, cpu
-
-
-def band_for(target, bands, found):
-    """Band whose mid-fine frequency lies nearest the target, interpolating log f between bands."""
-    found = np.asarray(found, float)
-    if len(bands) != found.size or found.size < 2 or np.any(np.diff(found) <= 0):
-        raise BenchError(f"band frequencies do not rise with the band: {found.tolist()}")
-    if not (found[0] <= target <= found[-1]):
-        raise BenchError(f"{target:g} Hz lies outside the bands scanned: {found[0]:g} to {found[-1]:g} Hz")
-    return int(round(np.interp(np.log(target), np.log(found), bands)))
-
-
-def fine_for(target, fines, found):
-    """Fine code for the target by interpolation in one band, and the gain per LSB there."""
-    found = np.asarray(found, float)
-    if len(fines) != found.size or found.size < 2:
-        raise BenchError(f"{found.size} frequencies for {len(fines)} fine codes")
-    if np.any(np.diff(found) <= 0) or not (found[0] < target < found[-1]):
-        raise BenchError(f"the band does not bracket {target:g} Hz monotonically: {found.tolist()}")
-    fine = int(round(np.interp(target, found, fines)))
-    slopes = np.diff(found) / np.diff(fines)
-    segment = min(int(np.searchsorted(fines, fine, side="right")) - 1, slopes.size - 1)
-    return fine, float(slopes[max(segment, 0)])
-
-
-def spans(env, name, points, clock=FOUT, settle=2e-9):
-    """Span from t0 to t8 at each (coarse, fine) delay code, with the prescaler clocked at clock.
-
-    The clock comes from a CML source under vcc through 200 ohm a side; the taps carry their loads in the
-    loop (phase mux, detector).
-    """
-    start = STARTED
-    width = settle + 4 * 2 / clock
-    changes, reads = windows(len(points), start, width)
-    inputs = {"pd": 0, "hold": 1, "tsel0": 0, "tsel1": 0, "tsel2": 0}
-    for index, name_ in ((0, "dlc"), (1, "dlf")):
-        for bit in range(WIDTHS[name_]):
-            inputs[f"{name_}{bit}"] = pwl(changes, [(point[index] >> bit) & 1 for point in points])
-    half = 0.5 / clock
-    lines = preamble(env, "delay-line span at delay codes") + drivers(inputs) + [
-        f"vckp ckps vcc pulse(-0.3 0 0 30p 30p {half - 30e-12:.6e} {2 * half:.6e})",
-        f"vckn ckns vcc pulse(0 -0.3 0 30p 30p {half - 30e-12:.6e} {2 * half:.6e})",
-        "xrckp ckps ckp 0 rppd w=2u l=1.5u b=0", "xrckn ckns ckn 0 rppd w=2u l=1.5u b=0",
-        "xbias vcc 0 pd ibdco ibbuf ibpre ibdl ibdet ibmux ibc2c ibpd bias",
-        *[f"xmd{k} {port} {port} 0 0 sg13_hv_nmos w=10u l=1u ng=2" for k, port in enumerate(("ibdco", "ibbuf", "ibpd"))],
-        "xprescaler vcc 0 pd ibpre ckp ckn prep pren prescaler",
-        f"xdline vcc vddl 0 pd ibdl prep pren {ports('dlc')} {ports('dlf')} {TAPS} dline",
-        "xdldet vcc vddl 0 pd ibdet t0p t0n t6p t6n t8p t8n late guard dldet",
-        "xpmux vcc vddl 0 pd ibmux hold tsel0 tsel1 tsel2 " + " ".join(f"t{k}p t{k}n" for k in range(8)) + " muxp muxn pmux",
-        "xc2c vcc vddl 0 ibc2c muxp muxn mck c2c",
-    ]
-    stop = reads[-1][1]
-    taps = " ".join(f"v(t{k}p)-v(t{k}n)" for k in range(9))
-    log, seconds = run(env, name, lines, [f"tran 5p {stop:.6e} 0 5p", f"wrdata {name}.txt {taps}"])
-    columns = measure.read_wrdata(env["folder"] / f"{name}.txt", [f"t{k}" for k in range(9)])
-    edges = [measure.crossings(columns["time"], columns[f"t{k}"], 0.0) for k in range(9)]
-    return chain_spans(edges, reads, settle), seconds
-
-
-def chain_spans(taps, reads, settle):
-    """Span from the first tap to the last in each read window, as the sum of the stage delays.
-
-    A stage's delay is under a clock period even where the whole span is over it, so the sum
-    needs no knowledge of how many periods the span holds.
-    """
-    total = np.zeros(len(reads))
-    for first, last in zip(taps, taps[1:]):
-        total += np.array(window_spans(first, last, reads, settle))
-    return total.tolist()
-
-
-def window_spans(first, last, reads, settle):
-    """Mean time from a t0 edge to the next t8 edge, t8 edges taken inside each read window.
-
-    A span is at most one t0 period, so each t8 edge pairs with the latest t0 edge before it.
-    A window where t8 has fewer than two edges gives nan: at long spans the line's stages are
-    too slow to carry a fast clock.
-    """
-    found = []
-    for low, high in reads:
-        ends = last[(last > low + settle) & (last < high)]
-        if ends.size < 2:
-            found.append(float("nan"))
-            continue
-        index = np.searchsorted(first, ends) - 1
-        if np.any(index < 0):
-            raise BenchError(f"a t8 edge in the window from {low:g} s has no t0 edge before it")
-        found.append(float(np.mean(ends - first[index])))
-    return found
-
-
-DELAY_FINES = [0, 512, 1023]
-
-
-def delay_table(env, clock=FOUT):
-    """Span at each coarse code and at fine codes DELAY_FINES, a row a coarse code.
-
-    Spans are read at the clock they serve: at long spans a fast clock no longer passes, and
-    those points read nan.
-    """
-    points = [(coarse, fine) for coarse in range(4) for fine in DELAY_FINES]
-    found, seconds = spans(env, f"spans_{clock / 1e9:.3f}", points, clock)
-    return np.array(found).reshape(4, len(DELAY_FINES)), seconds
-
-
-def delay_code(env, clock=FOUT):
-    """Coarse and fine delay code whose span is one prescaler period, away from both fine rails.
-
-    The fine code comes from the chosen range's three points; the servo trims what that leaves.
-    """
-    table, seconds = delay_table(env, clock)
-    period = 2 / clock
-    coarse, _ = delay_range(table, DELAY_FINES, period)
-    fine, lsb = fine_for(period, DELAY_FINES, table[coarse])
-    return coarse, fine, lsb, seconds
-
-
-def delay_range(table, fines, target):
-    """Coarse range whose fine code for the target span lies furthest from both rails, and that code.
-
-    table holds a row of spans for each coarse code, at the fine codes given.
-    """
-    best = None
-    for coarse, row in enumerate(np.asarray(table, float)):
-        if np.any(np.isnan(row)) or np.any(np.diff(row) <= 0) or not (row[0] < target < row[-1]):
-            continue
-        fine = float(np.interp(target, row, fines))
-        margin = min(fine - fines[0], fines[-1] - fine)
-        if best is None or margin > best[2]:
-            best = (coarse, fine, margin)
-    if best is None:
-        raise BenchError(f"no coarse range spans {target * 1e12:.1f} ps: {np.round(np.asarray(table) * 1e12, 1).tolist()}")
-    return best[0], int(round(best[1]))
-
 
 # ---------------------------------------------------------------- loop
 
@@ -403,11 +96,11 @@ def main():
     if not LOGIC.exists():
         raise BenchError(f"{LOGIC} is missing: make model builds it")
     bias = dco_bias(env)
-    band, fine, lsb_hz, cpu_dco = dco_code(env, bias)
+    band, fine, lsb_hz, cpu_dco = dco_code(env, bias, FOUT)
     print(f"band = {band}")
     print(f"fine = {fine}")
     print(f"dco_lsb_ppm = {lsb_hz / FOUT * 1e6:.3f}")
-    coarse, delay_fine, lsb_s, cpu_delay = delay_code(env)
+    coarse, delay_fine, lsb_s, cpu_delay = delay_code(env, FOUT)
     print(f"dlc = {coarse}")
     print(f"dlf = {delay_fine}")
     print(f"dl_lsb_ps = {lsb_s * 1e12:.3f}")
