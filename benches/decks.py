@@ -274,6 +274,30 @@ def divider_chain(counter=True):
     return lines
 
 
+def whole_loop(env, title, inputs, codes, logic, bias=None):
+    """Deck of the whole IP (analog/pll.sp) with the logic through d_cosim, from the preset codes.
+
+    inputs are the control levels or PWL sources of drivers(); the deck that includes this adds
+    its reference source vrefs on node refs, which a kit buffer drives into the IP. bias, where
+    given, starts the DCO's bias input at that voltage.
+    """
+    preset = " ".join(f"preset_{name}={codes[name]}" for name in ("band", "fine", "dlc", "dlf"))
+    lines = preamble(env, title) + drivers(inputs) + [
+        f'.include "{ROOT}/analog/pll.sp"',
+        f'.include "{ROOT}/model/logic.inc"',
+        f'.model pll_logic d_cosim simulation="{logic}" delay=150p',
+        "xbref ref refs vddl 0 sg13g2_buf_2",
+        "xcwref ref 0 cparasitic c=10f",
+        "xcoutp outp 0 cap_cmim w=8.165u l=8.165u", "xcoutn outn 0 cap_cmim w=8.165u l=8.165u",
+        f"xlogic vddl 0 ref early late guard {' '.join(CODE_PORTS)} logic {preset}",
+        f"xpll vcc vddl 0 pd ref rst hold {' '.join(CODE_PORTS)} {ports('n')} {ports('npi')} fcen fcclr"
+        f" outp outn early late guard div {' '.join(f'fq{k}' for k in range(10))} pll",
+    ]
+    if bias is not None:
+        lines.append(f".ic v(xpll.ibdco)={bias:.6g}")
+    return lines
+
+
 def chain_spans(taps, reads, settle):
     """Span from the first tap to the last in each read window, as the sum of the stage delays.
 

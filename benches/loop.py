@@ -13,8 +13,8 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
-from decks import (CODE_PORTS, FREF, ROOT, BenchError, dco_bias, dco_code, delay_code, drivers,  # noqa: E402
-                   environment, kit_cells, levels, ports, preamble, run)
+from decks import (FREF, ROOT, BenchError, dco_bias, dco_code, delay_code, environment, kit_cells,  # noqa: E402
+                   levels, pwl, run, whole_loop)
 
 LOGIC = ROOT / "build/model/loop/pll_cosim.so"
 
@@ -42,20 +42,9 @@ def loop_run(env, codes, bias):
     inputs = {"pd": 0, "fcen": 0, "fcclr": 1} | levels("n", NDIV) | levels("npi", NPI)
     for port in ("rst", "hold"):
         inputs[port] = pwl([0.0, RELEASE], [1, 0])
-    preset = " ".join(f"preset_{name}={codes[name]}" for name in ("band", "fine", "dlc", "dlf"))
     stop = PAUSE + (CYCLES + 1) / FREF
-    lines = preamble(env, "whole transistor loop, 2.975 GHz, Ndiv 14, Npi 7") + drivers(inputs) + [
-        f'.include "{ROOT}/analog/pll.sp"',
-        f'.include "{ROOT}/model/logic.inc"',
-        f'.model pll_logic d_cosim simulation="{LOGIC}" delay=150p',
+    lines = whole_loop(env, "whole transistor loop, 2.975 GHz, Ndiv 14, Npi 7", inputs, codes, LOGIC, bias) + [
         f"vrefs refs 0 pulse(0 {{vddl}} 1 100p 100p {0.5 / FREF - 100e-12:.6e} {1 / FREF:.6e})",
-        "xbref ref refs vddl 0 sg13g2_buf_2",
-        "xcwref ref 0 cparasitic c=10f",
-        "xcoutp outp 0 cap_cmim w=8.165u l=8.165u", "xcoutn outn 0 cap_cmim w=8.165u l=8.165u",
-        f"xlogic vddl 0 ref early late guard {' '.join(CODE_PORTS)} logic {preset}",
-        f"xpll vcc vddl 0 pd ref rst hold {' '.join(CODE_PORTS)} {ports('n')} {ports('npi')} fcen fcclr"
-        f" outp outn early late guard div {' '.join(f'fq{k}' for k in range(10))} pll",
-        f".ic v(xpll.ibdco)={bias:.6g}",
     ]
     vddl = float(os.environ["SIGNOFF_VDDL"])
     control = [
