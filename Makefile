@@ -3,8 +3,8 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
 
-RTL := rtl/pi_filter.sv rtl/dl_servo.sv rtl/regs.sv rtl/pll_ctrl.sv
-LOGIC_TESTS := pi_filter dl_servo pll_ctrl
+RTL := rtl/pi_filter.sv rtl/lock_det.sv rtl/dl_servo.sv rtl/regs.sv rtl/pll_ctrl.sv
+LOGIC_TESTS := pi_filter lock_det gears dl_servo pll_ctrl reset
 # pll_cosim parameters for Verilator, e.g. -GLSB_PPB=42000; rebuild with make -B model
 COSIM_PARAMETERS ?=
 
@@ -33,12 +33,12 @@ $(BUILD)/model/pll_cosim.so: model/pll_cosim.v $(RTL)
 		$(abspath model/pll_cosim.v $(RTL)) > vlnggen.log 2>&1
 	test -f $@ || { tail -20 $(BUILD)/model/vlnggen.log; exit 1; }
 
-# the logic of the transistor loop: lock detection is not built yet, so the gear shift comes on a
-# count, and 64 cycles keep the whole transistor run in the acquisition gear
+# the logic of the transistor loop: the product's gears and lock detect, at the DCO gain of the
+# dco bench (37.4 ppm a fine LSB)
 $(BUILD)/model/loop/pll_cosim.so: model/pll_cosim.v $(RTL)
 	rm -rf $(BUILD)/model/loop
 	mkdir -p $(BUILD)/model/loop
-	cd $(BUILD)/model/loop && ngspice -b vlnggen -- -j 2 --top-module pll_cosim -GACQUIRE_CYCLES=64 \
+	cd $(BUILD)/model/loop && ngspice -b vlnggen -- -j 2 --top-module pll_cosim -GLSB_PPB=37400 \
 		$(abspath model/pll_cosim.v $(RTL)) > vlnggen.log 2>&1
 	test -f $@ || { tail -20 $(BUILD)/model/loop/vlnggen.log; exit 1; }
 

@@ -2,8 +2,8 @@
 // node of each list in the instance line).
 module pll_cosim #(
     parameter int LSB_PPB = 37400,
-    parameter int ACQUIRE_CYCLES = 256,
-    parameter bit SERVO_ACQUIRE = 1'b0
+    parameter bit SERVO_ACQUIRE = 1'b0,
+    parameter int FIRST_GEAR = 0
 ) (
     input  logic [31:0] inputs,
     output logic [31:0] outputs
@@ -32,8 +32,8 @@ module pll_cosim #(
 
     pll_ctrl #(
         .LSB_PPB(LSB_PPB),
-        .ACQUIRE_CYCLES(ACQUIRE_CYCLES),
-        .SERVO_ACQUIRE(SERVO_ACQUIRE)
+        .SERVO_ACQUIRE(SERVO_ACQUIRE),
+        .FIRST_GEAR(FIRST_GEAR)
     ) logic_core (
         .clk(ref_clock),
         .rst(power_on != 2'd3),

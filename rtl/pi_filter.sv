@@ -1,9 +1,9 @@
 // Bang-bang proportional-integral filter for the DCO fine code. Each reference cycle the
 // phase detector's early bit steps the integral down (early) or up (late) by ki, and the
 // code is the integral plus or minus kp, so the proportional path acts in the same cycle.
-// The acquisition and tracking gears differ only in their gains. The 4 bits just below the
-// fine LSB go through a first-order delta-sigma, so a tracking kp of 4/16 LSB reaches the
-// DCO as dither whose average is exact; the integral keeps FRACTION bits for small ki.
+// The gears differ only in their gains: kp in 1/16 LSB and ki = kp / 2^ki_shift. The 4 bits
+// just below the fine LSB go through a first-order delta-sigma, so a tracking kp of 4/16 LSB
+// reaches the DCO as dither whose average is exact; the integral keeps FRACTION bits for small ki.
 module pi_filter #(
     parameter int FRACTION = 12
 ) (
@@ -11,12 +11,9 @@ module pi_filter #(
     input  logic        rst,
     input  logic        load,
     input  logic [9:0]  preset,
-    input  logic        tracking,
     input  logic        early,
-    input  logic [11:0] kp_acquire,
-    input  logic [11:0] kp_track,
-    input  logic [15:0] ki_acquire,
-    input  logic [15:0] ki_track,
+    input  logic [11:0] kp,
+    input  logic [3:0]  ki_shift,
     output logic [9:0]  fine,
     output logic        at_rail
 );
@@ -28,9 +25,9 @@ module pi_filter #(
     logic [3:0]       residue;
 
     // gains in units of 2^-FRACTION LSB
-    logic [WIDTH:0] kp, ki;
-    assign kp = (WIDTH + 1)'(tracking ? kp_track : kp_acquire) << (FRACTION - 4);
-    assign ki = (WIDTH + 1)'(tracking ? ki_track : ki_acquire);
+    logic [WIDTH:0] kp_step, ki;
+    assign kp_step = (WIDTH + 1)'(kp) << (FRACTION - 4);
+    assign ki = kp_step >> ki_shift;
 
     // integral and proportional step, one sign bit of headroom each way
     logic signed [WIDTH+1:0] integral_sum, control_sum;
@@ -44,8 +41,8 @@ module pi_filter #(
     assign integral_high = integral_sum > $signed({1'b0, TOP});
     assign integral_next = integral_low ? '0 : integral_high ? TOP[WIDTH-1:0] : integral_sum[WIDTH-1:0];
 
-    assign control_sum = early ? $signed({2'b00, integral_next}) - $signed({1'b0, kp})
-                               : $signed({2'b00, integral_next}) + $signed({1'b0, kp});
+    assign control_sum = early ? $signed({2'b00, integral_next}) - $signed({1'b0, kp_step})
+                               : $signed({2'b00, integral_next}) + $signed({1'b0, kp_step});
     assign control = control_sum < 0 ? '0
                    : control_sum > $signed({1'b0, TOP}) ? '1
                    : 14'(control_sum >>> (FRACTION - 4));

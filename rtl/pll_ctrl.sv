@@ -1,16 +1,19 @@
 // Loop logic, clocked by the reference. While reset is high the code outputs show the preset
 // ports, so the DCO and the delay line run on the preset codes from time zero. At the first
 // clock after reset the PI filter and the delay-line servo load their presets and start: the
-// filter in its acquisition gear for acquire_cycles reference cycles and then in tracking,
-// the servo in tracking from its preset, or in acquisition when control bit servo_acquire
-// is set. Band search, lock and loss-of-lock detection, standby and the start-up sequencer
-// are not built yet: the band stays at its preset and the gear changes on a count.
+// filter in its first gear (0, or FIRST_GEAR and register 7), stepping down through five gears
+// on lock detect (lock_det) to tracking; the servo in tracking from its preset, or in
+// acquisition when control bit servo_acquire is set. Band search, standby and the start-up
+// sequencer are not built yet: the band stays at its preset, and loss of lock is flagged
+// (status register) and steps the gears back up.
 module pll_ctrl #(
     // DCO gain per fine LSB in parts per billion of f: 37.4 ppm at 2.975 GHz on the dco
     // bench, alike at tt, slow and fast
     parameter int LSB_PPB = 37400,
-    parameter int ACQUIRE_CYCLES = 256,
-    parameter bit SERVO_ACQUIRE = 1'b0
+    parameter bit SERVO_ACQUIRE = 1'b0,
+    // gear at the start, 0 after a count check; a later one where the codes and phase are
+    // known to be close (register 7)
+    parameter int FIRST_GEAR = 0
 ) (
     input  logic        clk,
     input  logic        rst,
@@ -35,58 +38,66 @@ module pll_ctrl #(
     output logic        fine_rail
 );
 
-    // Gains from the DCO gain. One fine LSB moves the divider edge by LSB_PPB/100 fs a
-    // 10 ns reference cycle (500 fs at 0.005%). Tracking: a 125 fs proportional step
-    // keeps the bandwidth at or below 3 MHz for detector jitter of 0.53 ps rms or more,
-    // with ki = kp/64 (zero near 250 kHz). Acquisition: a 4 ps step, with ki = kp/16.
+    // Gains from the DCO gain, sized in model/gears.py. One fine LSB moves the divider edge by
+    // LSB_PPB/100 fs a 10 ns reference cycle (374 fs at 37.4 ppm). Proportional steps of 42,
+    // 5.2, 2.6 and 0.65 ps, then tracking at 94 fs (0.25 LSB at 37.4 ppm): that keeps the
+    // bandwidth at or below 3 MHz for detector jitter of 0.4 ps rms or more (R8), with
+    // ki = kp/64 (zero near 250 kHz).
     localparam int DRIFT_FS = LSB_PPB / 100;
-    localparam int KP_TRACK = (2 * 16 * 125 / DRIFT_FS + 1) / 2;
-    localparam int KP_ACQUIRE = (2 * 16 * 4000 / DRIFT_FS + 1) / 2;
+    function automatic logic [11:0] kp16(input int step_fs);
+        kp16 = 12'((2 * 16 * step_fs / DRIFT_FS + 1) / 2);
+    endfunction
 
-    logic [11:0] kp_acquire, kp_track;
-    logic [15:0] ki_acquire, ki_track, acquire_cycles;
-    logic        servo_acquire;
+    logic [4:0][15:0] gains;
+    logic             servo_acquire;
+    logic [2:0]       gear, first_gear;
+    logic             lost;
 
     regs #(
-        .KP_ACQUIRE(12'(KP_ACQUIRE)),
-        .KP_TRACK(12'(KP_TRACK)),
-        .KI_ACQUIRE(16'(KP_ACQUIRE * 256 / 16)),
-        .KI_TRACK(16'(KP_TRACK * 256 / 64)),
-        .ACQUIRE_CYCLES(16'(ACQUIRE_CYCLES)),
-        .SERVO_ACQUIRE(SERVO_ACQUIRE)
+        .GEAR0({4'd5, kp16(41888)}),
+        .GEAR1({4'd3, kp16(5236)}),
+        .GEAR2({4'd4, kp16(2618)}),
+        .GEAR3({4'd5, kp16(654)}),
+        .GEAR4({4'd6, kp16(94)}),
+        .SERVO_ACQUIRE(SERVO_ACQUIRE),
+        .FIRST_GEAR(3'(FIRST_GEAR))
     ) registers (
         .clk,
         .rst,
         .write(reg_write),
         .address(reg_address),
         .write_data(reg_write_data),
-        .status({fine_rail, servo_error, servo_tracking, tracking}),
+        .status({gear, lost, fine_rail, servo_error, servo_tracking, tracking}),
         .read_data(reg_read_data),
-        .kp_acquire,
-        .kp_track,
-        .ki_acquire,
-        .ki_track,
-        .acquire_cycles,
-        .servo_acquire
+        .gains,
+        .servo_acquire,
+        .first_gear
     );
 
-    // start and gear
-    logic        running;
-    logic [15:0] gear_count;
+    // start
+    logic running;
     always_ff @(posedge clk or posedge rst) begin
-        if (rst) begin
-            running    <= 1'b0;
-            gear_count <= '0;
-            tracking   <= 1'b0;
-        end else if (!running) begin
-            running    <= 1'b1;
-            gear_count <= '0;
-            tracking   <= 1'b0;
-        end else if (!tracking) begin
-            gear_count <= gear_count + 1'b1;
-            tracking   <= gear_count + 1'b1 >= acquire_cycles;
-        end
+        if (rst)
+            running <= 1'b0;
+        else
+            running <= 1'b1;
     end
+
+    lock_det detect (
+        .clk,
+        .rst,
+        .load(!running),
+        .first_gear,
+        .early,
+        .at_rail(fine_rail),
+        .gear,
+        .lost
+    );
+    assign tracking = gear == 3'd4;
+
+    logic [15:0] gain;
+    assign gain = gear == 3'd0 ? gains[0] : gear == 3'd1 ? gains[1] : gear == 3'd2 ? gains[2]
+                : gear == 3'd3 ? gains[3] : gains[4];
 
     logic [5:0] band_held;
     always_ff @(posedge clk or posedge rst) begin
@@ -102,12 +113,9 @@ module pll_ctrl #(
         .rst,
         .load(!running),
         .preset(preset_fine),
-        .tracking,
         .early,
-        .kp_acquire,
-        .kp_track,
-        .ki_acquire,
-        .ki_track,
+        .kp(gain[11:0]),
+        .ki_shift(gain[15:12]),
         .fine(filter_fine),
         .at_rail(fine_rail)
     );

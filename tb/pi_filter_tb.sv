@@ -6,10 +6,9 @@ module pi_filter_tb;
     logic        rst = 1'b1;
     logic        load = 1'b0;
     logic [9:0]  preset = 10'd512;
-    logic        tracking = 1'b0;
     logic        early = 1'b0;
-    logic [11:0] kp_acquire = '0, kp_track = '0;
-    logic [15:0] ki_acquire = '0, ki_track = '0;
+    logic [11:0] kp = '0;
+    logic [3:0]  ki_shift = '0;
     logic [9:0]  fine;
     logic        at_rail;
 
@@ -18,6 +17,17 @@ module pi_filter_tb;
     always #5 clk = ~clk;
 
     int passed = 0, failed = 0;
+
+    // gears of pll_ctrl at 37.4 ppm a fine LSB
+    function automatic logic [15:0] gear_gain(input int gear);
+        case (gear)
+            0: gear_gain = {4'd5, 12'd1792};
+            1: gear_gain = {4'd3, 12'd224};
+            2: gear_gain = {4'd4, 12'd112};
+            3: gear_gain = {4'd5, 12'd28};
+            default: gear_gain = {4'd6, 12'd4};
+        endcase
+    endfunction
 
     task automatic check(input bit condition, input string what);
         if (condition) begin
@@ -53,24 +63,26 @@ module pi_filter_tb;
         repeat (2) @(posedge clk);
         #1 rst = 1'b0;
 
-        // dsm average equals the fractional code, for every fraction
-        tracking = 1'b1;
+        // dsm average equals the fractional code, for every fraction: kp 0 leaves the code on
+        // the integral; a late step of kp 16/16 with shift 4 adds 1/16 LSB to it
         start(10'd500);
         for (int fraction = 0; fraction < 16; fraction++) begin
-            ki_track = 16'd256;
             early = 1'b0;
             if (fraction > 0) begin
+                kp = 12'd16;
+                ki_shift = 4'd4;
                 @(posedge clk);
                 #1;
             end
-            ki_track = '0;
+            kp = '0;
             mean16(64, mean);
             check(mean == 500 * 16 + fraction,
                   $sformatf("dsm mean %0d/16, expected %0d/16", mean, 500 * 16 + fraction));
         end
 
-        // proportional step adds to the mean, with the sign of early
-        kp_track = 12'd4;
+        // proportional step adds to the mean, with the sign of early (ki 0 with shift 15)
+        kp = 12'd4;
+        ki_shift = 4'd15;
         early = 1'b1;
         mean16(64, mean);
         check(mean == 500 * 16 + 15 - 4, $sformatf("early: mean %0d/16, expected %0d/16", mean, 500 * 16 + 11));
@@ -78,42 +90,33 @@ module pi_filter_tb;
         mean16(64, mean);
         check(mean == 500 * 16 + 15 + 4, $sformatf("late: mean %0d/16, expected %0d/16", mean, 500 * 16 + 19));
 
-        // acquisition gear, constant early: kp 8 LSB at once, then ki 0.5 LSB a cycle down
-        tracking = 1'b0;
-        kp_acquire = 12'd128;
-        ki_acquire = 16'd2048;
-        start(10'd512);
-        early = 1'b1;
-        follows = 1'b1;
-        for (int n = 1; n <= 40; n++) begin
-            @(posedge clk);
-            #1 code = fine;
-            expected = 512 * 2 - n - 16;
-            if (2 * code < expected - 2 || 2 * code > expected + 2) begin
-                follows = 1'b0;
-                $display("acquire early: cycle %0d code %0d, expected %0.1f", n, code, expected / 2.0);
+        // every gear of the product (pll_ctrl at 37.4 ppm), constant early and then late:
+        // the code is 512 -+ kp -+ n ki after n cycles, to the dsm's one LSB
+        for (int gear = 0; gear < 5; gear++) begin
+            {ki_shift, kp} = gear_gain(gear);
+            for (int sign = -1; sign <= 1; sign += 2) begin
+                start(10'd512);
+                early = sign < 0;
+                follows = 1'b1;
+                for (int n = 1; n <= 40; n++) begin
+                    @(posedge clk);
+                    #1 code = fine;
+                    // expected code in 1/4096 LSB
+                    expected = 512 * 4096 + sign * (longint'(kp) * 256 + n * ((longint'(kp) * 256) >> ki_shift));
+                    if (code * 4096 < expected - 4096 - 1 || code * 4096 > expected + 4096 + 1) begin
+                        follows = 1'b0;
+                        $display("gear %0d sign %0d: cycle %0d code %0d, expected %0.3f", gear, sign, n, code,
+                                 expected / 4096.0);
+                    end
+                end
+                check(follows, $sformatf("gear %0d follows 512 %s kp %0d/16 and ki kp/2^%0d a cycle", gear,
+                                         sign < 0 ? "-" : "+", kp, ki_shift));
             end
         end
-        check(follows, "acquisition gear follows 512 - 8 - n/2 with early");
-
-        start(10'd512);
-        early = 1'b0;
-        follows = 1'b1;
-        for (int n = 1; n <= 40; n++) begin
-            @(posedge clk);
-            #1 code = fine;
-            expected = 512 * 2 + n + 16;
-            if (2 * code < expected - 2 || 2 * code > expected + 2) begin
-                follows = 1'b0;
-                $display("acquire late: cycle %0d code %0d, expected %0.1f", n, code, expected / 2.0);
-            end
-        end
-        check(follows, "acquisition gear follows 512 + 8 + n/2 when late");
 
         // tracking gear: ki 16/4096 LSB a cycle, so 1024 cycles move 4 LSB
-        tracking = 1'b1;
-        kp_track = 12'd4;
-        ki_track = 16'd16;
+        kp = 12'd4;
+        ki_shift = 4'd6;
         start(10'd512);
         early = 1'b1;
         repeat (1024) @(posedge clk);
@@ -131,7 +134,8 @@ module pi_filter_tb;
               $sformatf("tracking late: mean %0d/16, expected %0d/16", mean, expected));
 
         // rails hold and flag, never wrap
-        tracking = 1'b0;
+        kp = 12'd1792;
+        ki_shift = 4'd5;
         start(10'd20);
         check(!at_rail, "no rail after load");
         early = 1'b1;

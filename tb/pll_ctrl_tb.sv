@@ -19,8 +19,8 @@ module pll_ctrl_tb;
     logic [9:0]  dlf;
     logic        tracking, servo_tracking, servo_error, fine_rail;
 
-    // 0.005% of f a fine LSB: a 125 fs tracking step is 4/16 LSB
-    pll_ctrl #(.LSB_PPB(50000), .ACQUIRE_CYCLES(20)) dut (.*);
+    // 37.4 ppm of f a fine LSB: the gears of model/gears.py
+    pll_ctrl #(.LSB_PPB(37400)) dut (.*);
 
     always #5 clk = ~clk;
 
@@ -39,6 +39,8 @@ module pll_ctrl_tb;
     assign known = !$isunknown({band, fine, dlc, dlf, tracking, servo_tracking, servo_error, fine_rail, reg_read_data});
 
     int seed = 7;
+    // gear gains at 37.4 ppm: ki shift, kp in 1/16 LSB
+    logic [15:0] GAINS[5] = '{16'h5700, 16'h30e0, 16'h4070, 16'h501c, 16'h6004};
     bit all_known;
 
     initial begin
@@ -61,19 +63,31 @@ module pll_ctrl_tb;
         end
         check(all_known, "outputs known while running");
         check(band == 48, "band held at its preset");
-        check(tracking, "tracking gear after the acquisition count");
+        check(tracking, "random decisions reach the tracking gear");
 
-        // registers: write, read back, reset value
+        // registers: reset values of the gears, write and read back
+        for (int g = 0; g < 5; g++) begin
+            @(negedge clk);
+            reg_address = 3'(g);
+            #1 check(reg_read_data == GAINS[g], $sformatf("gear %0d gains reset to %h, read %h", g, GAINS[g], reg_read_data));
+        end
         @(negedge clk);
-        reg_address = 3'd1;
-        #1 check(reg_read_data == 16'd4, $sformatf("kp_track resets to 4, reads %0d", reg_read_data));
-        reg_write_data = 16'd9;
+        reg_address = 3'd4;
+        reg_write_data = 16'h6009;
         reg_write = 1'b1;
         @(negedge clk);
         reg_write = 1'b0;
-        check(reg_read_data == 16'd9, $sformatf("kp_track written 9, reads %0d", reg_read_data));
+        check(reg_read_data == 16'h6009, $sformatf("gear 4 written 6009, reads %h", reg_read_data));
+        reg_address = 3'd7;
+        #1 check(reg_read_data == 16'd0, $sformatf("first gear resets to 0, reads %0d", reg_read_data));
+        reg_write_data = 16'd7;
+        reg_write = 1'b1;
+        @(negedge clk);
+        reg_write = 1'b0;
+        check(reg_read_data == 16'd4, $sformatf("first gear written 7 holds the last gear 4, reads %0d", reg_read_data));
         reg_address = 3'd6;
-        #1 check(reg_read_data[0] == tracking && reg_read_data[1] == servo_tracking, "status reads the gear and the servo state");
+        #1 check(reg_read_data[0] == tracking && reg_read_data[1] == servo_tracking
+                 && reg_read_data[7:5] == dut.gear, "status reads the gear and the servo state");
 
         // a second reset returns to the presets at once
         rst = 1'b1;
