@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
 
-RTL := rtl/pi_filter.sv rtl/lock_det.sv rtl/dl_servo.sv rtl/regs.sv rtl/pll_ctrl.sv
+RTL := rtl/pi_filter.sv rtl/lock_det.sv rtl/dl_servo.sv rtl/band_search.sv rtl/seq.sv rtl/regs.sv rtl/pll_ctrl.sv
 LOGIC_TESTS := pi_filter lock_det gears dl_servo pll_ctrl reset
 # pll_cosim parameters for Verilator, e.g. -GLSB_PPB=42000; rebuild with make -B model
 COSIM_PARAMETERS ?=

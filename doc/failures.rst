@@ -176,9 +176,9 @@ Bias start-up too slow for that start
 
 Gear shift on a count left a frequency error
    In the behavioural loop the filter left its acquisition gear after 24 cycles while the
-   integral was still off by about 5 LSB, and the error then drifted by 1.9 ps a cycle. Lock
-   detection is not built yet, so the transistor run stays in the acquisition gear, whose limit
-   cycle is under 10 ps in the model.
+   integral was still off by about 5 LSB, and the error then drifted by 1.9 ps a cycle. The
+   gears now shift on lock detect (lock_det), and the behavioural loop settles in 0.405 us with
+   a lock error of 0.59 ps (make model-loop, tt).
 
 Codes read before the DCO settled (open)
    The loop bench read the DCO's frequency at 50 to 72 ns after the supply ramp, but the DCO
@@ -194,3 +194,46 @@ Code search windows too short
 Prescaler stalls on long time steps
    With time steps over 6 ps the prescaler's transient stops with 'timestep too small'. Every
    transistor deck runs at a 5 ps largest step.
+
+Logic
+-----
+
+Acquisition step too small to capture
+   A 4 ps proportional step with ki = kp/16 moved the integral 20 LSB in 30 cycles against 25 ps
+   a cycle of drift, and the transistor loop's error ran from -157 to +615 ps. A first gear of
+   112 LSB (41.9 ps) with ki = kp/32, sized in model/gears.py, now captures the worst relock
+   start (1333 ps and 67 ps a cycle at 1.5 GHz) in 107 cycles, and four lock-detect shifts bring
+   it to the 0.25 LSB tracking step.
+
+First crossing counted as lock
+   Counting a sign change that ended a long slew let gear 0 exit with the integral far off, and
+   gear 1 ran away at 1.5 GHz (capture over 143 cycles). A change now counts only where it ends
+   a short run.
+
+Tracking drifted after the last shift
+   The gear before tracking left up to 0.5 LSB of integral error, which tracking's 1/256 LSB
+   integral step took hundreds of cycles to remove: the phase drifted 20 ps and loss of lock
+   followed. Gears 2 and 3 now also wait for a window of balanced early and late decisions.
+
+Overshoot at each gear shift
+   Shifting at the sign change itself left 1.5 to 2 steps of overshoot from the two-cycle
+   latency. The shift now comes two decisions into the new run, so the old step, reversed for
+   one cycle, takes back most of the overshoot (a shift after one or three decisions gave 40 and
+   93 ps on the loop bench's start in the model, against 15 to 18).
+
+Relock at 1.5 GHz stepped the band wrongly
+   At 1.5 GHz one count of the 0.2 us window is 178 fine LSB. A single-window count and a gain
+   from two single windows mispredicted the code by more than a count, so the band stepped and
+   acquisition ran into the other rail (relock 2.35 us). The search now sums four windows at
+   each end of the band for the gain, the count check sums two, and a rail reached while
+   running steps the band at once.
+
+Relock loaded the old code
+   The filter loaded the preset register in the same cycle the new preset was written, so it
+   loaded the held code and relock took 4 us. A one-cycle load state (STEP) now comes before
+   the counter is released.
+
+Gear 3 waited microseconds for lock detect
+   With detector jitter, or a deterministic limit cycle, each long run restarted the
+   32-decision balance window, and gear 3 waited 5 to 16 us. The window now runs on through long
+   runs, in the RTL and in model/gears.py alike.

@@ -104,6 +104,8 @@ class LockDetect:
             self.clear()
         elif self.gear == len(self.gears) - 1:
             pass
+        elif self.run > limit and window and self.count < window:
+            self.changes = 0            # a window runs on through a long run
         elif self.run > limit:
             self.clear()
         elif window == 0:

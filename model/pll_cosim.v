@@ -1,5 +1,6 @@
 // pll_ctrl for ngspice's d_cosim, on one input and one output vector (bit 31 is the first
-// node of each list in the instance line).
+// node of each list in the instance line). The logic starts from the preset ports (preset_start);
+// the sequencer's ports, standby and the count are tied off.
 module pll_cosim #(
     parameter int LSB_PPB = 37400,
     parameter bit SERVO_ACQUIRE = 1'b0,
@@ -29,6 +30,10 @@ module pll_cosim #(
     logic [9:0] dlf;
     logic       tracking, servo_tracking, servo_error, fine_rail;
     logic [15:0] unused_read;
+    logic        unused_fcount_en, unused_fcount_clr, unused_div_reset, unused_accum_en;
+    logic        unused_power_down, unused_locked, unused_cal_error;
+    logic [3:0]  unused_ndiv;
+    logic [2:0]  unused_npi;
 
     pll_ctrl #(
         .LSB_PPB(LSB_PPB),
@@ -44,8 +49,11 @@ module pll_cosim #(
         .preset_fine,
         .preset_dlc,
         .preset_dlf,
+        .preset_start(1'b1),
+        .standby(1'b0),
+        .fcount(10'd0),
         .reg_write(1'b0),
-        .reg_address(3'd0),
+        .reg_address(4'd0),
         .reg_write_data(16'd0),
         .reg_read_data(unused_read),
         .band,
@@ -55,7 +63,16 @@ module pll_cosim #(
         .tracking,
         .servo_tracking,
         .servo_error,
-        .fine_rail
+        .fine_rail,
+        .fcount_en(unused_fcount_en),
+        .fcount_clr(unused_fcount_clr),
+        .div_reset(unused_div_reset),
+        .accum_en(unused_accum_en),
+        .power_down(unused_power_down),
+        .ndiv(unused_ndiv),
+        .npi(unused_npi),
+        .locked(unused_locked),
+        .cal_error(unused_cal_error)
     );
 
     assign outputs = {band, fine, dlc, dlf, tracking, servo_tracking, servo_error, fine_rail};

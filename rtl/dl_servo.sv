@@ -4,10 +4,13 @@
 // Tracking then moves the code against the majority of 4 late decisions, with a step that
 // starts at the acquisition step and halves at each reversal down to 1 LSB. Guard in
 // tracking means the span left (2/3, 4/3) of a period, so acquisition starts over. A code
-// that would pass either end of its range stops the servo with error set.
+// that would pass either end of its range stops the servo with error set. A first hit at a
+// fine code of MOVE_FROM or more moves once to the next coarse range and acquires there from
+// its fine 0, which leaves the code further from both rails (ranges overlap by >= 30%).
 module dl_servo #(
     parameter int ACQUIRE_STEP = 16,
-    parameter int SETTLE = 2
+    parameter int SETTLE = 2,
+    parameter int MOVE_FROM = 1024      // 1024: never move
 ) (
     input  logic       clk,
     input  logic       rst,
@@ -46,6 +49,7 @@ module dl_servo #(
     logic [2:0] late_votes;
     logic [9:0] step;
     logic       last_longer;
+    logic       moved;
 
     // a decision only counts once the code it follows has passed the synchroniser
     logic settled;
@@ -81,6 +85,7 @@ module dl_servo #(
             late_votes  <= '0;
             step        <= 10'd1;
             last_longer <= 1'b0;
+            moved       <= 1'b0;
             error       <= 1'b0;
         end else if (load) begin
             if (acquire) begin
@@ -97,6 +102,7 @@ module dl_servo #(
             late_votes  <= '0;
             step        <= 10'd1;
             last_longer <= 1'b0;
+            moved       <= 1'b0;
             error       <= 1'b0;
         end else if (!settled) begin
             wait_count <= wait_count - 1'b1;
@@ -104,7 +110,12 @@ module dl_servo #(
             case (state)
                 ACQUIRE: begin
                     wait_count <= 4'(SETTLE);
-                    if (late_now && !guard_now) begin
+                    if (late_now && !guard_now && !moved && {1'b0, fine} >= 11'(MOVE_FROM)
+                        && coarse != 2'd3) begin
+                        moved  <= 1'b1;
+                        coarse <= coarse + 1'b1;
+                        fine   <= '0;
+                    end else if (late_now && !guard_now) begin
                         state       <= TRACK;
                         step        <= 10'(ACQUIRE_STEP);
                         last_longer <= 1'b1;
@@ -123,6 +134,7 @@ module dl_servo #(
                 TRACK: begin
                     if (guard_now) begin
                         state      <= ACQUIRE;
+                        moved      <= 1'b0;
                         coarse     <= '0;
                         fine       <= '0;
                         wait_count <= 4'(SETTLE);

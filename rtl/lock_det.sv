@@ -3,9 +3,10 @@
 // sign no longer than the gear's limit, and, in gears with a window, a window of decisions ends
 // with its late and early counts close (the integral has converged). The shift down then comes
 // HOLD decisions into a run, so that the old step, reversed for a cycle, has taken back most of
-// the crossing's overshoot. A run as long as the gear's up limit steps back one gear; in the
-// last gear, tracking, that is loss of lock, as is the PI filter's integral at a rail (flag
-// lost, held until load). Gears are bit-true to LockDetect in model/gears.py.
+// the crossing's overshoot; a run beyond the limit clears the changes counted (and, in gears
+// without a window, the gear's progress). A run as long as the gear's up limit steps back one
+// gear; in the last gear, tracking, that is loss of lock, as is the PI filter's integral at a
+// rail (flag lost, held until load). Gears are bit-true to LockDetect in model/gears.py.
 module lock_det #(
     parameter int HOLD = 2
 ) (
@@ -100,6 +101,14 @@ module lock_det #(
                 settled <= 1'b0;
             end else if (tracking_gear) begin
                 run <= run_next;
+            end else if (fail && window != 6'd0 && !window_end) begin
+                // a window runs on through a long run, which only clears the changes: under
+                // detector noise a window free of runs over the limit is rare, and gear 3 waited
+                // microseconds for one
+                run     <= run_next;
+                changes <= '0;
+                count   <= count_next;
+                balance <= balance_next;
             end else if (fail) begin
                 run     <= run_next;
                 changes <= '0;

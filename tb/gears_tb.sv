@@ -19,7 +19,7 @@ module gears_tb;
     logic [1:0]  preset_dlc = 2'd0;
     logic [9:0]  preset_dlf = 10'd560;
     logic        reg_write = 1'b0;
-    logic [2:0]  reg_address = '0;
+    logic [3:0]  reg_address = '0;
     logic [15:0] reg_write_data = '0;
     logic [15:0] reg_read_data;
     logic [5:0]  band;
@@ -27,6 +27,11 @@ module gears_tb;
     logic [1:0]  dlc;
     logic [9:0]  dlf;
     logic        tracking, servo_tracking, servo_error, fine_rail;
+    logic        preset_start = 1'b1, standby = 1'b0;
+    logic [9:0]  fcount = '0;
+    logic        fcount_en, fcount_clr, div_reset, accum_en, power_down, locked, cal_error;
+    logic [3:0]  ndiv;
+    logic [2:0]  npi;
 
     pll_ctrl #(.LSB_PPB(37400)) dut (.*);
 
@@ -107,11 +112,11 @@ module gears_tb;
 
     initial begin
         // the model's cases, bit for bit
-        expect_case(-60.0, -3.0, 25, 5, 85);
-        expect_case(-60.0, 0.0, 14, 5, 98);
-        expect_case(-60.0, 3.0, 22, 6, 111);
-        expect_case(1333.0, 67.0, 116, 107, 218);
-        expect_case(-1333.0, -67.0, 116, 107, 189);
+        expect_case(-60.0, -3.0, 25, 5, 78);
+        expect_case(-60.0, 0.0, 14, 5, 127);
+        expect_case(-60.0, 3.0, 22, 6, 103);
+        expect_case(1333.0, 67.0, 116, 107, 182);
+        expect_case(-1333.0, -67.0, 116, 107, 180);
         expect_case(672.0, -34.0, 81, 61, 131);
 
         // the transistor bench's start: 60 ps early, drift within 3 ps a cycle, three cycles of

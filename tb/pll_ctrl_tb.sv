@@ -10,7 +10,7 @@ module pll_ctrl_tb;
     logic [1:0]  preset_dlc = 2'd0;
     logic [9:0]  preset_dlf = 10'd561;
     logic        reg_write = 1'b0;
-    logic [2:0]  reg_address = '0;
+    logic [3:0]  reg_address = '0;
     logic [15:0] reg_write_data = '0;
     logic [15:0] reg_read_data;
     logic [5:0]  band;
@@ -18,6 +18,11 @@ module pll_ctrl_tb;
     logic [1:0]  dlc;
     logic [9:0]  dlf;
     logic        tracking, servo_tracking, servo_error, fine_rail;
+    logic        preset_start = 1'b1, standby = 1'b0;
+    logic [9:0]  fcount = '0;
+    logic        fcount_en, fcount_clr, div_reset, accum_en, power_down, locked, cal_error;
+    logic [3:0]  ndiv;
+    logic [2:0]  npi;
 
     // 37.4 ppm of f a fine LSB: the gears of model/gears.py
     pll_ctrl #(.LSB_PPB(37400)) dut (.*);
@@ -68,24 +73,24 @@ module pll_ctrl_tb;
         // registers: reset values of the gears, write and read back
         for (int g = 0; g < 5; g++) begin
             @(negedge clk);
-            reg_address = 3'(g);
+            reg_address = 4'(g);
             #1 check(reg_read_data == GAINS[g], $sformatf("gear %0d gains reset to %h, read %h", g, GAINS[g], reg_read_data));
         end
         @(negedge clk);
-        reg_address = 3'd4;
+        reg_address = 4'd4;
         reg_write_data = 16'h6009;
         reg_write = 1'b1;
         @(negedge clk);
         reg_write = 1'b0;
         check(reg_read_data == 16'h6009, $sformatf("gear 4 written 6009, reads %h", reg_read_data));
-        reg_address = 3'd7;
+        reg_address = 4'd7;
         #1 check(reg_read_data == 16'd0, $sformatf("first gear resets to 0, reads %0d", reg_read_data));
         reg_write_data = 16'd7;
         reg_write = 1'b1;
         @(negedge clk);
         reg_write = 1'b0;
         check(reg_read_data == 16'd4, $sformatf("first gear written 7 holds the last gear 4, reads %0d", reg_read_data));
-        reg_address = 3'd6;
+        reg_address = 4'd6;
         #1 check(reg_read_data[0] == tracking && reg_read_data[1] == servo_tracking
                  && reg_read_data[7:5] == dut.gear, "status reads the gear and the servo state");
 
