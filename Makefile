@@ -57,3 +57,39 @@ test: unit logic-tb signoff
 
 clean:
 	rm -rf $(BUILD)
+
+# dl_servo alone through d_cosim, for the taps bench (benches/taps.py)
+.PHONY: taps-model
+all: taps-model
+taps-model: $(BUILD)/model/servo/servo_cosim.so
+
+$(BUILD)/model/servo/servo_cosim.so: model/servo_cosim.v rtl/dl_servo.sv
+	rm -rf $(BUILD)/model/servo
+	mkdir -p $(BUILD)/model/servo
+	cd $(BUILD)/model/servo && ngspice -b vlnggen -- -j 2 --top-module servo_cosim \
+		$(abspath model/servo_cosim.v rtl/dl_servo.sv) > vlnggen.log 2>&1
+	test -f $@ || { tail -20 $(BUILD)/model/servo/vlnggen.log; exit 1; }
+
+# the logic of the hold bench (benches/hold.py): started in gear 1, as where the codes and the
+# phase are known to be close, so that a phase step's correction shows within ten cycles
+.PHONY: hold-model
+all: hold-model
+hold-model: $(BUILD)/model/hold/pll_cosim.so
+
+$(BUILD)/model/hold/pll_cosim.so: model/pll_cosim.v $(RTL)
+	rm -rf $(BUILD)/model/hold
+	mkdir -p $(BUILD)/model/hold
+	cd $(BUILD)/model/hold && ngspice -b vlnggen -- -j 2 --top-module pll_cosim -GLSB_PPB=37400 -GFIRST_GEAR=1 \
+		$(abspath model/pll_cosim.v $(RTL)) > vlnggen.log 2>&1
+	test -f $@ || { tail -20 $(BUILD)/model/hold/vlnggen.log; exit 1; }
+
+# Long runs outside CI, one core a corner; README keeps their last results, failures too
+.PHONY: divider taps loop-corners
+divider: all
+	$(SIGNOFF) sim benches/long.toml divider --corner tt,slow,fast -j 3 --out $(BUILD)/long/divider
+
+taps: all
+	$(SIGNOFF) sim benches/long.toml taps --corner tt,slow,fast -j 3 --out $(BUILD)/long/taps
+
+loop-corners: all
+	$(SIGNOFF) sim signoff/kilocoreclock.toml loop --corner slow,fast -j 2 --out $(BUILD)/long/loop

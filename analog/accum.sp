@@ -1,4 +1,7 @@
 * TSPC flip-flop on the falling clock edge; its output is the complement of d
+* 1 um nmos against 2 um pmos, 0.5 um where a node only precharges: the flop has a whole
+* divider cycle to settle and runs once per cycle, so speed is not the limit; the pmos are twice
+* the nmos for near equal edges.
 * The accumulator's clock is a pulse that ends at the counter clock edge one period before div,
 * so this edge sets the new target at a fixed, short delay after a mux edge.
 .subckt accum_ff vddl vss ck d x o
@@ -19,6 +22,7 @@ xcw5 v vss cparasitic c=1f
 .ends accum_ff
 
 * transmission-gate selector: out = s ? a : b
+* Minimum widths: the sum has a whole divider cycle to settle.
 .subckt accum_sel vddl vss s sb a b out
 xm1 out s a vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xm2 out sb a vddl sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -26,8 +30,11 @@ xm3 out sb b vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=
 xm4 out s b vddl sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends accum_sel
 
-* 3-bit phase accumulator: tsel += Npi mod 8 at the falling edge of clk, cout the carry
-.subckt accum vddl vss clk rst npi0 npi1 npi2 tsel0 tsel1 tsel2 cout
+* 3-bit phase accumulator: tsel += Npi mod 8 at the falling edge of clk; bwd = (Npi >= 5)
+* The mux walks the short way round its ring: forward Npi taps, or back 8 - Npi taps while bwd
+* is high. A forward walk crosses t7 to t0 exactly when the sum carries, and a backward one crosses
+* t0 to t7 exactly when it does not, so the count is Ndiv + bwd every cycle and needs no carry.
+.subckt accum vddl vss clk rst npi0 npi1 npi2 tsel0 tsel1 tsel2 bwd
 
 * complements
 * The sum has a whole divider cycle to settle, so pass gates in series are fast enough.
@@ -53,24 +60,25 @@ xs2 vddl vss c1 c1b p1 p1b d1 accum_sel
 xs3 vddl vss p1 p1b c1 tsel1 c2 accum_sel
 xi8 c2b c2 vddl vss sg13g2_inv_1
 
-* bit 2 and the carry out
+* bit 2
 xs4 vddl vss npi2 n2b t2b tsel2 p2 accum_sel
 xi9 p2b p2 vddl vss sg13g2_inv_1
 xs5 vddl vss c2 c2b p2 p2b d2 accum_sel
-xs6 vddl vss p2 p2b c2b t2b d3 accum_sel
 
-* target and carry registers
+* target register
 xf0 vddl vss clk d0 x0 tsel0 accum_ff
 xf1 vddl vss clk d1 x1 tsel1 accum_ff
 xf2 vddl vss clk d2 x2 tsel2 accum_ff
-xf3 vddl vss clk d3 x3 cout accum_ff
+
+* direction, static while a ratio holds: bwd = npi2 and (npi1 or npi0)
+xd1 bwdb npi1 npi0 npi2 vddl vss sg13g2_o21ai_1
+xd2 bwd bwdb vddl vss sg13g2_inv_1
 
 * reset: with clk low the second node follows the first, so pulling the first low clears the output
 * The first node's pull-up fights rst only while it is held; 2 um wins at every corner.
 xr0 x0 rst vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xr1 x1 rst vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xr2 x2 rst vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xr3 x3 rst vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * wire loads
 xcw1 clk vss cparasitic c=5f
@@ -87,7 +95,7 @@ xcw11 t2b vss cparasitic c=1f
 xcw12 d0 vss cparasitic c=1f
 xcw13 d1 vss cparasitic c=1f
 xcw14 d2 vss cparasitic c=1f
-xcw15 d3 vss cparasitic c=1f
+xcw15 bwdb vss cparasitic c=1f
 xcw16 c1 vss cparasitic c=1f
 xcw17 c1b vss cparasitic c=1f
 xcw18 p1 vss cparasitic c=1f
@@ -99,9 +107,8 @@ xcw23 p2b vss cparasitic c=1f
 xcw24 x0 vss cparasitic c=1f
 xcw25 x1 vss cparasitic c=1f
 xcw26 x2 vss cparasitic c=1f
-xcw27 x3 vss cparasitic c=1f
 xcw28 tsel0 vss cparasitic c=10f
 xcw29 tsel1 vss cparasitic c=10f
 xcw30 tsel2 vss cparasitic c=10f
-xcw31 cout vss cparasitic c=5f
+xcw31 bwd vss cparasitic c=5f
 .ends accum

@@ -1,8 +1,13 @@
 * TSPC flip-flop on the rising clock edge; its output is the complement of d
+* Two pmos in series in the first stage at 1 um against one 0.5 um nmos: near equal edges on x.
+* The two nmos in series of each later stage are 1.5 to 2 um so that the stack pulls as fast as
+* the single pmos; the output pmos is 4 um (two fingers) because qb drives the next state's gates
+* and the wire, at 1.5 GHz and 250 ps pulses at slow.
 .subckt counter_ff vddl vss ck d qb
 xm1 u d vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm2 x ck u vddl sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm3 x d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* precharge of y, 1 um: y has a whole half period to rise
 xm4 y ck vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm5 y x z vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm6 z ck vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -17,6 +22,7 @@ xcw5 v vss cparasitic c=1f
 .ends counter_ff
 
 * transmission-gate selector for a static code bit: out = s ? a : b
+* Minimum widths: s is a static code or a registered borrow, settled a period ahead.
 .subckt counter_sel vddl vss s sb a b out
 xm1 out s a vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xm2 out sb a vddl sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -26,11 +32,11 @@ xm4 out s b vddl sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=
 
 .subckt counter vddl vss clk rst n0 n1 n2 n3 cin div adv
 
-* clock buffer
+* clock buffer: a small first stage on the c2c output, then an inv_4 for the ten flops' clock pins
 xck1 ckb clk vddl vss sg13g2_inv_1
 xck2 ck ckb vddl vss sg13g2_inv_4
 
-* count register, down from Ndiv to 1, or to 0 when the carry asks for one more count
+* count register, down from Ndiv to 1, or to 0 when cin asks for one more count (a backward walk)
 * Each flop takes the complement of its next state, so its output is the state itself.
 xf0 vddl vss ck d0b q0 counter_ff
 xf1 vddl vss ck d1b q1 counter_ff
@@ -65,7 +71,7 @@ xl2 d2b ld n2 ldb m2 vddl vss sg13g2_a22oi_1
 xl3 d3b ld n3 ldb m3 vddl vss sg13g2_a22oi_1
 
 * pre-terminal state, one period ahead of the terminal one
-* It is the state before 1 without a carry (q = 2), before 0 with one (q = 1); the flop that
+* It is the state before 1 without cin (q = 2), before 0 with it (q = 1); the flop that
 * holds it is high for the period two ahead of div. Reset needs no gate here:
 * it reloads Ndiv every period, which is never 2 or 3.
 xci cinb cin vddl vss sg13g2_inv_1
@@ -106,6 +112,8 @@ xfd vddl vss ck dd divb counter_ff
 * one period before div: the accumulator's new target then reaches the mux a fixed short delay
 * after a mux edge, inside the period before the walk, at every corner and frequency. The flop
 * gives preb straight, so that it settles within the high half of clk even at slow.
+* inv_2 for div: the detector's input and 20 fF of wire; nor2_2 for adv: the accumulator's
+* three flops and their wire
 xo1 div divb vddl vss sg13g2_inv_2
 xo3 adv clk preb vddl vss sg13g2_nor2_2
 

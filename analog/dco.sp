@@ -5,8 +5,19 @@
 * reference, 100 uA in eight 4 um fingers at 1 um
 * Every tail is built of the same finger, so the ratios hold across corners. Every HBT runs
 * with selft=0: the VBIC thermal node turns NaN in the operating point of this ring.
-xmib ib ib vss vss sg13_hv_nmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
-xmpd ib pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmib ib ie vss vss sg13_hv_nmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+* follower onto the mirror gates
+* The tails' gates put about 20 pF on ig. Hung on the reference's own 100 uA they settled with
+* 35 ns and the DCO fell 1250 ppm between 70 and 200 ns after the supply ramp. The follower,
+* biased by a 200 uA copy of the reference, charges them at once. The 115 ohm keeps the line's
+* capacitance out of the reference's loop, which rang with the follower driving it directly;
+* the line then follows ie with about 3 ns. ib sits a vbe higher, 1.6 to 1.7 V.
+xqig vcc ib ie vss npn13G2 Nx=1 selft=0
+xmig ie ie vss vss sg13_hv_nmos w=64u l=1u ng=16 as=13.6p ad=12.16p ps=79.4u pd=70.1u
+xrig ie ig vss rppd w=4u l=1.5u b=0
+* power-down: both lines to vss; hv, since ib now stands above the 1.2 V devices' limit
+xmpd ib pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpg ig pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ring stages
 * Each stage sums three pairs on 373 ohm loads: the main pair from the stage before, a latch
@@ -14,6 +25,11 @@ xmpd ib pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 * 438 uA side current from the latch to the feed-forward pair raises the frequency 4.5 times
 * at 2.2 to 2.5 % a band; a resistor-loaded pair alone barely tunes with its current. The
 * main pair keeps 363 uA so that band 0 still oscillates at -40 C. Stage 0 crosses over.
+
+* Sizes of every stage: loads of 373 ohm, so the stage's 0.81 mA gives about 300 mV; 100 fF
+* across them sets the stage delay and with it the top of the range (4.6 GHz at tt); tails in
+* units of 12.5 uA, the reference's finger: main 29 (363 uA), band 35 (438 uA), fine one unit,
+* whose full swing spans about 1.6 band steps (37 % overlap at tt).
 
 * stage 0
 xrl0p vcc r0p vss rppd w=2u l=2.6u b=0
@@ -25,13 +41,13 @@ xql0p r0n r0p el0 vss npn13G2 Nx=1 selft=0
 xql0n r0p r0n el0 vss npn13G2 Nx=1 selft=0
 xqf0p r0n r1n ef0 vss npn13G2 Nx=1 selft=0
 xqf0n r0p r1p ef0 vss npn13G2 Nx=1 selft=0
-xmm0 em0 ib vss vss sg13_hv_nmos w=116u l=1u ng=29 as=22.64p ad=22.64p ps=131.3u pd=131.3u
+xmm0 em0 ig vss vss sg13_hv_nmos w=116u l=1u ng=29 as=22.64p ad=22.64p ps=131.3u pd=131.3u
 xqb0f ef0 banddown eb0 vss npn13G2 Nx=4 selft=0
 xqb0l el0 bandup eb0 vss npn13G2 Nx=4 selft=0
-xmb0 eb0 ib vss vss sg13_hv_nmos w=140u l=1u ng=35 as=27.2p ad=27.2p ps=157.6u pd=157.6u
+xmb0 eb0 ig vss vss sg13_hv_nmos w=140u l=1u ng=35 as=27.2p ad=27.2p ps=157.6u pd=157.6u
 xqt0f ef0 finedown et0 vss npn13G2 Nx=1 selft=0
 xqt0l el0 fineup et0 vss npn13G2 Nx=1 selft=0
-xmt0 et0 ib vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmt0 et0 ig vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * stage 1
 xrl1p vcc r1p vss rppd w=2u l=2.6u b=0
@@ -43,13 +59,13 @@ xql1p r1n r1p el1 vss npn13G2 Nx=1 selft=0
 xql1n r1p r1n el1 vss npn13G2 Nx=1 selft=0
 xqf1p r1n r2n ef1 vss npn13G2 Nx=1 selft=0
 xqf1n r1p r2p ef1 vss npn13G2 Nx=1 selft=0
-xmm1 em1 ib vss vss sg13_hv_nmos w=116u l=1u ng=29 as=22.64p ad=22.64p ps=131.3u pd=131.3u
+xmm1 em1 ig vss vss sg13_hv_nmos w=116u l=1u ng=29 as=22.64p ad=22.64p ps=131.3u pd=131.3u
 xqb1f ef1 banddown eb1 vss npn13G2 Nx=4 selft=0
 xqb1l el1 bandup eb1 vss npn13G2 Nx=4 selft=0
-xmb1 eb1 ib vss vss sg13_hv_nmos w=140u l=1u ng=35 as=27.2p ad=27.2p ps=157.6u pd=157.6u
+xmb1 eb1 ig vss vss sg13_hv_nmos w=140u l=1u ng=35 as=27.2p ad=27.2p ps=157.6u pd=157.6u
 xqt1f ef1 finedown et1 vss npn13G2 Nx=1 selft=0
 xqt1l el1 fineup et1 vss npn13G2 Nx=1 selft=0
-xmt1 et1 ib vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmt1 et1 ig vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * stage 2
 xrl2p vcc r2p vss rppd w=2u l=2.6u b=0
@@ -61,15 +77,16 @@ xql2p r2n r2p el2 vss npn13G2 Nx=1 selft=0
 xql2n r2p r2n el2 vss npn13G2 Nx=1 selft=0
 xqf2p r2n r0p ef2 vss npn13G2 Nx=1 selft=0
 xqf2n r2p r0n ef2 vss npn13G2 Nx=1 selft=0
-xmm2 em2 ib vss vss sg13_hv_nmos w=116u l=1u ng=29 as=22.64p ad=22.64p ps=131.3u pd=131.3u
+xmm2 em2 ig vss vss sg13_hv_nmos w=116u l=1u ng=29 as=22.64p ad=22.64p ps=131.3u pd=131.3u
 xqb2f ef2 banddown eb2 vss npn13G2 Nx=4 selft=0
 xqb2l el2 bandup eb2 vss npn13G2 Nx=4 selft=0
-xmb2 eb2 ib vss vss sg13_hv_nmos w=140u l=1u ng=35 as=27.2p ad=27.2p ps=157.6u pd=157.6u
+xmb2 eb2 ig vss vss sg13_hv_nmos w=140u l=1u ng=35 as=27.2p ad=27.2p ps=157.6u pd=157.6u
 xqt2f ef2 finedown et2 vss npn13G2 Nx=1 selft=0
 xqt2l el2 fineup et2 vss npn13G2 Nx=1 selft=0
-xmt2 et2 ib vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmt2 et2 ig vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * steering control
+* The control diodes are single HBTs: a pair copies the ratio of their currents, whatever its size.
 * Each steering pair copies the current ratio of its two control diodes, so a code that adds
 * current to an up line moves side current from latch to feed-forward in all three stages.
 * The band pairs are Nx=4: at Nx=1 their emitter drop bent the band steps by a third.
@@ -88,39 +105,39 @@ xcfd finedown vss cap_cmim w=11.55u l=11.55u
 * complementary 1.2 V edges: an hv nmos with its high threshold would not steer from a 1.2 V
 * code, and a fixed reference on one side moves the emitters and slows a band step to 2 ns.
 * Dummies, as in the fine dac, keep the edges off the lines.
-xmbu bandup ib vss vss sg13_hv_nmos w=1.08u l=2u ng=1 m=2 as=0.3672p ad=0.3672p ps=2.84u pd=2.84u
-xmbd banddown ib vss vss sg13_hv_nmos w=1.08u l=2u ng=1 m=40 as=0.3672p ad=0.3672p ps=2.84u pd=2.84u
-xmbs0 bx0 ib vss vss sg13_hv_nmos w=1.08u l=2u ng=1 as=0.3672p ad=0.3672p ps=2.84u pd=2.84u
+xmbu bandup ig vss vss sg13_hv_nmos w=1.08u l=2u ng=1 m=2 as=0.3672p ad=0.3672p ps=2.84u pd=2.84u
+xmbd banddown ig vss vss sg13_hv_nmos w=1.08u l=2u ng=1 m=40 as=0.3672p ad=0.3672p ps=2.84u pd=2.84u
+xmbs0 bx0 ig vss vss sg13_hv_nmos w=1.08u l=2u ng=1 as=0.3672p ad=0.3672p ps=2.84u pd=2.84u
 xbi0n bandn0 band0 vddl vss sg13g2_inv_1
 xqbs0u bandup band0 bx0 vss npn13G2 Nx=1 selft=0
 xqbs0d banddown bandn0 bx0 vss npn13G2 Nx=1 selft=0
 xqbg0u bandup bandn0 bandn0 vss npn13G2 Nx=1 selft=0
 xqbg0d banddown band0 band0 vss npn13G2 Nx=1 selft=0
-xmbs1 bx1 ib vss vss sg13_hv_nmos w=1.08u l=2u ng=1 m=2 as=0.3672p ad=0.3672p ps=2.84u pd=2.84u
+xmbs1 bx1 ig vss vss sg13_hv_nmos w=1.08u l=2u ng=1 m=2 as=0.3672p ad=0.3672p ps=2.84u pd=2.84u
 xbi1n bandn1 band1 vddl vss sg13g2_inv_1
 xqbs1u bandup band1 bx1 vss npn13G2 Nx=1 selft=0
 xqbs1d banddown bandn1 bx1 vss npn13G2 Nx=1 selft=0
 xqbg1u bandup bandn1 bandn1 vss npn13G2 Nx=1 selft=0
 xqbg1d banddown band1 band1 vss npn13G2 Nx=1 selft=0
-xmbs2 bx2 ib vss vss sg13_hv_nmos w=1.08u l=2u ng=1 m=4 as=0.3672p ad=0.3672p ps=2.84u pd=2.84u
+xmbs2 bx2 ig vss vss sg13_hv_nmos w=1.08u l=2u ng=1 m=4 as=0.3672p ad=0.3672p ps=2.84u pd=2.84u
 xbi2n bandn2 band2 vddl vss sg13g2_inv_1
 xqbs2u bandup band2 bx2 vss npn13G2 Nx=1 selft=0
 xqbs2d banddown bandn2 bx2 vss npn13G2 Nx=1 selft=0
 xqbg2u bandup bandn2 bandn2 vss npn13G2 Nx=1 selft=0
 xqbg2d banddown band2 band2 vss npn13G2 Nx=1 selft=0
-xmbs3 bx3 ib vss vss sg13_hv_nmos w=1.08u l=2u ng=1 m=8 as=0.3672p ad=0.3672p ps=2.84u pd=2.84u
+xmbs3 bx3 ig vss vss sg13_hv_nmos w=1.08u l=2u ng=1 m=8 as=0.3672p ad=0.3672p ps=2.84u pd=2.84u
 xbi3n bandn3 band3 vddl vss sg13g2_inv_1
 xqbs3u bandup band3 bx3 vss npn13G2 Nx=1 selft=0
 xqbs3d banddown bandn3 bx3 vss npn13G2 Nx=1 selft=0
 xqbg3u bandup bandn3 bandn3 vss npn13G2 Nx=1 selft=0
 xqbg3d banddown band3 band3 vss npn13G2 Nx=1 selft=0
-xmbs4 bx4 ib vss vss sg13_hv_nmos w=1.08u l=2u ng=1 m=16 as=0.3672p ad=0.3672p ps=2.84u pd=2.84u
+xmbs4 bx4 ig vss vss sg13_hv_nmos w=1.08u l=2u ng=1 m=16 as=0.3672p ad=0.3672p ps=2.84u pd=2.84u
 xbi4n bandn4 band4 vddl vss sg13g2_inv_1
 xqbs4u bandup band4 bx4 vss npn13G2 Nx=1 selft=0
 xqbs4d banddown bandn4 bx4 vss npn13G2 Nx=1 selft=0
 xqbg4u bandup bandn4 bandn4 vss npn13G2 Nx=1 selft=0
 xqbg4d banddown band4 band4 vss npn13G2 Nx=1 selft=0
-xmbs5 bx5 ib vss vss sg13_hv_nmos w=1.08u l=2u ng=1 m=32 as=0.3672p ad=0.3672p ps=2.84u pd=2.84u
+xmbs5 bx5 ig vss vss sg13_hv_nmos w=1.08u l=2u ng=1 m=32 as=0.3672p ad=0.3672p ps=2.84u pd=2.84u
 xbi5n bandn5 band5 vddl vss sg13g2_inv_1
 xqbs5u bandup band5 bx5 vss npn13G2 Nx=1 selft=0
 xqbs5d banddown bandn5 bx5 vss npn13G2 Nx=1 selft=0
@@ -135,51 +152,51 @@ xqbg5d banddown band5 band5 vss npn13G2 Nx=1 selft=0
 * bit 6, driven from their own inverters, and the units are 12 um long: every carry still
 * steps at least 0.75 LSB. A dummy of each switch on the other line, base tied to emitter,
 * returns the collector-base charge of every code edge.
-xmfu fineup ib vss vss sg13_hv_nmos w=0.15u l=12u ng=1 m=460 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmfd finedown ib vss vss sg13_hv_nmos w=0.15u l=12u ng=1 m=460 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmfs0 fx0 ib vss vss sg13_hv_nmos w=0.15u l=12u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmfu fineup ig vss vss sg13_hv_nmos w=0.15u l=12u ng=1 m=460 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmfd finedown ig vss vss sg13_hv_nmos w=0.15u l=12u ng=1 m=460 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmfs0 fx0 ig vss vss sg13_hv_nmos w=0.15u l=12u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xfi0n finen0 fine0 vddl vss sg13g2_inv_1
 xqfs0u fineup fine0 fx0 vss npn13G2 Nx=1 selft=0
 xqfs0d finedown finen0 fx0 vss npn13G2 Nx=1 selft=0
 xqfg0u fineup finen0 finen0 vss npn13G2 Nx=1 selft=0
 xqfg0d finedown fine0 fine0 vss npn13G2 Nx=1 selft=0
-xmfs1 fx1 ib vss vss sg13_hv_nmos w=0.15u l=12u ng=1 m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmfs1 fx1 ig vss vss sg13_hv_nmos w=0.15u l=12u ng=1 m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xfi1n finen1 fine1 vddl vss sg13g2_inv_1
 xqfs1u fineup fine1 fx1 vss npn13G2 Nx=1 selft=0
 xqfs1d finedown finen1 fx1 vss npn13G2 Nx=1 selft=0
 xqfg1u fineup finen1 finen1 vss npn13G2 Nx=1 selft=0
 xqfg1d finedown fine1 fine1 vss npn13G2 Nx=1 selft=0
-xmfs2 fx2 ib vss vss sg13_hv_nmos w=0.15u l=12u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmfs2 fx2 ig vss vss sg13_hv_nmos w=0.15u l=12u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xfi2n finen2 fine2 vddl vss sg13g2_inv_1
 xqfs2u fineup fine2 fx2 vss npn13G2 Nx=1 selft=0
 xqfs2d finedown finen2 fx2 vss npn13G2 Nx=1 selft=0
 xqfg2u fineup finen2 finen2 vss npn13G2 Nx=1 selft=0
 xqfg2d finedown fine2 fine2 vss npn13G2 Nx=1 selft=0
-xmfs3 fx3 ib vss vss sg13_hv_nmos w=0.15u l=12u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmfs3 fx3 ig vss vss sg13_hv_nmos w=0.15u l=12u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xfi3n finen3 fine3 vddl vss sg13g2_inv_1
 xqfs3u fineup fine3 fx3 vss npn13G2 Nx=1 selft=0
 xqfs3d finedown finen3 fx3 vss npn13G2 Nx=1 selft=0
 xqfg3u fineup finen3 finen3 vss npn13G2 Nx=1 selft=0
 xqfg3d finedown fine3 fine3 vss npn13G2 Nx=1 selft=0
-xmfs4 fx4 ib vss vss sg13_hv_nmos w=0.15u l=12u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmfs4 fx4 ig vss vss sg13_hv_nmos w=0.15u l=12u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xfi4n finen4 fine4 vddl vss sg13g2_inv_1
 xqfs4u fineup fine4 fx4 vss npn13G2 Nx=1 selft=0
 xqfs4d finedown finen4 fx4 vss npn13G2 Nx=1 selft=0
 xqfg4u fineup finen4 finen4 vss npn13G2 Nx=1 selft=0
 xqfg4d finedown fine4 fine4 vss npn13G2 Nx=1 selft=0
-xmfs5 fx5 ib vss vss sg13_hv_nmos w=0.15u l=12u ng=1 m=32 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmfs5 fx5 ig vss vss sg13_hv_nmos w=0.15u l=12u ng=1 m=32 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xfi5n finen5 fine5 vddl vss sg13g2_inv_1
 xqfs5u fineup fine5 fx5 vss npn13G2 Nx=1 selft=0
 xqfs5d finedown finen5 fx5 vss npn13G2 Nx=1 selft=0
 xqfg5u fineup finen5 finen5 vss npn13G2 Nx=1 selft=0
 xqfg5d finedown fine5 fine5 vss npn13G2 Nx=1 selft=0
-xmfs6 fx6 ib vss vss sg13_hv_nmos w=0.15u l=12u ng=1 m=64 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmfs6 fx6 ig vss vss sg13_hv_nmos w=0.15u l=12u ng=1 m=64 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xfi6n finen6 fine6 vddl vss sg13g2_inv_1
 xqfs6u fineup fine6 fx6 vss npn13G2 Nx=1 selft=0
 xqfs6d finedown finen6 fx6 vss npn13G2 Nx=1 selft=0
 xqfg6u fineup finen6 finen6 vss npn13G2 Nx=1 selft=0
 xqfg6d finedown fine6 fine6 vss npn13G2 Nx=1 selft=0
-xmfs7 fx7 ib vss vss sg13_hv_nmos w=0.15u l=12u ng=1 m=128 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmfs7 fx7 ig vss vss sg13_hv_nmos w=0.15u l=12u ng=1 m=128 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xfi7h fineh7 fine7 vddl vss sg13g2_inv_1
 xfi7p finep7 fineh7 vddl vss sg13g2_inv_2
 xfi7n finen7 finep7 vddl vss sg13g2_inv_2
@@ -187,7 +204,7 @@ xqfs7u fineup finep7 fx7 vss npn13G2 Nx=2 selft=0
 xqfs7d finedown finen7 fx7 vss npn13G2 Nx=2 selft=0
 xqfg7u fineup finen7 finen7 vss npn13G2 Nx=2 selft=0
 xqfg7d finedown finep7 finep7 vss npn13G2 Nx=2 selft=0
-xmfs8 fx8 ib vss vss sg13_hv_nmos w=0.15u l=12u ng=1 m=256 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmfs8 fx8 ig vss vss sg13_hv_nmos w=0.15u l=12u ng=1 m=256 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xfi8h fineh8 fine8 vddl vss sg13g2_inv_1
 xfi8p finep8 fineh8 vddl vss sg13g2_inv_4
 xfi8n finen8 finep8 vddl vss sg13g2_inv_4
@@ -195,7 +212,7 @@ xqfs8u fineup finep8 fx8 vss npn13G2 Nx=4 selft=0
 xqfs8d finedown finen8 fx8 vss npn13G2 Nx=4 selft=0
 xqfg8u fineup finen8 finen8 vss npn13G2 Nx=4 selft=0
 xqfg8d finedown finep8 finep8 vss npn13G2 Nx=4 selft=0
-xmfs9 fx9 ib vss vss sg13_hv_nmos w=0.15u l=12u ng=1 m=512 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmfs9 fx9 ig vss vss sg13_hv_nmos w=0.15u l=12u ng=1 m=512 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xfi9h fineh9 fine9 vddl vss sg13g2_inv_1
 xfi9p finep9 fineh9 vddl vss sg13g2_inv_8
 xfi9n finen9 finep9 vddl vss sg13g2_inv_8
@@ -205,21 +222,24 @@ xqfg9u fineup finen9 finen9 vss npn13G2 Nx=8 selft=0
 xqfg9d finedown finep9 finep9 vss npn13G2 Nx=8 selft=0
 
 * output buffer, two stages
-* The ring swing falls to 80 mV at the top bands; a 400 uA pre-stage restores it before the
-* 1 mA stage that sets the CML level for the output buffer and the prescaler.
+* The ring swing falls to 80 mV at the top bands; a 400 uA pre-stage (32 units, 600 ohm loads)
+* restores it before the 1 mA stage (80 units, 270 ohm: about 300 mV) that sets the CML level for
+* the output buffer and the prescaler.
 xqp1 pn r2p ep vss npn13G2 Nx=1 selft=0
 xqp2 pp r2n ep vss npn13G2 Nx=1 selft=0
 xrp1 vcc pp vss rppd w=2u l=4.346u b=0
 xrp2 vcc pn vss rppd w=2u l=4.346u b=0
-xmp ep ib vss vss sg13_hv_nmos w=128u l=1u ng=32 as=25.52p ad=24.32p ps=148.8u pd=140.2u
+xmp ep ig vss vss sg13_hv_nmos w=128u l=1u ng=32 as=25.52p ad=24.32p ps=148.8u pd=140.2u
 xqo1 outn pp eo vss npn13G2 Nx=1 selft=0
 xqo2 outp pn eo vss npn13G2 Nx=1 selft=0
 xro1 vcc outp vss rppd w=2u l=1.808u b=0
 xro2 vcc outn vss rppd w=2u l=1.808u b=0
-xmo eo ib vss vss sg13_hv_nmos w=320u l=1u ng=80 as=62p ad=60.8p ps=359u pd=350.4u
+xmo eo ig vss vss sg13_hv_nmos w=320u l=1u ng=80 as=62p ad=60.8p ps=359u pd=350.4u
 
 * wire loads
 xcw1 ib vss cparasitic c=2f
+xcw88 ig vss cparasitic c=50f
+xcw89 ie vss cparasitic c=2f
 xcw2 pd vss cparasitic c=2f
 xcw3 r0p vss cparasitic c=2f
 xcw4 r0n vss cparasitic c=2f

@@ -1,5 +1,7 @@
 * divide-by-2 stage, dynamic, toggling at each falling edge of ck
 * The output drives ck of the next stage, so each bit turns over when the one below falls.
+* Sizes as the accumulator's flop: 1 um nmos, 2 um pmos for near equal edges, 0.5 um for the
+* precharge; only the first stage runs at the mux rate (1.5 GHz), the others at half the one before.
 .subckt fcount_bit vddl vss ck x o
 xm1 u o vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm2 x ck u vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

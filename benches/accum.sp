@@ -1,4 +1,4 @@
-accum bench: eight advance pulses at Npi 3 and 5, the sum and carry read back after each
+accum bench: eight advance pulses at Npi 3 and 5, the sum and the direction read back after each
 .options rshunt=1e12
 .param np=3
 vddl vddl 0 {vddl}
@@ -17,13 +17,13 @@ xbp0 npi0 rp0 vddl 0 sg13g2_buf_1
 xbp1 npi1 rp1 vddl 0 sg13g2_buf_1
 xbp2 npi2 rp2 vddl 0 sg13g2_buf_1
 
-xdut vddl 0 adv rst npi0 npi1 npi2 tsel0 tsel1 tsel2 cout accum
+xdut vddl 0 adv rst npi0 npi1 npi2 tsel0 tsel1 tsel2 bwd accum
 
 * loads: the real next blocks' input pins are two small gates each; wire and pin as capacitance
 xcw1 tsel0 0 cparasitic c=5f
 xcw2 tsel1 0 cparasitic c=5f
 xcw3 tsel2 0 cparasitic c=5f
-xcw4 cout 0 cparasitic c=5f
+xcw4 bwd 0 cparasitic c=5f
 
 .control
 set num_threads=1
@@ -36,15 +36,15 @@ foreach n 3 5
   let k = 0
   while k < 8
     let target = target + $n
-    let carry = floor(target/8)
-    let target = target - 8*carry
+    let target = target - 8*floor(target/8)
+    let back = ($n ge 5)
     let at = 8n + k*10n
     meas tran s0 find v(tsel0) at=$&at
     meas tran s1 find v(tsel1) at=$&at
     meas tran s2 find v(tsel2) at=$&at
-    meas tran c find v(cout) at=$&at
+    meas tran d find v(bwd) at=$&at
     let got = (s0 gt 0.6) + 2*(s1 gt 0.6) + 4*(s2 gt 0.6)
-    let errors = errors + (got ne target) + ((c gt 0.6) ne carry)
+    let errors = errors + (got ne target) + ((d gt 0.6) ne back)
     let k = k + 1
   end
   echo accum_errors_npi$n = $&errors

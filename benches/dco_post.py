@@ -7,6 +7,11 @@ crossings are grouped by the code they fall under, crossings in the first SETTLE
 code change (START after the ring first swings LIVE, at the start of a file) and in the last GUARD
 before the next change are left out, and each group gives the frequency of one band at one fine
 code over a whole number of periods.
+
+The settle file holds one run from the supplies ramping up from zero, with no initial condition,
+at one code near 2.975 GHz: the settle time is when the frequency, over every later stretch of
+SPAN periods, stays within TOLERANCE of its final value, which is read over the last FINAL of the
+run and must itself have stopped moving.
 """
 
 import glob
@@ -25,6 +30,14 @@ SETTLE = 0.8e-9  # DAC and amplitude settling after a band step
 GUARD = 0.15e-9  # before the next change, where the bits already move but their sum still reads old
 FINE_CODES = 1023
 TARGETS = {"2g975": 2.975e9, "1g5": 1.5e9}
+SETTLE_NAMES = ["out", "band", "fine"]
+RAMP = 2e-9         # the supplies ramp from zero in the settle run, as in every transistor deck
+TOLERANCE = 100e-6  # the DCO within 100 ppm of its final frequency
+SPAN = 16           # periods a frequency reading spans, about 5 ns at 3 GHz
+FINAL = 100e-9      # the end of the settle run (200 to 300 ns) that gives the final frequency
+STILL = 25e-6       # the two halves of FINAL may differ by this much at most
+NEAR = 0.03         # the settle code gives 2.975 GHz within 3 %
+CODE_READ = 5e-9    # the code bits have followed the supplies up by then
 
 
 def periods_frequency(rising, falling):
@@ -119,6 +132,49 @@ def summary(table):
     return result
 
 
+def settle(time, out, ramp=RAMP, tolerance=TOLERANCE, span=SPAN, final=FINAL, still=STILL):
+    """(settle time after the ramp, final frequency, drift over the final stretch) of one run.
+
+    Frequency is read over SPAN periods ending at each rising zero crossing; the settle time is
+    the end of the last such reading off the final frequency by more than tolerance, or the
+    ring's first rising crossing if none is: a conservative time, up to SPAN periods late.
+    """
+    time, out = np.asarray(time, float), np.asarray(out, float)
+    edges = measure.crossings(time, out, 0.0, True)
+    if time[-1] - final < ramp or edges.size < 2 * span + 1:
+        raise measure.MeasureError(f"{edges.size} rising crossings in {time[-1]:g} s: too short for a settle time")
+    tail = edges[edges >= time[-1] - final]
+    if tail.size < 2 * span + 1:
+        raise measure.MeasureError(f"{tail.size} rising crossings in the final {final:g} s")
+    middle = tail.size // 2
+    first = middle / (tail[middle] - tail[0])
+    second = (tail.size - 1 - middle) / (tail[-1] - tail[middle])
+    drift = second / first - 1
+    if abs(drift) > still:
+        raise measure.MeasureError(f"the frequency still moves {drift * 1e6:.1f} ppm over the final {final:g} s")
+    frequency = (tail.size - 1) / (tail[-1] - tail[0])
+    readings = span / (edges[span:] - edges[:-span])
+    off = np.nonzero(np.abs(readings / frequency - 1) > tolerance)[0]
+    settled = edges[off[-1] + span] if off.size else edges[0]
+    if settled > time[-1] - final:
+        raise measure.MeasureError("the frequency is off its final value within the final stretch")
+    return settled - ramp, frequency, drift
+
+
+def settle_figures(path, target=TARGETS["2g975"], near=NEAR):
+    """Figures of the settle run: its code, settle time, final frequency and drift."""
+    columns = measure.read_wrdata(path, SETTLE_NAMES)
+    band, fine = np.rint(columns["band"]).astype(int), np.rint(columns["fine"]).astype(int)
+    late = columns["time"] > CODE_READ
+    if np.any(band[late] != band[-1]) or np.any(fine[late] != fine[-1]):
+        raise measure.MeasureError("the settle run's code changes after the ramp")
+    settled, frequency, drift = settle(columns["time"], columns["out"])
+    if abs(frequency / target - 1) > near:
+        raise measure.MeasureError(f"the settle code runs at {frequency / 1e9:g} GHz, not near {target / 1e9:g}")
+    return {"settle_ns": settled * 1e9, "settle_ghz": frequency / 1e9, "settle_drift_ppm": drift * 1e6,
+            "settle_band": int(band[-1]), "settle_fine": int(fine[-1])}
+
+
 def figures(files):
     """Every figure of the bench, as {name: value}."""
     if not files:
@@ -145,6 +201,7 @@ def main():
     files = sorted(glob.glob(os.path.join(folder, "dco_*.txt")))
     try:
         result = figures(files)
+        result |= settle_figures(os.path.join(folder, "settle.txt"))
     except measure.MeasureError as error:
         print(f"dco_post: {error}", file=sys.stderr)
         return 1

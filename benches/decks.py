@@ -90,27 +90,6 @@ def preamble(env, title):
             f"vcc vcc 0 pwl(0 0 {RAMP:g} {{vdd}})", f"vddl vddl 0 pwl(0 0 {RAMP:g} {{vddl}})"]
 
 
-def dco_bias(env):
-    """Voltage at the DCO's bias input in operation at this corner, from the bias block alone.
-
-    The DCO's mirrors hang about 12 pF on that input, which its 100 uA would take over 100 ns to
-    charge from zero, so the decks start it there (.ic, released once the transient starts).
-    """
-    lines = preamble(env, "DCO bias input") + drivers({"pd": 0}) + [
-        "xbias vcc 0 pd ibdco ibbuf ibpre ibdl ibdet ibmux ibc2c ibpd bias",
-        "xmib ibdco ibdco 0 0 sg13_hv_nmos w=32u l=1u ng=8",
-        *[f"xmd{k} {port} {port} 0 0 sg13_hv_nmos w=10u l=1u ng=2"
-          for k, port in enumerate(("ibbuf", "ibpre", "ibdl", "ibdet", "ibmux", "ibc2c", "ibpd"))],
-    ]
-    lines = [line.replace(f"pwl(0 0 {RAMP:g} {{vdd}})", "{vdd}").replace(f"pwl(0 0 {RAMP:g} {{vddl}})", "{vddl}")
-             for line in lines]
-    log, _ = run(env, "dco_bias", lines, ["op", "print v(ibdco)"])
-    match = re.search(r"(?m)^v\(ibdco\) = ([-+0-9.eE]+)$", log)
-    if not match:
-        raise BenchError("the bias operating point gave no DCO bias voltage")
-    return float(match.group(1))
-
-
 def run(env, name, lines, control):
     """Run one deck in the bench's folder. Returns its log and the CPU seconds it took."""
     deck = env["folder"] / f"{name}.sp"
@@ -135,7 +114,7 @@ def windows(count, start, width):
 
 # ---------------------------------------------------------------- codes
 
-def dco_frequencies(env, name, points, bias, width=4.5e-9, settle=1.5e-9):
+def dco_frequencies(env, name, points, width=4.5e-9, settle=1.5e-9):
     """DCO frequency at each (band, fine), one window each in one transient.
 
     The oscillator drives its loads in the loop: the output buffer into 100 fF a side, and the
@@ -155,7 +134,6 @@ def dco_frequencies(env, name, points, bias, width=4.5e-9, settle=1.5e-9):
         "xcoutp outp 0 cap_cmim w=8.165u l=8.165u", "xcoutn outn 0 cap_cmim w=8.165u l=8.165u",
         "xprescaler vcc 0 pd ibpre dcop dcon prep pren prescaler",
         f"xdline vcc vddl 0 pd ibdl prep pren {ports('dlc')} {ports('dlf')} {TAPS} dline",
-        f".ic v(ibdco)={bias:.6g}",
     ]
     stop = reads[-1][1]
     log, seconds = run(env, name, lines, [f"tran 5p {stop:.6e} 0 5p", f"wrdata {name}.txt v(dcop)-v(dcon)"])
@@ -169,16 +147,16 @@ def window_frequencies(edges, reads, settle):
     return [measure.frequency(edges[(edges > low + settle) & (edges < high - 0.1e-9)]) for low, high in reads]
 
 
-def dco_code(env, bias, target):
+def dco_code(env, target):
     """Band and fine code for the target frequency: the band from a scan at mid fine, then fine by interpolation."""
     cpu = 0.0
     bands = list(range(4, 64, 8))
-    found, seconds = dco_frequencies(env, "dco_bands", [(band, 512) for band in bands], bias)
+    found, seconds = dco_frequencies(env, "dco_bands", [(band, 512) for band in bands])
     cpu += seconds
     band = band_for(target, bands, found)
     fines = [0, 256, 512, 768, 1023]
     for attempt in range(3):
-        found, seconds = dco_frequencies(env, f"dco_fine_{band}", [(band, fine) for fine in fines], bias)
+        found, seconds = dco_frequencies(env, f"dco_fine_{band}", [(band, fine) for fine in fines])
         cpu += seconds
         if found[0] > target and band > 0:
             band -= 1
@@ -187,6 +165,13 @@ def dco_code(env, bias, target):
         else:
             break
     fine, lsb = fine_for(target, fines, found)
+
+    # local read round the code: the fine law bends over the band, and the loop bench needs its
+    # preset within a few hundred ppm
+    local = [min(max(fine, 32), 991) + offset for offset in (-32, 0, 32)]
+    found, seconds = dco_frequencies(env, f"dco_local_{band}", [(band, code) for code in local])
+    cpu += seconds
+    fine, lsb = fine_for(target, local, found) if found[0] < target < found[-1] else (fine, lsb)
     return band, fine, lsb, cpu
 
 
@@ -255,31 +240,33 @@ def divider_chain(counter=True):
     """Prescaler, delay line, detector, phase mux and CML-to-CMOS from the clock ckp/ckn, as in the loop.
 
     With counter, the counter, accumulator and frequency counter follow, reset by rst; the
-    delay codes, hold and the ratio inputs are nodes of the same names.
+    delay codes, hold and the ratio inputs are nodes of the same names. Without, the mux's
+    direction input is driven low (a forward walk) and tsel is the caller's.
     """
     lines = [
         "xprescaler vcc 0 pd ibpre ckp ckn prep pren prescaler",
         f"xdline vcc vddl 0 pd ibdl prep pren {ports('dlc')} {ports('dlf')} {TAPS} dline",
         "xdldet vcc vddl 0 pd ibdet t0p t0n t6p t6n t8p t8n late guard dldet",
-        "xpmux vcc vddl 0 pd ibmux hold tsel0 tsel1 tsel2 " + " ".join(f"t{k}p t{k}n" for k in range(8)) + " muxp muxn pmux",
+        "xpmux vcc vddl 0 pd ibmux hold tsel0 tsel1 tsel2 bwd " + " ".join(f"t{k}p t{k}n" for k in range(8)) + " muxp muxn pmux",
         "xc2c vcc vddl 0 ibc2c muxp muxn mck c2c",
     ]
     if counter:
         lines += [
-            f"xcounter vddl 0 mck rst {ports('n')} cout div adv counter",
-            f"xaccum vddl 0 adv rst {ports('npi')} tsel0 tsel1 tsel2 cout accum",
+            f"xcounter vddl 0 mck rst {ports('n')} bwd div adv counter",
+            f"xaccum vddl 0 adv rst {ports('npi')} tsel0 tsel1 tsel2 bwd accum",
             "xfcount vddl 0 mck 0 rst fq0 fq1 fq2 fq3 fq4 fq5 fq6 fq7 fq8 fq9 fcount",
             "xcwdiv div 0 cparasitic c=20f",
         ]
+    else:
+        lines += drivers({"bwd": 0})
     return lines
 
 
-def whole_loop(env, title, inputs, codes, logic, bias=None):
+def whole_loop(env, title, inputs, codes, logic):
     """Deck of the whole IP (analog/pll.sp) with the logic through d_cosim, from the preset codes.
 
     inputs are the control levels or PWL sources of drivers(); the deck that includes this adds
-    its reference source vrefs on node refs, which a kit buffer drives into the IP. bias, where
-    given, starts the DCO's bias input at that voltage.
+    its reference source vrefs on node refs, which a kit buffer drives into the IP.
     """
     preset = " ".join(f"preset_{name}={codes[name]}" for name in ("band", "fine", "dlc", "dlf"))
     lines = preamble(env, title) + drivers(inputs) + [
@@ -293,8 +280,6 @@ def whole_loop(env, title, inputs, codes, logic, bias=None):
         f"xpll vcc vddl 0 pd ref rst hold {' '.join(CODE_PORTS)} {ports('n')} {ports('npi')} fcen fcclr"
         f" outp outn early late guard div {' '.join(f'fq{k}' for k in range(10))} pll",
     ]
-    if bias is not None:
-        lines.append(f".ic v(xpll.ibdco)={bias:.6g}")
     return lines
 
 
@@ -344,16 +329,59 @@ def delay_table(env, clock):
     return np.array(found).reshape(4, len(DELAY_FINES)), seconds
 
 
-def delay_code(env, clock):
+def delay_code(env, clock, table=None):
     """Coarse and fine delay code whose span is one prescaler period, away from both fine rails.
 
-    The fine code comes from the chosen range's three points; the servo trims what that leaves.
+    The range comes from the table; the fine code is then read again twice round the table's
+    code (64 and then 16 LSB either side), because the span is curved and the servo, one LSB at a
+    time, would take hundreds of cycles to remove what interpolation on the table alone leaves.
+    A table from delay_table() at the same clock, where given, is not read again.
     """
-    table, seconds = delay_table(env, clock)
+    seconds = 0.0
+    if table is None:
+        table, seconds = delay_table(env, clock)
     period = 2 / clock
     coarse, _ = delay_range(table, DELAY_FINES, period)
     fine, lsb = fine_for(period, DELAY_FINES, table[coarse])
+    for step in (64, 16):
+        points = refine_points(coarse, fine, step)
+        found, more = spans(env, f"spans_{clock / 1e9:.3f}_{coarse}_{step}", points, clock)
+        seconds += more
+        fine = refined_fine(points, found, period, table[coarse])
+        lsb = (found[2] - found[0]) / (points[2][1] - points[0][1])
     return coarse, fine, lsb, seconds
+
+
+def refine_points(coarse, fine, step=64):
+    """Three fine codes round the given one, inside the rails, for a local read of the span."""
+    centre = min(max(fine, step), 1023 - step)
+    return [(coarse, centre - step), (coarse, centre), (coarse, centre + step)]
+
+
+def refined_fine(points, found, period, row=None):
+    """Fine code whose span is the period, from the local read and the range's table row.
+
+    The local read and the row's points, merged in order of fine code, are interpolated
+    piecewise; outside them the nearer pair is extrapolated, and the code is held to the rails.
+    """
+    fines = [fine for _, fine in points]
+    found = np.asarray(found, float)
+    if found.size != len(fines) or np.any(np.isnan(found)) or np.any(np.diff(found) <= 0):
+        raise BenchError(f"the local spans do not rise with the fine code: {np.round(found * 1e12, 1).tolist()}")
+    merged = dict(zip(fines, found))
+    if row is not None:
+        for fine, span in zip(DELAY_FINES, np.asarray(row, float)):
+            if np.isfinite(span) and fine not in merged:
+                merged[fine] = span
+    fines = np.array(sorted(merged), float)
+    spans_ = np.array([merged[fine] for fine in sorted(merged)])
+    if np.any(np.diff(spans_) <= 0):
+        fines, spans_ = np.array([fine for _, fine in points], float), found
+    index = int(np.clip(np.searchsorted(spans_, period), 1, spans_.size - 1))
+    pair = slice(index - 1, index + 1)
+    slope = (spans_[pair][1] - spans_[pair][0]) / (fines[pair][1] - fines[pair][0])
+    fine = fines[pair][0] + (period - spans_[pair][0]) / slope
+    return int(round(min(max(fine, 0), 1023)))
 
 
 def delay_range(table, fines, target):

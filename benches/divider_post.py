@@ -1,10 +1,13 @@
 """Ratio errors and div edge errors of the divider bench, from the waves that its deck wrote.
 
-Each wave file holds the prescaler's input clock (differential), div and the buffered code nets;
-the clock's frequency may change from one run of codes to the next.
-The codes are read back from the file, so the deck's schedule lives in the deck alone: div edges
-are grouped into runs of constant Ndiv and Npi, the first cycles of each run are left out while
-the counter and the walk settle, and each run is held to 2 (Ndiv + Npi/8) input cycles a div cycle.
+Each wave file holds the prescaler's input clock (differential), div, the buffered code nets and
+the counter's reset; the clock's frequency may change from one segment to the next.
+The codes are read back from the file, so the deck's schedule lives in the deck alone. A segment
+runs from a release of the reset, or from a change of Ndiv, to the next; its first cycles are left
+out while the counter and the walk settle. Npi may change inside a segment, between two div edges:
+from then on every div edge is held to where the codes put it, in clock cycles counted from the
+segment's first edge kept, to a quarter of a tap (a tap is an eighth of a prescaler period, two
+clock cycles).
 """
 
 import glob
@@ -16,8 +19,9 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
-NAMES = ["clock", "div", "n0", "n1", "n2", "n3", "npi0", "npi1", "npi2"]
-SETTLE = 2  # div cycles left out after a code change
+NAMES = ["clock", "div", "n0", "n1", "n2", "n3", "npi0", "npi1", "npi2", "rst"]
+SETTLE = 2  # div cycles left out after a release of the reset or a change of Ndiv
+TOLERANCE = 2 / 8 / 4  # a quarter tap, in clock cycles
 
 
 def levels(value):
@@ -32,62 +36,102 @@ def codes_at(columns, times, threshold):
     """Ndiv and Npi read from the code nets at each of the given times."""
     time = columns["time"]
     index = np.clip(np.searchsorted(time, times), 0, time.size - 1)
-    bit = {name: (columns[name][index] > threshold).astype(int) for name in NAMES[2:]}
+    bit = {name: (columns[name][index] > threshold).astype(int) for name in NAMES[2:9]}
     ndiv = bit["n0"] + 2 * bit["n1"] + 4 * bit["n2"] + 8 * bit["n3"]
     npi = bit["npi0"] + 2 * bit["npi1"] + 4 * bit["npi2"]
     return ndiv, npi
 
 
-def runs(columns, settle=SETTLE):
-    """(ndiv, npi, div edges) for each stretch of constant codes, settling cycles left out."""
+def walk(npi):
+    """Taps the select walks in a divider cycle: forward Npi, or back 8 - Npi from Npi 5 on."""
+    npi = np.asarray(npi)
+    return np.where(npi <= 4, npi, npi - 8)
+
+
+def cycle_ratios(ndiv, npi):
+    """Clock cycles from each div edge to the next, from the codes read at the two edges.
+
+    The walk of a cycle goes to the target set just before the edge that opens it, so it takes
+    that edge's Npi; the count is decided near the cycle's end, so it takes the closing edge's
+    Ndiv and direction. Where Npi holds, this is 2 (Ndiv + Npi/8) either way round.
+    """
+    ndiv, npi = np.asarray(ndiv), np.asarray(npi)
+    backward = (npi[1:] >= 5).astype(int)
+    return 2 * (ndiv[1:] + backward + walk(npi[:-1]) / 8)
+
+
+def releases(columns):
+    """Times at which the reset falls, the file's start counted as one."""
+    rst = columns.get("rst")
+    if rst is None:
+        raise measure.MeasureError("the waves hold no reset net")
+    start = [float(columns["time"][0])]
+    if np.max(rst) - np.min(rst) < 0.5:
+        if np.max(rst) > 0.6:
+            raise measure.MeasureError("the reset is held through the whole run")
+        return np.array(start)
+    return np.concatenate([start, measure.crossings(columns["time"], rst, levels(rst), rising=False)])
+
+
+def segments(columns, settle=SETTLE):
+    """(ndiv, npi, div edges) for each stretch between releases and Ndiv changes, settling cycles left out.
+
+    npi is read at every edge kept.
+    """
     time = columns["time"]
     threshold = levels(columns["div"])
     div = measure.crossings(time, columns["div"], threshold)
     if div.size < 2:
         raise measure.MeasureError(f"{div.size} div edges")
     ndiv, npi = codes_at(columns, div, threshold)
+    owner = np.searchsorted(releases(columns), div) - 1
     found = []
     start = 0
     for stop in range(1, div.size + 1):
-        if stop == div.size or ndiv[stop] != ndiv[start] or npi[stop] != npi[start]:
-            edges = div[start + settle:stop]
-            if edges.size >= 2:
-                found.append((int(ndiv[start]), int(npi[start]), edges))
+        if stop == div.size or owner[stop] != owner[start] or ndiv[stop] != ndiv[start]:
+            keep = slice(start + settle, stop)
+            if div[keep].size >= 2:
+                found.append((ndiv[keep], npi[keep], div[keep]))
             start = stop
     return found
 
 
-def edge_errors(fast, slow, ratio):
-    """Each slow edge's time error against where the ratio puts it, in seconds."""
+def edge_errors(fast, slow, ratios):
+    """Each slow edge's error, in fast cycles, against where the cycle ratios put it from the first."""
     phase = measure.phase_at(fast, slow)
-    drift = phase - phase[0] - ratio * np.arange(slow.size)
-    period = np.median(np.diff(fast))
-    return drift * period
+    return phase[1:] - phase[0] - np.cumsum(ratios)
 
 
 def evaluate(columns, settle=SETTLE):
-    """Ratio errors and the worst div edge error (s) over every run of one wave file."""
+    """Wrong div edges and the worst div edge error (s) over every segment of one wave file.
+
+    An edge is wrong when it lies more than a quarter tap from where the codes put it; an edge
+    after a lost or gained cycle stays wrong, as does every one after it.
+    """
     clock = measure.crossings(columns["time"], columns["clock"], 0.0)
     if clock.size < 3:
         raise measure.MeasureError(f"{clock.size} clock edges")
-    found = runs(columns, settle)
+    found = segments(columns, settle)
     if not found:
-        raise measure.MeasureError("no stretch of constant codes holds two div edges")
+        raise measure.MeasureError("no segment holds two div edges after settling")
     errors, worst, report = 0, 0.0, []
     for ndiv, npi, div in found:
-        div = div[(div > clock[0]) & (div < clock[-1])]
+        inside = (div > clock[0]) & (div < clock[-1])
+        ndiv, npi, div = ndiv[inside], npi[inside], div[inside]
         if div.size < 2:
             continue
-        ratio = 2 * (ndiv + npi / 8)
-        missed = measure.ratio_errors(clock, div, ratio)
-        error = edge_errors(clock, div, ratio)
-        errors += missed
-        worst = max(worst, float(np.max(np.abs(error))))
-        inside = clock[(clock >= div[0]) & (clock <= div[-1])]
-        frequency = measure.frequency(inside)
-        report.append((ndiv, npi, frequency, div.size - 1, missed, float(np.max(np.abs(error)))))
+        period = np.median(np.diff(clock[(clock >= div[0]) & (clock <= div[-1])]))
+        error = edge_errors(clock, div, cycle_ratios(ndiv, npi))
+        wrong = np.abs(error) > TOLERANCE
+        errors += int(np.count_nonzero(wrong))
+        worst = max(worst, float(np.max(np.abs(error))) * period)
+        frequency = 1 / period
+        for value in dict.fromkeys(npi[:-1].tolist()):
+            mine = npi[:-1] == value
+            report.append((int(ndiv[0]), int(value), frequency, int(np.count_nonzero(mine)),
+                           int(np.count_nonzero(wrong[mine])), float(np.max(np.abs(error[mine]))) * period))
     if not report:
-        raise measure.MeasureError("no stretch of constant codes holds two div edges while the clock runs")
+        raise measure.MeasureError("no segment holds two div edges while the clock runs")
     return errors, worst, report
 
 

@@ -13,7 +13,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
-from decks import (FREF, ROOT, BenchError, dco_bias, dco_code, delay_code, environment, kit_cells,  # noqa: E402
+from decks import (FREF, ROOT, BenchError, dco_code, delay_code, environment, kit_cells,  # noqa: E402
                    levels, pwl, run, whole_loop)
 
 LOGIC = ROOT / "build/model/loop/pll_cosim.so"
@@ -32,7 +32,7 @@ LAST = 16               # cycles judged
 
 # ---------------------------------------------------------------- loop
 
-def loop_run(env, codes, bias):
+def loop_run(env, codes):
     """The whole IP from the preset codes, the logic acting, the reference started with an error.
 
     The reference stays low until PAUSE, so the logic is still in reset and the codes are the
@@ -43,7 +43,7 @@ def loop_run(env, codes, bias):
     for port in ("rst", "hold"):
         inputs[port] = pwl([0.0, RELEASE], [1, 0])
     stop = PAUSE + (CYCLES + 1) / FREF
-    lines = whole_loop(env, "whole transistor loop, 2.975 GHz, Ndiv 14, Npi 7", inputs, codes, LOGIC, bias) + [
+    lines = whole_loop(env, "whole transistor loop, 2.975 GHz, Ndiv 14, Npi 7", inputs, codes, LOGIC) + [
         f"vrefs refs 0 pulse(0 {{vddl}} 1 100p 100p {0.5 / FREF - 100e-12:.6e} {1 / FREF:.6e})",
     ]
     vddl = float(os.environ["SIGNOFF_VDDL"])
@@ -84,8 +84,7 @@ def main():
     kit_cells(env, ["sg13g2_inv_1", "sg13g2_buf_2", "sg13g2_buf_1"])
     if not LOGIC.exists():
         raise BenchError(f"{LOGIC} is missing: make model builds it")
-    bias = dco_bias(env)
-    band, fine, lsb_hz, cpu_dco = dco_code(env, bias, FOUT)
+    band, fine, lsb_hz, cpu_dco = dco_code(env, FOUT)
     print(f"band = {band}")
     print(f"fine = {fine}")
     print(f"dco_lsb_ppm = {lsb_hz / FOUT * 1e6:.3f}")
@@ -93,7 +92,7 @@ def main():
     print(f"dlc = {coarse}")
     print(f"dlf = {delay_fine}")
     print(f"dl_lsb_ps = {lsb_s * 1e12:.3f}")
-    log, cpu_loop = loop_run(env, {"band": band, "fine": fine, "dlc": coarse, "dlf": delay_fine}, bias)
+    log, cpu_loop = loop_run(env, {"band": band, "fine": fine, "dlc": coarse, "dlf": delay_fine})
     figures = loop_figures(env, log)
     np.savetxt(env["folder"] / "lock_errors.txt", np.column_stack([figures["reference"], figures["errors"]]),
                header="reference edge (s), divider minus reference (s)")

@@ -43,11 +43,11 @@ outbuf     vcc vss pd ib inp inn outp outn                                      
 prescaler  vcc vss pd ib inp inn outp outn                                          2.5 mA
 dline      vcc vddl vss pd ib inp inn dlc0 dlc1 dlf0..dlf9 t0p t0n .. t8p t8n        4 mA
 dldet      vcc vddl vss pd ib t0p t0n t6p t6n t8p t8n late guard                     0.6 mA
-pmux       vcc vddl vss pd ib hold tsel0 tsel1 tsel2 t0p t0n .. t7p t7n outp outn     2 mA
+pmux       vcc vddl vss pd ib hold tsel0 tsel1 tsel2 bwd t0p t0n .. t7p t7n outp outn 2 mA
 c2c        vcc vddl vss ib inp inn out                                              0.5 mA
-counter    vddl vss clk rst n0 n1 n2 n3 cin div adv                                 1 mA (vddl)
-accum      vddl vss clk rst npi0 npi1 npi2 tsel0 tsel1 tsel2 cout                   (vddl)
-fcount     vddl vss clk en clr q0..q9                                               (vddl)
+counter    vddl vss clk rst n0 n1 n2 n3 cin div adv                                  1 mA (vddl)
+accum      vddl vss clk rst npi0 npi1 npi2 tsel0 tsel1 tsel2 bwd                     (vddl)
+fcount     vddl vss clk en clr q0..q9                                                (vddl)
 pd         vcc vddl vss pd ib ref div early                                         0.8 mA
 ========== ========================================================================== ===========
 
@@ -58,17 +58,20 @@ Codes are binary, bit 0 the least significant. Port meanings that the names leav
 - dldet: ``late`` is t0 sampled at the rising edge of t8, ``guard`` is t0 sampled at the
   rising edge of t6, both as CMOS levels held until the next sample.
 - pmux: ``hold`` clears the select to t0 at once and keeps it there. Released, the one-hot
-  select walks one tap per prescaler cycle toward the target ``tsel`` numerically, never
-  across 7 and 0. The mux output itself clocks the walk, so a new ``tsel`` must arrive early
-  in the output's low half.
-- counter: divides ``clk`` by Ndiv + ``cin`` (Ndiv from ``n0..n3``, 7 to 15). ``rst`` holds
+  select walks one tap per prescaler cycle toward the target ``tsel`` round the ring of eight
+  taps: forward (t7 to t0 like any other step) while ``bwd`` is low, backward while it is
+  high. The position is a 4-bit Johnson code, so every step changes one latch. The mux output
+  itself clocks the walk: a new ``tsel`` is taken in the output's next low half.
+- counter: divides ``clk`` by Ndiv + ``cin`` (Ndiv from ``n0..n3``, 7 to 15; ``cin`` is the
+  accumulator's ``bwd``, one more count for a backward walk). ``rst`` holds
   it, with ``div`` low, and its release is taken at a ``clk`` edge. ``div`` is high for about
   half of each cycle. ``adv`` is high in the low half of the ``clk`` period two before each
   rising ``div`` edge; its falling edge clocks the accumulator.
-- accum: at each falling edge of its ``clk`` (the counter's ``adv``), ``tsel`` += Npi mod 8
-  and ``cout`` is the carry. The select walks to the new ``tsel`` in the divider cycle that
-  begins at the next ``div`` edge, and ``cout`` adds one to the count of that same cycle.
-  ``rst`` sets ``tsel`` and ``cout`` to 0.
+- accum: at each falling edge of its ``clk`` (the counter's ``adv``), ``tsel`` += Npi mod 8.
+  ``bwd`` is Npi >= 5, decoded, not registered: the walk goes back 8 - Npi taps and the count
+  is Ndiv + 1. A forward walk crosses t7 to t0 exactly when the sum carries and a backward one
+  crosses t0 to t7 exactly when it does not, so the count needs no carry and count + walk is
+  Ndiv x 8 + Npi eighths every cycle. ``rst`` sets ``tsel`` to 0.
 - fcount: counts rising ``clk`` edges while ``en`` is 1, holds while 0, and ``clr``, with
   ``en`` low, sets it to 0. Ten bits, so the largest band-search count (about 350 in 0.2 us) never wraps.
 - pd: ``early`` is 1 when the divider edge came before the reference edge; it is retimed

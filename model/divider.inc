@@ -23,26 +23,26 @@ atoggle one in null null out outb toggle
 .model toggle d_tff clk_delay={delay - 1p} rise_delay=1p fall_delay=1p ic=0
 .ends
 
-* One binary section of a stage's delay: 4 ps, and w more when sel is 1. Sel is retimed by
-* the rising edge of in, 2 ps after it, so a code change never cuts a pulse: both paths
-* still hold the low level then, as long as w stays below the low time.
+* One binary section of a stage's delay: 2 ps, and w more when sel is 1. Sel is retimed
+* w + 2 ps after the rising edge of in, when both paths are high, so a code change never
+* cuts a pulse as long as w stays below the high time.
 .subckt delay_bit in out sel w=1p
 adirect in direct direct_path
-.model direct_path d_buffer rise_delay=3p fall_delay=3p
+.model direct_path d_buffer rise_delay=1p fall_delay=1p
 aslow in slow slow_path
-.model slow_path d_buffer rise_delay={w + 3p} fall_delay={w + 3p}
+.model slow_path d_buffer rise_delay={w + 1p} fall_delay={w + 1p}
 aretime sel in null null held heldb retime
-.model retime d_dff clk_delay=1p rise_delay=1p fall_delay=1p ic=0
+.model retime d_dff clk_delay={w + 1p} rise_delay=1p fall_delay=1p ic=0
 aselect [direct slow held] out select
 .model select d_lut rise_delay=1p fall_delay=1p table_values="01010011"
 .ends
 
 * One of the eight equal stages: an eighth of the span, linear in the codes. The bit sections'
-* 48 ps at code 0 come out of the base delay.
+* 24 ps at code 0 come out of the base delay, which XSPICE keeps at 1 ps or more.
 .subckt delay_stage in out dlc0 dlc1 dlf0 dlf1 dlf2 dlf3 dlf4 dlf5 dlf6 dlf7 dlf8 dlf9
 + span_shortest=420p coarse_step=350p fine_step=0.45p
 abase in b0 base
-.model base d_buffer rise_delay={span_shortest / 8 - 12 * 4p} fall_delay={span_shortest / 8 - 12 * 4p}
+.model base d_buffer rise_delay={max(span_shortest / 8 - 12 * 2p, 1p)} fall_delay={max(span_shortest / 8 - 12 * 2p, 1p)}
 xf0 b0 b1 dlf0 delay_bit w={fine_step / 8}
 xf1 b1 b2 dlf1 delay_bit w={2 * fine_step / 8}
 xf2 b2 b3 dlf2 delay_bit w={4 * fine_step / 8}

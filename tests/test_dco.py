@@ -174,5 +174,105 @@ class Files(unittest.TestCase):
                 dco_post.figures([path])
 
 
+def settling(stop=400e-9, final=2.975e9, step=2e-12, offset=0.01, tau=10e-9, ring=0.0, drift=0.0):
+    """Time and output of a ring at final Hz, off by offset * exp(-t / tau) from its start.
+
+    ring > 0 makes the offset swing around zero at that frequency as it decays; drift adds a
+    steady slope in relative frequency per second.
+    """
+    time = np.arange(0.0, stop, step)
+    error = offset * np.exp(-time / tau) * (np.cos(2 * np.pi * ring * time) if ring else 1.0) + drift * time
+    cycles = np.cumsum(final * (1 + error)) * step
+    return time, 0.3 * np.sin(2 * np.pi * (cycles + 0.25))
+
+
+class Settle(unittest.TestCase):
+    def test_known_time(self):
+        # 1 % off decaying with 10 ns: within 100 ppm from 10 ns * ln(100) = 46 ns, read at most 16 periods late
+        for offset in (0.01, -0.01):
+            settled, frequency, drift = dco_post.settle(*settling(offset=offset))
+            self.assertGreater(settled, 46.05e-9 - dco_post.RAMP - 0.5e-9)
+            self.assertLess(settled, 46.05e-9 - dco_post.RAMP + dco_post.SPAN / 2.975e9 + 0.5e-9)
+            self.assertAlmostEqual(frequency / 2.975e9, 1.0, places=6)
+            self.assertLess(abs(drift), 2e-6)
+
+    def test_slower_is_later(self):
+        fast = dco_post.settle(*settling(tau=10e-9))[0]
+        slow = dco_post.settle(*settling(tau=20e-9))[0]
+        self.assertAlmostEqual(slow + dco_post.RAMP, 2 * (fast + dco_post.RAMP), delta=dco_post.SPAN / 2.975e9 + 1e-9)
+
+    def test_last_excursion_counts(self):
+        # a ringing offset first enters the band early; the time is its last excursion, past 46 ns
+        settled = dco_post.settle(*settling(ring=20e6))[0]
+        plain = dco_post.settle(*settling())[0]
+        self.assertLessEqual(settled, plain + 1e-9)
+        self.assertGreater(settled, 30e-9)
+
+    def test_settled_from_start(self):
+        time, out = settling(offset=0.0)
+        settled = dco_post.settle(time, out)[0]
+        self.assertLess(settled, 1e-9 - dco_post.RAMP + 1e-9)
+
+    def test_still_moving(self):
+        # 100 ppm over the final 100 ns, 50 between its halves: no final value to settle to
+        with self.assertRaises(measure.MeasureError):
+            dco_post.settle(*settling(drift=100e-6 / 100e-9))
+
+    def test_never_settles_in_time(self):
+        # off by 1 % decaying with 40 ns: still 700 ppm off when the final stretch begins
+        with self.assertRaises(measure.MeasureError):
+            dco_post.settle(*settling(tau=40e-9, stop=200e-9, offset=0.1))
+
+    def test_too_short(self):
+        with self.assertRaises(measure.MeasureError):
+            dco_post.settle(*settling(stop=50e-9))
+
+
+def settle_file(path, band=46, fine=422, **kwargs):
+    time, out = settling(**kwargs)
+    # the code bits follow the supplies up in the first 2 ns
+    rise = np.clip(time / dco_post.RAMP, 0.0, 1.0)
+    columns = [time, out, time, band * rise, time, fine * rise]
+    np.savetxt(path, np.column_stack(columns))
+
+
+class SettleFile(unittest.TestCase):
+    def test_figures(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "settle.txt")
+            settle_file(path, stop=300e-9, step=4e-12)
+            result = dco_post.settle_figures(path)
+        self.assertEqual((result["settle_band"], result["settle_fine"]), (46, 422))
+        self.assertAlmostEqual(result["settle_ghz"], 2.975, places=4)
+        self.assertGreater(result["settle_ns"], 43.5)
+        self.assertLess(result["settle_ns"], 50.0)
+
+    def test_far_from_target(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "settle.txt")
+            settle_file(path, stop=300e-9, step=4e-12, final=2.2e9)
+            with self.assertRaises(measure.MeasureError):
+                dco_post.settle_figures(path)
+
+    def test_code_moves(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "settle.txt")
+            time, out = settling(stop=300e-9, step=4e-12)
+            fine = np.where(time > 100e-9, 423.0, 422.0)
+            np.savetxt(path, np.column_stack([time, out, time, np.full(time.size, 46.0), time, fine]))
+            with self.assertRaises(measure.MeasureError):
+                dco_post.settle_figures(path)
+
+    def test_missing_and_garbled(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "settle.txt")
+            with self.assertRaises(measure.MeasureError):
+                dco_post.settle_figures(path)
+            with open(path, "w") as handle:
+                handle.write("0 1 2 3\n4 5 6 7\n")
+            with self.assertRaises(measure.MeasureError):
+                dco_post.settle_figures(path)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -158,5 +158,42 @@ class Stimulus(unittest.TestCase):
         self.assertEqual(decks.levels("npi", 6), {"npi0": 0, "npi1": 1, "npi2": 1})
 
 
+class Refine(unittest.TestCase):
+    def test_points_inside_the_rails(self):
+        self.assertEqual(decks.refine_points(0, 1016), [(0, 895), (0, 959), (0, 1023)])
+        self.assertEqual(decks.refine_points(2, 10), [(2, 0), (2, 64), (2, 128)])
+        self.assertEqual(decks.refine_points(1, 500), [(1, 436), (1, 500), (1, 564)])
+
+    def test_interpolates_either_half(self):
+        points = [(0, 100), (0, 164), (0, 228)]
+        found = np.array([600.0, 640.0, 700.0]) * 1e-12
+        self.assertEqual(decks.refined_fine(points, found, 620e-12), 132)
+        self.assertEqual(decks.refined_fine(points, found, 670e-12), 196)
+
+    def test_extrapolates_and_holds_to_the_rails(self):
+        points = [(0, 895), (0, 959), (0, 1023)]
+        found = np.array([630.0, 650.0, 660.0]) * 1e-12
+        self.assertEqual(decks.refined_fine(points, found, 620e-12), 863)
+        self.assertEqual(decks.refined_fine(points, found, 700e-12), 1023)
+
+    def test_merges_the_table_row(self):
+        # the tt case: the period below the local read is interpolated against the row's 512 point
+        points = [(0, 704), (0, 768), (0, 832)]
+        found = np.array([719.7, 775.0, 793.4]) * 1e-12
+        row = np.array([319.1, 486.3, 857.2]) * 1e-12
+        self.assertEqual(decks.refined_fine(points, found, 672e-12, row), 665)
+        self.assertEqual(decks.refined_fine(points, found, 672e-12), 649)
+        self.assertEqual(decks.refined_fine(points, found, 800e-12, row), 832 + round(6.6 / 63.8 * 191))
+        # a row that does not rise with the read is left out
+        self.assertEqual(decks.refined_fine(points, found, 672e-12, row[::-1]), 649)
+
+    def test_falling_or_dead_read_fails(self):
+        points = [(0, 100), (0, 164), (0, 228)]
+        with self.assertRaises(Exception):
+            decks.refined_fine(points, np.array([650.0, 640.0, 700.0]) * 1e-12, 660e-12)
+        with self.assertRaises(Exception):
+            decks.refined_fine(points, np.array([650.0, np.nan, 700.0]) * 1e-12, 660e-12)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -1,0 +1,339 @@
+#!/usr/bin/env python3
+"""Hold bench: the specification's two-run form of the closed loop at this corner.
+
+The loop model is fitted to the DCO and the delay line measured here on transistors and settles
+from preset codes with a phase error (lock_err_ps). Ten reference cycles of the whole transistor
+loop then start in lock from the model's settled codes with a reference phase step
+(count_errors, sign_errors), and the model runs from the same state and step (agree_pct).
+"""
+
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
+import fitted  # noqa: E402
+import loop_post  # noqa: E402
+import measure  # noqa: E402
+from decks import (DELAY_FINES, FREF, ROOT, BenchError, dco_code, delay_code, delay_table,  # noqa: E402
+                   environment, kit_cells, levels, pwl, run, whole_loop)
+
+LOGIC_SETTLE = ROOT / "build/model/pll_cosim.so"
+# started in gear 1 (make hold-model), as where the codes and phase are known to be close
+LOGIC_HOLD = ROOT / "build/model/hold/pll_cosim.so"
+
+NDIV, NPI, RATIO, FOUT = fitted.NDIV, fitted.NPI, fitted.RATIO, fitted.FOUT
+PERIOD = 1 / FREF
+
+RELEASE = 45e-9         # counter, accumulator and mux hold released
+PAUSE = 55e-9           # divider phase read here, the reference started after it
+STEP = 60e-12           # first reference edges this much after the divider's
+SETTLE_CYCLES = 250
+HOLD_CYCLES = 10
+LAST = 16               # cycles judged for lock
+CODE_CYCLES = 64        # settled codes averaged over these
+# The model line's stages can't be shorter than their sections, so the model line runs in a code
+# frame moved to put the delay code at mid-range: its law has the span at this code.
+MODEL_DLF = 512
+
+# Judging the ten cycles. The detector resolves 1 ps with an offset up to 1.45 ps over the
+# corners on its bench. A fine move of one LSB against the decision is the delta-sigma's
+# dither, not a wrong sign. A count within half a tap (1/8 DCO cycle) is right.
+RESOLUTION = 2e-12
+DITHER = 1
+TOLERANCE = 0.125
+# The detector's output changes after the reference's falling edge, and the code a few
+# hundred ps after its rising edge: both are read late in the cycle.
+READ = 0.65             # levels read this share of a reference period after its edge
+
+
+# ---------------------------------------------------------------- measurement
+
+def levels_at(time, value, at, threshold):
+    """Logic levels (True high) of a sampled waveform at the given times."""
+    time, value, at = np.asarray(time, float), np.asarray(value, float), np.atleast_1d(np.asarray(at, float))
+    if time.size < 2 or time.shape != value.shape:
+        raise measure.MeasureError("a level needs a waveform of two samples or more")
+    if np.any(at < time[0]) or np.any(at > time[-1]):
+        raise measure.MeasureError(f"a level is asked for outside {time[0]:g}..{time[-1]:g} s")
+    return np.interp(at, time, value) > threshold
+
+
+def code_at(time, bits, at, threshold):
+    """Binary code at the given times from bit waveforms listed least significant first."""
+    if not bits:
+        raise measure.MeasureError("a code needs one bit or more")
+    code = np.zeros(np.atleast_1d(at).size, int)
+    for weight, value in enumerate(bits):
+        code += levels_at(time, value, at, threshold).astype(int) << weight
+    return code
+
+
+def cycle_counts(fast, slow):
+    """Fast cycles (fractional) in each interval between successive slow edges."""
+    slow = np.asarray(slow, float)
+    if slow.size < 2:
+        raise measure.MeasureError("need two slow edges for one interval")
+    return np.diff(measure.phase_at(fast, slow))
+
+
+def count_errors(fast, slow, ratio, tolerance=TOLERANCE):
+    """Slow cycles whose count of fast cycles differs from ratio by more than tolerance."""
+    return int(np.count_nonzero(np.abs(cycle_counts(fast, slow) - ratio) > tolerance))
+
+
+def sign_errors(errors, early, moves, resolution=RESOLUTION, dither=DITHER):
+    """Cycles whose detector decision or fine-code move has the wrong sign for the time error.
+
+    errors[k] is divider minus reference at reference edge k, early[k] the detector's decision
+    there, moves[k] the fine code's change that the logic made on it. A divider edge before the
+    reference's asks for early and a lower code. Errors within resolution are left out.
+    """
+    errors, early, moves = np.asarray(errors, float), np.asarray(early, bool), np.asarray(moves, float)
+    if errors.size == 0 or errors.shape != early.shape or errors.shape != moves.shape:
+        raise measure.MeasureError(f"{errors.size} errors, {early.size} decisions and {moves.size} moves")
+    if not np.all(np.isfinite(errors)) or not np.all(np.isfinite(moves)):
+        raise measure.MeasureError("an error or a move is not finite")
+    judged = np.abs(errors) > resolution
+    asked = errors < 0
+    wrong_decision = early != asked
+    wrong_move = np.where(asked, moves > dither, moves < -dither)
+    return int(np.count_nonzero(judged & (wrong_decision | wrong_move)))
+
+
+def agreement_pct(model, transistor):
+    """Largest difference of the model's response from the transistors', as a share of the
+    largest transistor error, in percent."""
+    model, transistor = np.asarray(model, float), np.asarray(transistor, float)
+    if model.size == 0 or model.shape != transistor.shape:
+        raise measure.MeasureError(f"{model.size} model and {transistor.size} transistor errors")
+    if not np.all(np.isfinite(model)) or not np.all(np.isfinite(transistor)):
+        raise measure.MeasureError("a response value is not finite")
+    scale = np.max(np.abs(transistor))
+    if scale <= 0:
+        raise measure.MeasureError("the transistor response is zero")
+    return float(100 * np.max(np.abs(model - transistor)) / scale)
+
+
+def first_edges(reference, count):
+    """The first count edges of the reference, which must all be there."""
+    reference = np.asarray(reference, float)
+    if reference.size < count:
+        raise measure.MeasureError(f"{reference.size} reference edges, need {count}")
+    return reference[:count]
+
+
+def settled_codes(time, fine_bits, delay_bits, at):
+    """Fine code (mean) and delay code (median) over the given times, from event tables listed
+    most significant bit first; the delay code's top two bits are the coarse code."""
+    fine = loop_post.code_at(time["fine"], fine_bits, at)
+    delay = loop_post.code_at(time["delay"], delay_bits, at)
+    held = int(round(float(np.median(delay))))
+    return {"fine": int(round(float(np.mean(fine)))), "dlc": held >> 10, "dlf": held & 1023}
+
+
+# ---------------------------------------------------------------- model
+
+def model_parameters(fine, lsb_hz, table, coarse, dlf, lsb_s):
+    return {"dco": fitted.dco_law(fine, lsb_hz), "line": fitted.line_law(table, DELAY_FINES, coarse, MODEL_DLF, lsb_s, 2 / FOUT),
+            "dlf_shift": dlf - MODEL_DLF}
+
+
+def model_frame(codes, shift):
+    """Codes in the model line's frame (shift = dlf on transistors less dlf in the model)."""
+    moved = dict(codes) | {"dlf": codes["dlf"] - shift}
+    if not (0 <= moved["dlf"] <= 1023):
+        raise BenchError(f"delay code {codes['dlf']} lies outside the model line's frame, shifted by {shift}")
+    return moved
+
+
+def model_run(env, name, parameters, codes, logic, cycles, start_error):
+    """The model from the preset codes, its first reference edge start_error after a divider
+    edge (as divider minus reference at the detector), the first after PAUSE + 1 ns.
+
+    A first run without reference reads the divider's phase: until the reference starts, the
+    logic is in reset and the run is the same as the second. Returns reference and divider
+    edges and the event tables of the codes.
+    """
+    vdd, vddl = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDL"])
+    title = f"loop model, 2.975 GHz, Ndiv 14, Npi 7: {name}"
+    codes = model_frame(codes, parameters["dlf_shift"])
+    lines, control = fitted.deck(f"{name}_phase", title, parameters, codes, logic, vdd, vddl, RELEASE, PAUSE + 3 * PERIOD)
+    _, seconds = run(env, f"{name}_phase", lines, control)
+    time, nodes = loop_post.read_eprint(env["folder"] / f"{name}_phase_edges.txt", ["refd", "div", "early"])
+    first = reference_start(loop_post.rising_edges(time, nodes["div"]), PAUSE + 1e-9, start_error)
+
+    stop = first + (cycles + 0.6) * PERIOD
+    lines, control = fitted.deck(name, title, parameters, codes, logic, vdd, vddl, RELEASE, stop, first)
+    _, more = run(env, name, lines, control)
+    folder = env["folder"]
+    time, nodes = loop_post.read_eprint(folder / f"{name}_edges.txt", ["refd", "div", "early"])
+    fine_names = [f"fine{bit}" for bit in range(9, -1, -1)]
+    delay_names = ["dlc1", "dlc0"] + [f"dlf{bit}" for bit in range(9, -1, -1)]
+    fine_time, fine = loop_post.read_eprint(folder / f"{name}_fine.txt", fine_names)
+    delay_time, delay = loop_post.read_eprint(folder / f"{name}_delay.txt", delay_names)
+    return {"reference": loop_post.rising_edges(time, nodes["refd"]), "divider": loop_post.rising_edges(time, nodes["div"]),
+            "time": {"fine": fine_time, "delay": delay_time},
+            "fine": [fine[name_] for name_ in fine_names], "delay": [delay[name_] for name_ in delay_names],
+            "seconds": seconds + more}
+
+
+def reference_start(divider, after, start_error, bridge=1e-12):
+    """Start of the model reference whose first edge reaches the detector start_error before the
+    first divider edge after the time after (divider minus reference is start_error). The
+    reference's bridge adds its delay."""
+    divider = np.asarray(divider, float)
+    later = divider[divider > after]
+    if later.size == 0:
+        raise measure.MeasureError(f"no divider edge after {after:g} s in the run without reference")
+    return float(later[0] - start_error - bridge)
+
+
+# ---------------------------------------------------------------- transistors
+
+def hold_run(env, codes):
+    """The whole IP from the settled codes, the reference started STEP after the divider, for
+    HOLD_CYCLES cycles. The reference stays low until PAUSE, where the divider's phase is read."""
+    inputs = {"pd": 0, "fcen": 0, "fcclr": 1} | levels("n", NDIV) | levels("npi", NPI)
+    for port in ("rst", "hold"):
+        inputs[port] = pwl([0.0, RELEASE], [1, 0])
+    stop = PAUSE + 1e-9 + (HOLD_CYCLES + 2) * PERIOD
+    lines = whole_loop(env, "whole transistor loop held in lock, 2.975 GHz, Ndiv 14, Npi 7", inputs, codes,
+                       LOGIC_HOLD) + [
+        f"vrefs refs 0 pulse(0 {{vddl}} 1 100p 100p {0.5 / FREF - 100e-12:.6e} {PERIOD:.6e})",
+    ]
+    vddl = float(os.environ["SIGNOFF_VDDL"])
+    control = [
+        f"stop when time = {PAUSE:.6e}",
+        f"tran 5p {stop:.6e} 0 5p",
+        f"meas tran divlast when v(div)={vddl / 2:g} rise=last",
+        f"let period = {PERIOD:.6e}",
+        f"let first = divlast + period * ceil(({PAUSE + 1e-9:.6e} - divlast) / period) + {STEP:.6e}",
+        "echo reference_start = $&first",
+        f"alter @vrefs[pulse] = [ 0 {vddl:g} $&first 100p 100p {0.5 / FREF - 100e-12:.6e} {PERIOD:.6e} ]",
+        "resume",
+        "wrdata hold.txt v(ref) v(div) v(xpll.dcop)-v(xpll.dcon) v(early) v(xpll.t0p)-v(xpll.t0n)"
+        " v(xpll.muxp)-v(xpll.muxn) v(xpll.mck) " + " ".join(f"v(fine{bit})" for bit in range(10)),
+    ]
+    _, seconds = run(env, "hold", lines, control)
+    names = ["ref", "div", "dco", "early", "t0", "mux", "mck"] + [f"fine{bit}" for bit in range(10)]
+    return measure.read_wrdata(env["folder"] / "hold.txt", names), seconds
+
+
+def hold_figures(columns, vddl):
+    """Errors at the first HOLD_CYCLES + 1 reference edges, count and sign errors."""
+    time = columns["time"]
+    reference = first_edges(measure.crossings(time, columns["ref"], vddl / 2), HOLD_CYCLES + 1)
+    divider = measure.crossings(time, columns["div"], vddl / 2)
+    dco = measure.crossings(time, columns["dco"], 0.0)
+    errors = measure.time_errors(reference, divider)
+    reads = reference + READ * PERIOD
+    early = levels_at(time, columns["early"], reads[:-1], vddl / 2)
+    fine = code_at(time, [columns[f"fine{bit}"] for bit in range(10)], reads, vddl / 2)
+    judged = divider[(divider > reference[0] - PERIOD / 2) & (divider < reference[-1] + PERIOD / 2)]
+    return {"errors": errors, "count_errors": count_errors(dco, judged, RATIO),
+            "sign_errors": sign_errors(errors[:-1], early, np.diff(fine)), "fine": fine}
+
+
+def chain_delays(columns, vddl):
+    """Delays of the divider's blocks in the transistor run, taken after the reference starts,
+    for the model: DCO to t0 (prescaler and line input), mux output to mck (c2c), mck to div
+    (counter), reference edge to a change of the detector's output (pd; its first cut stays
+    where the decision changes fewer than twice). The mux keeps its first cut: which tap it
+    passes is not probed."""
+    time = columns["time"]
+    ref = measure.crossings(time, columns["ref"], vddl / 2)
+    if ref.size == 0:
+        raise measure.MeasureError("no reference edge in the transistor run")
+
+    def edges(name, level, rising=True):
+        found = measure.crossings(time, columns[name], level, rising)
+        return found[found > ref[0]]
+
+    early = np.sort(np.concatenate([edges("early", vddl / 2), edges("early", vddl / 2, rising=False)]))
+    input_delay = fitted.DELAYS["input"]
+    delays = {"prescaler": fitted.delay_after(edges("dco", 0.0), edges("t0", 0.0), 1 / FOUT) - input_delay,
+              "c2c": fitted.delay_after(edges("mux", 0.0), edges("mck", vddl / 2), 2 / FOUT),
+              "counter": fitted.delay_after(edges("mck", vddl / 2), edges("div", vddl / 2), 2 / FOUT),
+              "pd": fitted.delay_after(ref, early, PERIOD) if early.size >= 2 else fitted.DELAYS["pd"]}
+    for name, value in delays.items():
+        if not (2e-12 <= value):
+            raise measure.MeasureError(f"the {name} delay fitted is {value * 1e12:.1f} ps, under the model's 2 ps")
+    return delays
+
+
+# ---------------------------------------------------------------- bench
+
+def main():
+    env = environment()
+    kit_cells(env, ["sg13g2_inv_1", "sg13g2_buf_2", "sg13g2_buf_1"])
+    for library in (LOGIC_SETTLE, LOGIC_HOLD, ROOT / "build/model/dco_phase.osdi"):
+        if not library.exists():
+            raise BenchError(f"{library} is missing: make model hold-model builds it")
+    vddl = float(os.environ["SIGNOFF_VDDL"])
+    cpu = {}
+
+    # blocks on transistors
+    band, fine, lsb_hz, cpu["dco"] = dco_code(env, FOUT)
+    table, cpu["line"] = delay_table(env, FOUT)
+    coarse, dlf, lsb_s, seconds = delay_code(env, FOUT, table)
+    cpu["line"] += seconds
+    print(f"band = {band}")
+    print(f"fine = {fine}")
+    print(f"dco_lsb_ppm = {lsb_hz / FOUT * 1e6:.3f}")
+    print(f"dlc = {coarse}")
+    print(f"dlf = {dlf}")
+    print(f"dl_lsb_ps = {lsb_s * 1e12:.3f}")
+    parameters = model_parameters(fine, lsb_hz, table, coarse, dlf, lsb_s)
+    print(f"model_span_offset_ps = {fitted.line_offset(parameters['line']) * 1e12:.2f}")
+
+    # settling run on the model
+    preset = {"band": band, "fine": fine, "dlc": coarse, "dlf": dlf}
+    settle = model_run(env, "settle", parameters, preset, LOGIC_SETTLE, SETTLE_CYCLES, -STEP)
+    cpu["settle"] = settle["seconds"]
+    reference = settle["reference"]
+    errors = measure.time_errors(reference, settle["divider"])
+    print(f"settle_start_err_ps = {errors[0] * 1e12:.2f}")
+    if abs(errors[0]) < 50e-12:
+        raise BenchError(f"the settling run starts {errors[0] * 1e12:.1f} ps from lock, under 50 ps")
+    print(f"lock_err_ps = {measure.lock_error(reference, settle['divider'], LAST) * 1e12:.2f}")
+    outside = np.nonzero(np.abs(errors) > 5e-12)[0]
+    if outside.size and outside[-1] + 1 >= reference.size:
+        print("note: the model's error is still over 5 ps at the last edge")
+    else:
+        print(f"settle_us = {loop_post.settle_time(reference, errors, 5e-12) * 1e6:.3f}")
+    codes = {"band": band} | settled_codes(settle["time"], settle["fine"], settle["delay"], reference[-CODE_CYCLES:])
+    codes = model_frame(codes, -parameters["dlf_shift"])
+    print(f"settled_fine = {codes['fine']}")
+    print(f"settled_dlc = {codes['dlc']}")
+    print(f"settled_dlf = {codes['dlf']}")
+
+    # ten cycles on transistors, then the model from the same state and step
+    columns, cpu["transistors"] = hold_run(env, codes)
+    held = hold_figures(columns, vddl)
+    np.savetxt(env["folder"] / "hold_errors.txt", np.column_stack([np.arange(HOLD_CYCLES + 1), held["errors"] * 1e12]),
+               header="reference edge, divider minus reference (ps), transistors", fmt="%.3f")
+    print(f"hold_start_err_ps = {held['errors'][0] * 1e12:.2f}")
+    print(f"count_errors = {held['count_errors']}")
+    print(f"sign_errors = {held['sign_errors']}")
+    parameters["delays"] = chain_delays(columns, vddl)
+    for name, value in parameters["delays"].items():
+        print(f"model_{name}_ps = {value * 1e12:.1f}")
+    step = model_run(env, "step", parameters, codes, LOGIC_HOLD, HOLD_CYCLES, held["errors"][0])
+    cpu["step"] = step["seconds"]
+    response = measure.time_errors(first_edges(step["reference"], HOLD_CYCLES + 1), step["divider"])
+    np.savetxt(env["folder"] / "step_errors.txt", np.column_stack([np.arange(HOLD_CYCLES + 1), response * 1e12]),
+               header="reference edge, divider minus reference (ps), model", fmt="%.3f")
+    print(f"agree_pct = {agreement_pct(response, held['errors']):.1f}")
+    for name, seconds in cpu.items():
+        print(f"cpu_{name}_min = {seconds / 60:.1f}")
+    print(f"cpu_min = {sum(cpu.values()) / 60:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasureError, fitted.FitError) as error:
+        sys.exit(f"hold bench: {error}")
