@@ -19,7 +19,7 @@ unit:
 logic-tb:
 	mkdir -p $(BUILD)/tb
 	set -e; for name in $(LOGIC_TESTS); do \
-		iverilog -g2012 -o $(BUILD)/tb/$$name.vvp tb/$${name}_tb.sv $(RTL); \
+		iverilog -g2012 -I tb -o $(BUILD)/tb/$$name.vvp tb/$${name}_tb.sv $(RTL); \
 		vvp -n $(BUILD)/tb/$$name.vvp; \
 	done
 
@@ -84,12 +84,22 @@ $(BUILD)/model/hold/pll_cosim.so: model/pll_cosim.v $(RTL)
 	test -f $@ || { tail -20 $(BUILD)/model/hold/vlnggen.log; exit 1; }
 
 # Long runs outside CI, one core a corner; README keeps their last results, failures too
-.PHONY: divider taps loop-corners
+.PHONY: divider hold taps loop-corners
 divider: all
 	$(SIGNOFF) sim benches/long.toml divider --corner tt,slow,fast -j 3 --out $(BUILD)/long/divider
+
+hold: all
+	$(SIGNOFF) sim benches/long.toml hold --corner tt,slow,fast -j 3 --out $(BUILD)/long/hold
 
 taps: all
 	$(SIGNOFF) sim benches/long.toml taps --corner tt,slow,fast -j 3 --out $(BUILD)/long/taps
 
 loop-corners: all
 	$(SIGNOFF) sim signoff/kilocoreclock.toml loop --corner slow,fast -j 2 --out $(BUILD)/long/loop
+
+# Plots of doc/ from bench runs, e.g. make plots DCO_RUNS="tt=build/signoff/kilocoreclock/spec/dco/tt"
+# LOOP_RUN=build/signoff/kilocoreclock/spec/loop/tt (needs Debian's python3-matplotlib)
+.PHONY: plots
+plots:
+	/usr/bin/python3 doc/plots/tuning_curves.py doc/tuning_curves.png $(DCO_RUNS)
+	/usr/bin/python3 doc/plots/lock_transient.py $(LOOP_RUN)/lock_errors.txt doc/lock_transient.png

@@ -1,14 +1,15 @@
 dco bench: every band at the lowest and highest fine code, sixteen bands a run; then the start from the supply ramp
 .options rshunt=1e12
-.param quarter=0 top=0 window=2.65n start=4.5n
+.param quarter=0 top=0 window=2.65n start=60n
 * the settle run: supplies ramp from zero, the code is held at bandc and finec
 .param settle=0 bandc=0 finec=0
 .func bit(code, k) {floor(code / 2**k) - 2 * floor(code / 2**(k + 1))}
 
-* flat in the band runs, from zero in 2 ns in the settle run
-vcc vcc 0 pwl(0 {(1-settle)*vdd} 2n {vdd})
-vccd vccd 0 pwl(0 {(1-settle)*vdd} 2n {vdd})
-vddl vddl 0 pwl(0 {(1-settle)*vddl} 2n {vddl})
+* from zero in 2 ns in every run: with flat supplies the operating point of one band run failed at
+* fast, and the DCO is within 100 ppm 33.5 ns after the ramp, before the first window
+vcc vcc 0 pwl(0 0 2n {vdd})
+vccd vccd 0 pwl(0 0 2n {vdd})
+vddl vddl 0 pwl(0 0 2n {vddl})
 
 * bias block; the outputs this bench does not use go into diodes like their consumers'
 xbias vcc 0 0 ibdco ibbuf ibpre ibdl ibdet ibmux ibc2c ibpd bias
@@ -77,8 +78,9 @@ xbf7 fine7 rf7 vddl 0 sg13g2_buf_1
 xbf8 fine8 rf8 vddl 0 sg13g2_buf_1
 xbf9 fine9 rf9 vddl 0 sg13g2_buf_1
 
-* eight runs, each from its own operating point
-* The ring starts from the prescaler's free-running swing within 4 ns. Each window then holds
+* eight runs, each from the supply ramp
+* The first window starts 60 ns after the ramp: the DCO is settled by then, and the post script
+* reads it from 36 ns after the ring starts (17 to 20 ns after the ramp at slow). Each window holds
 * 0.95 ns of settling and 1.5 periods at the slow corner. The step is a fiftieth of a period at
 * the fast corner but never over 6 ps: with longer steps the transient stalls ('timestep too
 * small') in the prescaler and the output buffer.
@@ -103,7 +105,7 @@ foreach run 0 1 2 3 4 5 6 7
   alterparam top = $&f
   alterparam window = $&w
   reset
-  let stop = 4.5n + 16 * w
+  let stop = 60n + 16 * w
   tran $&h $&stop
   let bandcode = (v(band0) + 2 * v(band1) + 4 * v(band2) + 8 * v(band3) + 16 * v(band4) + 32 * v(band5)) / v(vddl)
   let finecode = v(fine0) / v(vddl)
@@ -111,7 +113,7 @@ foreach run 0 1 2 3 4 5 6 7
   let vd = v(dcop) - v(dcon)
   let k = 0
   while k < 16
-    let from = 4.5n + k * w + 0.8n
+    let from = 60n + k * w + 0.8n
     meas tran ta when vd=0 rise=1 td=$&from
     meas tran tb when vd=0 rise=2 td=$&from
     let fk = 1 / (tb - ta)

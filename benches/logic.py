@@ -107,7 +107,7 @@ def run_tb(folder, name):
     if missing:
         raise LogicError(f"missing sources: {missing}")
     try:
-        build = subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(path) for path in sources],
+        build = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "tb"), "-o", str(image)] + [str(path) for path in sources],
                                capture_output=True, text=True)
         (folder / f"{name}_build.log").write_text(build.stdout + build.stderr)
         if build.returncode != 0:

@@ -96,28 +96,145 @@ Second review
      - blocks rate change
      - On any ratio change, running or in standby, discard the held codes and rerun band
        search and delay-line acquisition from the shortest span.
-     - Not built yet: the rule is on the pending list (rate-change).
+     - Logic bench, cases ratio_running and ratio_standby: pass. The held codes are discarded,
+       the line restarts from its shortest span, and the loop locks at the new rate in 6.35 and
+       7.18 us (RTL around the model's equations, tt law).
    * - S2
      - After standby the divider restarts at any phase, up to 5 ns from the reference, and
        relock then exceeds 2 us at bad phases.
      - misses relock
      - Hold the counter in reset during the count check and release it on a reference edge.
-     - Partly built: the counter has a reset that the loop bench holds and releases; the sequencer that would hold it during the count check is not built yet.
+     - Logic bench, eight standby cases at +-30 C with the wake phase at +-0.999 of a prescaler
+       period: relock 1.19 to 1.60 us (1.84 us worst over seeds 1 to 7), with the counter held in
+       reset during the count check and released on a reference edge.
    * - S3
      - The delay line can lock beside a fine-code rail and fail after a 30 C change.
      - misses relock
      - Overlapping coarse ranges, acquisition that chooses one with margin at both ends.
-     - Still open. The loop and divider benches choose the coarse range that puts the fine code furthest from both rails, but read at the product clock the ranges leave gaps (no code for 672 ps at fast, 2.975 GHz; none for 1270 ps at tt and slow, 1.575 GHz). The one-coarse-step standby exit is not built yet.
+     - Logic: the line cases of the logic bench pass (fine code at least 64 LSB from both rails
+       after acquisition, a +-30 C drift with no servo error, one coarse step at standby exit).
+       Circuit: still open, see L4.
    * - S4
      - At Ndiv 7, Npi 7 the walk has no spare cycle; a step one cycle late makes a 12.5 MHz
        spur that a whole-cycle count misses.
      - misses spur
      - Next target computed a cycle ahead, walk started from a predecoded terminal count;
        every divider edge checked to half a tap.
-     - Still open. The accumulator is clocked by adv, two clock periods before div, and the divider bench checks every div edge to half a tap with Ndiv 7, Npi 7 at 1.575 GHz among its settings: 7 of 10 cycles wrong there at tt, 0 at fast. The phase mux bench shows the late first step at tt.
+     - Still open, see L1: the short walk leaves at least three spare prescaler cycles, but the
+       target does not yet arrive a whole divider cycle ahead.
    * - S5
      - An 8-bit frequency count wraps at the fast corner (280 to 348 counts) and band search
        goes the wrong way.
      - blocks cold lock
      - A 10-bit counter.
-     - Fixed: fcount has 10 bits; its bench counts 350 at 1.75 GHz for 0.2 us at every corner.
+     - Fixed: fcount has 10 bits; its bench counts 350 at 1.75 GHz for 0.2 us at every corner,
+       and the logic bench's band search at the fast corner's 1.5 GHz law reads 271 counts.
+
+Review of the first transistor loop
+-----------------------------------
+
+The first loop was read as a designer reads it and its benches were run again. Each finding is
+kept with the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, result
+   * - L1
+     - The select walked seven taps forward at Npi 7 and had no spare prescaler cycle at Ndiv 7;
+       the loop lost about 55 ps at every such walk.
+     - blocks lock
+     - A ring of eight taps walked the short way (at most four steps), a count of Ndiv + bwd.
+     - Divider bench (make divider), 2.975 GHz end: tt, every count right and 1 of 17 edges over
+       a quarter tap (21.1 ps against 21.0 ps, at the t7/t0 step); slow, 11 wrong (backward walks
+       gain a prescaler period). 1.5 GHz end and fast not run. Not met.
+   * - L2
+     - The DCO fell 1250 ppm between 70 and 200 ns after the supply ramp, so codes were read
+       off an unsettled DCO.
+     - blocks lock
+     - A follower drives the DCO's 20 pF mirror line; faster bias mirrors.
+     - DCO bench, settle_ns: 33.45 ns at tt, no initial condition on any node (schematic). Slow
+       and fast: see the Results of the project overview.
+   * - L3
+     - A 4 ps acquisition step could not pull 25 ps a cycle of drift.
+     - blocks lock
+     - Gears of 41.9, 5.2, 2.6 and 0.65 ps down to the 0.25 LSB tracking step, each shift on lock
+       detect.
+     - model/gears.py: the loop bench's start settles to 18.2 ps (22.9 ps over gain and delay
+       spreads); pi_filter, lock_det and gears testbenches pass. Loop bench: see lock_tt.
+   * - L4
+     - Coarse ranges overlapping by 11% left no code for 672 ps at fast and 1270 ps at tt and slow.
+     - blocks lock at fast
+     - Coarse steps of x1.4 and fine units scaled with the coarse width.
+     - A redesigned line met uncovered_ps = 0 at tt on the dline bench (and at slow by a second
+       reading of its waveforms), but was not carried into the loop in time. The line in the
+       loop is still the first cut. Open.
+   * - L5
+     - Late flips at +0.5, -3.5 and +2.5 ps (tt, slow, fast), 5 wrong decisions at slow.
+     - misses tap INL
+     - Sampler clocks from a copy of the master's input side, trimmed at tt.
+     - Open: the trimmed detector was not run to a result, and the first redesign gave -7.7 ps
+       at the taps at tt. The detector in the loop is still the first cut.
+   * - L6
+     - The loop bench took 53 to 87 CPU minutes, CI 66 minutes wall with two divider settings.
+     - CI time
+     - Loop at tt only, two-run form at every corner, long benches outside CI.
+     - The divider bench (about 95 CPU minutes a corner) and the taps bench (about 85 a sample)
+       run as make targets outside CI. CI wall time and CPU by bench are in the project overview.
+   * - L7
+     - Eight blocks gave too few reasons for their sizes.
+     - style
+     - Reasons beside the devices.
+     - Written in accum, counter, dco, fcount, outbuf, pd and pmux; the first-cut dline lacks
+       them still (the redesign carried them).
+   * - L8
+     - Decks started the DCO's bias input from an initial condition.
+     - hides L2
+     - Decks start from the supply ramp alone.
+     - Loop and hold benches and the code searches set no initial condition.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, result
+   * - M1
+     - Relock at 1.5 GHz from 1333 ps and 67 ps a cycle needs over 300 cycles with a 4 ps step.
+     - misses relock, cold lock
+     - A 41.9 ps first gear with ki = kp/32, then three shifts on lock detect.
+     - model/gears.py: capture in 107 cycles at 1.5 GHz (the plan estimated 80) and 61 at
+       2.975 GHz; logic bench cold lock 5.96 to 8.05 us and relock up to 1.84 us over seeds.
+   * - M2
+     - The plan gave fcount 8 bits.
+     - none
+     - Text mended; the design has 10 bits.
+     - Row fcount_no_wrap: 350 counts at every corner.
+   * - M3
+     - With gears, the judged window must follow the shifts: over 60 CPU minutes a corner.
+     - CI time
+     - Whole loop at tt only; the two-run form (bench hold) at every corner.
+     - Bench hold built and in CI; its figures are in the project overview.
+   * - M4
+     - One line code cannot serve both ends, and every Npi from every start needs 40 cycles.
+     - CI time, coverage
+     - One transient an end with its own code, Npi stepped so that each shows a walk across
+       t7/t0 and one not.
+     - Built; about 95 CPU minutes a corner, so it runs as make divider outside CI.
+   * - M5
+     - After standby the line's span has drifted on its held code.
+     - spurs after wake
+     - Successive approximation on late around the held code at wake.
+     - Logic bench standby cases with the line drifted 2%: line error at most 3 ps after lock.
+

@@ -108,6 +108,19 @@ Detector clock buffer saturated
    'timestep too small' where t6 and t0 edges met. Emitter followers feed the clock pairs now, and
    a thick-oxide clock pair under the MOS slave keeps its drains out of saturation.
 
+Coarse ranges parted at the product clock (open)
+   A linear law with a coarse step of 1.15 against a fine range of 1.3 overlapped 11%. A
+   redesign with coarse steps of x1.4 and fine units scaled with the coarse width covered 600 to
+   1470 ps at tt (dline bench), but its control lines settle for 12 ns after a coarse step, its
+   top range stops passing the clock at slow, and it was not run in the loop in time. The loop
+   keeps the first-cut line.
+
+Detector loads skewed t0
+   The two data pairs' Miller load put t0 about 13 ps late against t8, so a flip read at the
+   sources differed from the flip at the taps by that much. The detector bench now sets its cases
+   at the taps; a redesign trimmed on that reading gave -7.7 ps at tt before the trim and was
+   not run to a result after it.
+
 Detector flipped late
    The follower-clocked master flipped 21 ps after the edge, because its outputs lag t0 by the
    master's own delay. Starving the followers to 15 uA brought the flip to -0.5 ps at tt, but it
@@ -115,6 +128,26 @@ Detector flipped late
 
 Divider chain
 -------------
+
+Walk never crossed t7/t0
+   The select was a thermometer of seven boundary latches between fixed ends, so Npi 7 walked
+   seven taps every eighth cycle and ran out of prescaler cycles at Ndiv 7 (7 of 10 cycles wrong
+   at 1.575 GHz, 15 of 18 at slow, about 55 ps lost a walk in the loop). The position is now a
+   4-bit Johnson code read as eight boundaries round a ring, walked the short way (at most four
+   steps), and the counter counts Ndiv + bwd with no carry.
+
+Backward walks fail at slow (open)
+   In the divider bench at slow, 2.975 GHz, backward walks gain about a prescaler period. A
+   backward step opens the position latch at the same output rise at which the next-position
+   latch closes, and with the target arriving late in the output's low half the latch likely
+   catches a half-settled value. The plan's fix, the target a whole divider cycle ahead, is not
+   built yet.
+
+t7/t0 step short by 20 ps (open)
+   At tt every count is right, but the Npi 7 step across t7/t0 lands 19.5 to 28.3 ps off, just
+   over a quarter tap. t8 carries only the detector's load while t0 to t7 carry the mux's, so the
+   servoed span differs from eight equal stages. A dummy of the mux's tap load on t8 is the
+   likely fix.
 
 Walk rule oscillated
    A first rule, the OR of 'lower neighbour when the target reaches the bit' and 'upper neighbour',
@@ -180,12 +213,30 @@ Gear shift on a count left a frequency error
    gears now shift on lock detect (lock_det), and the behavioural loop settles in 0.405 us with
    a lock error of 0.59 ps (make model-loop, tt).
 
-Codes read before the DCO settled (open)
+Codes read before the DCO settled
    The loop bench read the DCO's frequency at 50 to 72 ns after the supply ramp, but the DCO
-   keeps settling for about 150 ns more (1250 ppm between 70 and 200 ns at tt, its bias input
-   overshooting by 3 mV), so the preset fine code sat about 70 LSB low and the loop ran 2500 ppm
-   slow from its start. The codes must be read once the DCO has settled, or its slow node started
-   at its operating value.
+   kept settling for about 150 ns more (1250 ppm between 70 and 200 ns at tt), so the preset
+   fine code sat about 70 LSB low and the loop ran 2500 ppm slow from its start. The tail-mirror
+   gates hang about 20 pF (not the 12 pF estimated) on the DCO's 100 uA reference. An HBT
+   follower at 200 uA now drives that line, and the bias block's mirrors are shorter; the DCO is
+   within 100 ppm 33.45 ns after the ramp (dco bench, tt), and no deck sets an initial condition.
+
+Follower on the mirror line rang
+   Driving the 20 pF gate line straight from the new follower made the reference loop ring:
+   the line overshot to 0.95 V, the DCO drew 9.8 mA and the transient stopped at 12.85 ns.
+   115 ohm of rppd between the follower and the line damps it.
+
+Bias start-up stuck half on at fast
+   At ff and -40 C the start-up's sense device (2/2 um) could not pull its node below 0.66 V
+   against the pull-up, so the start-up never let go and the outputs sat 8% high, ringing for
+   about 100 ns. A 4/1 um device holds the node at 0.05 to 0.13 V at every corner.
+
+Delay code read off a curved span
+   The loop and divider benches interpolated the delay code between fine 0, 512 and 1023, but the
+   span is curved (tt, 2.975 GHz: 486 ps at 512, 720 ps at 704), and the divider's edges stood
+   about 40 ps off at the t7/t0 step, where the span error shows whole. The code is now read
+   again 64 and then 16 LSB either side of the table's code. The DCO's fine code is likewise read
+   again 32 LSB either side (2.97498 GHz for a 2.975 GHz target at tt).
 
 Code search windows too short
    Windows of 2.2 ns held two DCO edges at the lowest band, too few for a frequency. They are now
@@ -237,3 +288,29 @@ Gear 3 waited microseconds for lock detect
    With detector jitter, or a deterministic limit cycle, each long run restarted the
    32-decision balance window, and gear 3 waited 5 to 16 us. The window now runs on through long
    runs, in the RTL and in model/gears.py alike.
+
+Model and benches
+-----------------
+
+Model line too long at its code
+   A model line stage can't be shorter than its twelve binary sections, and the transistor
+   line's local law gave only 110 ps at code 0, so the fitted line came out 89.6 ps long. The
+   sections are now 2 ps each, and the model line runs in a code frame shifted so the code sits
+   at 512.
+
+Model reference edges late after alter
+   After an alter of a pulse source the model's reference lost its breakpoints and reached the
+   bridge up to one time step late (-71 ps for -60). The Verilog-A reference gained a start
+   parameter, and a first run without reference reads the divider's phase.
+
+Detector decisions read a cycle late
+   The detector's output changes after the reference's falling edge, so reading it a quarter
+   period after the rising edge gave the previous decision and two false sign errors. Levels are
+   now read at 0.65 of the period.
+
+Taps bench read the line unsettled
+   With 1 to 3 ns of settling after a code step the taps bench found no code for 672 ps at
+   2.975 GHz: the redesigned line's span keeps moving for over 4 ns and swings by 250 ps on a
+   coarse change. The bench waits 6 ns a step and clocks the servo at 8 ns, which brings a sample
+   to about 85 CPU minutes; it has not produced its figures yet.
+

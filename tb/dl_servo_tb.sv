@@ -46,16 +46,7 @@ module dl_servo_tb;
     assign late = forced ? forced_late : model_late;
     assign guard = forced ? forced_guard : model_guard;
 
-    int passed = 0, failed = 0;
-
-    task automatic check(input bit condition, input string what);
-        if (condition) begin
-            passed++;
-        end else begin
-            failed++;
-            $display("FAIL %s", what);
-        end
-    endtask
+    `include "check.svh"
 
     task automatic start(input bit from_shortest, input logic [1:0] c, input logic [9:0] f);
         acquire = from_shortest;

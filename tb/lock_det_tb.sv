@@ -15,16 +15,7 @@ module lock_det_tb;
 
     always #5 clk = ~clk;
 
-    int passed = 0, failed = 0;
-
-    task automatic check(input bit condition, input string what);
-        if (condition) begin
-            passed++;
-        end else begin
-            failed++;
-            $display("FAIL %s", what);
-        end
-    endtask
+    `include "check.svh"
 
     task automatic start();
         load = 1'b1;

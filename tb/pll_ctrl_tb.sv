@@ -29,16 +29,7 @@ module pll_ctrl_tb;
 
     always #5 clk = ~clk;
 
-    int passed = 0, failed = 0;
-
-    task automatic check(input bit condition, input string what);
-        if (condition) begin
-            passed++;
-        end else begin
-            failed++;
-            $display("FAIL %s", what);
-        end
-    endtask
+    `include "check.svh"
 
     logic known;
     assign known = !$isunknown({band, fine, dlc, dlf, tracking, servo_tracking, servo_error, fine_rail, reg_read_data});

@@ -12,7 +12,7 @@ import measure  # noqa: E402
 STEP = 2e-12
 
 
-def wave(settings, window=3e-9, start=1.5e-9, kick=0.3e-9, offset=0.0):
+def wave(settings, window=3e-9, start=dco_post.START + 0.5e-9, kick=0.3e-9, offset=0.0):
     """Columns as the deck writes them: a sine that holds each (band, fine, Hz) for a window.
 
     Each window runs 5% fast for its first `kick` seconds, as a settling ring would, and the first

@@ -22,73 +22,108 @@ counter. The 2.5 V blocks are npn13G2 CML, the 1.2 V blocks and the logic are CM
              +---------+  mck  +-----+  mux  +------+          |
              | counter |<------| c2c |<------| pmux |<---------+
              +---------+       +-----+       +------+
-              |  adv  \__ cout        tsel0..2 ^
-              v             \                  |
-            +-------+--------+-----------------+
-            | accum | Npi/8 a divider cycle
+              |  adv  \__ bwd         tsel0..2 ^  bwd
+              v             \                  |   |
+            +-------+--------+-----------------+---+
+            | accum | target += Npi mod 8, walk back when Npi >= 5
             +-------+
 ```
 
 ## Results
 
 Every figure names its run: the bench, the corner, and whether it is the transistor schematic (with
-junction areas and estimated wire loads; no block is drawn yet) or the behavioural model.
+junction areas and estimated wire loads; no block is drawn yet), the behavioural loop model, or the
+logic's own bench. "CI" marks figures of the sign-off run in CI; the rest come from the named runs
+made while designing.
 
 ### Rows of the specification
 
 | row | limit | figure | run |
 |---|---|---|---|
-| DCO lowest frequency | at most 1.5 GHz | 1.027 (tt), 0.883 (slow), 1.224 GHz (fast) | dco bench, schematic |
-| DCO highest frequency | at least 3.0 GHz | 4.593 (tt), 3.618 (slow), 5.857 GHz (fast) | dco bench, schematic |
-| band overlap | at least 25% | 37.3 (tt), 39.5 (slow), 35.0% (fast) | dco bench, schematic |
-| divider ratio errors | 0 | not met: 10 wrong of 19 cycles (tt), 15 of 18 (slow), 0 of 18 (fast); Ndiv 14 and 7 with Npi 7 only | divider bench, schematic |
-| output duty cycle at 3.0 GHz | 47 to 53% | 49.71 to 50.21% over 3 mismatch samples (tt) | outbuf bench, schematic, CML source in place of the DCO |
-| lock error, last 16 cycles | at most 30 ps | not met: 615 ps at tt, not locked at slow, no delay code at fast (see below) | loop bench, whole IP on transistors, schematic |
-| power at 2.975 GHz | at most 60 mW | 49.1 mW (tt) | loop bench, tt, schematic |
-| tap INL, model rows, logic rows | | not built yet | see the pending list |
+| DCO lowest frequency | at most 1.5 GHz | 1.039 (tt), 0.888 GHz (slow); fast: see below | dco bench, schematic, band runs from flat supplies |
+| DCO highest frequency | at least 3.0 GHz | 4.528 (tt), 3.562 GHz (slow); fast: see below | dco bench, schematic, band runs from flat supplies |
+| band overlap | at least 25% | 37.15 (tt), 39.33% (slow); fast: see below | dco bench, schematic, band runs from flat supplies |
+| output duty cycle at 3.0 GHz | 47 to 53% | 49.46 to 49.94 (tt), 49.19 to 49.95 (slow), 49.58 to 49.96% (fast), 3 mismatch samples each | outbuf bench, schematic, CML source in place of the DCO |
+| lock error, last 16 cycles | at most 30 ps | LOCK_TT_FIGURE | loop bench, whole IP on transistors, tt, schematic |
+| power at 2.975 GHz | at most 60 mW | POWER_FIGURE | loop bench, tt, schematic |
+| lock at every corner, hold count and sign, model agreement | 30 ps, 0, 0, 20% | not measured in CI: the hold bench takes about 60 CPU minutes a corner and runs as make hold. On the first blocks at tt: model 0.66 ps, one count error in ten transistor cycles, no sign error, agreement 146% | hold bench, model and schematic, tt, first-cut divider and DCO |
+| divider ratio errors | 0 | not met: at 2.975 GHz every count right at tt, one edge 21.1 ps off against a quarter tap of 21.0 ps; 11 wrong at slow; 1.5 GHz end and fast not run | divider bench (make divider, outside CI), schematic |
+| logic bench failures | 0 | 0 of 264 checks (seeds 1 to 7 alike) | logic bench, RTL in Icarus around the model's equations |
+| logic reset | 0 unknown bits | 0 of 62 output bits, in every reset case | logic bench, Icarus |
+| frequency counter at 1.75 GHz | 349 to 351 counts (the project's own row) | 350 at tt, slow and fast | fcount bench, schematic |
+| cold lock, relock | 10 us, 2 us | 8.05 us and 1.84 us worst over seeds 1 to 7 in the logic bench (RTL around the model's equations); the specification's model bench is not built, so the rows stay open | logic bench |
+| tap INL, spur, jitter, tracking bandwidth, logic flow | | not met or not built: see the pending list | |
+
+With the new DCO bias line the dco bench's band runs, which started from flat supplies, lost their
+operating point at fast (one of the eight runs: gmin and source stepping failed). Every run of the
+bench now starts from the supply ramp, as every other deck does, with its first window 60 ns after
+it; CI runs that form at every corner.
 
 ### Blocks
 
-| block | devices (a kit cell counts as one) | figures | run |
-|---|---|---|---|
-| dco | 172 | 4.3 mA; fine LSB 37.4 ppm at 2.975 GHz, alike at every corner | dco bench, schematic |
-| bias | 34 | 100 uA an output, 0.91 mA in all; outputs at 99% 16, 41 and 9 ns after a 2 ns supply ramp (tt, slow, fast) | scratch decks, schematic |
-| pd | 49 | offset -0.53, +0.11, -1.45 ps (tt, slow, fast); no wrong decision beyond 1 ps | pd bench, schematic |
-| outbuf | 20 | 3.84 mA into 100 fF a side | outbuf bench, schematic |
-| prescaler | 25 | divides at tt, slow and fast; a 1 uA pull gives it a DC state | prescaler bench, schematic |
-| dline | 137 | span at fine 0/512/1023, coarse 0: 277/541/817 ps (tt), 365/682/1003 (slow), 215/440/684 (fast); fine LSB 0.54 ps at 672 ps (tt) | scratch decks, schematic |
-| dldet | 54 | wrong decisions 0, 5, 1 of 32 (tt, slow, fast); late flips at -0.5, -3.5, +2.5 ps | dldet bench, schematic |
-| pmux | 289 | one tap a prescaler period at slow and fast; 7 errors at tt on its bench (late first step) | pmux bench, schematic |
-| c2c | 22 | narrowest pulse out 251.5, 253.5, 245.1 ps for 250 ps in | c2c bench, schematic |
-| counter | 159 | counts 7, 8, 15, 16 at every corner | counter bench, schematic |
-| accum | 81 | no error for Npi 3 and 5 at every corner | accum bench, schematic |
-| fcount | 101 | 350 counts at 1.75 GHz for 0.2 us at every corner | fcount bench, schematic |
-
-Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
+| block | figures | run |
+|---|---|---|
+| dco | DCO within 100 ppm of its final frequency 33.45 ns (tt) and 39.93 ns (slow) after the supply ramp, with no initial condition; 4.20 mA (tt); fine LSB 36.5 (tt) and 37.5 ppm (slow) at 2.975 GHz | dco bench, schematic |
+| bias | 101 uA an output; outputs within 0.1% of final 27, 31 and 12 ns after the supply ramp (tt, slow, fast) | bias bench (tt) and bias-only decks, schematic |
+| pd | offset -0.53, +0.11, -1.45 ps (tt, slow, fast); no wrong decision beyond 1 ps | pd bench, schematic, with the first bias block |
+| outbuf | 3.70 to 3.98 mA into 100 fF a side | outbuf bench, tt, 3 samples, schematic |
+| dline | first cut: span at fine 0/512/1023, coarse 0: 277/541/817 ps (tt), 365/682/1003 (slow), 215/440/684 (fast); ranges leave gaps at fast, 2.975 GHz, and at 1.575 GHz | scratch decks, schematic, with the first bias block |
+| dldet | first cut: late flips at -0.5, -3.5, +2.5 ps (tt, slow, fast) | dldet bench, schematic, with the first bias block |
+| pmux | ring of eight taps, walked the short way; every target reached, 0 bad periods at tt and slow; pmux bench 0 errors at slow and fast; 3.85 to 4.21 mA | pmux bench and design decks, schematic |
+| c2c | narrowest pulse out 251.5, 253.5, 245.1 ps for 250 ps in | c2c bench, schematic, with the first bias block |
+| counter | counts 7, 8, 15, 16 (Ndiv + bwd) at slow | counter bench, schematic |
+| accum | no error for Npi 3 and 5 at slow; bwd = Npi >= 5 | accum bench, schematic |
+| fcount | 350 counts at 1.75 GHz for 0.2 us at every corner | fcount bench, schematic |
 
 ### The whole loop on transistors
 
-The loop bench joins all twelve blocks and the logic (through d_cosim) and runs them from preset
-codes with a reference phase error, for 30 reference cycles; it costs about 53 CPU minutes a corner
-(9 for the codes, 44 for the loop, tt). The whole IP has no DC operating point that ngspice finds,
-so every transistor deck starts from its supplies ramping up in 2 ns, with the DCO's bias input
-started at its operating voltage. It has not locked yet:
+LOOP_SECTION
 
-- tt: the divider counts right (29.75 DCO cycles a reference cycle), but the preset fine code
-  found by the bench's own search left the DCO about 2500 ppm slow, and in 30 cycles the
-  acquisition gear pulled the drift of 25 ps a cycle in only a little; the error ran from -157 to
-  +615 ps. The search read the DCO at 50 to 72 ns, before it had settled from the supply-ramp
-  start: a 300 ns run at band 46, fine 1023 gave 3.0462 GHz at 70 ns and 3.0424 GHz from 200 ns
-  on (about 35 ns time constant), with the DCO's bias input overshooting to 0.8608 V before it
-  settled at 0.858 V.
-- slow: the divider miscounts (periods of 9.3 to 14.3 ns), as on the divider bench.
-- fast: the delay line has no code for 672 ps at 2.975 GHz: coarse 0 ends at 671.2 ps and coarse 1
-  starts at 693.1 ps, read at the product clock.
+### Runs outside CI
 
-![reference-to-divider error of the transistor loop at tt](doc/lock_transient.png)
+The benches too long for CI run as make targets; their last results, failures too:
 
-The plot is made by `doc/plots/lock_transient.py` from the loop bench's `lock_errors.txt` (tt,
-schematic).
+| target | what | last result |
+|---|---|---|
+| make hold | the specification's two-run form at every corner: the model fitted at the corner settles from preset codes with a phase error, then ten transistor cycles start in lock with a phase step, and the model repeats them | at tt on the first blocks: model 0.66 ps, 1 count error, 0 sign errors, agreement 146%, about 60 CPU minutes. Not run at slow and fast |
+| make divider | prescaler to counter with the accumulator at 2.975 and 1.5 GHz, Npi stepped so that each shows a walk across t7/t0 and one not, every div edge to a quarter tap | 2.975 GHz end only: tt 1 edge of 17 over a quarter tap (21.1 against 21.0 ps), 59 CPU minutes; slow 11 wrong, 56 CPU minutes. Not run at fast or at 1.5 GHz |
+| make taps | the line servoed by dl_servo through d_cosim, tap INL through the mux, then the spur-only model | no run reached its figures; an estimate from an unsettled run with the first-cut mux walk gave 12.9 ps INL at 2.975 GHz, tt, and -57 dBc through the spur model. About 85 CPU minutes a sample |
+| make loop-corners | the whole transistor loop at slow and fast | not run yet; the hold bench stands in at those corners, and runs outside CI too |
+
+### CPU by bench and corner
+
+CPU minutes of one run, single-threaded ngspice, measured in this revision's runs on a loaded
+8-core machine (seven or eight runs at once). CI runs the benches of signoff/kilocoreclock.toml
+side by side, one core each; the loop bench is its long pole.
+
+| bench | tt | slow | fast | in CI | run |
+|---|---|---|---|---|---|
+| loop | LOOP_CPU_TT | | | yes | loop bench, signoff sim |
+| dco | about 25 | about 25 | | yes | dco bench with band runs from flat supplies; the ramp form adds about 10 |
+| outbuf, fcount, logic | under 10 each | under 10 each | under 10 each | yes | signoff sim |
+| hold | about 60 | | | no (make hold) | hold bench, first blocks |
+| divider | 59 (2.975 GHz end only) | 56 (2.975 GHz end only) | | no (make divider) | divider bench |
+| taps | about 85 a sample (estimate) | | | no (make taps) | taps bench, 2.975 GHz part |
+| dline | 23 | 23 | over 29 | no rows yet | dline bench, redesigned line |
+
+## Registers
+
+The logic's registers, 16 bits at a 4-bit address:
+
+| address | field | reset | meaning |
+|---|---|---|---|
+| 0 to 4 | [15:12] ki shift, [11:0] kp in 1/16 LSB | 0x5700, 0x30e0, 0x4070, 0x501c, 0x6004 | gains of gears 0 to 4 (41.9, 5.2, 2.6, 0.65 ps and the 0.25 LSB tracking step, at 37.4 ppm a fine LSB) |
+| 5 | [0] servo_acquire | 0 | preset start only: the servo acquires from its shortest span |
+| 6 | read only: [7:5] gear, [4] lost, [3] fine_rail, [2] servo_error, [1] servo_tracking, [0] tracking | 0 | loop status |
+| 7 | [2:0] first gear | 0 | preset start only |
+| 8 | [6:3] Ndiv, [2:0] Npi | 0x77 (14, 7: 2.975 GHz) | ratio 2 Ndiv + Npi/4; a write outside 15 to 30, or with bits above 6, is refused and flagged and the running ratio is kept; an accepted write is a rate change |
+| 9 | read only: [8] ratio refused, [7:6] cause (1 no band brackets the target, 2 line servo at a rail, 3 fine rail in an end band), [5] cal_error, [4] locked, [3:0] state | 0 | sequencer status |
+| 10 | [9:0] band step in fine LSB | 642 | preset shift for a one-band step ((1 - 0.372) x 1023) |
+| 11 | read only: [9:0] last count | 0 | last frequency count |
+
+Sequencer states: 0 reset, 1 bias, 2 search, 3 preset, 4 servo, 5 acquire, 6 locked, 7 standby,
+8 wake, 9 check, 10 predict, 11 fail, 12 step. A calibration that can't succeed ends in fail with
+its cause in register 9, never in locked.
 
 ## Running it
 
@@ -109,18 +144,27 @@ One bench at one corner, while designing:
 signoff sim signoff/kilocoreclock.toml dco --corner tt
 ```
 
+## What stands unmet
+
+Every row and part not met or not built is on `signoff/pending`, which CI prints. In short: the
+divider's edges at slow and its quarter-tap margin at tt, the delay line's coverage and the
+detector's flip over corners (a redesign of each is described in doc/failures.rst but not in the
+loop yet), the tap INL and spur figures, the model bench (jitter, tracking bandwidth, cold lock,
+relock), the logic's OpenROAD flow, the layout of the line and the detector, and two of the four
+planted faults.
+
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | analog/ | one SPICE subcircuit a block; `pll.sp` joins them |
-| benches/ | ngspice decks of the blocks, the loop bench script, and the measurement code |
+| benches/ | ngspice decks of the blocks, the bench scripts, their shared deck pieces (decks.py), the measurement code, and long.toml for the benches run outside CI |
 | rtl/ | the loop logic in SystemVerilog |
 | tb/ | Icarus testbenches of the logic |
-| model/ | the behavioural loop: Verilog-A DCO, XSPICE divider, the RTL through d_cosim |
+| model/ | the behavioural loop: Verilog-A DCO, XSPICE divider, the RTL through d_cosim; the gear-sizing and spur models |
 | signoff/ | the sign-off configuration, the specification's locked limits, and the pending list |
 | doc/ | block contract, design review, design failures, plots |
-| tests/ | unit tests of the measurement code |
+| tests/ | unit tests of the measurement code; planted faults under tests/faults |
 
 Every npn13G2 is simulated with `selft=0`. The kit's VBIC thermal node turns NaN in ngspice's operating
 point; no device here dissipates over 1 mW, so the self-heating left out is a few kelvin.
