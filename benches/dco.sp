@@ -107,8 +107,8 @@ foreach run 0 1 2 3 4 5 6 7
   reset
   let stop = 60n + 16 * w
   tran $&h $&stop
-  let bandcode = (v(band0) + 2 * v(band1) + 4 * v(band2) + 8 * v(band3) + 16 * v(band4) + 32 * v(band5)) / v(vddl)
-  let finecode = v(fine0) / v(vddl)
+  let bandcode = (v(band0) + 2 * v(band1) + 4 * v(band2) + 8 * v(band3) + 16 * v(band4) + 32 * v(band5)) / vecmax(v(vddl))
+  let finecode = v(fine0) / vecmax(v(vddl))
   wrdata dco_{$run}.txt v(dcop)-v(dcon) bandcode finecode i(vccd) v(vccd)-v(dcop)
   let vd = v(dcop) - v(dcon)
   let k = 0
