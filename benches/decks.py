@@ -6,7 +6,6 @@ under signoff, which sets SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR at eac
 
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -91,17 +90,23 @@ def preamble(env, title):
 
 
 def run(env, name, lines, control):
-    """Run one deck in the bench's folder. Returns its log and the CPU seconds it took."""
+    """Run one deck in the bench's folder. Returns its log and the CPU seconds it took.
+
+    The CPU time is the deck's own (wait4), so decks may run side by side from threads.
+    """
     deck = env["folder"] / f"{name}.sp"
     deck.write_text("\n".join(lines + [".control", "set num_threads=1", *control, "quit", ".endc", ".end", ""]))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=env["folder"], capture_output=True, text=True)
-    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    log = done.stdout + done.stderr
-    (env["folder"] / f"{name}.log").write_text(log)
+    path = env["folder"] / f"{name}.log"
+    with open(path, "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=env["folder"], stdout=output,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    seconds = usage.ru_utime
+    log = path.read_text()
     bad = re.search(r"(?m)^.*(\bError\b|\bERROR\b|aborted|[Tt]imestep too small|could not be simulated).*$", log)
-    if done.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed on {deck.name}: {bad.group(0).strip() if bad else done.returncode}")
+    if process.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed on {deck.name}: {bad.group(0).strip() if bad else process.returncode}")
     return log, seconds
 
 

@@ -8,6 +8,7 @@ then analog/pll.sp whole, with the logic acting through d_cosim.
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -84,11 +85,16 @@ def main():
     kit_cells(env, ["sg13g2_inv_1", "sg13g2_buf_2", "sg13g2_buf_1"])
     if not LOGIC.exists():
         raise BenchError(f"{LOGIC} is missing: make model builds it")
-    band, fine, lsb_hz, cpu_dco = dco_code(env, FOUT)
+
+    # the DCO's and the line's searches are independent decks: run them side by side
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        dco_search = pool.submit(dco_code, env, FOUT)
+        delay_search = pool.submit(delay_code, env, FOUT)
+        band, fine, lsb_hz, cpu_dco = dco_search.result()
+        coarse, delay_fine, lsb_s, cpu_delay = delay_search.result()
     print(f"band = {band}")
     print(f"fine = {fine}")
     print(f"dco_lsb_ppm = {lsb_hz / FOUT * 1e6:.3f}")
-    coarse, delay_fine, lsb_s, cpu_delay = delay_code(env, FOUT)
     print(f"dlc = {coarse}")
     print(f"dlf = {delay_fine}")
     print(f"dl_lsb_ps = {lsb_s * 1e12:.3f}")

@@ -166,7 +166,8 @@ kept with the run that now covers it.
      - Gears of 41.9, 5.2, 2.6 and 0.65 ps down to the 0.25 LSB tracking step, each shift on lock
        detect.
      - model/gears.py: the loop bench's start settles to 18.2 ps (22.9 ps over gain and delay
-       spreads); pi_filter, lock_det and gears testbenches pass. Loop bench: see lock_tt.
+       spreads); pi_filter, lock_det and gears testbenches pass. Loop bench, tt, schematic: from
+       -109 ps the whole transistor loop settles to 15.28 ps over the last 16 of 30 cycles; met.
    * - L4
      - Coarse ranges overlapping by 11% left no code for 672 ps at fast and 1270 ps at tt and slow.
      - blocks lock at fast
@@ -196,7 +197,8 @@ kept with the run that now covers it.
      - Decks started the DCO's bias input from an initial condition.
      - hides L2
      - Decks start from the supply ramp alone.
-     - Loop and hold benches and the code searches set no initial condition.
+     - Loop and hold benches, the code searches and the dco bench set no initial condition;
+       the loop bench locks from them at tt (row lock_tt).
 
 Review of the revised plan
 --------------------------

@@ -221,6 +221,13 @@ Codes read before the DCO settled
    follower at 200 uA now drives that line, and the bias block's mirrors are shorter; the DCO is
    within 100 ppm 33.45 ns after the ramp (dco bench, tt), and no deck sets an initial condition.
 
+DCO bench lost its operating point at fast
+   With the follower on the DCO's mirror line, one of the dco bench's eight band runs, which
+   started from flat supplies, found no operating point at fast (gmin and source stepping failed
+   at the bias core's HBT). Every band run now starts from the supply ramp, as every other deck
+   does, with the first window 60 ns after it and the codes read against the settled 1.2 V
+   supply (reading them against the ramping one divided by zero at the first point).
+
 Follower on the mirror line rang
    Driving the 20 pF gate line straight from the new follower made the reference loop ring:
    the line overshot to 0.95 V, the DCO drew 9.8 mA and the transient stopped at 12.85 ns.

@@ -44,8 +44,8 @@ made while designing.
 | DCO highest frequency | at least 3.0 GHz | 4.528 (tt), 3.562 GHz (slow); fast: see below | dco bench, schematic, band runs from flat supplies |
 | band overlap | at least 25% | 37.15 (tt), 39.33% (slow); fast: see below | dco bench, schematic, band runs from flat supplies |
 | output duty cycle at 3.0 GHz | 47 to 53% | 49.46 to 49.94 (tt), 49.19 to 49.95 (slow), 49.58 to 49.96% (fast), 3 mismatch samples each | outbuf bench, schematic, CML source in place of the DCO |
-| lock error, last 16 cycles | at most 30 ps | LOCK_TT_FIGURE | loop bench, whole IP on transistors, tt, schematic |
-| power at 2.975 GHz | at most 60 mW | POWER_FIGURE | loop bench, tt, schematic |
+| lock error, last 16 cycles | at most 30 ps | 15.3 ps at tt, met | loop bench, whole IP on transistors, tt, schematic |
+| power at 2.975 GHz | at most 60 mW | 49.5 mW (tt) | loop bench, tt, schematic |
 | lock at every corner, hold count and sign, model agreement | 30 ps, 0, 0, 20% | not measured in CI: the hold bench takes about 60 CPU minutes a corner and runs as make hold. On the first blocks at tt: model 0.66 ps, one count error in ten transistor cycles, no sign error, agreement 146% | hold bench, model and schematic, tt, first-cut divider and DCO |
 | divider ratio errors | 0 | not met: at 2.975 GHz every count right at tt, one edge 21.1 ps off against a quarter tap of 21.0 ps; 11 wrong at slow; 1.5 GHz end and fast not run | divider bench (make divider, outside CI), schematic |
 | logic bench failures | 0 | 0 of 264 checks (seeds 1 to 7 alike) | logic bench, RTL in Icarus around the model's equations |
@@ -77,7 +77,21 @@ it; CI runs that form at every corner.
 
 ### The whole loop on transistors
 
-LOOP_SECTION
+The loop bench joins all twelve blocks and the logic (through d_cosim, the product's gears and lock
+detect) and runs them from preset codes with a reference phase error, for 30 reference cycles,
+judging the last 16. Every deck starts from its supplies ramping up in 2 ns with no initial
+condition on any node. The codes are read off the settled DCO and line at the product clock: band
+46 and fine 645 (37.3 ppm a fine LSB, read again 32 LSB either side of the
+interpolated code), and delay code 0/639 (0.606 ps a fine LSB, read again 64 and
+16 LSB either side). The run started -109.5 ps from the reference and its largest error
+over the last 16 cycles was 15.3 ps; the whole IP drew 49.5 mW. The run took 34 CPU minutes
+for the codes and 81 for the loop (tt, schematic, first-cut line and detector, the phase mux
+walking the short way).
+
+![reference-to-divider error of the transistor loop at tt](doc/lock_transient.png)
+
+The plot is made by `doc/plots/lock_transient.py` (make plots, which needs Debian's
+python3-matplotlib) from the loop bench's `lock_errors.txt` (tt, schematic).
 
 ### Runs outside CI
 
@@ -98,7 +112,7 @@ side by side, one core each; the loop bench is its long pole.
 
 | bench | tt | slow | fast | in CI | run |
 |---|---|---|---|---|---|
-| loop | LOOP_CPU_TT | | | yes | loop bench, signoff sim |
+| loop | 115 (34 codes, 81 loop) | | | yes | loop bench, signoff sim |
 | dco | about 25 | about 25 | | yes | dco bench with band runs from flat supplies; the ramp form adds about 10 |
 | outbuf, fcount, logic | under 10 each | under 10 each | under 10 each | yes | signoff sim |
 | hold | about 60 | | | no (make hold) | hold bench, first blocks |
