@@ -25,7 +25,7 @@ import measure  # noqa: E402
 
 NAMES = ["out", "band", "fine", "supply", "drop"]
 LIVE = 0.1       # V of differential output from which the ring counts as started
-START = 36e-9    # settling after the ring has started: the DCO is within 100 ppm 33.5 ns after the ramp
+START = 30e-9    # settling after the ring has started (12 to 26 ns after the ramp): within 100 ppm by then
 SETTLE = 0.8e-9  # DAC and amplitude settling after a band step
 GUARD = 0.15e-9  # before the next change, where the bits already move but their sum still reads old
 FINE_CODES = 1023

@@ -191,8 +191,9 @@ kept with the run that now covers it.
      - Eight blocks gave too few reasons for their sizes.
      - style
      - Reasons beside the devices.
-     - Written in accum, counter, dco, fcount, outbuf, pd and pmux; the first-cut dline lacks
-       them still (the redesign carried them).
+     - Reasons added in accum, counter, dco, fcount, outbuf, pd and pmux; still fewer than one
+       comment for three devices in all of them but outbuf, and the first-cut dline lacks them
+       (the redesign carried them). Open.
    * - L8
      - Decks started the DCO's bias input from an initial condition.
      - hides L2

@@ -40,9 +40,9 @@ made while designing.
 
 | row | limit | figure | run |
 |---|---|---|---|
-| DCO lowest frequency | at most 1.5 GHz | 1.039 (tt), 0.888 GHz (slow); fast: see below | dco bench, schematic, band runs from flat supplies |
-| DCO highest frequency | at least 3.0 GHz | 4.528 (tt), 3.562 GHz (slow); fast: see below | dco bench, schematic, band runs from flat supplies |
-| band overlap | at least 25% | 37.15 (tt), 39.33% (slow); fast: see below | dco bench, schematic, band runs from flat supplies |
+| DCO lowest frequency | at most 1.5 GHz | 1.039 (tt), 0.889 (slow), 1.245 GHz (fast) | dco bench, schematic, band runs from the supply ramp |
+| DCO highest frequency | at least 3.0 GHz | 4.528 (tt), 3.562 (slow), 5.768 GHz (fast) | dco bench, schematic, band runs from the supply ramp |
+| band overlap | at least 25% | 37.15 (tt), 39.12 (slow), 34.92% (fast) | dco bench, schematic, band runs from the supply ramp |
 | output duty cycle at 3.0 GHz | 47 to 53% | 49.46 to 49.94 (tt), 49.19 to 49.95 (slow), 49.58 to 49.96% (fast), 3 mismatch samples each | outbuf bench, schematic, CML source in place of the DCO |
 | lock error, last 16 cycles | at most 30 ps | 15.3 ps at tt, met | loop bench, whole IP on transistors, tt, schematic |
 | power at 2.975 GHz | at most 60 mW | 49.5 mW (tt) | loop bench, tt, schematic |
@@ -57,13 +57,18 @@ made while designing.
 With the new DCO bias line the dco bench's band runs, which started from flat supplies, lost their
 operating point at fast (one of the eight runs: gmin and source stepping failed). Every run of the
 bench now starts from the supply ramp, as every other deck does, with its first window 60 ns after
-it; CI runs that form at every corner.
+it. The DCO figures above are from that form at each corner (the band waves of the clean-clone CI
+run, read by the bench's post script as committed).
+
+![DCO bands at each corner](doc/tuning_curves.png)
+
+The plot is made by `doc/plots/tuning_curves.py` (make plots) from the dco bench's wave files.
 
 ### Blocks
 
 | block | figures | run |
 |---|---|---|
-| dco | DCO within 100 ppm of its final frequency 33.45 ns (tt) and 39.93 ns (slow) after the supply ramp, with no initial condition; 4.20 mA (tt); fine LSB 36.5 (tt) and 37.5 ppm (slow) at 2.975 GHz | dco bench, schematic |
+| dco | DCO within 100 ppm of its final frequency 33.50 ns (tt) and 40.40 ns (slow) after the supply ramp, with no initial condition; 4.20 mA (tt); fine LSB 36.7 (tt), 37.7 (slow) and 36.5 ppm (fast) at 2.975 GHz | dco bench, schematic |
 | bias | 101 uA an output; outputs within 0.1% of final 27, 31 and 12 ns after the supply ramp (tt, slow, fast) | bias bench (tt) and bias-only decks, schematic |
 | pd | offset -0.53, +0.11, -1.45 ps (tt, slow, fast); no wrong decision beyond 1 ps | pd bench, schematic, with the first bias block |
 | outbuf | 3.70 to 3.98 mA into 100 fF a side | outbuf bench, tt, 3 samples, schematic |
