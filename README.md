@@ -68,7 +68,7 @@ The plot is made by `doc/plots/tuning_curves.py` (make plots) from the dco bench
 
 | block | figures | run |
 |---|---|---|
-| dco | DCO within 100 ppm of its final frequency 33.50 ns (tt) and 40.40 ns (slow) after the supply ramp, with no initial condition; 4.20 mA (tt); fine LSB 36.7 (tt), 37.7 (slow) and 36.5 ppm (fast) at 2.975 GHz | dco bench, schematic |
+| dco | DCO within 100 ppm of its final frequency 33.50 ns (tt), 40.40 ns (slow) and 21.15 ns (fast) after the supply ramp, with no initial condition; 4.20 mA (tt); fine LSB 36.7 (tt), 37.7 (slow) and 36.5 ppm (fast) at 2.975 GHz | dco bench, schematic |
 | bias | 101 uA an output; outputs within 0.1% of final 27, 31 and 12 ns after the supply ramp (tt, slow, fast) | bias bench (tt) and bias-only decks, schematic |
 | pd | offset -0.53, +0.11, -1.45 ps (tt, slow, fast); no wrong decision beyond 1 ps | pd bench, schematic, with the first bias block |
 | outbuf | 3.70 to 3.98 mA into 100 fF a side | outbuf bench, tt, 3 samples, schematic |
