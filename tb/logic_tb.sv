@@ -424,6 +424,23 @@ module logic_tb;
     real relock, lock;
     bit reservoed, shortest_seen, search_seen;
 
+    // loss of lock flagged within 300 cycles of an event, then lock again
+    task automatic watch_relock(input string event_name);
+        int lost_at, back_at;
+        lost_at = -1;
+        back_at = -1;
+        for (int n = 0; n < 2000 && back_at < 0; n++) begin
+            @(posedge clk);
+            #1;
+            if (!locked && lost_at < 0) lost_at = n;
+            if (lost_at >= 0 && locked) back_at = n;
+        end
+        figure("lost_after_us", lost_at / 100.0);
+        figure("relock_us", back_at / 100.0);
+        check(lost_at >= 0 && lost_at <= 300, "flagged", $sformatf("lock dropped %0d cycles after the %s", lost_at, event_name));
+        check(back_at >= 0, "relocked", $sformatf("locked again at cycle %0d", back_at));
+    endtask
+
     initial begin
         int seed;
         // +seed=N: another draw of count phases and cold wake phases
@@ -650,42 +667,14 @@ module logic_tb;
         #2 ref_run = 1'b0;
         #5000 e = e + 3700.0;
         ref_run = 1'b1;
-        begin
-            int lost_at, back_at;
-            lost_at = -1;
-            back_at = -1;
-            for (int n = 0; n < 2000 && back_at < 0; n++) begin
-                @(posedge clk);
-                #1;
-                if (!locked && lost_at < 0) lost_at = n;
-                if (lost_at >= 0 && locked) back_at = n;
-            end
-            figure("lost_after_us", lost_at / 100.0);
-            figure("relock_us", back_at / 100.0);
-            check(lost_at >= 0 && lost_at <= 300, "flagged", $sformatf("lock dropped %0d cycles after the restart", lost_at));
-            check(back_at >= 0, "relocked", $sformatf("locked again at cycle %0d", back_at));
-        end
+        watch_relock("restart");
         if (locked)
             hold_checks(200);
 
         case_name = "ref_phase_jump";
         repeat (100) @(posedge clk);
         e = e + 1500.0;
-        begin
-            int lost_at, back_at;
-            lost_at = -1;
-            back_at = -1;
-            for (int n = 0; n < 2000 && back_at < 0; n++) begin
-                @(posedge clk);
-                #1;
-                if (!locked && lost_at < 0) lost_at = n;
-                if (lost_at >= 0 && locked) back_at = n;
-            end
-            figure("lost_after_us", lost_at / 100.0);
-            figure("relock_us", back_at / 100.0);
-            check(lost_at >= 0 && lost_at <= 300, "flagged", $sformatf("lock dropped %0d cycles after the jump", lost_at));
-            check(back_at >= 0, "relocked", $sformatf("locked again at cycle %0d", back_at));
-        end
+        watch_relock("jump");
         if (locked)
             hold_checks(200);
         case_name = "never_silent";
