@@ -84,7 +84,7 @@ $(BUILD)/model/hold/pll_cosim.so: model/pll_cosim.v $(RTL)
 	test -f $@ || { tail -20 $(BUILD)/model/hold/vlnggen.log; exit 1; }
 
 # Long runs outside CI, one core a corner; README keeps their last results, failures too
-.PHONY: divider hold taps loop-corners
+.PHONY: divider hold taps loop-corners crossings
 divider: all
 	$(SIGNOFF) sim benches/long.toml divider --corner tt,slow,fast -j 3 --out $(BUILD)/long/divider
 
@@ -96,6 +96,13 @@ taps: all
 
 loop-corners: all
 	$(SIGNOFF) sim signoff/kilocoreclock.toml loop --corner slow,fast -j 2 --out $(BUILD)/long/loop
+
+# Each block's own bench at the crossed corners of benches/crossings.toml (spec/table.md in the
+# output folder holds every figure)
+CROSSED := slow_cold,fast_hot,slow_bcs,fast_wcs
+crossings: all
+	$(SIGNOFF) sim benches/crossings.toml bias prescaler pd c2c counter accum fcount outbuf dldet pmux dco \
+		--corner $(CROSSED) -j 4 --out $(BUILD)/crossings
 
 # Plots of doc/ from bench runs, e.g. make plots DCO_RUNS="tt=build/signoff/kilocoreclock/spec/dco/tt"
 # LOOP_RUN=build/signoff/kilocoreclock/spec/loop/tt (needs Debian's python3-matplotlib)

@@ -16,6 +16,7 @@ xqig vcc ib ie vss npn13G2 Nx=1 selft=0
 xmig ie ie vss vss sg13_hv_nmos w=64u l=1u ng=16 as=13.6p ad=12.16p ps=79.4u pd=70.1u
 xrig ie ig vss rppd w=4u l=1.5u b=0
 * power-down: both lines to vss; hv, since ib now stands above the 1.2 V devices' limit
+* 1 um by 0.5 um: a static pull that needs no speed, and the least capacitance on either line.
 xmpd ib pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpg ig pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -30,6 +31,10 @@ xmpg ig pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 * across them sets the stage delay and with it the top of the range (4.6 GHz at tt); tails in
 * units of 12.5 uA, the reference's finger: main 29 (363 uA), band 35 (438 uA), fine one unit,
 * whose full swing spans about 1.6 band steps (37 % overlap at tt).
+* The main, latch and feed-forward pairs are single HBTs (Nx=1), the smallest: the least
+* capacitance on the ring nodes, which with the 100 fF sets the top of the range. The fine pairs
+* steer one 12.5 uA unit: Nx=1 as well.
+* Tails are hv nmos fingers of 4 um by 1 um, the reference's finger, so the ratios hold.
 
 * stage 0
 xrl0p vcc r0p vss rppd w=2u l=2.6u b=0
@@ -105,6 +110,9 @@ xcfd finedown vss cap_cmim w=11.55u l=11.55u
 * complementary 1.2 V edges: an hv nmos with its high threshold would not steer from a 1.2 V
 * code, and a fixed reference on one side moves the emitters and slows a band step to 2 ns.
 * Dummies, as in the fine dac, keep the edges off the lines.
+* A unit is 1.08 um by 2 um: on the gate line's 12.5 uA per 4 um by 1 um finger that is 1.7 uA,
+* the length giving the small units their match and a high output resistance as the lines move.
+* The switches carry 1.7 uA a unit (54 uA for bit 5): single HBTs, from inv_1s.
 xmbu bandup ig vss vss sg13_hv_nmos w=1.08u l=2u ng=1 m=2 as=0.3672p ad=0.3672p ps=2.84u pd=2.84u
 xmbd banddown ig vss vss sg13_hv_nmos w=1.08u l=2u ng=1 m=40 as=0.3672p ad=0.3672p ps=2.84u pd=2.84u
 xmbs0 bx0 ig vss vss sg13_hv_nmos w=1.08u l=2u ng=1 as=0.3672p ad=0.3672p ps=2.84u pd=2.84u
@@ -236,7 +244,7 @@ xro1 vcc outp vss rppd w=2u l=1.808u b=0
 xro2 vcc outn vss rppd w=2u l=1.808u b=0
 xmo eo ig vss vss sg13_hv_nmos w=320u l=1u ng=80 as=62p ad=60.8p ps=359u pd=350.4u
 
-* wire loads
+* wire loads: 2 fF on a short net; 50 fF on ig, the gate line that runs under every tail
 xcw1 ib vss cparasitic c=2f
 xcw88 ig vss cparasitic c=50f
 xcw89 ie vss cparasitic c=2f

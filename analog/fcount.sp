@@ -24,7 +24,7 @@ xcw5 v vss cparasitic c=1f
 
 * clock gate; the first stage counts the falling edges of gate, the rising edges of clk
 * The logic moves en in its own clock domain, so a window may gain or lose one edge at either end,
-* which the band search allows for.
+* which the band search allows for. A nand2_1: it drives only the first stage's four clock gates.
 xg gate clk en vddl vss sg13g2_nand2_1
 
 * toggle stages
@@ -44,6 +44,8 @@ xb9 vddl vss q8 x9 q9 fcount_bit
 * itself. Every later stage has its clock forced low, output driven: clr pulls its first node
 * low, which the second node follows high and the output low; the first node's pull-up fights
 * clr only until its release.
+* Each clear nmos is 1 um, as the stage's pull-up pmos it fights: at the same width an nmos
+* pulls about twice as hard, and the clear has the whole window between counts to act.
 xmc0 q0 clr vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmc1 x1 clr vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmc2 x2 clr vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -55,7 +57,8 @@ xmc7 x7 clr vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 xmc8 x8 clr vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmc9 x9 clr vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* wire loads
+* wire loads: 3 fF on the clock and on each output (a gate and a short run to the logic), 2 fF
+* on en and the gate's output, 1 fF inside a stage, 10 fF on clr, which runs past all ten stages
 xcw1 clk vss cparasitic c=3f
 xcw2 en vss cparasitic c=2f
 xcw3 clr vss cparasitic c=10f

@@ -39,6 +39,9 @@ xrd1 vcc dp vss rppd w=1u l=11.3u b=0
 xrd2 vcc dn vss rppd w=1u l=11.3u b=0
 
 * latch, transparent while ref is low, 200 uA into 1.5 kohm
+* Single-emitter HBTs throughout: a larger device would add collector capacitance to qp/qn,
+* which with the 1.5 kohm loads sets the regeneration time at this current.
+* The clock pair (xqc1/2) sits a follower's Vbe under the data and hold pairs, so neither saturates.
 xqc1 ed ckn et vss npn13G2 Nx=1 selft=0
 xqc2 eh ckp et vss npn13G2 Nx=1 selft=0
 xqd1 qn dp ed vss npn13G2 Nx=1 selft=0
@@ -53,6 +56,7 @@ xrl2 vcc qn vss rppd w=1u l=5.5u b=0
 * latch to cmos: followers, then a pair whose mirrored currents pull y up or down
 xqe1 vcc qp fp vss npn13G2 Nx=1 selft=0
 xqe2 vcc qn fn vss npn13G2 Nx=1 selft=0
+* (minimum followers: they drive 10 um of gate, and 25 uA sets their speed, not their size)
 * one unit, 25 uA each: these followers drive only the small pair's gates
 xne1 fp ib vss vss sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
 xne2 fn ib vss vss sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
@@ -74,6 +78,10 @@ xnf vddl y z vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.6
 xnz z ib vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * retime at the falling reference edge
+* The latch decides at the rising edge and z must settle within half a reference period (5 ns),
+* so the falling edge reads a settled decision; the logic then reads early at
+* the next rising edge, one cycle of latency as the architecture plans.
+* Minimum kit cells: each drives one gate and its wire.
 xiz decision z vddl vss sg13g2_inv_1
 xick ckf ref vddl vss sg13g2_inv_1
 xipd pdb pd vddl vss sg13g2_inv_1

@@ -29,6 +29,19 @@ CODE_PORTS = [f"{name}{bit}" for name in ("band", "fine", "dlc", "dlf") for bit 
 TAPS = " ".join(f"t{k}p t{k}n" for k in range(9))
 
 
+# Largest time step of the transistor decks: 56 steps a cycle at 2.975 GHz (Known on these
+# machines, ngspice: 50 a cycle for frequency), and no longer than the dco bench's 6 ps, past which
+# the prescaler and output buffer stall at fast. Trapezoidal integration slows the ring by about
+# 14 ppm per ps^2 of step (DCO at band 46, fine 645, tt: 2.974953 GHz at 5 ps, 2.974220 at 6.5 ps),
+# alike in every deck, so codes found at this step serve the loop run at it.
+STEP = 6e-12
+
+
+def tran(stop):
+    """The transient command of a transistor deck that runs to stop."""
+    return f"tran 5p {stop:.6e} 0 {STEP * 1e12:g}p"
+
+
 class BenchError(RuntimeError):
     """A simulation failed or gave nothing to measure."""
 
@@ -141,7 +154,7 @@ def dco_frequencies(env, name, points, width=4.5e-9, settle=1.5e-9):
         f"xdline vcc vddl 0 pd ibdl prep pren {ports('dlc')} {ports('dlf')} {TAPS} dline",
     ]
     stop = reads[-1][1]
-    log, seconds = run(env, name, lines, [f"tran 5p {stop:.6e} 0 5p", f"wrdata {name}.txt v(dcop)-v(dcon)"])
+    log, seconds = run(env, name, lines, [tran(stop), f"wrdata {name}.txt v(dcop)-v(dcon)"])
     columns = measure.read_wrdata(env["folder"] / f"{name}.txt", ["dco"])
     edges = measure.crossings(columns["time"], columns["dco"], 0.0)
     return window_frequencies(edges, reads, settle), seconds
@@ -203,15 +216,27 @@ def fine_for(target, fines, found):
     return fine, float(slopes[max(segment, 0)])
 
 
-def spans(env, name, points, clock, settle=2e-9):
+def spans(env, name, points, clock, settle=2e-9, periods=5, check=True):
     """Span from t0 to t8 at each (coarse, fine) delay code, with the prescaler clocked at clock.
 
     The clock comes from a CML source under vcc through 200 ohm a side; the taps carry their loads in the
-    loop (phase mux, detector).
+    loop (phase mux, detector). settle is the wait after each code change, one for all windows or
+    one a window (the first window is read from STARTED). Each window is then read over periods
+    prescaler periods, in two halves; with check, halves more than 1 ps apart mean the line had
+    not settled, and raise. A window where t8 carries too few edges reads nan.
     """
-    start = STARTED
-    width = settle + 4 * 2 / clock
-    changes, reads = windows(len(points), start, width)
+    waits = list(settle) if np.ndim(settle) else [settle] * len(points)
+    if len(waits) != len(points):
+        raise BenchError(f"{len(waits)} settle times for {len(points)} codes")
+    # code steps kept 13 ps off the clock edges: a step on an edge stopped ngspice
+    changes, halves, begin = [0.0], [], 0.0
+    for index, wait in enumerate(waits):
+        if index:
+            changes.append(begin + 13e-12)
+        low = STARTED if index == 0 else begin + wait
+        high = low + periods * 2 / clock
+        halves += [(low, (low + high) / 2), ((low + high) / 2, high)]
+        begin = high
     inputs = {"pd": 0, "hold": 1, "tsel0": 0, "tsel1": 0, "tsel2": 0}
     for index, name_ in ((0, "dlc"), (1, "dlf")):
         for bit in range(WIDTHS[name_]):
@@ -221,12 +246,21 @@ def spans(env, name, points, clock, settle=2e-9):
     minus = f"pulse(0 -0.3 0 30p 30p {half - 30e-12:.6e} {2 * half:.6e})"
     lines = preamble(env, "delay-line span at delay codes") + drivers(inputs) + cml_clock(plus, minus) + bias_block(
         ("ibdco", "ibbuf", "ibpd")) + divider_chain(counter=False)
-    stop = reads[-1][1]
+    stop = halves[-1][1]
     taps = " ".join(f"v(t{k}p)-v(t{k}n)" for k in range(9))
-    log, seconds = run(env, name, lines, [f"tran 5p {stop:.6e} 0 5p", f"wrdata {name}.txt {taps}"])
+    log, seconds = run(env, name, lines, [tran(stop), f"wrdata {name}.txt {taps}"])
     columns = measure.read_wrdata(env["folder"] / f"{name}.txt", [f"t{k}" for k in range(9)])
+    if columns["time"][-1] < stop * 0.999:
+        raise BenchError(f"{name} ended at {columns['time'][-1]:g} s of {stop:g} s")
     edges = [measure.crossings(columns["time"], columns[f"t{k}"], 0.0) for k in range(9)]
-    return chain_spans(edges, reads, settle), seconds
+    whole = chain_spans(edges, [(first[0], second[1]) for first, second in zip(halves[::2], halves[1::2])], 0.0)
+    if check:
+        pairs = np.array(chain_spans(edges, halves, 0.0)).reshape(-1, 2)
+        for point, (first, second) in zip(points, pairs):
+            if np.isfinite(first) and np.isfinite(second) and abs(first - second) > 1e-12:
+                raise BenchError(f"{name}: the span at coarse {point[0]} fine {point[1]} moves from {first * 1e12:.2f} "
+                                 f"to {second * 1e12:.2f} ps across its window: the line had not settled")
+    return whole, seconds
 
 
 def cml_clock(plus, minus):
@@ -327,33 +361,63 @@ def delay_table(env, clock):
     """Span at each coarse code and at fine codes DELAY_FINES, a row a coarse code.
 
     Spans are read at the clock they serve: at long spans a fast clock no longer passes, and
-    those points read nan.
+    those points read nan. The fine codes run up and down in turn (three coarse steps), each
+    window read 12 ns after a coarse step and 8 ns after a fine step of 512, and checked to
+    have settled to 1 ps.
     """
-    points = [(coarse, fine) for coarse in range(4) for fine in DELAY_FINES]
-    found, seconds = spans(env, f"spans_{clock / 1e9:.3f}", points, clock)
-    return np.array(found).reshape(4, len(DELAY_FINES)), seconds
+    points = [(coarse, fine) for coarse in range(4) for fine in (DELAY_FINES if coarse % 2 == 0 else DELAY_FINES[::-1])]
+    waits = [0.0] + [12e-9 if point[0] != last[0] else 8e-9 for last, point in zip(points, points[1:])]
+    found, seconds = spans(env, f"spans_{clock / 1e9:.3f}", points, clock, waits)
+    table = dict(zip(points, found))
+    return np.array([[table[(coarse, fine)] for fine in DELAY_FINES] for coarse in range(4)]), seconds
 
 
 def delay_code(env, clock, table=None):
     """Coarse and fine delay code whose span is one prescaler period, away from both fine rails.
 
-    The range comes from the table; the fine code is then read again twice round the table's
-    code (64 and then 16 LSB either side), because the span is curved and the servo, one LSB at a
-    time, would take hundreds of cycles to remove what interpolation on the table alone leaves.
-    A table from delay_table() at the same clock, where given, is not read again.
+    Without a table, each coarse range is read at fine 512 alone, 2 periods after a 5 ns wait
+    (a few per cent is enough to pick the range); the line's law (analog/dline.sp: D = Dc (1 +
+    fine/1700), Dc = 1.30, 1.78, 2.44, 3.34 and a span a + b D) fitted to those spans gives the
+    range and a first fine code. With a table from delay_table() at the same clock, the range
+    and first code come from it. The fine code is then read at 64 and 128 LSB either side in one
+    transient (8 ns after each 64 LSB step, 10 ns after the one of 192), settled windows checked
+    to 1 ps, and interpolated there: the servo, one LSB at a time, would take hundreds of cycles
+    to remove what a first estimate leaves.
     """
-    seconds = 0.0
-    if table is None:
-        table, seconds = delay_table(env, clock)
     period = 2 / clock
-    coarse, _ = delay_range(table, DELAY_FINES, period)
-    fine, lsb = fine_for(period, DELAY_FINES, table[coarse])
-    for step in (64, 16):
-        points = refine_points(coarse, fine, step)
-        found, more = spans(env, f"spans_{clock / 1e9:.3f}_{coarse}_{step}", points, clock)
-        seconds += more
-        fine = refined_fine(points, found, period, table[coarse])
-        lsb = (found[2] - found[0]) / (points[2][1] - points[0][1])
+    seconds = 0.0
+    row = None
+    if table is None:
+        bottoms, divisor = np.array([1.30, 1.78, 2.44, 3.34]), 1700
+        points = [(coarse, 512) for coarse in range(4)]
+        found, seconds = spans(env, f"spans_{clock / 1e9:.3f}_scan", points, clock, [0.0] + [5e-9] * 3, periods=2,
+                               check=False)
+        found = np.array(found)
+        ratios = bottoms * (1 + 512 / divisor)
+        live = np.isfinite(found)
+        if np.count_nonzero(live) < 2:
+            raise BenchError(f"{np.count_nonzero(live)} coarse ranges carry {clock / 1e9:.3f} GHz at fine 512: "
+                             f"{np.round(found * 1e12, 1).tolist()} ps")
+        slope, offset = np.polyfit(ratios[live], found[live], 1)
+        if not slope > 0:
+            raise BenchError(f"the spans at fine 512 do not rise with the coarse code: {np.round(found * 1e12, 1).tolist()} ps")
+        law = offset + slope * bottoms[:, None] * (1 + np.array(DELAY_FINES) / divisor)[None, :]
+        coarse, fine = delay_range(law, DELAY_FINES, period)
+    else:
+        coarse, _ = delay_range(table, DELAY_FINES, period)
+        fine, _ = fine_for(period, DELAY_FINES, table[coarse])
+        row = table[coarse]
+    wide = refine_points(coarse, fine, 128)
+    near = refine_points(coarse, wide[1][1], 64)
+    # centre first, then down and up: steps of 64 and one of 192
+    ordered = [near[1], near[0], wide[0], near[2], wide[2]]
+    found, more = spans(env, f"spans_{clock / 1e9:.3f}_{coarse}_local", ordered, clock, [0.0, 8e-9, 8e-9, 10e-9, 8e-9])
+    seconds += more
+    read = sorted(zip(ordered, found), key=lambda item: item[0][1])
+    points, found = [point for point, _ in read], [span for _, span in read]
+    fine = refined_fine(points, found, period, row)
+    index = int(np.clip(np.searchsorted([point[1] for point in points], fine), 1, len(points) - 1))
+    lsb = (found[index] - found[index - 1]) / (points[index][1] - points[index - 1][1])
     return coarse, fine, lsb, seconds
 
 

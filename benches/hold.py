@@ -4,7 +4,9 @@
 The loop model is fitted to the DCO and the delay line measured here on transistors and settles
 from preset codes with a phase error (lock_err_ps). Ten reference cycles of the whole transistor
 loop then start in lock from the model's settled codes with a reference phase step
-(count_errors, sign_errors), and the model runs from the same state and step (agree_pct).
+(count_errors, sign_errors), and the model runs from the same state and step (agree_pct), refitted
+from that transistor run: the DCO's frequency and the line's stages at the held codes, the delays
+along the divider, and the tap that the mux passes in the first judged cycle.
 """
 
 import os
@@ -18,7 +20,7 @@ import fitted  # noqa: E402
 import loop_post  # noqa: E402
 import measure  # noqa: E402
 from decks import (DELAY_FINES, FREF, ROOT, BenchError, dco_code, delay_code, delay_table,  # noqa: E402
-                   environment, kit_cells, levels, pwl, run, whole_loop)
+                   environment, kit_cells, levels, pwl, run, tran, whole_loop)
 
 LOGIC_SETTLE = ROOT / "build/model/pll_cosim.so"
 # started in gear 1 (make hold-model), as where the codes and phase are known to be close
@@ -27,11 +29,16 @@ LOGIC_HOLD = ROOT / "build/model/hold/pll_cosim.so"
 NDIV, NPI, RATIO, FOUT = fitted.NDIV, fitted.NPI, fitted.RATIO, fitted.FOUT
 PERIOD = 1 / FREF
 
-RELEASE = 45e-9         # counter, accumulator and mux hold released
-PAUSE = 55e-9           # divider phase read here, the reference started after it
+# The transistor run starts as early as the start-up allows: the DCO is within 100 ppm by
+# 40.4 ns after the supply ramp at slow. div rises at the release and again a cycle on; the
+# phase is read from the second, and the run ends just after the last judged read.
+RELEASE = 38e-9         # counter, accumulator and mux hold released
+PAUSE = 49e-9           # divider phase read here, the reference started after it
 STEP = 60e-12           # first reference edges this much after the divider's
 SETTLE_CYCLES = 250
 HOLD_CYCLES = 10
+TAIL = 0.3              # reference periods run after the last judged edge
+FIT_CYCLES = 3          # the logic is in reset for the first three edges: DCO and line read there
 LAST = 16               # cycles judged for lock
 CODE_CYCLES = 64        # settled codes averaged over these
 # The model line's stages can't be shorter than their sections, so the model line runs in a code
@@ -44,9 +51,11 @@ MODEL_DLF = 512
 RESOLUTION = 2e-12
 DITHER = 1
 TOLERANCE = 0.125
-# The detector's output changes after the reference's falling edge, and the code a few
-# hundred ps after its rising edge: both are read late in the cycle.
-READ = 0.65             # levels read this share of a reference period after its edge
+# The detector's output changes after the reference's falling edge, so it is read late in the
+# cycle; the fine code changes 0.27 ns after the rising edge, so it is read 2 ns on, which lets
+# the run end 3 ns after the last judged edge.
+READ = 0.65             # detector read this share of a reference period after its edge
+READ_FINE = 0.2         # fine code read this share of a reference period after its edge
 
 
 # ---------------------------------------------------------------- measurement
@@ -134,6 +143,104 @@ def settled_codes(time, fine_bits, delay_bits, at):
     return {"fine": int(round(float(np.mean(fine)))), "dlc": held >> 10, "dlf": held & 1023}
 
 
+def preset_frequency(dco, reference, fine, cycles=FIT_CYCLES):
+    """DCO frequency over the first cycles reference periods, where the fine code (read once a
+    reference period) must still be the preset."""
+    dco, reference, fine = np.asarray(dco, float), np.asarray(reference, float), np.asarray(fine)
+    if reference.size <= cycles or fine.size < cycles:
+        raise measure.MeasureError(f"{reference.size} reference edges and {fine.size} codes for {cycles} cycles")
+    if np.any(fine[:cycles] != fine[0]):
+        raise measure.MeasureError(f"the fine code moved inside the preset window: {fine[:cycles].tolist()}")
+    return measure.frequency(dco[(dco >= reference[0]) & (dco <= reference[cycles])])
+
+
+def stage_delays(taps, start, stop, longest):
+    """Delay of each stage of the line, t(k-1) to t(k), from the edges of taps t0..t8 (each
+    taken between start and stop); a stage's delay is well under a period of its input."""
+    if len(taps) != 9:
+        raise measure.MeasureError(f"{len(taps)} taps, need t0 to t8")
+    delays = []
+    for first, second in zip(taps, taps[1:]):
+        first, second = np.asarray(first, float), np.asarray(second, float)
+        try:
+            delays.append(fitted.delay_after(first[(first >= start - longest) & (first <= stop)],
+                                             second[(second >= start) & (second <= stop)], longest))
+        except fitted.FitError as error:
+            raise measure.MeasureError(f"stage {len(delays) + 1}: {error}") from None
+    return delays
+
+
+def selected_taps(mux, taps):
+    """For each mux edge, the tap (0 to 7) whose latest edge before it is the nearest, and that
+    lag: the tap that the mux passes, where the mux is faster than a stage of the line."""
+    mux = np.asarray(mux, float)
+    if len(taps) != 8 or mux.size == 0:
+        raise measure.MeasureError(f"{len(taps)} taps and {mux.size} mux edges, need t0 to t7 and one edge")
+    lags = np.full((8, mux.size), np.inf)
+    for tap, edges in enumerate(taps):
+        edges = np.sort(np.asarray(edges, float))
+        index = np.searchsorted(edges, mux) - 1
+        found = index >= 0
+        lags[tap, found] = mux[found] - edges[index[found]]
+    if not np.all(np.isfinite(lags.min(axis=0))):
+        raise measure.MeasureError("a mux edge comes before every tap's first edge")
+    return np.argmin(lags, axis=0), lags.min(axis=0)
+
+
+def cycle_steps(mux, taps, divider):
+    """The tap that the walk steps into in each divider cycle (divider[k] to divider[k + 1]),
+    or -1 where it takes no step. A cycle is the mux edges after the one that made its first
+    div edge, up to the one that made the next, as the counter counts them."""
+    mux, divider = np.sort(np.asarray(mux, float)), np.asarray(divider, float)
+    if divider.size < 2:
+        raise measure.MeasureError("a divider cycle needs two div edges")
+    cause = np.searchsorted(mux, divider, side="right") - 1
+    if np.any(cause < 0):
+        raise measure.MeasureError("a div edge comes before the mux's first edge")
+    selected, _ = selected_taps(mux[cause[0]:cause[-1] + 1], taps)
+    stepped = np.nonzero(np.diff(selected))[0] + 1 + cause[0]
+    steps = []
+    for begin, end in zip(cause, cause[1:]):
+        inside = stepped[(stepped > begin) & (stepped <= end)]
+        if inside.size > 1:
+            raise measure.MeasureError(f"{inside.size} steps in the divider cycle from {mux[begin]:g} s")
+        steps.append(int(selected[inside[0] - cause[0]]) if inside.size else -1)
+    return np.array(steps)
+
+
+def tap_positions(mux, taps, dco, settle=2):
+    """Where each tap puts the mux output in the prescaler period, relative to tap 0, from the
+    mux edges at least settle periods after a step, against the DCO's edges (a prescaler
+    period is two of them). The taps' spacing moves with which tap the mux loads, so the walk's
+    steps are read here, at the mux output, and not off the line alone."""
+    mux, dco = np.asarray(mux, float), np.asarray(dco, float)
+    mux = mux[(mux > dco[0]) & (mux < dco[-1])] if dco.size >= 2 else mux[:0]
+    selected, _ = selected_taps(mux, taps)
+    since = np.zeros(selected.size, int)
+    for index in range(1, selected.size):
+        since[index] = since[index - 1] + 1 if selected[index] == selected[index - 1] else 0
+    phase = np.mod(measure.phase_at(dco, mux), 2.0)
+    positions = []
+    for tap in range(8):
+        found = phase[(selected == tap) & (since >= settle)]
+        if found.size < 3:
+            raise measure.MeasureError(f"tap {tap} passed settled on {found.size} mux edges, need 3")
+        middle = np.median(found)
+        positions.append(float(np.median(middle + np.mod(found - middle + 1, 2) - 1)))
+    period = 2 / FOUT
+    return np.mod((np.array(positions) - positions[0]) * period / 2, period)
+
+
+def walk_stages(positions, span):
+    """Stage delays of a model line whose taps 0 to 7 sit at the positions given and whose
+    span is span: each of the first seven the step between two taps, the eighth the rest."""
+    positions = np.asarray(positions, float)
+    stages = np.append(np.diff(positions), span - positions[-1])
+    if positions.shape != (8,) or np.any(stages <= 0):
+        raise measure.MeasureError(f"the tap positions {np.round(positions * 1e12, 1).tolist()} ps do not rise within the span")
+    return stages.tolist()
+
+
 # ---------------------------------------------------------------- model
 
 def model_parameters(fine, lsb_hz, table, coarse, dlf, lsb_s):
@@ -149,21 +256,30 @@ def model_frame(codes, shift):
     return moved
 
 
-def model_run(env, name, parameters, codes, logic, cycles, start_error):
+def model_run(env, name, parameters, codes, logic, cycles, start_error, tap=None):
     """The model from the preset codes, its first reference edge start_error after a divider
-    edge (as divider minus reference at the detector), the first after PAUSE + 1 ns.
+    edge (as divider minus reference at the detector), the first after PAUSE + 1 ns, or with
+    tap, the first there whose cycle holds the walk's step into that tap.
 
-    A first run without reference reads the divider's phase: until the reference starts, the
-    logic is in reset and the run is the same as the second. Returns reference and divider
-    edges and the event tables of the codes.
+    A first run without reference reads the divider's phase and the mux's taps: until the
+    reference starts, the logic is in reset and the run is the same as the second. Returns
+    reference and divider edges and the event tables of the codes.
     """
     vdd, vddl = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDL"])
     title = f"loop model, 2.975 GHz, Ndiv 14, Npi 7: {name}"
     codes = model_frame(codes, parameters["dlf_shift"])
-    lines, control = fitted.deck(f"{name}_phase", title, parameters, codes, logic, vdd, vddl, RELEASE, PAUSE + 3 * PERIOD)
+    lines, control = fitted.deck(f"{name}_phase", title, parameters, codes, logic, vdd, vddl, RELEASE,
+                                 PAUSE + 1e-9 + 9.5 * PERIOD)
     _, seconds = run(env, f"{name}_phase", lines, control)
     time, nodes = loop_post.read_eprint(env["folder"] / f"{name}_phase_edges.txt", ["refd", "div", "early"])
-    first = reference_start(loop_post.rising_edges(time, nodes["div"]), PAUSE + 1e-9, start_error)
+    divider = loop_post.rising_edges(time, nodes["div"])
+    if tap is not None:
+        names = ["muxout"] + [f"t{tap_}" for tap_ in range(8)]
+        time, nodes = loop_post.read_eprint(env["folder"] / f"{name}_phase_taps.txt", names)
+        divider = divider[(divider > PAUSE + 1e-9) & (divider < time[-1])]
+        taps = [loop_post.rising_edges(time, nodes[f"t{tap_}"]) for tap_ in range(8)]
+        divider = divider[:-1][cycle_steps(loop_post.rising_edges(time, nodes["muxout"]), taps, divider) == tap]
+    first = reference_start(divider, PAUSE + 1e-9, start_error)
 
     stop = first + (cycles + 0.6) * PERIOD
     lines, control = fitted.deck(name, title, parameters, codes, logic, vdd, vddl, RELEASE, stop, first)
@@ -199,7 +315,7 @@ def hold_run(env, codes):
     inputs = {"pd": 0, "fcen": 0, "fcclr": 1} | levels("n", NDIV) | levels("npi", NPI)
     for port in ("rst", "hold"):
         inputs[port] = pwl([0.0, RELEASE], [1, 0])
-    stop = PAUSE + 1e-9 + (HOLD_CYCLES + 2) * PERIOD
+    stop = PAUSE + 1e-9 + STEP + (HOLD_CYCLES + 1 + TAIL) * PERIOD
     lines = whole_loop(env, "whole transistor loop held in lock, 2.975 GHz, Ndiv 14, Npi 7", inputs, codes,
                        LOGIC_HOLD) + [
         f"vrefs refs 0 pulse(0 {{vddl}} 1 100p 100p {0.5 / FREF - 100e-12:.6e} {PERIOD:.6e})",
@@ -207,18 +323,21 @@ def hold_run(env, codes):
     vddl = float(os.environ["SIGNOFF_VDDL"])
     control = [
         f"stop when time = {PAUSE:.6e}",
-        f"tran 5p {stop:.6e} 0 5p",
+        tran(stop),
         f"meas tran divlast when v(div)={vddl / 2:g} rise=last",
         f"let period = {PERIOD:.6e}",
         f"let first = divlast + period * ceil(({PAUSE + 1e-9:.6e} - divlast) / period) + {STEP:.6e}",
         "echo reference_start = $&first",
         f"alter @vrefs[pulse] = [ 0 {vddl:g} $&first 100p 100p {0.5 / FREF - 100e-12:.6e} {PERIOD:.6e} ]",
+        f"let last = first + {(HOLD_CYCLES + TAIL) * PERIOD:.6e}",
+        "stop when time = $&last",
         "resume",
-        "wrdata hold.txt v(ref) v(div) v(xpll.dcop)-v(xpll.dcon) v(early) v(xpll.t0p)-v(xpll.t0n)"
-        " v(xpll.muxp)-v(xpll.muxn) v(xpll.mck) " + " ".join(f"v(fine{bit})" for bit in range(10)),
+        "wrdata hold.txt v(ref) v(div) v(xpll.dcop)-v(xpll.dcon) v(early) v(xpll.muxp)-v(xpll.muxn) v(xpll.mck) "
+        + " ".join(f"v(fine{bit})" for bit in range(10)) + " "
+        + " ".join(f"v(xpll.t{tap}p)-v(xpll.t{tap}n)" for tap in range(9)),
     ]
     _, seconds = run(env, "hold", lines, control)
-    names = ["ref", "div", "dco", "early", "t0", "mux", "mck"] + [f"fine{bit}" for bit in range(10)]
+    names = ["ref", "div", "dco", "early", "mux", "mck"] + [f"fine{bit}" for bit in range(10)] + [f"t{tap}" for tap in range(9)]
     return measure.read_wrdata(env["folder"] / "hold.txt", names), seconds
 
 
@@ -229,9 +348,8 @@ def hold_figures(columns, vddl):
     divider = measure.crossings(time, columns["div"], vddl / 2)
     dco = measure.crossings(time, columns["dco"], 0.0)
     errors = measure.time_errors(reference, divider)
-    reads = reference + READ * PERIOD
-    early = levels_at(time, columns["early"], reads[:-1], vddl / 2)
-    fine = code_at(time, [columns[f"fine{bit}"] for bit in range(10)], reads, vddl / 2)
+    early = levels_at(time, columns["early"], reference[:-1] + READ * PERIOD, vddl / 2)
+    fine = code_at(time, [columns[f"fine{bit}"] for bit in range(10)], reference + READ_FINE * PERIOD, vddl / 2)
     judged = divider[(divider > reference[0] - PERIOD / 2) & (divider < reference[-1] + PERIOD / 2)]
     return {"errors": errors, "count_errors": count_errors(dco, judged, RATIO),
             "sign_errors": sign_errors(errors[:-1], early, np.diff(fine)), "fine": fine}
@@ -262,6 +380,65 @@ def chain_delays(columns, vddl):
         if not (2e-12 <= value):
             raise measure.MeasureError(f"the {name} delay fitted is {value * 1e12:.1f} ps, under the model's 2 ps")
     return delays
+
+
+def transistor_fit(columns, vddl, fine):
+    """DCO frequency at the held codes, over the first FIT_CYCLES reference periods of the
+    transistor run, where the codes are still the presets; the line's span there, and the
+    stages of a model line that puts the mux output where each transistor tap does."""
+    time = columns["time"]
+    reference = first_edges(measure.crossings(time, columns["ref"], vddl / 2), FIT_CYCLES + 1)
+    dco = measure.crossings(time, columns["dco"], 0.0)
+    frequency = preset_frequency(dco, reference, fine)
+    taps = [measure.crossings(time, columns[f"t{tap}"], 0.0) for tap in range(9)]
+    span = sum(stage_delays(taps, reference[0], reference[FIT_CYCLES], 0.5 / FOUT))
+    mux = measure.crossings(time, columns["mux"], 0.0)
+    positions = tap_positions(mux[mux > reference[0] - PERIOD], taps[:8], dco)
+    return frequency, walk_stages(positions, span)
+
+
+def model_step(env, columns, held, parameters, codes, lsb_hz, lsb_s, table):
+    """The model refitted at the held codes from the transistor run (DCO frequency, line span,
+    where each tap puts the mux output, the chain's delays), from the same state, step and step
+    of the walk: prints its agreement and returns its CPU seconds."""
+    vddl = float(os.environ["SIGNOFF_VDDL"])
+    parameters = dict(parameters)
+    frequency, stages = transistor_fit(columns, vddl, held["fine"])
+    law = parameters["dco"]
+    searched = law["f_mid"] * (1 + law["fine_step"] * (codes["fine"] - 512))
+    print(f"held_fout_ppm = {(frequency / FOUT - 1) * 1e6:.1f}")
+    print(f"held_search_ppm = {(frequency / searched - 1) * 1e6:.1f}")
+    print(f"held_span_ps = {sum(stages) * 1e12:.2f}")
+    print(f"held_span_err_ps = {(sum(stages) - 2 / frequency) * 1e12:.2f}")
+    print(f"held_walk_steps_ps = {' '.join(f'{stage * 1e12:.1f}' for stage in stages)}")
+    moved = model_frame(codes, parameters["dlf_shift"])
+    parameters["dco"] = fitted.dco_law(codes["fine"], lsb_hz, frequency)
+    parameters["line"] = fitted.line_law(table, DELAY_FINES, moved["dlc"], moved["dlf"], lsb_s, sum(stages)) | {
+        "skews": fitted.stage_skews(stages)}
+    print(f"step_span_offset_ps = {fitted.line_offset(parameters['line']) * 1e12:.2f}")
+    parameters["delays"] = chain_delays(columns, vddl)
+    for name, value in parameters["delays"].items():
+        print(f"model_{name}_ps = {value * 1e12:.1f}")
+
+    # the model's first judged cycle holds the same step of the walk as the transistors'
+    time = columns["time"]
+    taps = [measure.crossings(time, columns[f"t{tap}"], 0.0) for tap in range(8)]
+    mux = measure.crossings(time, columns["mux"], 0.0)
+    reference = measure.crossings(time, columns["ref"], vddl / 2)
+    divider = measure.crossings(time, columns["div"], vddl / 2)
+    divider = divider[divider > reference[0] + held["errors"][0] - PERIOD / 2][:2]
+    tap = int(cycle_steps(mux, taps, divider)[0])
+    if tap < 0:
+        raise measure.MeasureError("the walk takes no step in the first judged transistor cycle")
+    _, lags = selected_taps(mux[mux > reference[0]], taps)
+    print(f"held_step_tap = {tap}")
+    print(f"held_mux_lag_ps = {np.median(lags) * 1e12:.1f} to {np.max(lags) * 1e12:.1f}")
+    step = model_run(env, "step", parameters, codes, LOGIC_HOLD, HOLD_CYCLES, held["errors"][0], tap)
+    response = measure.time_errors(first_edges(step["reference"], HOLD_CYCLES + 1), step["divider"])
+    np.savetxt(env["folder"] / "step_errors.txt", np.column_stack([np.arange(HOLD_CYCLES + 1), response * 1e12]),
+               header="reference edge, divider minus reference (ps), model", fmt="%.3f")
+    print(f"agree_pct = {agreement_pct(response, held['errors']):.1f}")
+    return step["seconds"]
 
 
 # ---------------------------------------------------------------- bench
@@ -318,15 +495,8 @@ def main():
     print(f"hold_start_err_ps = {held['errors'][0] * 1e12:.2f}")
     print(f"count_errors = {held['count_errors']}")
     print(f"sign_errors = {held['sign_errors']}")
-    parameters["delays"] = chain_delays(columns, vddl)
-    for name, value in parameters["delays"].items():
-        print(f"model_{name}_ps = {value * 1e12:.1f}")
-    step = model_run(env, "step", parameters, codes, LOGIC_HOLD, HOLD_CYCLES, held["errors"][0])
-    cpu["step"] = step["seconds"]
-    response = measure.time_errors(first_edges(step["reference"], HOLD_CYCLES + 1), step["divider"])
-    np.savetxt(env["folder"] / "step_errors.txt", np.column_stack([np.arange(HOLD_CYCLES + 1), response * 1e12]),
-               header="reference edge, divider minus reference (ps), model", fmt="%.3f")
-    print(f"agree_pct = {agreement_pct(response, held['errors']):.1f}")
+
+    cpu["step"] = model_step(env, columns, held, parameters, codes, lsb_hz, lsb_s, table)
     for name, seconds in cpu.items():
         print(f"cpu_{name}_min = {seconds / 60:.1f}")
     print(f"cpu_min = {sum(cpu.values()) / 60:.1f}")

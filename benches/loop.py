@@ -15,7 +15,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 from decks import (FREF, ROOT, BenchError, dco_code, delay_code, environment, kit_cells,  # noqa: E402
-                   levels, pwl, run, whole_loop)
+                   levels, pwl, run, tran, whole_loop)
 
 LOGIC = ROOT / "build/model/loop/pll_cosim.so"
 
@@ -50,7 +50,7 @@ def loop_run(env, codes):
     vddl = float(os.environ["SIGNOFF_VDDL"])
     control = [
         f"stop when time = {PAUSE:.6e}",
-        f"tran 5p {stop:.6e} 0 5p",
+        tran(stop),
         f"meas tran divlast when v(div)={vddl / 2:g} rise=last",
         f"let period = {1 / FREF:.6e}",
         f"let first = divlast + period * ceil(({PAUSE + 1e-9:.6e} - divlast) / period) + {START_ERROR:.6e}",

@@ -1,7 +1,9 @@
 prescaler bench: division at the ends of the oscillator's range, output swing and duty, current
 .param fdco=3.2g
-vcc vcc 0 {vdd}
-vddl vddl 0 {vddl}
+* supplies ramp from zero in 2 ns, as in the product's power-up: at ff, 125 C and 2.375 V the
+* bias block has no operating point that ngspice finds (crossings, fast_hot)
+vcc vcc 0 pwl(0 0 2n {vdd})
+vddl vddl 0 pwl(0 0 2n {vddl})
 
 * bias block; the outputs this bench does not use go into diodes like their consumers'
 xbias vcc 0 0 ibdco ibbuf ibpre0 ibdl ibdet ibmux ibc2c ibpd bias
@@ -12,9 +14,10 @@ xmd4 ibmux ibmux 0 0 sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10
 xmd5 ibc2c ibc2c 0 0 sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
 xmd6 ibpd ibpd 0 0 sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
 
-* oscillator stand-in: CML levels, 25 ps edges, behind 1 kohm like a ring stage
-vcp sp 0 pulse({vdd-0.33} {vdd} 0 25p 25p {0.5/fdco-25p} {1/fdco})
-vcn sn 0 pulse({vdd} {vdd-0.33} 0 25p 25p {0.5/fdco-25p} {1/fdco})
+* oscillator stand-in: CML levels under vcc as it ramps, 25 ps edges, behind 1 kohm like a ring stage
+vph ph 0 pulse(0 1 0 25p 25p {0.5/fdco-25p} {1/fdco})
+bcp sp 0 v=v(vcc)-0.33+0.33*v(ph)
+bcn sn 0 v=v(vcc)-0.33*v(ph)
 xrcp sp cp 0 rppd w=2u l=7.8u b=0
 xrcn sn cn 0 rppd w=2u l=7.8u b=0
 
@@ -43,15 +46,16 @@ xdl vcc vddl 0 0 ibdl pp pn dlc0 dlc1 dlf0 dlf1 dlf2 dlf3 dlf4 dlf5 dlf6 dlf7 dl
 .control
 set num_threads=1
 
-* each run: 30 input cycles; ten output periods after settling must take 20 input periods
+* each run: 40 ns for the bias to settle after the ramp (within 0.1% in 31 ns at slow), then 30
+* input cycles; ten output periods after settling must take 20 input periods
 let worst_duty = 0
 let low_swing = 1000
 foreach f 0.5e9 3.2e9 5.6e9
   alterparam fdco = $f
   reset
-  let tstop = 30 / $f
+  let tstop = 40n + 30 / $f
   let tstep = 1 / $f / 50
-  let tsettle = 6 / $f
+  let tsettle = 40n + 6 / $f
   tran $&tstep $&tstop 0 5p
   meas tran r1 when v(pp)=v(pn) rise=1 td=$&tsettle
   meas tran r2 when v(pp)=v(pn) rise=11 td=$&tsettle

@@ -42,7 +42,7 @@ dco        vcc vddl vss pd ib band0..band5 fine0..fine9 outp outn               
 outbuf     vcc vss pd ib inp inn outp outn                                          4 mA
 prescaler  vcc vss pd ib inp inn outp outn                                          2.5 mA
 dline      vcc vddl vss pd ib inp inn dlc0 dlc1 dlf0..dlf9 t0p t0n .. t8p t8n        4 mA
-dldet      vcc vddl vss pd ib t0p t0n t6p t6n t8p t8n late guard                     0.6 mA
+dldet      vcc vddl vss pd ib t0p t0n t6p t6n t8p t8n late guard                     0.9 mA
 pmux       vcc vddl vss pd ib hold tsel0 tsel1 tsel2 bwd t0p t0n .. t7p t7n outp outn 2 mA
 c2c        vcc vddl vss ib inp inn out                                              0.5 mA
 counter    vddl vss clk rst n0 n1 n2 n3 cin div adv                                  1 mA (vddl)
@@ -55,8 +55,9 @@ Codes are binary, bit 0 the least significant. Port meanings that the names leav
 
 - dco: a higher band or fine code gives a higher frequency.
 - dline: a higher coarse (``dlc``) or fine (``dlf``) code gives a longer span from t0 to t8.
-- dldet: ``late`` is t0 sampled at the rising edge of t8, ``guard`` is t0 sampled at the
-  rising edge of t6, both as CMOS levels held until the next sample.
+- dldet: ``late`` is 1 when t0 rises before t8 (an arbiter, read at t6's falling edge), which is
+  t0 sampled at t8's rising edge for spans between 2/3 and 4/3 Tpre; ``guard`` is t0 sampled at
+  the rising edge of t6; both as CMOS levels held until the next sample.
 - pmux: ``hold`` clears the select to t0 at once and keeps it there. Released, the one-hot
   select walks one tap per prescaler cycle toward the target ``tsel`` round the ring of eight
   taps: forward (t7 to t0 like any other step) while ``bwd`` is low, backward while it is

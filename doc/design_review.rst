@@ -152,7 +152,11 @@ kept with the run that now covers it.
      - A ring of eight taps walked the short way (at most four steps), a count of Ndiv + bwd.
      - Divider bench (make divider), 2.975 GHz end: tt, every count right and 1 of 17 edges over
        a quarter tap (21.1 ps against 21.0 ps, at the t7/t0 step); slow, 11 wrong (backward walks
-       gain a prescaler period). 1.5 GHz end and fast not run. Not met.
+       gain a prescaler period). 1.5 GHz end and fast not run. Not met. A target a divider cycle
+       ahead (two-register accumulator, registered bwd) is on branch wip-divider-walk: in scratch
+       runs of the divider bench walks and counts are right at fast and at slow, 1.5 GHz, but adv
+       was too weak at slow, 2.975 GHz (mended at block level only), and 1.5 GHz edges land up to
+       53 ps off against a 41.7 ps quarter tap; not run at tt nor in the loop.
    * - L2
      - The DCO fell 1250 ppm between 70 and 200 ns after the supply ramp, so codes were read
        off an unsettled DCO.
@@ -172,28 +176,34 @@ kept with the run that now covers it.
      - Coarse ranges overlapping by 11% left no code for 672 ps at fast and 1270 ps at tt and slow.
      - blocks lock at fast
      - Coarse steps of x1.4 and fine units scaled with the coarse width.
-     - A redesigned line met uncovered_ps = 0 at tt on the dline bench (and at slow by a second
-       reading of its waveforms), but was not carried into the loop in time. The line in the
-       loop is still the first cut. Open.
+     - Dline bench (schematic): uncovered_ps 0 at tt, slow and fast, overlap 54.4, 52.0 and
+       56.7%; a coarse step settles to 2 ps in 8.5 to 12.2 ns after switch pull-ups were added.
+       Met on the schematic; the line is in the loop bench of the CI run. The fine LSB at 1333 ps
+       is 1.169 ps at fast (plan 1 ps), listed.
    * - L5
      - Late flips at +0.5, -3.5 and +2.5 ps (tt, slow, fast), 5 wrong decisions at slow.
      - misses tap INL
-     - Sampler clocks from a copy of the master's input side, trimmed at tt.
-     - Open: the trimmed detector was not run to a result, and the first redesign gave -7.7 ps
-       at the taps at tt. The detector in the loop is still the first cut.
+     - Late from an arbiter of t0 and t8 (two cross-coupled CML NAND gates, alike on every
+       load), read at t6's falling edge; the bench reads the span error at the taps.
+     - Dldet bench (schematic): late flips at +0.65, +0.59 and +0.43 ps (tt, slow, fast), no
+       wrong decision beyond 1 ps; a whole-loop deck at tt passes the supply ramp to 60 ns with
+       it and reads late right at +13 ps of span (the first cut read 0 there). Met on the
+       schematic; mismatch and extraction not run. It draws 0.88 mA against 0.6 budgeted.
    * - L6
      - The loop bench took 53 to 87 CPU minutes, CI 66 minutes wall with two divider settings.
      - CI time
      - Loop at tt only, two-run form at every corner, long benches outside CI.
-     - The divider bench (about 95 CPU minutes a corner) and the taps bench (about 85 a sample)
-       run as make targets outside CI. CI wall time and CPU by bench are in the project overview.
+     - The divider bench (about 95 CPU minutes a corner), the taps bench (about 85 a sample) and
+       the hold bench (73.5 at tt) run as make targets outside CI. Decks of the loop and hold
+       benches run at a 6 ps largest step (the loop bench at tt: 105 CPU minutes against 115 at
+       5 ps, lock 12.81 ps). CI wall time and CPU by bench are in the project overview.
    * - L7
      - Eight blocks gave too few reasons for their sizes.
      - style
      - Reasons beside the devices.
-     - Reasons added in accum, counter, dco, fcount, outbuf, pd and pmux; still fewer than one
-       comment for three devices in all of them but outbuf, and the first-cut dline lacks them
-       (the redesign carried them). Open.
+     - Reasons beside every size in dline and dldet, and added in dco, fcount and pd (reading;
+       no run). Accum, counter and pmux carry theirs on branch wip-divider-walk with the new
+       divider; in the tree they still carry too few. Open.
    * - L8
      - Decks started the DCO's bias input from an initial condition.
      - hides L2
@@ -219,6 +229,9 @@ Review of the revised plan
      - A 41.9 ps first gear with ki = kp/32, then three shifts on lock detect.
      - model/gears.py: capture in 107 cycles at 1.5 GHz (the plan estimated 80) and 61 at
        2.975 GHz; logic bench cold lock 5.96 to 8.05 us and relock up to 1.84 us over seeds.
+       Model bench (the RTL around the laws fitted to transistor runs at each corner, both ends,
+       worst wake phase): cold lock 7.91, 8.67 and 8.74 us, relock 1.60, 1.70 and 1.52 us (tt,
+       slow, fast); met.
    * - M2
      - The plan gave fcount 8 bits.
      - none
@@ -228,7 +241,9 @@ Review of the revised plan
      - With gears, the judged window must follow the shifts: over 60 CPU minutes a corner.
      - CI time
      - Whole loop at tt only; the two-run form (bench hold) at every corner.
-     - Bench hold built and in CI; its figures are in the project overview.
+     - Bench hold built; at 73.5 CPU minutes a corner it runs outside CI (make hold). At tt:
+       model settling 0.47 ps, no count or sign error in ten transistor cycles, model agreement
+       6.7% (2.0% for the refitted model on that run's waveforms). Slow and fast not run.
    * - M4
      - One line code cannot serve both ends, and every Npi from every start needs 40 cycles.
      - CI time, coverage
@@ -240,4 +255,6 @@ Review of the revised plan
      - spurs after wake
      - Successive approximation on late around the held code at wake.
      - Logic bench standby cases with the line drifted 2%: line error at most 3 ps after lock.
+       Model bench: the line's measured 30 C drift (+1.2% tt, -2.1% slow, +0.25% fast) and the
+       DCO's in every relock case; relock met at every corner.
 

@@ -108,12 +108,29 @@ Detector clock buffer saturated
    'timestep too small' where t6 and t0 edges met. Emitter followers feed the clock pairs now, and
    a thick-oxide clock pair under the MOS slave keeps its drains out of saturation.
 
-Coarse ranges parted at the product clock (open)
-   A linear law with a coarse step of 1.15 against a fine range of 1.3 overlapped 11%. A
-   redesign with coarse steps of x1.4 and fine units scaled with the coarse width covered 600 to
-   1470 ps at tt (dline bench), but its control lines settle for 12 ns after a coarse step, its
-   top range stops passing the clock at slow, and it was not run in the loop in time. The loop
-   keeps the first-cut line.
+Coarse ranges parted at the product clock
+   A linear law, D = 1 + 1.15 coarse + fine/788, gave a coarse step nearly as wide as the fine
+   range, so neighbouring ranges overlapped by about 11% and left 672 ps (fast) and 1270 ps (tt,
+   slow) with no code. Coarse steps are now geometric (x1.37) and each fine LSB a fixed share of
+   the coarse width, D = Dc (1 + fine/1700), so the overlap is alike at every code: 54.4, 52.0
+   and 56.7% (dline bench, tt, slow, fast), and no span from 600 to 1470 ps is uncovered.
+
+Line codes settled slowly and switched-off units kept conducting
+   The unit switches were nmos alone, so an opened switch let the unit's source rise only on the
+   unit's own subthreshold current: a coarse step still moved the span 1.5 ps a period after
+   16 ns, and the span settled about 13 ps long. Pull-ups on vddl make each switch a CMOS gate
+   that cuts its unit at once; a coarse step now settles to 2 ps in 8.5 to 12.2 ns.
+
+Dline bench ended on nan ranges or a killed deck
+   Windows where the line carried no edge read nan, went into the overlap sum and gave a
+   misleading error; at fast a 24-window deck ran past signoff's time limit. The bench traces each
+   span period by period, checks every window settled, accepts a dead code only at the top of
+   the codes with its cause named, and uses two shorter decks (37.6 CPU minutes at fast).
+
+Delay-line comment claimed a cross-pair gain under 0.8
+   The loop gain of the split-tail degenerated pair is 2RL/(Re + 2re), which reaches 1.12 at the
+   top codes, so the stage is a weak latch there. The comment is corrected; a bare-stage bench
+   showed 1 kohm degeneration stalling at slow and 2 kohm giving only x3.5 of span.
 
 Detector loads skewed t0
    The two data pairs' Miller load put t0 about 13 ps late against t8, so a flip read at the
@@ -125,6 +142,29 @@ Detector flipped late
    The follower-clocked master flipped 21 ps after the edge, because its outputs lag t0 by the
    master's own delay. Starving the followers to 15 uA brought the flip to -0.5 ps at tt, but it
    tracks corners poorly: -3.5 ps at slow and +2.5 ps at fast, where the aim is 2 ps.
+
+Detector late flip moved with the corner
+   The first cut sampled t0 at t8's edge in a latch whose clock followers were sized to delay the
+   clock as much as the master delays its data; the two delays part over the corners, and late
+   flipped at -0.5, -3.5 and +2.5 ps. In the whole-loop deck at tt it read 0 at +10 ps of span.
+   Late now comes from an arbiter of t0 and t8, two cross-coupled CML NAND gates alike on every
+   load, read at t6's falling edge: +0.65, +0.59 and +0.43 ps at the taps (dldet bench).
+
+Arbiter remembered the last race
+   A first arbiter at 60 uA into 5.2 kohm, with followers in its feedback, had not recovered by
+   the next race: its outputs stood 20 mV apart, and a t8 2.2 ps early read late. Each gate now
+   drives the other's upper pair directly, at 120 uA into 2.5 kohm.
+
+Detector outputs took nanoseconds to follow a decision
+   The output stage's thick pmos, gated by the 1 V slave swing against 2.5 uA, barely turned on:
+   its node took 0.8 ns to rise and did not fall within 2.7 ns. A follower and a diode now shift
+   each slave output two Vbe down onto a thin-nmos cross-coupled pair on vddl; late follows
+   within about 0.8 ns.
+
+Detector loads on t6 and t8 lengthened the span (partly open)
+   A dummy of guard's data pair on t8 slowed the last stage by about 8 ps, and the span in the
+   loop deck rose from +10 to +21 ps at code 0/639. The dummy is gone, since t0's load lies
+   outside the span (span now +13 ps); the second follower pair on t6 remains.
 
 Divider chain
 -------------
@@ -251,7 +291,15 @@ Code search windows too short
 
 Prescaler stalls on long time steps
    With time steps over 6 ps the prescaler's transient stops with 'timestep too small'. Every
-   transistor deck runs at a 5 ps largest step.
+   transistor deck ran at a 5 ps largest step; the code searches and the whole-loop decks of the
+   loop and hold benches now run at 6 ps (decks.STEP), 56 steps a cycle at 2.975 GHz. The loop bench at tt locks the same at 6 ps (12.81 ps against 15.28 at
+   5 ps) in 105 CPU minutes against 115.
+
+Prescaler bench without an operating point at fast and hot
+   At ff, 125 C and 2.375 V (the crossings' fast_hot corner) the prescaler bench's operating
+   point failed in the bias block, as the whole IP's does everywhere. The bench now ramps its
+   supplies from zero in 2 ns, its clock source's levels follow vcc up, and it reads after 40 ns
+   of bias settling: it divides right at tt, slow, fast and fast_hot.
 
 Logic
 -----
@@ -296,8 +344,40 @@ Gear 3 waited microseconds for lock detect
    32-decision balance window, and gear 3 waited 5 to 16 us. The window now runs on through long
    runs, in the RTL and in model/gears.py alike.
 
+Noise
+-----
+
+Random jitter of hundreds of ps: the DCO's noise against the tracking gear
+   The ring runs at about -75 dBc/Hz at 1 MHz free-running (nearly all the ring nodes' white
+   noise; tails -95, bias -89 dBc/Hz), about 6 ps of wander a reference cycle, against the
+   0.09 ps a cycle that the 0.25 LSB tracking gear corrects. The linearised loop is 24 to 31 kHz
+   wide with 22 to 24 dB of peaking, and the estimate of rj is 741 ps at tt (model/noise.py run
+   by hand at tt, slow and fast, 2.975 GHz). Not fixed: on the same tt sources a tracking gear
+   near 7 LSB (shift 4, a 4.6 MHz loop) gives about 13.6 ps, which meets the limit but not the
+   3 MHz tracking bandwidth; the DCO's 2 ps share needs a ring about 16 dB quieter.
+
+Delay line without an operating point at a balanced input
+   The line's noise deck failed every stepping: with 0.1 mV of input offset its buffer already
+   sits 150 mV apart, so the balance is not a stable point. The noise deck holds t0 5 mV apart at
+   its crossing, and the stage's sensitivity comes from charge kicks in a transient.
+
+Detector noise read at its DC balance as 5.5 ps
+   At the balance the detector's inverters and latch are all at full DC gain, which an edge passes
+   in a moment, so low-frequency noise came out gained. Noise where the small-signal gain exceeds
+   the edge's is now counted at the input over the input's slope (0.15 ps at tt).
+
 Model and benches
 -----------------
+
+Model bench read the line before it settled
+   The model bench's first law deck read the line 1.5 ns after each code step and showed a false
+   gap between coarse ranges 2 and 3 and a +27% drift over 30 C. Each window that reads the line
+   now lasts 14 ns and reads the last 4, and the drift is read in the first window, settled since
+   the supply ramp: the tt law covers 287 to 1533 ps with +1.2% over 30 C.
+
+Model bench's span window too short at slow
+   At slow, band 18 runs at 1.28 GHz, a prescaler period of 1.56 ns, and a 3 ns read window held
+   one edge of some taps. The read is now 4 ns, over two periods.
 
 Model line too long at its code
    A model line stage can't be shorter than its twelve binary sections, and the transistor
@@ -321,3 +401,20 @@ Taps bench read the line unsettled
    coarse change. The bench waits 6 ns a step and clocks the servo at 8 ns, which brings a sample
    to about 85 CPU minutes; it has not produced its figures yet.
 
+Model and transistor loop 146% apart after the phase step
+   In the hold bench's first run the transistor DCO was still settling from the supply ramp
+   (-4400 ppm over the ten cycles) while the model took its law from separate decks, and the
+   model divider still walked the long way with a carry. The model now walks the short way with a
+   count of Ndiv + bwd and is refitted from the hold run itself (the DCO's frequency at the held
+   codes, where each tap puts the mux output): 2.0% at tt, in a replay of the model half on that
+   run's transistor waveforms.
+
+Line stage delays did not predict the divider's cycles
+   Fitted from the line's own stage delays the model agreed to 6.7%: the tap spacing moves by up
+   to 6.4 ps with the tap the mux loads. The model's steps are read at the mux output against the
+   DCO's edges, and predict the first three transistor cycles within 1 ps.
+
+Model one walk step out of line
+   Per-tap step errors of up to 12 ps landed one cycle off when the model's first judged cycle
+   held a different walk step from the transistors'; agreement was 13%. The model's first judged
+   cycle now holds the transistors' walk step.

@@ -37,12 +37,14 @@ aselect [direct slow held] out select
 .model select d_lut rise_delay=1p fall_delay=1p table_values="01010011"
 .ends
 
-* One of the eight equal stages: an eighth of the span, linear in the codes. The bit sections'
-* 24 ps at code 0 come out of the base delay, which XSPICE keeps at 1 ps or more.
+* One of the eight stages: an eighth of the span, linear in the codes, and its own skew, fitted
+* so that each tap puts the mux output where the transistor tap does (the walk's steps carry the
+* difference into the divider's cycles). The bit sections' 24 ps at code 0 come out of the base
+* delay, which XSPICE keeps at 1 ps or more.
 .subckt delay_stage in out dlc0 dlc1 dlf0 dlf1 dlf2 dlf3 dlf4 dlf5 dlf6 dlf7 dlf8 dlf9
-+ span_shortest=420p coarse_step=350p fine_step=0.45p
++ span_shortest=420p coarse_step=350p fine_step=0.45p skew=0
 abase in b0 base
-.model base d_buffer rise_delay={max(span_shortest / 8 - 12 * 2p, 1p)} fall_delay={max(span_shortest / 8 - 12 * 2p, 1p)}
+.model base d_buffer rise_delay={max(span_shortest / 8 - 12 * 2p + skew, 1p)} fall_delay={max(span_shortest / 8 - 12 * 2p + skew, 1p)}
 xf0 b0 b1 dlf0 delay_bit w={fine_step / 8}
 xf1 b1 b2 dlf1 delay_bit w={2 * fine_step / 8}
 xf2 b2 b3 dlf2 delay_bit w={4 * fine_step / 8}
@@ -60,24 +62,25 @@ xc1 b11 out dlc1 delay_bit w={2 * coarse_step / 8}
 * delay line: input buffer to t0, then eight stages to t8
 .subckt dline_model in dlc0 dlc1 dlf0 dlf1 dlf2 dlf3 dlf4 dlf5 dlf6 dlf7 dlf8 dlf9
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 input_delay=25p span_shortest=420p coarse_step=350p fine_step=0.45p
++ skew1=0 skew2=0 skew3=0 skew4=0 skew5=0 skew6=0 skew7=0 skew8=0
 ainput in t0 input_buffer
 .model input_buffer d_buffer rise_delay={input_delay} fall_delay={input_delay}
 xs1 t0 t1 dlc0 dlc1 dlf0 dlf1 dlf2 dlf3 dlf4 dlf5 dlf6 dlf7 dlf8 dlf9 delay_stage
-+ span_shortest={span_shortest} coarse_step={coarse_step} fine_step={fine_step}
++ span_shortest={span_shortest} coarse_step={coarse_step} fine_step={fine_step} skew={skew1}
 xs2 t1 t2 dlc0 dlc1 dlf0 dlf1 dlf2 dlf3 dlf4 dlf5 dlf6 dlf7 dlf8 dlf9 delay_stage
-+ span_shortest={span_shortest} coarse_step={coarse_step} fine_step={fine_step}
++ span_shortest={span_shortest} coarse_step={coarse_step} fine_step={fine_step} skew={skew2}
 xs3 t2 t3 dlc0 dlc1 dlf0 dlf1 dlf2 dlf3 dlf4 dlf5 dlf6 dlf7 dlf8 dlf9 delay_stage
-+ span_shortest={span_shortest} coarse_step={coarse_step} fine_step={fine_step}
++ span_shortest={span_shortest} coarse_step={coarse_step} fine_step={fine_step} skew={skew3}
 xs4 t3 t4 dlc0 dlc1 dlf0 dlf1 dlf2 dlf3 dlf4 dlf5 dlf6 dlf7 dlf8 dlf9 delay_stage
-+ span_shortest={span_shortest} coarse_step={coarse_step} fine_step={fine_step}
++ span_shortest={span_shortest} coarse_step={coarse_step} fine_step={fine_step} skew={skew4}
 xs5 t4 t5 dlc0 dlc1 dlf0 dlf1 dlf2 dlf3 dlf4 dlf5 dlf6 dlf7 dlf8 dlf9 delay_stage
-+ span_shortest={span_shortest} coarse_step={coarse_step} fine_step={fine_step}
++ span_shortest={span_shortest} coarse_step={coarse_step} fine_step={fine_step} skew={skew5}
 xs6 t5 t6 dlc0 dlc1 dlf0 dlf1 dlf2 dlf3 dlf4 dlf5 dlf6 dlf7 dlf8 dlf9 delay_stage
-+ span_shortest={span_shortest} coarse_step={coarse_step} fine_step={fine_step}
++ span_shortest={span_shortest} coarse_step={coarse_step} fine_step={fine_step} skew={skew6}
 xs7 t6 t7 dlc0 dlc1 dlf0 dlf1 dlf2 dlf3 dlf4 dlf5 dlf6 dlf7 dlf8 dlf9 delay_stage
-+ span_shortest={span_shortest} coarse_step={coarse_step} fine_step={fine_step}
++ span_shortest={span_shortest} coarse_step={coarse_step} fine_step={fine_step} skew={skew7}
 xs8 t7 t8 dlc0 dlc1 dlf0 dlf1 dlf2 dlf3 dlf4 dlf5 dlf6 dlf7 dlf8 dlf9 delay_stage
-+ span_shortest={span_shortest} coarse_step={coarse_step} fine_step={fine_step}
++ span_shortest={span_shortest} coarse_step={coarse_step} fine_step={fine_step} skew={skew8}
 .ends
 
 * delay-line detector: t0 sampled at the rising edges of t8 (late) and t6 (guard)
@@ -87,16 +90,17 @@ aguard t0 t6 null null guard guardb sampler
 .model sampler d_dff clk_delay={delay - 1p} rise_delay=1p fall_delay=1p ic=0
 .ends
 
-* Phase mux. The select walks one tap a prescaler cycle toward tsel, numerically, so it
-* never crosses between 7 and 0. Each step is clocked by the mux output delayed by two
-* taps (retime = Tpre/4), which puts it inside the window where the old and the new tap
-* agree in both directions; the output has one rising edge a cycle, so one step a cycle.
-.subckt pmux_model hold tsel0 tsel1 tsel2 t0 t1 t2 t3 t4 t5 t6 t7 out
+* Phase mux. The select walks one tap a prescaler cycle toward tsel, the short way round the
+* ring of eight taps as on transistors: forward while bwd is low, backward while it is high, t7 to
+* t0 (or back) like any other step. Each step is clocked by the mux output delayed by two taps
+* (retime = Tpre/4), which puts it inside the window where the old and the new tap agree in both
+* directions; the output has one rising edge a cycle, so one step a cycle.
+.subckt pmux_model hold tsel0 tsel1 tsel2 bwd t0 t1 t2 t3 t4 t5 t6 t7 out
 + delay=40p select_delay=20p retime=168p
-* next select, inputs sel + 8 tsel; tests/test_model.py derives the table
-awalk [sel0 sel1 sel2 tsel0 tsel1 tsel2] [next0 next1 next2] walk
+* next select, inputs sel + 8 tsel + 64 bwd; tests/test_model.py derives the table
+awalk [sel0 sel1 sel2 tsel0 tsel1 tsel2 bwd] [next0 next1 next2] walk
 .model walk d_genlut rise_delay=[1p] fall_delay=[1p] input_delay=[0]
-+ table_values="001010101110101010001010101110101010001010101110101010001010101100011001000110010111100101111001011000010110000101100111011001110000011100000111000001110000011100011111000111110001111100011111"
++ table_values="001010101110101010001010101110101010001010101110101010001010101100101010111010101000101010111010101000101010111010101000101010110110011000100110011001100111011001100110011000100110011001100111000110011001100110111001100110011001000110011001100110111001100100011110000111100001111000001110000111100001111000011110000111110000011110000111100001111000011110001111100001111000011110000111"
 aq0 next0 step null hold sel0 sel0b select_register
 aq1 next1 step null hold sel1 sel1b select_register
 aq2 next2 step null hold sel2 sel2b select_register
@@ -125,11 +129,11 @@ abuffer in out c2c_buffer
 .model c2c_buffer d_buffer rise_delay={delay} fall_delay={delay}
 .ends
 
-* Programmable counter: counts down from Ndiv - 1 + cin to 0 and reloads. div rises on
-* entering Ndiv/2 and falls at the reload, so the accumulator's carry, made at div's rising
-* edge, reaches the reload of the same cycle.
+* Programmable counter: counts down from Ndiv - 1 + cin to 0 and reloads, so its modulus is
+* Ndiv + cin. cin is the walk's direction: a backward walk shortens the cycle by its steps, one
+* count adds them back. div rises on entering Ndiv/2 and falls at the reload.
 .subckt counter_model clk rst n0 n1 n2 n3 cin div delay=120p
-* reload value: Ndiv after a carry, else Ndiv - 1
+* reload value: Ndiv when cin is set, else Ndiv - 1
 am0 n0 m0 gate_inv
 am1 [n1 n0] m1 gate_xnor
 ab2 [n0 n1] b2 gate_nor
@@ -168,19 +172,21 @@ adiv div_next clk null rst div divb div_register
 .model div_register d_dff clk_delay={delay - 1p} rise_delay=1p fall_delay=1p ic=0
 .ends
 
-* accumulator: tsel += Npi mod 8 at each rising div edge, carry out to the counter
-.subckt accum_model clk rst npi0 npi1 npi2 tsel0 tsel1 tsel2 cout delay=150p
+* Accumulator: tsel += Npi mod 8 at each rising div edge, and the walk's direction, static
+* while a ratio holds: bwd = Npi >= 5. The transistor accumulator is clocked a counter period
+* before div; the walk still takes its steps once a divider cycle, so the div edges are the same.
+.subckt accum_model clk rst npi0 npi1 npi2 tsel0 tsel1 tsel2 bwd delay=150p
 as0 [tsel0 npi0] s0 gate_xor
 ak1 [tsel0 npi0] k1 gate_and
 as1 [tsel1 npi1 k1] s1 gate_xor
 ak2 [tsel1 npi1 k1] k2 gate_majority
 as2 [tsel2 npi2 k2] s2 gate_xor
-ak3 [tsel2 npi2 k2] k3 gate_majority
 aq0 s0 clk null rst tsel0 tsel0b sum_register
 aq1 s1 clk null rst tsel1 tsel1b sum_register
 aq2 s2 clk null rst tsel2 tsel2b sum_register
-aqc k3 clk null rst cout coutb sum_register
 .model sum_register d_dff clk_delay={delay - 1p} rise_delay=1p fall_delay=1p ic=0
+adirection [npi0 npi1 npi2] bwd direction
+.model direction d_lut rise_delay=1p fall_delay=1p table_values="00000111"
 .ends
 
 * phase detector: div sampled at the rising reference edge; the logic reads it one cycle on

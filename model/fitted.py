@@ -62,8 +62,17 @@ def line_law(table, fines, coarse, fine, lsb_s, period):
 def line_offset(law):
     """Amount by which the model line's span exceeds the law: its stages can't be shorter than
     their sections, so a base delay under SHORTEST is held there."""
-    base = law["span_shortest"] / 8 - SECTIONS * SECTION
-    return 8 * max(SHORTEST - base, 0.0)
+    skews = law.get("skews", [0.0] * 8)
+    return float(sum(max(SHORTEST - (law["span_shortest"] / 8 - SECTIONS * SECTION + skew), 0.0) for skew in skews))
+
+
+def stage_skews(stages):
+    """Skews of the model line's eight stages from the stage delays measured on transistors: each
+    stage's delay less an eighth of their sum, so that the skews add to zero."""
+    stages = np.asarray(stages, float)
+    if stages.shape != (8,) or not np.all(np.isfinite(stages)) or np.any(stages <= 0):
+        raise FitError(f"eight positive stage delays are needed, not {stages.tolist()}")
+    return (stages - stages.mean()).tolist()
 
 
 def delay_after(first, second, longest):
@@ -90,7 +99,7 @@ def deck(name, title, parameters, codes, logic, vdd, vddl, release, stop, first=
 
     The reference's first rising edge comes at first, and none without it. The events of the
     reference, divider and detector go to name_edges.txt, the codes to name_fine.txt and
-    name_delay.txt.
+    name_delay.txt, the mux output and the taps to name_taps.txt.
     """
     delays = DELAYS | parameters.get("delays", {})
     law = parameters["line"]
@@ -130,12 +139,13 @@ def deck(name, title, parameters, codes, logic, vdd, vddl, release, stop, first=
         f"xprescaler dco pre prescaler_model delay={delays['prescaler']:.4e}",
         f"xdline pre {bits['dlc']} {bits['dlf']} t0 t1 t2 t3 t4 t5 t6 t7 t8 dline_model input_delay={delays['input']:.4e}",
         f"+ span_shortest={law['span_shortest']:.6e} coarse_step={law['coarse_step']:.6e} fine_step={law['fine_step']:.6e}",
+        "+ " + " ".join(f"skew{stage + 1}={skew:.4e}" for stage, skew in enumerate(law.get("skews", [0.0] * 8))),
         f"xdldet t0 t6 t8 late guard dldet_model delay={delays['dldet']:.4e}",
-        f"xpmux hold tsel0 tsel1 tsel2 t0 t1 t2 t3 t4 t5 t6 t7 muxout pmux_model delay={delays['pmux']:.4e}"
+        f"xpmux hold tsel0 tsel1 tsel2 bwd t0 t1 t2 t3 t4 t5 t6 t7 muxout pmux_model delay={delays['pmux']:.4e}"
         f" retime={0.5 / FOUT:.6e}",
         f"xc2c muxout clock c2c_model delay={delays['c2c']:.4e}",
-        f"xcounter clock rst n0 n1 n2 n3 cout div counter_model delay={delays['counter']:.4e}",
-        f"xaccum div rst npi0 npi1 npi2 tsel0 tsel1 tsel2 cout accum_model delay={delays['accum']:.4e}",
+        f"xcounter clock rst n0 n1 n2 n3 bwd div counter_model delay={delays['counter']:.4e}",
+        f"xaccum div rst npi0 npi1 npi2 tsel0 tsel1 tsel2 bwd accum_model delay={delays['accum']:.4e}",
         f"xpd refd div early pd_model delay={delays['pd']:.4e}",
         "",
         "* ratio; counter, accumulator and mux hold released as on transistors",
@@ -156,5 +166,6 @@ def deck(name, title, parameters, codes, logic, vdd, vddl, release, stop, first=
         f"eprint refd div early > {name}_edges.txt",
         f"eprint {fine_msb} > {name}_fine.txt",
         f"eprint {delay_msb} > {name}_delay.txt",
+        f"eprint muxout {' '.join(f't{tap}' for tap in range(8))} > {name}_taps.txt",
     ]
     return lines, control

@@ -38,10 +38,10 @@ xprescaler dco pre prescaler_model
 xdline pre dlc0 dlc1 dlf0 dlf1 dlf2 dlf3 dlf4 dlf5 dlf6 dlf7 dlf8 dlf9
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 dline_model
 xdldet t0 t6 t8 late guard dldet_model
-xpmux hold tsel0 tsel1 tsel2 t0 t1 t2 t3 t4 t5 t6 t7 muxout pmux_model retime={tpre / 4}
+xpmux hold tsel0 tsel1 tsel2 bwd t0 t1 t2 t3 t4 t5 t6 t7 muxout pmux_model retime={tpre / 4}
 xc2c muxout clock c2c_model
-xcounter clock rst n0 n1 n2 n3 cout div counter_model
-xaccum div rst npi0 npi1 npi2 tsel0 tsel1 tsel2 cout accum_model
+xcounter clock rst n0 n1 n2 n3 bwd div counter_model
+xaccum div rst npi0 npi1 npi2 tsel0 tsel1 tsel2 bwd accum_model
 xpd refd div early pd_model
 
 * ratio, and the sequencer's hold and reset inactive

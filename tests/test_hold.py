@@ -130,6 +130,150 @@ class Start(unittest.TestCase):
             hold.first_edges(np.arange(5) * 1e-8, 11)
 
 
+class PresetFit(unittest.TestCase):
+    reference = 65e-9 + np.arange(11) * 1e-8
+
+    def test_known_frequency(self):
+        dco = 60e-9 + np.arange(400) / 2.9752e9
+        found = hold.preset_frequency(dco, self.reference, [645, 645, 645, 640])
+        self.assertAlmostEqual(found / 2.9752e9, 1.0, delta=1e-6)
+
+    def test_moved_code_fails(self):
+        dco = 60e-9 + np.arange(400) / 2.9752e9
+        with self.assertRaises(measure.MeasureError):
+            hold.preset_frequency(dco, self.reference, [645, 640, 645])
+
+    def test_too_few_edges_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            hold.preset_frequency(60e-9 + np.arange(400) / 2.9752e9, self.reference[:2], [645, 645, 645])
+        with self.assertRaises(measure.MeasureError):
+            hold.preset_frequency(np.array([66e-9, 67e-9]), self.reference, [645, 645, 645])
+
+
+class Stages(unittest.TestCase):
+    period = 2 / FOUT
+
+    def taps(self, stages):
+        t0 = 50e-9 + np.arange(60) * self.period
+        return [t0 + offset for offset in np.concatenate([[0.0], np.cumsum(stages)])]
+
+    def test_known_stages(self):
+        stages = np.array([80, 86, 84, 83, 85, 90, 78, 86]) * 1e-12
+        found = hold.stage_delays(self.taps(stages), 60e-9, 80e-9, self.period / 4)
+        self.assertTrue(np.allclose(found, stages, atol=1e-15))
+        skews = fitted.stage_skews(found)
+        self.assertAlmostEqual(sum(skews), 0.0, delta=1e-18)
+        self.assertAlmostEqual(skews[5], 90e-12 - stages.mean(), delta=1e-16)
+
+    def test_swapped_taps_fail(self):
+        taps = self.taps(np.full(8, 84e-12))
+        taps[3], taps[4] = taps[4], taps[3]
+        with self.assertRaises(measure.MeasureError):
+            hold.stage_delays(taps, 60e-9, 80e-9, self.period / 4)
+
+    def test_missing_tap_fails(self):
+        taps = self.taps(np.full(8, 84e-12))
+        with self.assertRaises(measure.MeasureError):
+            hold.stage_delays(taps[:8], 60e-9, 80e-9, self.period / 4)
+        taps[5] = np.array([])
+        with self.assertRaises(measure.MeasureError):
+            hold.stage_delays(taps, 60e-9, 80e-9, self.period / 4)
+
+    def test_garbled_skews_fail(self):
+        with self.assertRaises(fitted.FitError):
+            fitted.stage_skews([84e-12] * 7)
+        with self.assertRaises(fitted.FitError):
+            fitted.stage_skews([84e-12] * 7 + [np.nan])
+
+
+class Taps(unittest.TestCase):
+    period = 2 / FOUT
+
+    def setUp(self):
+        t0 = 50e-9 + np.arange(40) * self.period
+        self.taps = [t0 + tap * self.period / 8 for tap in range(8)]
+
+    def test_known_walk(self):
+        # the mux passes tap 2, then 1, then 0, then 7 (one prescaler period earlier), 30 ps late
+        passed = [2] * 5 + [1] * 5 + [0] * 5 + [7] * 5
+        mux = np.array([self.taps[tap][10 + index - (tap == 7)] for index, tap in enumerate(passed)]) + 30e-12
+        selected, lags = hold.selected_taps(mux, self.taps)
+        self.assertEqual(selected.tolist(), passed)
+        self.assertTrue(np.allclose(lags, 30e-12))
+        # div edges 450 ps after the 1st, 6th, 11th and 16th mux edges: the steps into 1, 0 and 7
+        divider = mux[[0, 5, 10, 15]] + 450e-12
+        self.assertEqual(hold.cycle_steps(mux, self.taps, divider).tolist(), [1, 0, 7])
+        # a step just before a div edge belongs to the cycle that the edge ends
+        self.assertEqual(hold.cycle_steps(mux, self.taps, mux[[0, 4, 9]] + 450e-12).tolist(), [-1, 1])
+        self.assertEqual(hold.cycle_steps(mux, self.taps, mux[[0, 5, 9]] + 450e-12).tolist(), [1, -1])
+
+    def test_order_of_taps(self):
+        mux = self.taps[3][10:12] + 30e-12
+        self.assertEqual(hold.selected_taps(mux, self.taps)[0].tolist(), [3, 3])
+        self.assertEqual(hold.selected_taps(mux, self.taps[::-1])[0].tolist(), [4, 4])
+
+    def test_garbled_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            hold.selected_taps(self.taps[0][5:6], self.taps[:7])
+        with self.assertRaises(measure.MeasureError):
+            hold.selected_taps(np.array([1e-9]), self.taps)
+        passed = [2] * 5 + [1] * 5 + [0] * 5
+        mux = np.array([self.taps[tap][10 + index] for index, tap in enumerate(passed)]) + 30e-12
+        with self.assertRaises(measure.MeasureError):
+            hold.cycle_steps(mux, self.taps, mux[[1, 14]] + 450e-12)
+        with self.assertRaises(measure.MeasureError):
+            hold.cycle_steps(mux, self.taps, mux[[1]] + 450e-12)
+        with self.assertRaises(measure.MeasureError):
+            hold.cycle_steps(mux, self.taps, np.array([mux[0] - 1e-9, mux[5]]))
+
+
+class Positions(unittest.TestCase):
+    period = 2 / FOUT
+
+    def walk(self, offsets, lag=30e-12):
+        """DCO edges, taps at eighths, and a mux walking back one tap every 15 prescaler periods,
+        each tap putting the output offsets[tap] later than its eighth."""
+        dco = 40e-9 + np.arange(2400) * self.period / 2
+        t0 = dco[::2][:1100] + 20e-12
+        taps = [t0 + tap * self.period / 8 for tap in range(8)]
+        mux, tap = [], 0
+        for cycle in range(20):
+            for period in range(15):
+                mux.append(taps[tap][10 + 15 * cycle + period] + lag + offsets[tap])
+            tap = (tap - 1) % 8
+        return np.array(mux), taps, dco
+
+    def test_known_positions(self):
+        offsets = np.array([0, 3, -2, 0, 5, 0, -4, 1]) * 1e-12
+        positions = hold.tap_positions(*self.walk(offsets))
+        expected = np.arange(8) * self.period / 8 + offsets - offsets[0]
+        self.assertTrue(np.allclose(positions, expected, atol=0.05e-12))
+        stages = hold.walk_stages(positions, self.period + 10e-12)
+        self.assertAlmostEqual(sum(stages), self.period + 10e-12, delta=1e-16)
+        self.assertAlmostEqual(stages[6], self.period / 8 + offsets[7] - offsets[6], delta=0.05e-12)
+        self.assertAlmostEqual(stages[7], self.period + 10e-12 - expected[7], delta=0.05e-12)
+
+    def test_late_tap_either_side(self):
+        for tap in (3, 4):
+            offsets = np.zeros(8)
+            offsets[tap] = 6e-12
+            stages = hold.walk_stages(hold.tap_positions(*self.walk(offsets)), self.period)
+            self.assertAlmostEqual(stages[tap - 1] - stages[tap], 12e-12, delta=0.1e-12)
+
+    def test_unvisited_tap_fails(self):
+        mux, taps, dco = self.walk(np.zeros(8))
+        with self.assertRaises(measure.MeasureError):
+            hold.tap_positions(mux[:15 * 5], taps, dco)
+        with self.assertRaises(measure.MeasureError):
+            hold.tap_positions(mux, taps, dco[:1])
+
+    def test_positions_out_of_order_fail(self):
+        with self.assertRaises(measure.MeasureError):
+            hold.walk_stages(np.array([0, 84, 168, 150, 336, 420, 504, 588]) * 1e-12, 672e-12)
+        with self.assertRaises(measure.MeasureError):
+            hold.walk_stages(np.arange(8) * 84e-12, 500e-12)
+
+
 class Frame(unittest.TestCase):
     def test_there_and_back(self):
         codes = {"band": 46, "fine": 338, "dlc": 0, "dlf": 859}
@@ -184,6 +328,11 @@ class LineLaw(unittest.TestCase):
     def test_offset(self):
         self.assertEqual(fitted.line_offset({"span_shortest": 300e-12}), 0.0)
         self.assertAlmostEqual(fitted.line_offset({"span_shortest": 8 * 20e-12}), 8 * 5e-12)
+        # a skew that takes one stage's base under 1 ps, in either place
+        skews = [-30e-12, 30e-12] + [0.0] * 6
+        law = {"span_shortest": 8 * 30e-12, "skews": skews}
+        self.assertAlmostEqual(fitted.line_offset(law), 25e-12)
+        self.assertAlmostEqual(fitted.line_offset(law | {"skews": skews[::-1]}), 25e-12)
 
     def test_garbled_fails(self):
         with self.assertRaises(fitted.FitError):
@@ -233,6 +382,12 @@ class ModelDeck(unittest.TestCase):
         self.assertIn("counter_model delay=9.0000e-11", text)
         self.assertIn("delay=6.000000000e-08", text)
         self.assertIn("preset_fine=518", text)
+        self.assertIn("skew8=0.0000e+00", text)
+        parameters["line"] = parameters["line"] | {"skews": [0.0] * 7 + [-3e-12]}
+        lines, _ = fitted.deck("step", "test", parameters, {"band": 40, "fine": 518, "dlc": 0, "dlf": 700},
+                               "logic.so", 2.5, 1.2, 45e-9, 100e-9, 60e-9)
+        self.assertIn("skew8=-3.0000e-12", "\n".join(lines))
+        self.assertIn("bwd div counter_model", "\n".join(lines))
         self.assertTrue(any(line.startswith("tran") for line in control))
 
 

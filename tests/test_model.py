@@ -108,21 +108,39 @@ class DividerTables(unittest.TestCase):
         size = 2 ** inputs
         return lambda index, output=0: int(table[output * size + index])
 
-    def test_walk_one_tap_toward_target(self):
-        walk = self.lookup("walk", 6, 3)
-        for select in range(8):
-            for target in range(8):
-                index = select + 8 * target
-                step = sum(walk(index, bit) << bit for bit in range(3))
-                expected = select + (target > select) - (target < select)
-                self.assertEqual(step, expected, f"select {select} target {target}")
-                self.assertLessEqual(abs(step - select), 1)
+    def walk_step(self, select, target, backward):
+        walk = self.lookup("walk", 7, 3)
+        index = select + 8 * target + 64 * backward
+        return sum(walk(index, bit) << bit for bit in range(3))
 
-    def test_walk_never_wraps(self):
-        walk = self.lookup("walk", 6, 3)
-        for select, target in ((7, 0), (0, 7)):
-            step = sum(walk(select + 8 * target, bit) << bit for bit in range(3))
-            self.assertEqual(step, 6 if select == 7 else 1)
+    def test_walk_one_tap_toward_target(self):
+        for backward in (0, 1):
+            for select in range(8):
+                for target in range(8):
+                    step = (self.walk_step(select, target, backward) - select) % 8
+                    expected = 0 if select == target else (7 if backward else 1)
+                    self.assertEqual(step, expected, f"select {select} target {target} backward {backward}")
+
+    def test_walk_wraps_the_short_way(self):
+        # Npi 7 steps back from 0 to 7, Npi 1 forward from 7 to 0: an ordinary step either way
+        self.assertEqual(self.walk_step(0, 7, 1), 7)
+        self.assertEqual(self.walk_step(7, 0, 0), 0)
+        self.assertEqual(self.walk_step(7, 0, 1), 6)
+        self.assertEqual(self.walk_step(0, 7, 0), 1)
+
+    def test_walk_reaches_target_in_short_steps(self):
+        # from every start, Npi steps forward when Npi <= 4 and 8 - Npi back when Npi >= 5
+        for npi in range(8):
+            backward = int(npi >= 5)
+            for start in range(8):
+                select, target, steps = start, (start + npi) % 8, 0
+                while select != target and steps < 8:
+                    select, steps = self.walk_step(select, target, backward), steps + 1
+                self.assertEqual(steps, (8 - npi) % 8 if backward else npi, f"Npi {npi} from {start}")
+
+    def test_direction(self):
+        direction = self.lookup("direction", 3)
+        self.assertEqual([direction(npi) for npi in range(8)], [0, 0, 0, 0, 0, 1, 1, 1])
 
     def test_decode_one_hot(self):
         decode = self.lookup("decode", 3, 8)

@@ -1,0 +1,248 @@
+import os
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+import model  # noqa: E402
+
+
+def trace(locked, ppm=None, held=None, cal_error=None):
+    n = len(locked)
+    return {"locked": np.asarray(locked, float), "ppm": np.zeros(n) if ppm is None else np.asarray(ppm, float),
+            "held": np.zeros(n) if held is None else np.asarray(held, float),
+            "cal_error": np.zeros(n) if cal_error is None else np.asarray(cal_error, float)}
+
+
+class LockTime(unittest.TestCase):
+    def test_known_lock(self):
+        locked = [0] * 745 + [1] * 300
+        self.assertAlmostEqual(model.lock_time_us(trace(locked)), 7.45)
+
+    def test_lock_lost_and_found_counts_the_last(self):
+        locked = [0] * 100 + [1] * 50 + [0] * 200 + [1] * 300
+        self.assertAlmostEqual(model.lock_time_us(trace(locked)), 3.5)
+
+    def test_short_lock_is_none(self):
+        self.assertIsNone(model.lock_time_us(trace([0] * 100 + [1] * 299)))
+
+    def test_never_locked_or_lost_at_the_end(self):
+        self.assertIsNone(model.lock_time_us(trace([0] * 500)))
+        self.assertIsNone(model.lock_time_us(trace([0] * 10 + [1] * 400 + [0])))
+
+    def test_calibration_error_is_no_lock(self):
+        self.assertIsNone(model.lock_time_us(trace([0] * 10 + [1] * 400, cal_error=[0] * 5 + [1] + [0] * 404)))
+
+
+class RelockTime(unittest.TestCase):
+    def test_known_settle(self):
+        ppm = np.r_[np.full(120, 5000.0), np.full(500, 150.0)]
+        self.assertAlmostEqual(model.relock_time_us(trace([0] * 300 + [1] * 320, ppm)), 1.2)
+
+    def test_late_excursion_counts_either_sign(self):
+        for sign in (1, -1):
+            ppm = np.full(620, 10.0)
+            ppm[250] = sign * 201.0
+            self.assertAlmostEqual(model.relock_time_us(trace([0] * 300 + [1] * 320, ppm)), 2.51)
+
+    def test_divider_held_is_not_settled(self):
+        held = [1] * 40 + [0] * 580
+        self.assertAlmostEqual(model.relock_time_us(trace([0] * 300 + [1] * 320, np.zeros(620), held)), 0.4)
+
+    def test_no_lock_at_the_end_is_none(self):
+        self.assertIsNone(model.relock_time_us(trace([0] * 620, np.zeros(620))))
+
+    def test_worst_in_both_orders_and_bound(self):
+        self.assertEqual(model.worst([1.2, 1.9], 10.0), 1.9)
+        self.assertEqual(model.worst([1.9, 1.2], 10.0), 1.9)
+        self.assertEqual(model.worst([1.9, None], 10.0), 10.0)
+        with self.assertRaises(model.ModelError):
+            model.worst([], 10.0)
+
+
+def first_order(x, a):
+    y = np.zeros_like(x)
+    for k in range(1, x.size):
+        y[k] = y[k - 1] + a * (x[k] - y[k - 1])
+    return y
+
+
+def corner_hz(a):
+    """Exact -3 dB frequency of y += a (x - y) at the reference rate."""
+    # |H|^2 = a^2 / (1 - 2 (1 - a) cos w + (1 - a)^2) = 1/2
+    cos_w = (1 + (1 - a) ** 2 - 2 * a ** 2) / (2 * (1 - a))
+    return np.arccos(cos_w) / (2 * np.pi) * model.FREF
+
+
+class Bandwidth(unittest.TestCase):
+    def setUp(self):
+        self.x = np.random.default_rng(3).normal(0.0, 1.0, 65536)
+
+    def test_first_order_corner_within_ten_percent(self):
+        for a in (0.05, 0.1):
+            y = first_order(self.x, a) + np.random.default_rng(4).normal(0.0, 0.3, self.x.size)
+            found = model.bandwidth_hz(*model.transfer(self.x, y))
+            self.assertLess(abs(found / corner_hz(a) - 1), 0.1, f"a {a}: {found:g} against {corner_hz(a):g}")
+
+    def test_sign_swapped_fails(self):
+        y = first_order(self.x, 0.05)
+        with self.assertRaises(model.ModelError):
+            model.bandwidth_hz(*model.transfer(self.x, -y))
+
+    def test_stimulus_and_response_swapped_fails(self):
+        y = first_order(self.x, 0.05)
+        with self.assertRaises(model.ModelError):
+            model.bandwidth_hz(*model.transfer(y, self.x))
+
+    def test_bad_input_fails(self):
+        with self.assertRaises(model.ModelError):
+            model.transfer(self.x[:1000], self.x[:1000])
+        with self.assertRaises(model.ModelError):
+            model.transfer(self.x, self.x[:-1])
+        bad = self.x.copy()
+        bad[10] = np.nan
+        with self.assertRaises(model.ModelError):
+            model.transfer(bad, self.x)
+
+    def test_detector_jitter(self):
+        self.assertAlmostEqual(model.detector_jitter_ps({"pd_sigma_ps": 0.5, "divider_sigma_ps": 1.0, "rj_ps": 9.0}),
+                               np.sqrt(1.25))
+        for budget in ({"pd_sigma_ps": 0.5}, {"rj_ps": 2.0}, {"pd_sigma_ps": 0.0, "divider_sigma_ps": 1.0},
+                       {"pd_sigma_ps": "x", "divider_sigma_ps": 1.0}):
+            with self.assertRaises(model.ModelError):
+                model.detector_jitter_ps(budget)
+
+
+class Trace(unittest.TestCase):
+    def write(self, text):
+        handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
+        handle.write(text)
+        handle.close()
+        self.addCleanup(os.unlink, handle.name)
+        return handle.name
+
+    def row(self, n, value="0.5"):
+        return f"{n} 6 1 0 0 4 45 600 1 500 {value} -12.5 0.3\n"
+
+    def test_known_trace(self):
+        columns = model.read_trace(self.write(self.row(0) + self.row(1)))
+        self.assertEqual(columns["band"].tolist(), [45, 45])
+        self.assertEqual(columns["ppm"].tolist(), [-12.5, -12.5])
+
+    def test_garbled_fails(self):
+        for text in ("", self.row(0), self.row(0) + "1 6 1\n", self.row(0) + self.row(1, "nan"),
+                     self.row(0) + self.row(2)):
+            with self.assertRaises(model.ModelError):
+                model.read_trace(self.write(text))
+        with self.assertRaises(model.ModelError):
+            model.read_trace("/nonexistent/trace.txt")
+
+
+class Fit(unittest.TestCase):
+    def dco(self, band, fine):
+        return 1.03e9 * np.exp(0.0237 * band + 37e-6 * (fine - 512) * (1 + 0.004 * band))
+
+    def test_dco_law_recovers_a_known_law(self):
+        found = [self.dco(point[0], point[1]) for point in model.LAW_POINTS]
+        law = model.dco_law(model.LAW_POINTS, found)
+        for band in (0, 18, 30, 45, 63):
+            for knot, fine in enumerate((0, 512, 1023)):
+                self.assertAlmostEqual(law[band, knot], np.log(self.dco(band, fine) / 1e9), delta=2e-4)
+        lsb = model.fine_lsb_hz(law, 29.75)
+        self.assertAlmostEqual(lsb / 2.975e9, 37e-6 * (1 + 0.004 * model.end_band(law, 29.75)), delta=1e-6)
+
+    def test_codes_for_a_known_law(self):
+        found = [self.dco(point[0], point[1]) for point in model.LAW_POINTS]
+        law = model.dco_law(model.LAW_POINTS, found)
+        line = np.array([[400 * 1.4 ** c, 400 * 1.4 ** c * 1.45, 400 * 1.4 ** c * 1.9] for c in range(4)])
+        codes = model.codes_for(law, line, 29.75)
+        self.assertAlmostEqual(np.log(self.dco(codes["band"], codes["fine"]) / 2.975e9), 0.0, delta=40e-6)
+        span = np.interp(codes["dlf"], [0, 512, 1023], line[codes["dlc"]])
+        self.assertAlmostEqual(span, 2e12 / 2.975e9, delta=0.5)
+        self.assertEqual(codes["dlc"], 0)        # 672 ps: fine 773 of coarse 0, against 227 of coarse 1
+
+
+        found = [self.dco(point[0], point[1]) for point in model.LAW_POINTS]
+        swapped = list(found)
+        swapped[0], swapped[1] = swapped[1], swapped[0]          # bands 0 and 12 swapped
+        for bad in (swapped, found[:-1], found[:-1] + [np.nan]):
+            with self.assertRaises(model.BenchError):
+                model.dco_law(model.LAW_POINTS, bad)
+        flat = list(found)
+        for index, point in enumerate(model.LAW_POINTS):
+            if point[1] == 1023:
+                flat[index] = self.dco(point[0], 0)              # fine law falls
+        with self.assertRaises(model.BenchError):
+            model.dco_law(model.LAW_POINTS, flat)
+
+    def spans(self):
+        return [(400 * 1.4 ** p[2] * (1 + 0.9 * p[3] / 1023)) * 1e-12 if p[4] else np.nan for p in model.LAW_POINTS]
+
+    def test_line_law_known(self):
+        law = model.line_law(model.LAW_POINTS, self.spans())
+        self.assertAlmostEqual(law[2, 0], 400 * 1.96, places=6)
+        self.assertAlmostEqual(law[3, 2], 400 * 1.4 ** 3 * 1.9, places=6)
+        self.assertAlmostEqual(law[1, 1], 400 * 1.4 * (1 + 0.9 * 512 / 1023), places=6)     # read
+        self.assertAlmostEqual(law[0, 1], 400 * 1.45, places=6)                             # straight
+
+    def test_line_law_bad_input_fails(self):
+        spans = self.spans()
+        missing = list(spans)
+        missing[model.LAW_POINTS.index((45, 1023, 1, 0, True))] = np.nan
+        backwards = list(spans)
+        low, high = model.LAW_POINTS.index((48, 512, 0, 0, True)), model.LAW_POINTS.index((45, 0, 0, 1023, True))
+        backwards[low], backwards[high] = spans[high], spans[low]            # coarse 0 rails swapped
+        for bad in (missing, backwards):
+            with self.assertRaises(model.BenchError):
+                model.line_law(model.LAW_POINTS, bad)
+
+    def test_schedule(self):
+        changes, dco, line = model.schedule(model.LAW_POINTS)
+        self.assertEqual(len(changes), len(model.LAW_POINTS))
+        self.assertEqual(changes[0], 0.0)
+        self.assertEqual(dco[0][0], model.STARTED)
+        for index, point in enumerate(model.LAW_POINTS):
+            self.assertEqual(line[index] is not None, point[4])
+            if index:
+                self.assertEqual(dco[index][0], changes[index])
+                self.assertEqual(dco[index][0], dco[index - 1][1])
+            if point[4]:
+                self.assertEqual(line[index][1], dco[index][1])
+                self.assertGreaterEqual(line[index][0] - dco[index][0], 0 if index == 0 else 9e-9)
+
+    def test_drifts(self):
+        found = [self.dco(p[0], p[1]) for p in model.LAW_POINTS]
+        law = model.dco_law(model.LAW_POINTS, found)
+        spans = np.array(self.spans())
+        here = {(p[0], p[1]): f for p, f in zip(model.LAW_POINTS, found)}
+        after = [here[(p[0], p[1])] * (0.98 if p[0] == 45 else 0.99) for p in model.DRIFT_POINTS]
+        read = [s for p, s in zip(model.LAW_POINTS, spans) if p[4] and p[2:4] == model.DRIFT_POINTS[0][2:4]][0]
+        spans_after = [read * 1.02, np.nan]
+        dco, line = model.drifts(law, model.LAW_POINTS, found, after, spans, spans_after)
+        self.assertAlmostEqual(dco["lo"], 0.99)                   # band 16: held at band 18's
+        self.assertAlmostEqual(dco["hi"], 0.98, delta=0.0005)     # band 46: held at band 45's
+        self.assertAlmostEqual(line["hi"], 1.02)
+        self.assertAlmostEqual(line["lo"], 1.02)
+        with self.assertRaises(model.BenchError):
+            model.drifts(law, model.LAW_POINTS, found, [np.nan, 1e9], spans, spans_after)
+        with self.assertRaises(model.BenchError):
+            model.drifts(law, model.LAW_POINTS, found, after, spans, [np.nan, np.nan])
+
+
+class Temperature(unittest.TestCase):
+    def test_other_temperature_stays_in_range(self):
+        self.assertEqual(model.other_temperature(27.0), 57.0)
+        self.assertEqual(model.other_temperature(-40.0), -10.0)
+        self.assertEqual(model.other_temperature(125.0), 95.0)
+
+    def test_header_temperature(self):
+        self.assertEqual(model.header_temperature("* tt\n.option seed=1\n.temp 27\n.param vdd=2.5\n"), 27.0)
+        for text in ("* tt\n.param vdd=2.5\n", ".temp 27\n.temp 57\n"):
+            with self.assertRaises(model.BenchError):
+                model.header_temperature(text)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -44,15 +44,18 @@ made while designing.
 | DCO highest frequency | at least 3.0 GHz | 4.528 (tt), 3.562 (slow), 5.768 GHz (fast) | dco bench, schematic, band runs from the supply ramp |
 | band overlap | at least 25% | 37.15 (tt), 39.12 (slow), 34.92% (fast) | dco bench, schematic, band runs from the supply ramp |
 | output duty cycle at 3.0 GHz | 47 to 53% | 49.46 to 49.94 (tt), 49.19 to 49.95 (slow), 49.58 to 49.96% (fast), 3 mismatch samples each | outbuf bench, schematic, CML source in place of the DCO |
-| lock error, last 16 cycles | at most 30 ps | 15.3 ps at tt, met | loop bench, whole IP on transistors, tt, schematic |
-| power at 2.975 GHz | at most 60 mW | 49.5 mW (tt) | loop bench, tt, schematic |
-| lock at every corner, hold count and sign, model agreement | 30 ps, 0, 0, 20% | not measured in CI: the hold bench takes about 60 CPU minutes a corner and runs as make hold. On the first blocks at tt: model 0.66 ps, one count error in ten transistor cycles, no sign error, agreement 146% | hold bench, model and schematic, tt, first-cut divider and DCO |
+| lock error, last 16 cycles | at most 30 ps | 12.8 ps at tt, met | loop bench, whole IP on transistors, tt, schematic, 6 ps step, first-cut line and detector |
+| power at 2.975 GHz | at most 60 mW | 49.5 mW (tt) | loop bench, tt, schematic, as above |
+| lock at every corner, hold count and sign, model agreement | 30 ps, 0, 0, 20% | not measured in CI: the hold bench takes 73.5 CPU minutes at tt and runs as make hold. At tt: model settling 0.47 ps, no count error and no sign error in ten transistor cycles, agreement 6.7% (2.0% for the refitted model replayed on that run's transistor waveforms); slow and fast not run | hold bench, model and schematic, tt, 5 ps step, first-cut line and detector |
 | divider ratio errors | 0 | not met: at 2.975 GHz every count right at tt, one edge 21.1 ps off against a quarter tap of 21.0 ps; 11 wrong at slow; 1.5 GHz end and fast not run | divider bench (make divider, outside CI), schematic |
 | logic bench failures | 0 | 0 of 264 checks (seeds 1 to 7 alike) | logic bench, RTL in Icarus around the model's equations |
 | logic reset | 0 unknown bits | 0 of 62 output bits, in every reset case | logic bench, Icarus |
 | frequency counter at 1.75 GHz | 349 to 351 counts (the project's own row) | 350 at tt, slow and fast | fcount bench, schematic |
-| cold lock, relock | 10 us, 2 us | 8.05 us and 1.84 us worst over seeds 1 to 7 in the logic bench (RTL around the model's equations); the specification's model bench is not built, so the rows stay open | logic bench |
-| tap INL, spur, jitter, tracking bandwidth, logic flow | | not met or not built: see the pending list | |
+| cold lock (1.5 and 3.0 GHz, band search included) | at most 10 us | 7.91 (tt), 8.67 (slow), 8.74 us (fast) | model bench: the RTL in Icarus around the DCO and line laws fitted to transistor runs at the corner |
+| relock after 30 C, worst wake phase | at most 2 us (stretch 1) | 1.60 (tt), 1.70 (slow), 1.52 us (fast); stretch missed | model bench, the DCO's and line's drift measured on transistors at the corner |
+| tracking bandwidth | at most 3 MHz | 1.03 (tt), 1.19 MHz (slow), with the budget's detector jitter (1.98 and 1.54 ps) injected; fast cut by the bench's time limit in its run | model bench |
+| random jitter, 10 kHz to 50 MHz | at most 15 ps (stretch 12) | not met: estimate 741 (tt), 1323 (slow), 980 ps (fast, run by hand) | model/noise.py: .noise at 12 points of the DCO's cycle, 22 charge kicks for its impulse sensitivity, the linearised bang-bang loop; an estimate, not a periodic-noise analysis |
+| tap INL, spur, logic flow | | not measured or not built: see the pending list | |
 
 With the new DCO bias line the dco bench's band runs, which started from flat supplies, lost their
 operating point at fast (one of the eight runs: gmin and source stepping failed). Every run of the
@@ -64,6 +67,15 @@ run, read by the bench's post script as committed).
 
 The plot is made by `doc/plots/tuning_curves.py` (make plots) from the dco bench's wave files.
 
+### Noise
+
+![closed-loop phase noise by source at tt, tracking gear](doc/phase_noise.png)
+
+The random-jitter estimate by source (model/noise.py, run by hand at tt, 2.975 GHz, the tracking
+gear): the DCO and its bias dominate, and the 0.25 LSB tracking gear's linearised loop (24 to
+31 kHz, 22 dB of peaking) does not follow them. The plot is made by `doc/plots/phase_noise.py`
+from that run's `phase_noise.txt`.
+
 ### Blocks
 
 | block | figures | run |
@@ -72,8 +84,8 @@ The plot is made by `doc/plots/tuning_curves.py` (make plots) from the dco bench
 | bias | 101 uA an output; outputs within 0.1% of final 27, 31 and 12 ns after the supply ramp (tt, slow, fast) | bias bench (tt) and bias-only decks, schematic |
 | pd | offset -0.53, +0.11, -1.45 ps (tt, slow, fast); no wrong decision beyond 1 ps | pd bench, schematic, with the first bias block |
 | outbuf | 3.70 to 3.98 mA into 100 fF a side | outbuf bench, tt, 3 samples, schematic |
-| dline | first cut: span at fine 0/512/1023, coarse 0: 277/541/817 ps (tt), 365/682/1003 (slow), 215/440/684 (fast); ranges leave gaps at fast, 2.975 GHz, and at 1.575 GHz | scratch decks, schematic, with the first bias block |
-| dldet | first cut: late flips at -0.5, -3.5, +2.5 ps (tt, slow, fast) | dldet bench, schematic, with the first bias block |
+| dline | coarse steps x1.37, fine a share of the coarse width; every span 600 to 1470 ps reached 64 LSB from both rails at tt, slow and fast (uncovered 0 ps), overlap 54.4, 52.0, 56.7%; a coarse step settles to 2 ps in 10.1, 12.2, 8.5 ns; fine LSB at 672 ps 0.372, 0.459, 0.481 ps and at 1333 ps 0.767, 0.820, 1.169 ps; 9.05 to 10.25 mW | dline bench, schematic |
+| dldet | arbiter for late: flips at +0.65, +0.59, +0.43 ps (tt, slow, fast) at the taps, no wrong decision beyond 1 ps; 0.88 mA (0.6 budgeted) | dldet bench, schematic |
 | pmux | ring of eight taps, walked the short way; every target reached, 0 bad periods at tt and slow; pmux bench 0 errors at slow and fast; 3.85 to 4.21 mA | pmux bench and design decks, schematic |
 | c2c | narrowest pulse out 251.5, 253.5, 245.1 ps for 250 ps in | c2c bench, schematic, with the first bias block |
 | counter | counts 7, 8, 15, 16 (Ndiv + bwd) at slow | counter bench, schematic |
@@ -85,13 +97,15 @@ The plot is made by `doc/plots/tuning_curves.py` (make plots) from the dco bench
 The loop bench joins all twelve blocks and the logic (through d_cosim, the product's gears and lock
 detect) and runs them from preset codes with a reference phase error, for 30 reference cycles,
 judging the last 16. Every deck starts from its supplies ramping up in 2 ns with no initial
-condition on any node. The codes are read off the settled DCO and line at the product clock: band
-46 and fine 645 (37.3 ppm a fine LSB, read again 32 LSB either side of the
-interpolated code), and delay code 0/639 (0.606 ps a fine LSB, read again 64 and
-16 LSB either side). The run started -109.5 ps from the reference and its largest error
-over the last 16 cycles was 15.3 ps; the whole IP drew 49.5 mW. The run took 34 CPU minutes
-for the codes and 81 for the loop (tt, schematic, first-cut line and detector, the phase mux
-walking the short way).
+condition on any node, and runs at a 6 ps largest step (56 steps a cycle at 2.975 GHz). The codes
+are read off the settled DCO and line at the product clock. In the last run made here (tt,
+schematic, first-cut line and detector, the phase mux walking the short way) they were band 46
+and fine 649 (36.9 ppm a fine LSB, read again 32 LSB either side of the interpolated code) and
+delay code 0/638 (0.605 ps a fine LSB); the run started -108.9 ps from the reference, its largest
+error over the last 16 cycles was 12.8 ps, and the whole IP drew 49.5 mW. It took 31 CPU minutes
+for the codes and 74 for the loop. The same bench at a 5 ps step gave 15.3 ps and 49.5 mW in 115
+CPU minutes. The tree now holds the redesigned line and detector; CI's run of this bench is the
+first with them (see the closing figures of the CI run).
 
 ![reference-to-divider error of the transistor loop at tt](doc/lock_transient.png)
 
@@ -104,8 +118,9 @@ The benches too long for CI run as make targets; their last results, failures to
 
 | target | what | last result |
 |---|---|---|
-| make hold | the specification's two-run form at every corner: the model fitted at the corner settles from preset codes with a phase error, then ten transistor cycles start in lock with a phase step, and the model repeats them | at tt on the first blocks: model 0.66 ps, 1 count error, 0 sign errors, agreement 146%, about 60 CPU minutes. Not run at slow and fast |
-| make divider | prescaler to counter with the accumulator at 2.975 and 1.5 GHz, Npi stepped so that each shows a walk across t7/t0 and one not, every div edge to a quarter tap | 2.975 GHz end only: tt 1 edge of 17 over a quarter tap (21.1 against 21.0 ps), 59 CPU minutes; slow 11 wrong, 56 CPU minutes. Not run at fast or at 1.5 GHz |
+| make hold | the specification's two-run form at every corner: the model fitted at the corner settles from preset codes with a phase error, then ten transistor cycles start in lock with a phase step, and the model repeats them | at tt (first-cut line and detector, 5 ps step): model 0.47 ps, 0 count errors, 0 sign errors, agreement 6.7%, 73.5 CPU minutes. A run at slow stopped in the line's span table (an earlier form of the settle check); fast not run |
+| make divider | prescaler to counter with the accumulator at 2.975 and 1.5 GHz, Npi stepped so that each shows a walk across t7/t0 and one not, every div edge to a quarter tap | 2.975 GHz end only: tt 1 edge of 17 over a quarter tap (21.1 against 21.0 ps), 59 CPU minutes; slow 11 wrong, 56 CPU minutes. Not run at fast or at 1.5 GHz. The divider of branch wip-divider-walk: see the design review, L1 |
+| make crossings | each block's own bench at four crossed corners (benches/crossings.toml): ss cold and ff hot at 2.375/1.14 V, and slow transistors against fast passives and the reverse | bias, prescaler, outbuf, fcount run; see the table below |
 | make taps | the line servoed by dl_servo through d_cosim, tap INL through the mux, then the spur-only model | no run reached its figures; an estimate from an unsettled run with the first-cut mux walk gave 12.9 ps INL at 2.975 GHz, tt, and -57 dBc through the spur model. About 85 CPU minutes a sample |
 | make loop-corners | the whole transistor loop at slow and fast | not run yet; the hold bench stands in at those corners, and runs outside CI too |
 
@@ -117,13 +132,15 @@ side by side, one core each; the loop bench is its long pole.
 
 | bench | tt | slow | fast | in CI | run |
 |---|---|---|---|---|---|
-| loop | 115 (34 codes, 81 loop) | | | yes | loop bench, signoff sim |
+| loop | 105 (31 codes, 74 loop) at a 6 ps step; 115 at 5 ps | | | yes | loop bench, signoff sim, first-cut line and detector |
+| model | 19.3 (13.9 decks, 5.4 noise and tracking) | 16.7 | over 27 (cut at 30 minutes wall) | yes | model bench, signoff sim |
 | dco | about 25 | about 25 | | yes | dco bench with band runs from flat supplies; the ramp form adds about 10 |
 | outbuf, fcount, logic | under 10 each | under 10 each | under 10 each | yes | signoff sim |
-| hold | about 60 | | | no (make hold) | hold bench, first blocks |
+| hold | 73.5 (codes 35.1, transistors 37.3) | | | no (make hold) | hold bench, 5 ps step |
 | divider | 59 (2.975 GHz end only) | 56 (2.975 GHz end only) | | no (make divider) | divider bench |
 | taps | about 85 a sample (estimate) | | | no (make taps) | taps bench, 2.975 GHz part |
-| dline | 23 | 23 | over 29 | no rows yet | dline bench, redesigned line |
+| dline | 27.7 | 24.9 | 37.6 | no rows yet | dline bench |
+| dldet | about 3.5 | about 3.5 | about 3.5 | no rows yet | dldet bench |
 
 ## Registers
 
@@ -166,11 +183,12 @@ signoff sim signoff/kilocoreclock.toml dco --corner tt
 ## What stands unmet
 
 Every row and part not met or not built is on `signoff/pending`, which CI prints. In short: the
-divider's edges at slow and its quarter-tap margin at tt, the delay line's coverage and the
-detector's flip over corners (a redesign of each is described in doc/failures.rst but not in the
-loop yet), the tap INL and spur figures, the model bench (jitter, tracking bandwidth, cold lock,
-relock), the logic's OpenROAD flow, the layout of the line and the detector, and two of the four
-planted faults.
+random jitter (the estimate is hundreds of ps: the DCO's own noise outruns the 0.25 LSB tracking
+gear, see doc/failures.rst), the divider's edges at slow and its quarter-tap margin at tt (a
+divider a cycle ahead is on branch wip-divider-walk, not yet run at tt nor in the loop), the tap
+INL and spur figures, lock at slow and fast and the hold rows (make hold, outside CI), the
+logic's OpenROAD flow, the standby circuits, the layout of the line and the detector, and the
+layout fault.
 
 ## Layout of the project
 
