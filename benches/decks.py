@@ -132,6 +132,20 @@ def windows(count, start, width):
 
 # ---------------------------------------------------------------- codes
 
+def dco_with_loads():
+    """The DCO with its bias and its loads in the loop: the output buffer into 100 fF a side, and
+    the prescaler into the delay line. The bias outputs these decks leave unused go into diodes."""
+    return [
+        "xbias vcc 0 pd ibdco ibbuf ibpre ibdl ibdet ibmux ibc2c ibpd bias",
+        *[f"xmd{k} {port} {port} 0 0 sg13_hv_nmos w=10u l=1u ng=2" for k, port in enumerate(("ibdet", "ibmux", "ibc2c", "ibpd"))],
+        f"xdco vcc vddl 0 pd ibdco {ports('band')} {ports('fine')} dcop dcon dco",
+        "xoutbuf vcc 0 pd ibbuf dcop dcon outp outn outbuf",
+        "xcoutp outp 0 cap_cmim w=8.165u l=8.165u", "xcoutn outn 0 cap_cmim w=8.165u l=8.165u",
+        "xprescaler vcc 0 pd ibpre dcop dcon prep pren prescaler",
+        f"xdline vcc vddl 0 pd ibdl prep pren {ports('dlc')} {ports('dlf')} {TAPS} dline",
+    ]
+
+
 def dco_frequencies(env, name, points, width=4.5e-9, settle=1.5e-9):
     """DCO frequency at each (band, fine), one window each in one transient.
 
@@ -144,15 +158,7 @@ def dco_frequencies(env, name, points, width=4.5e-9, settle=1.5e-9):
     for index, name_ in ((0, "band"), (1, "fine")):
         for bit in range(WIDTHS[name_]):
             inputs[f"{name_}{bit}"] = pwl(changes, [(point[index] >> bit) & 1 for point in points])
-    lines = preamble(env, "DCO at band and fine codes") + drivers(inputs) + [
-        "xbias vcc 0 pd ibdco ibbuf ibpre ibdl ibdet ibmux ibc2c ibpd bias",
-        *[f"xmd{k} {port} {port} 0 0 sg13_hv_nmos w=10u l=1u ng=2" for k, port in enumerate(("ibdet", "ibmux", "ibc2c", "ibpd"))],
-        f"xdco vcc vddl 0 pd ibdco {ports('band')} {ports('fine')} dcop dcon dco",
-        "xoutbuf vcc 0 pd ibbuf dcop dcon outp outn outbuf",
-        "xcoutp outp 0 cap_cmim w=8.165u l=8.165u", "xcoutn outn 0 cap_cmim w=8.165u l=8.165u",
-        "xprescaler vcc 0 pd ibpre dcop dcon prep pren prescaler",
-        f"xdline vcc vddl 0 pd ibdl prep pren {ports('dlc')} {ports('dlf')} {TAPS} dline",
-    ]
+    lines = preamble(env, "DCO at band and fine codes") + drivers(inputs) + dco_with_loads()
     stop = reads[-1][1]
     log, seconds = run(env, name, lines, [tran(stop), f"wrdata {name}.txt v(dcop)-v(dcon)"])
     columns = measure.read_wrdata(env["folder"] / f"{name}.txt", ["dco"])

@@ -41,8 +41,8 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
 import measure  # noqa: E402
-from decks import (FREF, ROOT, STARTED, TAPS, WIDTHS, BenchError, chain_spans, drivers,  # noqa: E402
-                   environment, kit_cells, ports, preamble, pwl, run, window_frequencies)
+from decks import (FREF, ROOT, STARTED, WIDTHS, BenchError, chain_spans, dco_with_loads, drivers,  # noqa: E402
+                   environment, kit_cells, preamble, pwl, run, window_frequencies)
 
 ENDS = {"lo": 15.0, "hi": 30.0}         # ratios of the range's ends, 1.5 and 3.0 GHz
 TRACK_RATIOS = (29.75,)                 # at the product clock, where the noise budget is taken
@@ -138,15 +138,7 @@ def law_deck(env, name, points):
     for index, code in enumerate(("band", "fine", "dlc", "dlf")):
         for bit in range(WIDTHS[code]):
             inputs[f"{code}{bit}"] = pwl(changes, [(point[index] >> bit) & 1 for point in points])
-    lines = preamble(env, "DCO and delay line at band, fine and line codes") + drivers(inputs) + [
-        "xbias vcc 0 pd ibdco ibbuf ibpre ibdl ibdet ibmux ibc2c ibpd bias",
-        *[f"xmd{k} {port} {port} 0 0 sg13_hv_nmos w=10u l=1u ng=2" for k, port in enumerate(("ibdet", "ibmux", "ibc2c", "ibpd"))],
-        f"xdco vcc vddl 0 pd ibdco {ports('band')} {ports('fine')} dcop dcon dco",
-        "xoutbuf vcc 0 pd ibbuf dcop dcon outp outn outbuf",
-        "xcoutp outp 0 cap_cmim w=8.165u l=8.165u", "xcoutn outn 0 cap_cmim w=8.165u l=8.165u",
-        "xprescaler vcc 0 pd ibpre dcop dcon prep pren prescaler",
-        f"xdline vcc vddl 0 pd ibdl prep pren {ports('dlc')} {ports('dlf')} {TAPS} dline",
-    ]
+    lines = preamble(env, "DCO and delay line at band, fine and line codes") + drivers(inputs) + dco_with_loads()
     taps = " ".join(f"v(t{k}p)-v(t{k}n)" for k in range(9))
     log, seconds = run(env, name, lines, [f"tran 5p {reads[-1][1]:.6e} 0 5p",
                                           f"wrdata {name}.txt v(dcop)-v(dcon) {taps}"])
