@@ -269,7 +269,8 @@ def rtl_sources():
 
 def build(folder):
     image = folder / "model_tb.vvp"
-    command = ["iverilog", "-g2012", "-I", str(folder), "-o", str(image), str(TB)] + [str(path) for path in rtl_sources()]
+    command = ["iverilog", "-g2012", "-I", str(folder), "-I", str(ROOT / "tb"), "-o", str(image), str(TB)] + [
+        str(path) for path in rtl_sources()]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise ModelError(f"iverilog failed on the model:\n{result.stderr[-2000:]}")

@@ -228,7 +228,8 @@ Review of the revised plan
      - misses relock, cold lock
      - A 41.9 ps first gear with ki = kp/32, then three shifts on lock detect.
      - model/gears.py: capture in 107 cycles at 1.5 GHz (the plan estimated 80) and 61 at
-       2.975 GHz; logic bench cold lock 5.96 to 8.05 us and relock up to 1.84 us over seeds.
+       2.975 GHz; logic bench cold lock 5.96 to 8.05 us and relock up to 1.84 us over seeds (run
+       before its loop equations moved into tb/loop_step.svh).
        Model bench (the RTL around the laws fitted to transistor runs at each corner, both ends,
        worst wake phase): cold lock 7.91, 8.67 and 8.74 us, relock 1.60, 1.70 and 1.52 us (tt,
        slow, fast); met.

@@ -369,6 +369,14 @@ Detector noise read at its DC balance as 5.5 ps
 Model and benches
 -----------------
 
+Logic bench figures moved with the order of its processes
+   The logic and model benches' line detector is combinational on the codes alone, so a drift
+   that a case writes reaches late only at the next code change; when the loop's equations moved
+   into one include (tb/loop_step.svh) the order of processes at such a time step changed, and a
+   few figures moved (relock after a reference phase jump 4.73 to 4.62 us, a rail case's tracked
+   code 40 to 41), every one of the 264 checks still passing. Not fixed: the detector should
+   follow the drift itself.
+
 Model bench read the line before it settled
    The model bench's first law deck read the line 1.5 ns after each code step and showed a false
    gap between coarse ranges 2 and 3 and a +27% drift over 30 C. Each window that reads the line

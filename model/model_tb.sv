@@ -2,7 +2,8 @@
 
 // The loop model of the model bench (benches/model.py): pll_ctrl closed around the loop's
 // equations, one step a reference cycle, on the laws the bench fits to its transistor runs at
-// the corner (law.svh in the run folder, found through -I):
+// the corner (law.svh in the run folder, found through -I), the loop's equations those of the
+// logic bench (tb/loop_step.svh):
 //   DCO       ln f = piecewise linear in fine between LN_F[band][0, 512, 1023], x drift
 //   divider   e += R / f - Tref, a code acting A = 0.2 of a cycle late; held while the counter
 //             is in reset and restarted at the wake phase on release
@@ -43,14 +44,6 @@ module model_tb;
         span_ps = line_drift * knots(SPAN[base], SPAN[base + 1], SPAN[base + 2], f);
     endfunction
 
-    function automatic real frac(input real x);
-        frac = x - $floor(x);
-    endfunction
-
-    function automatic real wrap(input real x);
-        wrap = x - TREF * $floor(x / TREF + 0.5);
-    endfunction
-
     // ---------------------------------------------------------------- the logic
     logic        clk = 1'b0;
     logic        rst = 1'b1;
@@ -79,11 +72,13 @@ module model_tb;
     always #5 clk = ~clk;
 
     // ---------------------------------------------------------------- the loop
-    real    e = 0.0, wake_e = 0.0, f_prev = 1.5, count_acc = 0.0, tap_error = 0.0, noise = 0.0;
-    real    f_now, f_mean = 0.0, ratio_now;
-    real    f_history[16];
-    int     select = 0, cycle = 0, sigma_fs = 500, seed = 1;
-    logic   was_reset = 1'b1;
+    `include "loop_step.svh"
+    real    count_acc = 0.0, noise = 0.0;
+    int     cycle = 0, sigma_fs = 500, seed = 1;
+
+    function automatic real pd_jitter();
+        pd_jitter = noise;
+    endfunction
 
     always @(posedge clk) begin
         cycle++;
@@ -95,40 +90,9 @@ module model_tb;
             count_acc = count_acc + f_now / 2.0 * TREF / 1000.0;
         fcount <= 10'($rtoi($floor(count_acc)) % 1024);
         noise = $dist_normal(seed, 0, sigma_fs) / 1000.0;
-        if (div_reset || power_down) begin
-            early <= $urandom % 2;
-            was_reset = 1'b1;
-            select = 0;
-        end else begin
-            if (was_reset)
-                e = wake_e;
-            else
-                e = e + (1.0 - A) * (1000.0 * ratio_now / f_now - TREF) + A * (1000.0 * ratio_now / f_prev - TREF);
-            was_reset = 1'b0;
-            select = (select + npi) % 8;
-            tap_error = select * (span_ps(dlc, dlf) - 2000.0 / f_now) / 8.0;
-            early <= wrap(e + tap_error + noise) < 0.0;
-        end
-        f_prev = f_now > 0.0 ? f_now : 1.0;
-        f_mean = 0.0;
-        for (int k = 15; k > 0; k--) begin
-            f_history[k] = f_history[k - 1];
-            f_mean += f_history[k] / 16.0;
-        end
-        f_history[0] = f_now;
-        f_mean += f_now / 16.0;
+        divider_step();
     end
 
-    // line detector, from the codes at once (the line settles within a cycle)
-    always @* begin
-        if (power_down || band === 'x) begin
-            late = 1'b0;
-            guard = 1'b0;
-        end else begin
-            late = frac(span_ps(dlc, dlf) / (2000.0 / dco_ghz(band, fine))) < 0.5;
-            guard = frac(0.75 * span_ps(dlc, dlf) / (2000.0 / dco_ghz(band, fine))) < 0.5;
-        end
-    end
 
     // ---------------------------------------------------------------- trace
     int  trace = 0;

@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 // Self-checking bench of the loop logic: pll_ctrl from its cold start, with the loop closed
-// around the model's equations, one step a reference cycle:
+// around the model's equations (tb/loop_step.svh), one step a reference cycle:
 //   DCO       f = F_LOW exp(BAND_LN band + FINE_LN fine) x drift
 //   divider   e += R / f - Tref (e = divider edge minus reference edge, ps; R = 2 (Ndiv + Npi/8)),
 //             a code acting A = 0.2 of a cycle late; held while the counter is in reset, and
@@ -63,14 +63,6 @@ module logic_tb;
         span_ps = S0_TT * line_corner * line_drift * (1.4 ** c) * (1.0 + 0.9 * f / 1023.0);
     endfunction
 
-    function automatic real frac(input real x);
-        frac = x - $floor(x);
-    endfunction
-
-    function automatic real wrap(input real x);
-        wrap = x - TREF * $floor(x / TREF + 0.5);
-    endfunction
-
     function automatic real abs(input real x);
         abs = x < 0 ? -x : x;
     endfunction
@@ -104,15 +96,16 @@ module logic_tb;
     always #5 clk = ref_run ? ~clk : 1'b0;
 
     // ---------------------------------------------------------------- the loop
-    real    e = 0.0, wake_e = 0.0, f_prev = 1.5, count_acc = 0.0, tap_error = 0.0;
-    int     select = 0;
+    `include "loop_step.svh"
+    real    count_acc = 0.0;
     int     jitter_seed = 11;
     localparam int JITTER_FS = 500;     // rms
     int     cycle = 0, windows = 0, max_count = 0, false_lock_run = 0, worst_false_lock = 0;
-    logic   was_reset = 1'b1, was_en = 1'b0, count_while_running = 1'b0;
-    real    f_now, ratio_now, t_pre;
-    real    f_history[16];
-    real    f_mean = 0.0;           // over the last 16 cycles, as a counter would read it
+    logic   was_en = 1'b0, count_while_running = 1'b0;
+
+    function automatic real pd_jitter();
+        pd_jitter = $dist_normal(jitter_seed, 0, JITTER_FS) / 1000.0;
+    endfunction
 
     function automatic real ratio_of(input logic [3:0] n, input logic [2:0] p);
         ratio_of = 2.0 * (n + p / 8.0);
@@ -137,29 +130,7 @@ module logic_tb;
                 max_count = $rtoi($floor(count_acc));
         end
         was_en = fcount_en;
-        // divider phase
-        if (div_reset || power_down) begin
-            early <= $urandom % 2;
-            was_reset = 1'b1;
-            select = 0;
-        end else begin
-            if (was_reset)
-                e = wake_e;
-            else
-                e = e + (1.0 - A) * (1000.0 * ratio_now / f_now - TREF) + A * (1000.0 * ratio_now / f_prev - TREF);
-            was_reset = 1'b0;
-            select = (select + npi) % 8;
-            tap_error = select * (span_ps(dlc, dlf) - 2000.0 / f_now) / 8.0;
-            early <= wrap(e + tap_error + $dist_normal(jitter_seed, 0, JITTER_FS) / 1000.0) < 0.0;
-        end
-        f_prev = f_now > 0.0 ? f_now : 1.0;
-        f_mean = 0.0;
-        for (int k = 15; k > 0; k--) begin
-            f_history[k] = f_history[k - 1];
-            f_mean += f_history[k] / 16.0;
-        end
-        f_history[0] = f_now;
-        f_mean += f_now / 16.0;
+        divider_step();
         // never a silent lock: locked with the phase off for longer than loss detection takes
         if (locked && (div_reset || abs(wrap(e + tap_error)) > 50.0 || abs(f_now / (ratio_now / 10.0) - 1.0) > 1e-3))
             false_lock_run++;
@@ -178,17 +149,6 @@ module logic_tb;
         last_state = dut.sequencer.state;
     end
 
-    // line detector, from the codes at once (the line settles within a cycle)
-    always @* begin
-        if (power_down || band === 'x) begin
-            late = 1'b0;
-            guard = 1'b0;
-        end else begin
-            t_pre = 2000.0 / dco_ghz(band, fine);
-            late = frac(span_ps(dlc, dlf) / t_pre) < 0.5;
-            guard = frac(0.75 * span_ps(dlc, dlf) / t_pre) < 0.5;
-        end
-    end
 
     // ---------------------------------------------------------------- checks
 

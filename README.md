@@ -120,9 +120,24 @@ The benches too long for CI run as make targets; their last results, failures to
 |---|---|---|
 | make hold | the specification's two-run form at every corner: the model fitted at the corner settles from preset codes with a phase error, then ten transistor cycles start in lock with a phase step, and the model repeats them | at tt (first-cut line and detector, 5 ps step): model 0.47 ps, 0 count errors, 0 sign errors, agreement 6.7%, 73.5 CPU minutes. A run at slow stopped in the line's span table (an earlier form of the settle check); fast not run |
 | make divider | prescaler to counter with the accumulator at 2.975 and 1.5 GHz, Npi stepped so that each shows a walk across t7/t0 and one not, every div edge to a quarter tap | 2.975 GHz end only: tt 1 edge of 17 over a quarter tap (21.1 against 21.0 ps), 59 CPU minutes; slow 11 wrong, 56 CPU minutes. Not run at fast or at 1.5 GHz. The divider of branch wip-divider-walk: see the design review, L1 |
-| make crossings | each block's own bench at four crossed corners (benches/crossings.toml): ss cold and ff hot at 2.375/1.14 V, and slow transistors against fast passives and the reverse | bias, prescaler, outbuf, fcount run; see the table below |
+| make crossings | each block's own bench at four crossed corners (benches/crossings.toml): slow_cold (ss, -40 C) and fast_hot (ff, 125 C) at 2.375/1.14 V, slow_bcs (ss transistors, fast passives) and fast_wcs (the reverse) | run in part, see the table below |
 | make taps | the line servoed by dl_servo through d_cosim, tap INL through the mux, then the spur-only model | no run reached its figures; an estimate from an unsettled run with the first-cut mux walk gave 12.9 ps INL at 2.975 GHz, tt, and -57 dBc through the spur model. About 85 CPU minutes a sample |
 | make loop-corners | the whole transistor loop at slow and fast | not run yet; the hold bench stands in at those corners, and runs outside CI too |
+
+Crossings run so far (signoff sim on benches/crossings.toml, schematic; outbuf 3 mismatch samples):
+
+| bench | slow_cold | fast_hot | slow_bcs | fast_wcs |
+|---|---|---|---|---|
+| bias, uA an output | 81.9 | 127.3 | 126.4 | 83.7 |
+| prescaler | divides 0.5 to 5.6 GHz | divides (after its bench gained a supply ramp: it had no operating point) | divides | divides |
+| outbuf duty, % | 49.37 to 49.87 | 49.47 to 50.02 | 49.35 to 50.01 | 49.56 to 49.90 |
+| fcount at 1.75 GHz | 350 | 350 | 350 | 350 |
+| dldet late flip, ps | fails: late never flips | +0.69, 0 wrong | +0.62, 0 wrong | +0.48, 0 wrong |
+| pd | 2 wrong decisions, offset -2.48 ps | 0 wrong, -0.25 ps | 0 wrong, +0.06 ps | 0 wrong, -0.42 ps |
+| c2c | fails: no 250 ps pulse out (rise 442 ps) | not run | not run | not run |
+
+The three failures at slow_cold are not mended yet (pending list, row crossings); counter, accum,
+pmux, dline and dco were not run at the crossed corners.
 
 ### CPU by bench and corner
 
