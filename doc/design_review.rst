@@ -64,7 +64,14 @@ First review
        filtering.
      - misses tracking bandwidth
      - Tracking Kp of 0.25 LSB through the dithered bits.
-     - The pi_filter testbench passes with a tracking Kp of 4/16 LSB through the delta-sigma. Row track_bw pending: the model bench is not built yet.
+     - The pi_filter testbench passes with a tracking Kp of 4/16 LSB through the delta-sigma.
+       Model bench (the RTL around the laws fitted at each corner, the budget's detector jitter
+       injected): track_bw met at every corner (1.0 to 1.4 MHz). A study on the model bench's
+       loop model and model/noise.py found no tracking gear that meets rj and track_bw together:
+       rj falls under 15 ps only from about 6 to 8 LSB, where the bandwidth is 17 to 19 MHz, and
+       the bandwidth stays under 3 MHz only up to about 0.5 LSB, where rj is 177 to 318 ps. At
+       0.4 ps of detector jitter the present gear gives 4.36 MHz at fast. The DCO must be about
+       11.5 dB quieter (about -85 dBc/Hz at 1 MHz), see the pending list, row rj.
    * - R9
      - A relock whose needed fine code lies just past a rail reads as in range, and loss of
        lock then starts a full band search.

@@ -354,7 +354,10 @@ Random jitter of hundreds of ps: the DCO's noise against the tracking gear
    wide with 22 to 24 dB of peaking, and the estimate of rj is 741 ps at tt (model/noise.py run
    by hand at tt, slow and fast, 2.975 GHz). Not fixed: on the same tt sources a tracking gear
    near 7 LSB (shift 4, a 4.6 MHz loop) gives about 13.6 ps, which meets the limit but not the
-   3 MHz tracking bandwidth; the DCO's 2 ps share needs a ring about 16 dB quieter.
+   3 MHz tracking bandwidth; the DCO's 2 ps share needs a ring about 16 dB quieter. A later
+   study on the model bench's loop model found no gear meeting both rows, and a time-domain run
+   of the bang-bang loop gave 3 to 12% more jitter than the linearised estimate: the DCO must
+   reach about -85 dBc/Hz at 1 MHz with its bias feed, a better ring rather than more current.
 
 Delay line without an operating point at a balanced input
    The line's noise deck failed every stepping: with 0.1 mV of input offset its buffer already

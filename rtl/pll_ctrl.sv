@@ -53,9 +53,10 @@ module pll_ctrl #(
 
     // Gains from the DCO gain, sized in model/gears.py. One fine LSB moves the divider edge by
     // LSB_PPB/100 fs a 10 ns reference cycle (374 fs at 37.4 ppm). Proportional steps of 42,
-    // 5.2, 2.6 and 0.65 ps, then tracking at 94 fs (0.25 LSB at 37.4 ppm): that keeps the
-    // bandwidth at or below 3 MHz for detector jitter of 0.4 ps rms or more (R8), with
-    // ki = kp/64 (zero near 250 kHz).
+    // 5.2, 2.6 and 0.65 ps, then tracking at 94 fs (0.25 LSB at 37.4 ppm), ki = kp/64 (zero
+    // near 250 kHz). The plan sized it for a bandwidth at or below 3 MHz at 0.4 ps rms of detector
+    // jitter or more (R8); the model bench's loop model gives 1.0 to 1.4 MHz over the corners at
+    // the budget's detector jitter (1.4 to 2 ps), but 4.36 MHz at fast with 0.4 ps.
     localparam int DRIFT_FS = LSB_PPB / 100;
     function automatic logic [11:0] kp16(input int step_fs);
         kp16 = 12'((2 * 16 * step_fs / DRIFT_FS + 1) / 2);
