@@ -227,7 +227,7 @@ def spans(env, name, points, clock, settle=2e-9, periods=5, check=True):
 
     The clock comes from a CML source under vcc through 200 ohm a side; the taps carry their loads in the
     loop (phase mux, detector). settle is the wait after each code change, one for all windows or
-    one a window (the first window's counts from STARTED). Each window is then read over periods
+    one a window (the first window is read from STARTED). Each window is then read over periods
     prescaler periods, in two halves; with check, halves more than 1 ps apart mean the line had
     not settled, and raise. A window where t8 carries too few edges reads nan.
     """
@@ -239,7 +239,7 @@ def spans(env, name, points, clock, settle=2e-9, periods=5, check=True):
     for index, wait in enumerate(waits):
         if index:
             changes.append(begin + 13e-12)
-        low = STARTED + wait if index == 0 else begin + wait
+        low = STARTED if index == 0 else begin + wait
         high = low + periods * 2 / clock
         halves += [(low, (low + high) / 2), ((low + high) / 2, high)]
         begin = high
@@ -372,8 +372,7 @@ def delay_table(env, clock):
     have settled to 1 ps.
     """
     points = [(coarse, fine) for coarse in range(4) for fine in (DELAY_FINES if coarse % 2 == 0 else DELAY_FINES[::-1])]
-    # the first window too: at slow the line is still 7 ps from its span 50 ns after the supply ramp
-    waits = [12e-9] + [12e-9 if point[0] != last[0] else 8e-9 for last, point in zip(points, points[1:])]
+    waits = [0.0] + [12e-9 if point[0] != last[0] else 8e-9 for last, point in zip(points, points[1:])]
     found, seconds = spans(env, f"spans_{clock / 1e9:.3f}", points, clock, waits)
     table = dict(zip(points, found))
     return np.array([[table[(coarse, fine)] for fine in DELAY_FINES] for coarse in range(4)]), seconds
