@@ -179,6 +179,8 @@ kept with the run that now covers it.
      - model/gears.py: the loop bench's start settles to 18.2 ps (22.9 ps over gain and delay
        spreads); pi_filter, lock_det and gears testbenches pass. Loop bench, tt, schematic: from
        -109 ps the whole transistor loop settles to 15.28 ps over the last 16 of 30 cycles; met.
+       With the redesigned line and detector (clean-clone CI run, 6 ps step): from -119 ps to
+       19.6 ps, 50.7 mW; met.
    * - L4
      - Coarse ranges overlapping by 11% left no code for 672 ps at fast and 1270 ps at tt and slow.
      - blocks lock at fast
@@ -203,7 +205,9 @@ kept with the run that now covers it.
      - The divider bench (about 95 CPU minutes a corner), the taps bench (about 85 a sample) and
        the hold bench (73.5 at tt) run as make targets outside CI. Decks of the loop and hold
        benches run at a 6 ps largest step (the loop bench at tt: 105 CPU minutes against 115 at
-       5 ps, lock 12.81 ps). CI wall time and CPU by bench are in the project overview.
+       5 ps, lock 12.81 ps; 92 in the clean-clone CI run with the new line). CI still takes about
+       100 minutes wall, the loop bench its long pole: not met. CPU by bench is in the project
+       overview.
    * - L7
      - Eight blocks gave too few reasons for their sizes.
      - style

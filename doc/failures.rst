@@ -369,6 +369,31 @@ Detector noise read at its DC balance as 5.5 ps
    in a moment, so low-frequency noise came out gained. Noise where the small-signal gain exceeds
    the edge's is now counted at the input over the input's slope (0.15 ps at tt).
 
+Crossed corners
+---------------
+
+Detector outputs never flipped at slow_cold (fixed on a branch)
+   At ss, -40 C and 2.375/1.14 V the arbiter's output stage drove its thin nmos from vcc less two
+   Vbe, about 0.72 V, while that nmos needs 0.63 V for its 20 uA, so it could not overturn the
+   pmos and late never flipped. Branch wip-slow-cold drops a Vbe and the bias current through a
+   resistor instead: +0.58 ps at slow_cold and unchanged elsewhere (dldet bench, seven corners);
+   not yet in the loop.
+
+c2c passed no pulse at slow_cold (fixed on a branch)
+   Two follower Vbe left the core pair's gate high level at 0.69 V, under its 0.7 V threshold at
+   slow_cold, and a 250 ps pulse vanished. Branch wip-slow-cold feeds the pair through one Vbe and a
+   resistor drop: 241 ps out at slow_cold, 267 ps at tt; its rise and fall now differ by up to
+   23 ps (5 ps before), not yet resolved, nor run in the loop.
+
+Phase detector offset past 2 ps at slow_cold (open)
+   At slow_cold the latch needs its data 14.6 ps ahead of its clock crossing (11.0 ps at tt) while
+   the followers meant to match that lead stay near 11.6 ps: -2.48 ps offset and 2 wrong
+   decisions. A clock delay that copies the latch's data stage is the likely fix, not built.
+
+Phase mux errors at fast_wcs (open)
+   At ff, -40 C, 2.625/1.26 V with slow passives the pmux bench counted 8 errors (0 at every other
+   corner); the cause is not looked into yet.
+
 Model and benches
 -----------------
 

@@ -44,17 +44,17 @@ made while designing.
 | DCO highest frequency | at least 3.0 GHz | 4.528 (tt), 3.562 (slow), 5.768 GHz (fast) | dco bench, schematic, band runs from the supply ramp |
 | band overlap | at least 25% | 37.15 (tt), 39.12 (slow), 34.92% (fast) | dco bench, schematic, band runs from the supply ramp |
 | output duty cycle at 3.0 GHz | 47 to 53% | 49.46 to 49.94 (tt), 49.19 to 49.95 (slow), 49.58 to 49.96% (fast), 3 mismatch samples each | outbuf bench, schematic, CML source in place of the DCO |
-| lock error, last 16 cycles | at most 30 ps | 12.8 ps at tt, met | loop bench, whole IP on transistors, tt, schematic, 6 ps step, first-cut line and detector |
-| power at 2.975 GHz | at most 60 mW | 49.5 mW (tt) | loop bench, tt, schematic, as above |
+| lock error, last 16 cycles | at most 30 ps | 19.6 ps at tt, met (CI) | loop bench, whole IP on transistors, tt, schematic, 6 ps step, redesigned line and detector |
+| power at 2.975 GHz | at most 60 mW | 50.7 mW (tt, CI) | loop bench, tt, schematic, as above |
 | lock at every corner, hold count and sign, model agreement | 30 ps, 0, 0, 20% | not measured in CI: the hold bench takes 73.5 CPU minutes at tt and runs as make hold. At tt: model settling 0.47 ps, no count error and no sign error in ten transistor cycles, agreement 6.7% (2.0% for the refitted model replayed on that run's transistor waveforms); slow and fast not run | hold bench, model and schematic, tt, 5 ps step, first-cut line and detector |
 | divider ratio errors | 0 | not met: at 2.975 GHz every count right at tt, one edge 21.1 ps off against a quarter tap of 21.0 ps; 11 wrong at slow; 1.5 GHz end and fast not run | divider bench (make divider, outside CI), schematic |
 | logic bench failures | 0 | 0 of 264 checks (seeds 1 to 7 alike) | logic bench, RTL in Icarus around the model's equations |
 | logic reset | 0 unknown bits | 0 of 62 output bits, in every reset case | logic bench, Icarus |
 | frequency counter at 1.75 GHz | 349 to 351 counts (the project's own row) | 350 at tt, slow and fast | fcount bench, schematic |
-| cold lock (1.5 and 3.0 GHz, band search included) | at most 10 us | 7.91 (tt), 8.67 (slow), 8.74 us (fast) | model bench: the RTL in Icarus around the DCO and line laws fitted to transistor runs at the corner |
-| relock after 30 C, worst wake phase | at most 2 us (stretch 1) | 1.60 (tt), 1.70 (slow), 1.52 us (fast); stretch missed | model bench, the DCO's and line's drift measured on transistors at the corner |
-| tracking bandwidth | at most 3 MHz | 1.03 (tt), 1.19 MHz (slow), with the budget's detector jitter (1.98 and 1.54 ps) injected; fast cut by the bench's time limit in its run | model bench |
-| random jitter, 10 kHz to 50 MHz | at most 15 ps (stretch 12) | not met: estimate 741 (tt), 1323 (slow), 980 ps (fast, run by hand) | model/noise.py: .noise at 12 points of the DCO's cycle, 22 charge kicks for its impulse sensitivity, the linearised bang-bang loop; an estimate, not a periodic-noise analysis |
+| cold lock (1.5 and 3.0 GHz, band search included) | at most 10 us | 8.41 (tt), 8.62 us (slow), met (CI); fast: 8.45 us in the bench's log, but the bench then stopped in its noise deck, so no figure | model bench: the RTL in Icarus around the DCO and line laws fitted to transistor runs at the corner |
+| relock after 30 C, worst wake phase | at most 2 us (stretch 1) | 1.58 (tt), 1.77 us (slow), met (CI); fast 1.52 us in the log, as above; stretch missed | model bench, the DCO's and line's drift measured on transistors at the corner |
+| tracking bandwidth | at most 3 MHz | 1.02 (tt), 1.35 MHz (slow), met (CI), with the budget's detector jitter (1.92 and 1.49 ps) injected; fast: no figure, as above | model bench |
+| random jitter, 10 kHz to 50 MHz | at most 15 ps (stretch 12) | not met: estimate 741 (tt), 1318 ps (slow) (CI); 980 ps at fast in a run by hand | model/noise.py: .noise at 12 points of the DCO's cycle, 22 charge kicks for its impulse sensitivity, the linearised bang-bang loop; an estimate, not a periodic-noise analysis |
 | tap INL, spur, logic flow | | not measured or not built: see the pending list | |
 
 With the new DCO bias line the dco bench's band runs, which started from flat supplies, lost their
@@ -98,19 +98,19 @@ The loop bench joins all twelve blocks and the logic (through d_cosim, the produ
 detect) and runs them from preset codes with a reference phase error, for 30 reference cycles,
 judging the last 16. Every deck starts from its supplies ramping up in 2 ns with no initial
 condition on any node, and runs at a 6 ps largest step (56 steps a cycle at 2.975 GHz). The codes
-are read off the settled DCO and line at the product clock. In the last run made here (tt,
-schematic, first-cut line and detector, the phase mux walking the short way) they were band 46
-and fine 649 (36.9 ppm a fine LSB, read again 32 LSB either side of the interpolated code) and
-delay code 0/638 (0.605 ps a fine LSB); the run started -108.9 ps from the reference, its largest
-error over the last 16 cycles was 12.8 ps, and the whole IP drew 49.5 mW. It took 31 CPU minutes
-for the codes and 74 for the loop. The same bench at a 5 ps step gave 15.3 ps and 49.5 mW in 115
-CPU minutes. The tree now holds the redesigned line and detector; CI's run of this bench is the
-first with them (see the closing figures of the CI run).
+are read off the settled DCO and line at the product clock. In the clean-clone CI run (tt,
+schematic, the redesigned line and arbiter detector, the phase mux walking the short way) they
+were band 46 and fine 649 (37.4 ppm a fine LSB, read again 32 LSB either side of the interpolated
+code) and delay code 0/733 (0.352 ps a fine LSB, from a scan of the four ranges and one local
+read); the run started -118.9 ps from the reference, its largest error over the last 16 cycles
+was 19.6 ps, and the whole IP drew 50.7 mW, in 24.6 CPU minutes for the codes and 67.3 for the
+loop. Earlier runs with the first-cut line and detector gave 12.8 ps at a 6 ps step and 15.3 ps
+at 5 ps (49.5 mW both).
 
 ![reference-to-divider error of the transistor loop at tt](doc/lock_transient.png)
 
 The plot is made by `doc/plots/lock_transient.py` (make plots, which needs Debian's
-python3-matplotlib) from the loop bench's `lock_errors.txt` (tt, schematic).
+python3-matplotlib) from the loop bench's `lock_errors.txt` of the clean-clone CI run (tt, schematic).
 
 ### Runs outside CI
 
@@ -118,7 +118,7 @@ The benches too long for CI run as make targets; their last results, failures to
 
 | target | what | last result |
 |---|---|---|
-| make hold | the specification's two-run form at every corner: the model fitted at the corner settles from preset codes with a phase error, then ten transistor cycles start in lock with a phase step, and the model repeats them | at tt (first-cut line and detector, 5 ps step): model 0.47 ps, 0 count errors, 0 sign errors, agreement 6.7%, 73.5 CPU minutes. A run at slow stopped in the line's span table (an earlier form of the settle check); fast not run |
+| make hold | the specification's two-run form at every corner: the model fitted at the corner settles from preset codes with a phase error, then ten transistor cycles start in lock with a phase step, and the model repeats them | at tt (first-cut line and detector, 5 ps step): model 0.47 ps, 0 count errors, 0 sign errors, agreement 6.7%, 73.5 CPU minutes. At slow and fast (redesigned line and detector, 6 ps step) it stops in the line's span table: two halves of a window read 738 and 745 ps (slow, coarse 0 fine 512) and 984 and 983 ps (fast, coarse 2 fine 512) against its 1 ps settle check; cause not found |
 | make divider | prescaler to counter with the accumulator at 2.975 and 1.5 GHz, Npi stepped so that each shows a walk across t7/t0 and one not, every div edge to a quarter tap | 2.975 GHz end only: tt 1 edge of 17 over a quarter tap (21.1 against 21.0 ps), 59 CPU minutes; slow 11 wrong, 56 CPU minutes. Not run at fast or at 1.5 GHz. The divider of branch wip-divider-walk: see the design review, L1 |
 | make crossings | each block's own bench at four crossed corners (benches/crossings.toml): slow_cold (ss, -40 C) and fast_hot (ff, 125 C) at 2.375/1.14 V, slow_bcs (ss transistors, fast passives) and fast_wcs (the reverse) | run in part, see the table below |
 | make taps | the line servoed by dl_servo through d_cosim, tap INL through the mux, then the spur-only model | no run reached its figures; an estimate from an unsettled run with the first-cut mux walk gave 12.9 ps INL at 2.975 GHz, tt, and -57 dBc through the spur model. About 85 CPU minutes a sample |
@@ -134,10 +134,17 @@ Crossings run so far (signoff sim on benches/crossings.toml, schematic; outbuf 3
 | fcount at 1.75 GHz | 350 | 350 | 350 | 350 |
 | dldet late flip, ps | fails: late never flips | +0.69, 0 wrong | +0.62, 0 wrong | +0.48, 0 wrong |
 | pd | 2 wrong decisions, offset -2.48 ps | 0 wrong, -0.25 ps | 0 wrong, +0.06 ps | 0 wrong, -0.42 ps |
-| c2c | fails: no 250 ps pulse out (rise 442 ps) | not run | not run | not run |
+| c2c, narrowest pulse out for 250 ps in | fails: no pulse (rise 442 ps) | 269.6 ps | 257.8 ps | 243.2 ps |
+| counter | counts 7, 8, 15 and 16 | right | right | right |
+| accum | 0 errors (Npi 3, 5) | 0 | 0 | 0 |
+| pmux | 0 errors | 0 | 0 | fails: 8 errors |
 
-The three failures at slow_cold are not mended yet (pending list, row crossings); counter, accum,
-pmux, dline and dco were not run at the crossed corners.
+The failures at slow_cold and pmux's at fast_wcs are not mended in the tree (pending list, row
+crossings): branch
+wip-slow-cold mends the detector (late flips at +0.58 ps at slow_cold, met at all seven corners)
+and c2c (a 241 ps pulse out) on their own benches, not yet in the loop, and traces pd's offset to
+its latch's data lead (14.6 ps at slow_cold against 11.0 at tt). The line and the DCO were not run
+at the crossed corners.
 
 ### CPU by bench and corner
 
@@ -147,8 +154,8 @@ side by side, one core each; the loop bench is its long pole.
 
 | bench | tt | slow | fast | in CI | run |
 |---|---|---|---|---|---|
-| loop | 105 (31 codes, 74 loop) at a 6 ps step; 115 at 5 ps | | | yes | loop bench, signoff sim, first-cut line and detector |
-| model | 19.3 (13.9 decks, 5.4 noise and tracking) | 16.7 | over 27 (cut at 30 minutes wall) | yes | model bench, signoff sim |
+| loop | 92 (24.6 codes, 67.3 loop) | | | yes | loop bench in the clean-clone CI run, 6 ps step, redesigned line and detector; 105 and 115 in earlier runs with the first-cut line at 6 and 5 ps |
+| model | 17.7 | 16.0 | 16.9 for its transistor decks, then stopped in the noise deck | yes | model bench in the clean-clone CI run |
 | dco | about 25 | about 25 | | yes | dco bench with band runs from flat supplies; the ramp form adds about 10 |
 | outbuf, fcount, logic | under 10 each | under 10 each | under 10 each | yes | signoff sim |
 | hold | 73.5 (codes 35.1, transistors 37.3) | | | no (make hold) | hold bench, 5 ps step |
