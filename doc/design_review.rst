@@ -162,8 +162,11 @@ kept with the run that now covers it.
        gain a prescaler period). 1.5 GHz end and fast not run. Not met. A target a divider cycle
        ahead (two-register accumulator, registered bwd) is on branch wip-divider-walk: in scratch
        runs of the divider bench walks and counts are right at fast and at slow, 1.5 GHz, but adv
-       was too weak at slow, 2.975 GHz (mended at block level only), and 1.5 GHz edges land up to
-       53 ps off against a 41.7 ps quarter tap; not run at tt nor in the loop.
+       was too weak at slow, 2.975 GHz (mended at block level), and 1.5 GHz edges landed up to
+       53 ps off against a 41.7 ps quarter tap, because the mux loaded a tap only while selected
+       and moved t0 by up to 37 ps with the walk. The branch now buffers every tap: a chain deck
+       puts the mux output within 11 ps of equal taps at fast and slow. The divider bench was not
+       run on it at any corner, nor the loop.
    * - L2
      - The DCO fell 1250 ppm between 70 and 200 ns after the supply ramp, so codes were read
        off an unsettled DCO.
