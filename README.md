@@ -150,7 +150,10 @@ at the crossed corners.
 
 CPU minutes of one run, single-threaded ngspice, measured in this revision's runs on a loaded
 8-core machine (seven or eight runs at once). CI runs the benches of signoff/kilocoreclock.toml
-side by side, one core each; the loop bench is its long pole.
+side by side, one core each; the loop bench is its long pole. The clean-clone CI run of this
+revision's main commit took 6696 s wall: 5121 s for the specification's benches and 1519 s for
+the planted faults, most of it a model-bench fault since taken out of CI; without it CI takes about
+90 to 95 minutes, over the 90 asked (pending list, row loop-cpu).
 
 | bench | tt | slow | fast | in CI | run |
 |---|---|---|---|---|---|
