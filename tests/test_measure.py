@@ -1,7 +1,9 @@
 import os
 import sys
-import tempfile
 import unittest
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from textfile import TextFileCase  # noqa: E402
 
 import numpy as np
 
@@ -117,14 +119,7 @@ class Ratio(unittest.TestCase):
             measure.ratio_errors(fast, [0.0, 1e-6], 30)
 
 
-class Files(unittest.TestCase):
-    def write(self, text):
-        handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
-        handle.write(text)
-        handle.close()
-        self.addCleanup(os.unlink, handle.name)
-        return handle.name
-
+class Files(TextFileCase):
     def test_read(self):
         path = self.write("0 1 0 2\n1e-9 3 1e-9 4\n")
         columns = measure.read_wrdata(path, ["a", "b"])

@@ -1,8 +1,10 @@
 import os
 import re
 import sys
-import tempfile
 import unittest
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from textfile import TextFileCase  # noqa: E402
 
 import numpy as np
 
@@ -19,14 +21,7 @@ def eprint_text(names, rows):
     return header + body + "\n"
 
 
-class EventTable(unittest.TestCase):
-    def write(self, text):
-        handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
-        handle.write(text)
-        handle.close()
-        self.addCleanup(os.unlink, handle.name)
-        return handle.name
-
+class EventTable(TextFileCase):
     def test_known_table(self):
         path = self.write(eprint_text(["refd", "div"], [(0.0, ["0s", "1s"]), (1e-9, ["1s", "1s"]), (2e-9, ["1s", "Us"])]))
         time, nodes = loop_post.read_eprint(path, ["refd", "div"])

@@ -1,7 +1,9 @@
 import os
 import sys
-import tempfile
 import unittest
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from textfile import TextFileCase  # noqa: E402
 
 import numpy as np
 
@@ -115,14 +117,7 @@ class Bandwidth(unittest.TestCase):
                 model.detector_jitter_ps(budget)
 
 
-class Trace(unittest.TestCase):
-    def write(self, text):
-        handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
-        handle.write(text)
-        handle.close()
-        self.addCleanup(os.unlink, handle.name)
-        return handle.name
-
+class Trace(TextFileCase):
     def row(self, n, value="0.5"):
         return f"{n} 6 1 0 0 4 45 600 1 500 {value} -12.5 0.3\n"
 
