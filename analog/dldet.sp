@@ -43,17 +43,25 @@ xms4 sp sn sh vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.
 xrs1 vcc sp vss rppd w=0.5u l=35u b=0
 xrs2 vcc sn vss rppd w=0.5u l=35u b=0
 
-* to 1.2 V: each slave output, two Vbe down through a follower and a diode, gates a thin nmos
-* of a cross-coupled pair on vddl
-* The shifted gate swings from 0 to vcc - 2 Vbe, about 0.7 V (fast) to 0.95 V (slow): over a
-* thin nmos threshold and under its 1.2 V gate limit. 20 uA pulls each gate down in about
-* 0.2 ns (estimated from 4 fF). The first cut's single pmos, gated by the 1 V slave swing,
-* barely turned on: its node took 0.8 ns to rise and did not fall within 2.7 ns on 2.5 uA.
+* to 1.2 V: each slave output, a Vbe and an I*R drop down through a follower and a resistor,
+* gates a thin nmos of a cross-coupled pair on vddl
+* The first cut shifted by two Vbe (a follower and a diode): the gate then rose to only 0.72 V
+* at slow_cold (2.375 V, -40 C, Vbe 0.83 V at 20 uA), where a 2u thin nmos needs 0.63 V for
+* 20 uA, and it never overturned the pmos: late never flipped. The resistor's drop is the
+* bias current in an rppd, which goes as 0.5 + 0.5 T/300 K, and grows with temperature as
+* the Vbe shrinks: the gate swings from 0 to about 0.98 V at slow_cold, 1.1 V at tt, 0.98 V at
+* slow and 1.23 V at fast (estimated from the Vbe read at each corner), under vddl at every
+* corner and well over the nmos threshold. 20 uA pulls each gate down, as before.
 xfo1 vcc sp fo1 vss npn13G2 Nx=1 selft=0
-xdo1 fo1 fo1 go1 vss npn13G2 Nx=1 selft=0
+* 32.5 kohm at 20 uA: 0.65 V at 27 C
+xro1 fo1 go1 vss rppd w=0.5u l=61u b=0
+* 50 fF across the resistor passes the edges (the gate side is about 6 fF, so 0.9 of the
+* swing); the resistor sets the level and settles it in 1.8 ns
+xco1 fo1 go1 cap_cmim w=5.77u l=5.77u
 xmo1 go1 ib vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xfo2 vcc sn fo2 vss npn13G2 Nx=1 selft=0
-xdo2 fo2 fo2 go2 vss npn13G2 Nx=1 selft=0
+xro2 fo2 go2 vss rppd w=0.5u l=61u b=0
+xco2 fo2 go2 cap_cmim w=5.77u l=5.77u
 xmo2 go2 ib vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * nmos four times the pmos width, so that a 0.7 V gate still overturns a pmos at full vddl;
 * the cross-coupled pmos then pull the other side up with no static current

@@ -161,6 +161,15 @@ Detector outputs took nanoseconds to follow a decision
    each slave output two Vbe down onto a thin-nmos cross-coupled pair on vddl; late follows
    within about 0.8 ns.
 
+Detector outputs never flipped at slow_cold
+   At ss, 2.375 V and -40 C each output stage's gate rose only to vcc - 2 Vbe, about 0.72 V,
+   against the 0.63 V a 2u thin nmos needs for 20 uA there, and it never overturned the pmos:
+   late never flipped (make crossings). Both Vbe grow cold while the nmos threshold grows too.
+   The diode is now a 32.5 kohm rppd carrying the bias current, whose drop goes as
+   0.5 + 0.5 T/300 K and so grows with temperature as the Vbe shrinks, bypassed by 50 fF for the
+   edges: late flips at +0.58 ps at slow_cold with no wrong decision, and still at +0.65, +0.59
+   and +0.43 ps at tt, slow and fast.
+
 Detector loads on t6 and t8 lengthened the span (partly open)
    A dummy of guard's data pair on t8 slowed the last stage by about 8 ps, and the span in the
    loop deck rose from +10 to +21 ps at code 0/639. The dummy is gone, since t0's load lies
