@@ -211,6 +211,18 @@ c2c tail in triode
    The core nmos pair did not switch fully at slow because its thick-oxide tail was in triode. It
    now has a thin-oxide tail fed from a thin-oxide diode and a wider pmos mirror.
 
+c2c dead at slow_cold
+   Two follower Vbe under 2.375 V at -40 C left the core pair's gates at 0.69 V high, under their
+   0.7 V Vgs there: the first cut's output rose 442 ps late and lost a 250 ps pulse
+   (narrow_pulse_ps -1119, make crossings). One follower Vbe and a 6.5 kohm rppd drop of the
+   bias current, which grows with temperature as the Vbe shrinks, hold the high level between
+   0.93 and 1.19 V at every corner; a 100 fF capacitor across each resistor passes the edges.
+   The 250 ps pulse comes out 241.4, 267.4, 252.3 and 275.1 ps wide at slow_cold, tt, slow and
+   fast, with the same 200 uA in the followers. The first cut gave 251.5, 253.5 and 245.1 ps at
+   tt, slow and fast: with the faster gate edges the rise and fall delays now differ by up to
+   23 ps (fast), so a 250 ps low pulse would come out near 227 ps there (open). A 7.5 kohm drop, which held the first cut's level at tt,
+   narrowed the pulse at slow_cold to 228.7 ps, and was not kept.
+
 Counter too slow at slow
    The decrement and compare chains missed 1.5 GHz at slow. Borrows into bits 2 and 3 are now
    registered, the selects are transmission gates and the terminal count is one NAND4 of flop
