@@ -68,6 +68,18 @@ Offset drifted with corner
    slow and fast. Emitter followers at 40 uA, whose delay tracks the latch aperture, hold it at
    -0.5, +0.1 and -1.5 ps.
 
+Offset past 2 ps at slow_cold (open)
+   At ss, 2.375/1.14 V and -40 C the decision flips at -2.48 ps, and the divider 2 ps early reads
+   late twice (make crossings). Probes of every crossing at the edges near zero error: the latch
+   wants its data 14.6 ps ahead of its clock crossing there against 11.0 ps at tt, while the
+   followers' delay, which is to cancel that lead, stays at 11.7 against 11.5 ps; the
+   reference's CML crossing also moves 1.4 ps later against the divider's. The input pairs'
+   tails collapse at every edge (their thick gates cross at vddl/2, under their Vgs at every
+   corner, and the CML crosses 117 ps after the gates at slow_cold, 91 ps at tt), but inv_4
+   drivers, which shorten that, moved the flip by only 0.07 ps and were not kept. A clock delay
+   that tracks the latch's own lead, such as a replica of its data stage in place of the
+   followers, is the likely fix; not built.
+
 Output buffer
 -------------
 
