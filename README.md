@@ -85,7 +85,7 @@ from that run's `phase_noise.txt`.
 | pd | offset -0.53, +0.11, -1.45 ps (tt, slow, fast); no wrong decision beyond 1 ps | pd bench, schematic, with the first bias block |
 | outbuf | 3.70 to 3.98 mA into 100 fF a side | outbuf bench, tt, 3 samples, schematic |
 | dline | coarse steps x1.37, fine a share of the coarse width; every span 600 to 1470 ps reached 64 LSB from both rails at tt, slow and fast (uncovered 0 ps), overlap 54.4, 52.0, 56.7%; a coarse step settles to 2 ps in 10.1, 12.2, 8.5 ns; fine LSB at 672 ps 0.372, 0.459, 0.481 ps and at 1333 ps 0.767, 0.820, 1.169 ps; 9.05 to 10.25 mW | dline bench, schematic |
-| dldet | arbiter for late: flips at +0.65, +0.59, +0.43, +0.58 ps (tt, slow, fast, slow_cold) at the taps, no wrong decision beyond 1 ps; 0.90 mA at tt (0.6 budgeted) | dldet bench, schematic (slow_cold through benches/crossings.toml) |
+| dldet | arbiter for late: flips at +0.65, +0.59, +0.43 ps (tt, slow, fast) and +0.58, +0.69, +0.62, +0.48 ps (slow_cold, fast_hot, slow_bcs, fast_wcs) at the taps, no wrong decision beyond 1 ps; 0.90 mA at tt (0.6 budgeted) | dldet bench, schematic (slow_cold through benches/crossings.toml) |
 | pmux | ring of eight taps, walked the short way; every target reached, 0 bad periods at tt and slow; pmux bench 0 errors at slow and fast; 3.85 to 4.21 mA | pmux bench and design decks, schematic |
 | c2c | narrowest pulse out 267.4, 252.3, 275.1, 241.4 ps for 250 ps in (tt, slow, fast, slow_cold); rise delay 181, 253, 141, 244 ps and fall delay 196, 261, 164, 237 ps | c2c bench, schematic, with the first bias block (slow_cold through benches/crossings.toml) |
 | counter | counts 7, 8, 15, 16 (Ndiv + bwd) at slow | counter bench, schematic |
