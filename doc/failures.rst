@@ -68,6 +68,18 @@ Offset drifted with corner
    slow and fast. Emitter followers at 40 uA, whose delay tracks the latch aperture, hold it at
    -0.5, +0.1 and -1.5 ps.
 
+Offset past 2 ps at slow_cold (open)
+   At ss, 2.375/1.14 V and -40 C the decision flips at -2.48 ps, and the divider 2 ps early reads
+   late twice (make crossings). Probes of every crossing at the edges near zero error: the latch
+   wants its data 14.6 ps ahead of its clock crossing there against 11.0 ps at tt, while the
+   followers' delay, which is to cancel that lead, stays at 11.7 against 11.5 ps; the
+   reference's CML crossing also moves 1.4 ps later against the divider's. The input pairs'
+   tails collapse at every edge (their thick gates cross at vddl/2, under their Vgs at every
+   corner, and the CML crosses 117 ps after the gates at slow_cold, 91 ps at tt), but inv_4
+   drivers, which shorten that, moved the flip by only 0.07 ps and were not kept. A clock delay
+   that tracks the latch's own lead, such as a replica of its data stage in place of the
+   followers, is the likely fix; not built.
+
 Output buffer
 -------------
 
@@ -161,6 +173,15 @@ Detector outputs took nanoseconds to follow a decision
    each slave output two Vbe down onto a thin-nmos cross-coupled pair on vddl; late follows
    within about 0.8 ns.
 
+Detector outputs never flipped at slow_cold
+   At ss, 2.375 V and -40 C each output stage's gate rose only to vcc - 2 Vbe, about 0.72 V,
+   against the 0.63 V a 2u thin nmos needs for 20 uA there, and it never overturned the pmos:
+   late never flipped (make crossings). Both Vbe grow cold while the nmos threshold grows too.
+   The diode is now a 32.5 kohm rppd carrying the bias current, whose drop goes as
+   0.5 + 0.5 T/300 K and so grows with temperature as the Vbe shrinks, bypassed by 50 fF for the
+   edges: late flips at +0.58 ps at slow_cold with no wrong decision, and still at +0.65, +0.59
+   and +0.43 ps at tt, slow and fast.
+
 Detector loads on t6 and t8 lengthened the span (partly open)
    A dummy of guard's data pair on t8 slowed the last stage by about 8 ps, and the span in the
    loop deck rose from +10 to +21 ps at code 0/639. The dummy is gone, since t0's load lies
@@ -201,6 +222,18 @@ Start-up deadlock
 c2c tail in triode
    The core nmos pair did not switch fully at slow because its thick-oxide tail was in triode. It
    now has a thin-oxide tail fed from a thin-oxide diode and a wider pmos mirror.
+
+c2c dead at slow_cold
+   Two follower Vbe under 2.375 V at -40 C left the core pair's gates at 0.69 V high, under their
+   0.7 V Vgs there: the first cut's output rose 442 ps late and lost a 250 ps pulse
+   (narrow_pulse_ps -1119, make crossings). One follower Vbe and a 6.5 kohm rppd drop of the
+   bias current, which grows with temperature as the Vbe shrinks, hold the high level between
+   0.93 and 1.19 V at every corner; a 100 fF capacitor across each resistor passes the edges.
+   The 250 ps pulse comes out 241.4, 267.4, 252.3 and 275.1 ps wide at slow_cold, tt, slow and
+   fast, with the same 200 uA in the followers. The first cut gave 251.5, 253.5 and 245.1 ps at
+   tt, slow and fast: with the faster gate edges the rise and fall delays now differ by up to
+   23 ps (fast), so a 250 ps low pulse would come out near 227 ps there (open). A 7.5 kohm drop, which held the first cut's level at tt,
+   narrowed the pulse at slow_cold to 228.7 ps, and was not kept.
 
 Counter too slow at slow
    The decrement and compare chains missed 1.5 GHz at slow. Borrows into bits 2 and 3 are now
