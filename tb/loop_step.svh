@@ -1,15 +1,18 @@
 // The loop's equations of one reference cycle, shared by the logic bench (tb/logic_tb.sv) and the
 // model bench's loop model (model/model_tb.sv). The including module declares pll_ctrl's ports,
-// A, TREF, dco_ghz(band, fine), span_ps(dlc, dlf) and pd_jitter() (ps), sets f_now and
-// ratio_now, and calls divider_step() once a reference cycle:
+// A, TREF, dco_ghz(band, fine), span_ps(coarse, fine) and pd_jitter() (ps), sets f_now and
+// ratio_now, and calls divider_step() once a reference cycle; it may set line_settle_ns:
 //   divider   e += R / f - Tref (e = divider edge minus reference edge, ps; R = 2 (Ndiv + Npi/8)),
 //             a code acting A of a cycle late; held while the counter is in reset, and restarted
 //             at wake_e on release
 //   mux       the select walks Npi taps a divider cycle; tap k lies k (span - Tpre)/8 off its
 //             ideal place, so a span error moves the divider edge in a sawtooth
 //   pd        early = wrap(e + that tap error + pd_jitter()) < 0, seen by the logic one cycle later
-//   line      late = frac(span/Tpre) < 1/2 (t0 sampled at t8), guard = frac(0.75 span/Tpre) < 1/2
-//             (t0 sampled at t6), from the codes at once (the line settles within a cycle)
+//   line      span = span_ps(line_c, line_f), the codes the line shows: a code set within
+//             line_settle_ns of a coarse step shows when that step has settled, and a fine step
+//             alone shows at once (it settles within a cycle); line_settle_ns = 0, the default,
+//             shows every code at once. late = frac(span/Tpre) < 1/2 (t0 sampled at t8),
+//             guard = frac(0.75 span/Tpre) < 1/2 (t0 sampled at t6), from the shown codes
 
     real    e = 0.0, wake_e = 0.0, f_prev = 1.5, tap_error = 0.0;
     real    f_now, ratio_now, t_pre;
@@ -17,6 +20,26 @@
     real    f_mean = 0.0;           // over the last 16 cycles, as a counter would read it
     int     select = 0;
     logic   was_reset = 1'b1;
+
+    // the line's response: a coarse step is a delay of line_settle_ns (transport: each code set
+    // meanwhile shows, in order, when the step has settled)
+    real        line_settle_ns = 0.0;
+    realtime    coarse_settled_at = 0.0;
+    logic [1:0] line_c, last_dlc;
+    logic [9:0] line_f;
+
+    always @(dlc or dlf) begin
+        if (dlc !== last_dlc)
+            coarse_settled_at = $realtime + line_settle_ns;
+        last_dlc = dlc;
+        if ($realtime < coarse_settled_at) begin
+            line_c <= #(coarse_settled_at - $realtime) dlc;
+            line_f <= #(coarse_settled_at - $realtime) dlf;
+        end else begin
+            line_c = dlc;
+            line_f = dlf;
+        end
+    end
 
     function automatic real frac(input real x);
         frac = x - $floor(x);
@@ -38,7 +61,7 @@
                 e = e + (1.0 - A) * (1000.0 * ratio_now / f_now - TREF) + A * (1000.0 * ratio_now / f_prev - TREF);
             was_reset = 1'b0;
             select = (select + npi) % 8;
-            tap_error = select * (span_ps(dlc, dlf) - 2000.0 / f_now) / 8.0;
+            tap_error = select * (span_ps(line_c, line_f) - 2000.0 / f_now) / 8.0;
             early <= wrap(e + tap_error + pd_jitter()) < 0.0;
         end
         f_prev = f_now > 0.0 ? f_now : 1.0;
@@ -57,7 +80,7 @@
             guard = 1'b0;
         end else begin
             t_pre = 2000.0 / dco_ghz(band, fine);
-            late = frac(span_ps(dlc, dlf) / t_pre) < 0.5;
-            guard = frac(0.75 * span_ps(dlc, dlf) / t_pre) < 0.5;
+            late = frac(span_ps(line_c, line_f) / t_pre) < 0.5;
+            guard = frac(0.75 * span_ps(line_c, line_f) / t_pre) < 0.5;
         end
     end
