@@ -7,9 +7,12 @@
 // that would pass either end of its range stops the servo with error set. A first hit at a
 // fine code of MOVE_FROM or more moves once to the next coarse range and acquires there from
 // its fine 0, which leaves the code further from both rails (ranges overlap by >= 30%).
+// A step that changes the coarse code waits COARSE_SETTLE cycles in place of SETTLE: the line
+// takes longer than a reference cycle to settle after a coarse step.
 module dl_servo #(
     parameter int ACQUIRE_STEP = 16,
     parameter int SETTLE = 2,
+    parameter int COARSE_SETTLE = SETTLE,
     parameter int MOVE_FROM = 1024      // 1024: never move
 ) (
     input  logic       clk,
@@ -97,7 +100,7 @@ module dl_servo #(
                 coarse <= preset_coarse;
                 fine   <= preset_fine;
             end
-            wait_count  <= 4'(SETTLE);
+            wait_count  <= (acquire ? 2'd0 : preset_coarse) != coarse ? 4'(COARSE_SETTLE) : 4'(SETTLE);
             vote_count  <= '0;
             late_votes  <= '0;
             step        <= 10'd1;
@@ -112,9 +115,10 @@ module dl_servo #(
                     wait_count <= 4'(SETTLE);
                     if (late_now && !guard_now && !moved && {1'b0, fine} >= 11'(MOVE_FROM)
                         && coarse != 2'd3) begin
-                        moved  <= 1'b1;
-                        coarse <= coarse + 1'b1;
-                        fine   <= '0;
+                        moved      <= 1'b1;
+                        coarse     <= coarse + 1'b1;
+                        fine       <= '0;
+                        wait_count <= 4'(COARSE_SETTLE);
                     end else if (late_now && !guard_now) begin
                         state       <= TRACK;
                         step        <= 10'(ACQUIRE_STEP);
@@ -124,8 +128,9 @@ module dl_servo #(
                     end else if (!acquire_up[10]) begin
                         fine <= acquire_up[9:0];
                     end else if (coarse != 2'd3) begin
-                        coarse <= coarse + 1'b1;
-                        fine   <= '0;
+                        coarse     <= coarse + 1'b1;
+                        fine       <= '0;
+                        wait_count <= 4'(COARSE_SETTLE);
                     end else begin
                         state <= HALT;
                         error <= 1'b1;
@@ -137,7 +142,7 @@ module dl_servo #(
                         moved      <= 1'b0;
                         coarse     <= '0;
                         fine       <= '0;
-                        wait_count <= 4'(SETTLE);
+                        wait_count <= coarse != 2'd0 ? 4'(COARSE_SETTLE) : 4'(SETTLE);
                     end else if (!decide) begin
                         vote_count <= vote_count + 1'b1;
                         late_votes <= votes;

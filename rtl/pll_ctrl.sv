@@ -221,9 +221,12 @@ module pll_ctrl #(
         .at_rail(fine_rail)
     );
 
-    // the servo: 64 LSB steps from the shortest span, moving up a range from a hit in the top quarter
+    // the servo: 64 LSB steps from the shortest span, moving up a range from a hit in the top
+    // quarter; a coarse step settles to 2 ps in 10.1, 12.2 and 8.5 ns (dline bench, tt, slow,
+    // fast), so its first detector sample is taken a cycle later than a fine step's
     dl_servo #(
         .ACQUIRE_STEP(64),
+        .COARSE_SETTLE(3),
         .MOVE_FROM(768)
     ) servo (
         .clk,

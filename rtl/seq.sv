@@ -16,6 +16,8 @@ module seq #(
     parameter int SERVO_SETTLE = 32,    // servo tracking, its step halving from 64 LSB toward 1
     parameter int SAR_WAIT = 2,         // cycles waited after a line step: three cycles a step
                                         // (two synchroniser flops, then the decision)
+    parameter int SAR_COARSE_WAIT = 3,  // after a coarse step, which settles to 2 ps in up to
+                                        // 12.2 ns (dline bench, slow): a cycle more
     parameter int MARGIN = 64,          // line fine code kept from either rail at wake
     parameter int COARSE_STEP = 512     // fine LSB of line span in one coarse step, about
 ) (
@@ -140,6 +142,18 @@ module seq #(
     assign sar_up   = {1'b0, line_fine} + {4'd0, sar_step};
     assign sar_down = {1'b0, line_fine} - {4'd0, sar_step};
 
+    // the servo has reached tracking in this SERVO state. With the DCO held at its preset the
+    // span can't leave (2/3, 4/3) of a period, so a guard restart after that means the hit was
+    // the alias at two periods: a line whose shortest span lies between one and two periods,
+    // which no code serves
+    logic servo_hit;
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst)
+            servo_hit <= 1'b0;
+        else
+            servo_hit <= state == SERVO && (servo_hit || servo_tracking);
+    end
+
     // a search or count runs once per entry to SEARCH or CHECK
     logic search_running;
     always_ff @(posedge clk or posedge rst) begin
@@ -191,6 +205,7 @@ module seq #(
                                              || line_fine > 10'(1023 - MARGIN) && line_coarse != 2'd3)) begin
                 coarse_stepped <= 1'b1;
                 sar_step       <= 7'd64;
+                sar_timer      <= 2'(SAR_COARSE_WAIT);
             end else begin
                 sar_active <= 1'b0;
             end
@@ -328,7 +343,7 @@ module seq #(
                             timer   <= 10'(SERVO_SETTLE);
                         end
                     SERVO:
-                        if (servo_error) begin
+                        if (servo_error || servo_hit && !servo_tracking) begin
                             state     <= FAIL;
                             cal_error <= 1'b1;
                             cause     <= LINE_RAIL;

@@ -11,8 +11,9 @@
 //   pd        early = wrap(e + that tap error + jitter) < 0, seen by the logic one cycle later;
 //             jitter 0.5 ps rms, the pd's share of the noise budget (architecture.md), seeded
 //   fcount    prescaler edges (f/2) counted while fcount_en, from a random phase after clear
-//   line      span = S0 x 1.4^coarse x (1 + 0.9 fine/1023) x drift; late = frac(span/Tpre) < 1/2
-//             (t0 sampled at t8), guard = frac(0.75 span/Tpre) < 1/2 (t0 sampled at t6)
+//   line      span = S0 x K^coarse x (1 + fine/1700)^P x drift at the corner, a coarse step
+//             shown after the corner's settle time (tb/loop_step.svh); late = frac(span/Tpre)
+//             < 1/2 (t0 sampled at t8), guard = frac(0.75 span/Tpre) < 1/2 (t0 sampled at t6)
 // Prints "check CASE NAME pass|fail DETAIL" for every check, "figure CASE NAME VALUE" for
 // figures, and closes with "logic_tb done checks N failed M" (benches/logic.py).
 module logic_tb;
@@ -27,30 +28,43 @@ module logic_tb;
     // "up to 2% for 30 C"); DCO 1.5%, an assumption (no bench measures its drift alone yet).
     localparam real DCO_30C = 0.015;
     localparam real LINE_30C = 0.02;
-    // Line: the plan's law (architecture.md, dline: 600 to 1470 ps reached with 64 LSB margin,
-    // LSB <= 0.5 ps at 672 ps and <= 1 ps at 1333 ps, coarse step <= 0.7 of the fine range). The
-    // dline bench's span table is not settled (its last tt run had ranges out of order), so the
-    // law is not fitted to it; the corner factors keep the plan's coverage at slow and fast.
-    localparam real S0_TT = 500.0;
+    // Line: the redesigned line (analog/dline.sp, schematic), one law a corner,
+    //   span = S0 x K^coarse x (1 + fine/1700)^P
+    //   S0, K   shortest span (coarse 0, fine 0) and the span's ratio per coarse step: the line's
+    //           fitted law from its transistor benches (dline bench and model bench, schematic;
+    //           signoff/pending, row logic-line-law). Against analog/dline.sp's notes of the dline
+    //           bench: coarse 0 fine 64 at slow 575 ps here (572), coarse 3 fine 959 at fast
+    //           2107 ps here (2089).
+    //   1700    the fine code is a share of the coarse width, D = Dc (1 + fine/1700) a stage
+    //           (analog/dline.sp, benches/dline.py).
+    //   P       the span grows faster than D (analog/dline.sp; pending row dline-lsb). Fitted here
+    //           so that the LSB at 1333 ps, read as benches/dline.py reads it (span at fine 959 less
+    //           span at fine 64, over 895, in the range decks.delay_range picks), is the dline
+    //           bench's 0.767, 0.820, 1.169 ps (tt, slow, fast; README, dline row; checked in case
+    //           law_CORNER). Not fitted, and near the bench: LSB at 672 ps 0.375, 0.424, 0.541 ps
+    //           (bench 0.372, 0.459, 0.481) and range overlap 53.8, 50.7, 60.8% (bench 54.4, 52.0,
+    //           56.7).
+    //   SETTLE  a coarse step settles to 2 ps in 10.1, 12.2, 8.5 ns (dline bench, schematic; README
+    //           dline row): the line shows a coarse step, and any code set while it settles, that
+    //           long after it (tb/loop_step.svh), about one reference cycle or more. A fine step
+    //           alone shows at once: the dline bench reads a 64 LSB step 8 ns after it (its
+    //           SETTLE table) and stops if the span still moves then. The detector's own latency
+    //           (under a prescaler period) is not added.
+    real LINE_S0[3] = '{412.0, 549.0, 314.0};      // ps; tt, slow, fast
+    real LINE_K[3] = '{1.43, 1.39, 1.47};
+    real LINE_P[3] = '{1.3966, 1.2365, 1.6721};
+    real LINE_SETTLE[3] = '{10.1, 12.2, 8.5};      // ns
+    real LINE_LSB_1333[3] = '{0.767, 0.820, 1.169}; // ps, the dline bench's
     localparam real A = 0.2;
     localparam real TREF = 10000.0;     // ps
 
     int checks = 0, failures = 0;
     string case_name = "none";
-    real f_low, band_ln, line_corner;   // at the corner
+    real f_low, band_ln;                // at the corner
+    int  corner_index;                  // 0 tt, 1 slow, 2 fast
+    real line_scale = 1.0;              // 3: a line three times too long (cal_line_rail)
     real dco_drift = 1.0, line_drift = 1.0;
     string corner;
-
-    task automatic set_corner(input string name);
-        real f_high;
-        corner = name;
-        if (name == "slow") begin f_low = 0.883; f_high = 3.618; line_corner = 1.12; end
-        else if (name == "fast") begin f_low = 1.224; f_high = 5.857; line_corner = 0.88; end
-        else begin f_low = 1.026; f_high = 4.599; line_corner = 1.0; end
-        band_ln = ($ln(f_high / f_low) - 1023.0 * FINE_LN) / 63.0;
-        dco_drift = 1.0;
-        line_drift = 1.0;
-    endtask
 
     // a broken DCO for the calibration that can't succeed
     real dco_scale = 1.0;
@@ -59,8 +73,13 @@ module logic_tb;
         dco_ghz = f_low * dco_scale * dco_drift * $exp(band_ln * b + FINE_LN * f);
     endfunction
 
+    // the fine code's share of the span: (1 + fine/1700)^P
+    function automatic real fine_gain(input real f);
+        fine_gain = $pow(1.0 + f / 1700.0, LINE_P[corner_index]);
+    endfunction
+
     function automatic real span_ps(input logic [1:0] c, input logic [9:0] f);
-        span_ps = S0_TT * line_corner * line_drift * (1.4 ** c) * (1.0 + 0.9 * f / 1023.0);
+        span_ps = LINE_S0[corner_index] * line_scale * line_drift * $pow(LINE_K[corner_index], c) * fine_gain(f);
     endfunction
 
     function automatic real abs(input real x);
@@ -77,6 +96,21 @@ module logic_tb;
 
     // ---------------------------------------------------------------- the loop
     `include "loop_step.svh"
+
+    // the corner's laws (after the loop's equations, which declare line_settle_ns)
+    task automatic set_corner(input string name);
+        real f_high;
+        corner = name;
+        if (name == "slow") begin f_low = 0.883; f_high = 3.618; corner_index = 1; end
+        else if (name == "fast") begin f_low = 1.224; f_high = 5.857; corner_index = 2; end
+        else begin f_low = 1.026; f_high = 4.599; corner_index = 0; end
+        band_ln = ($ln(f_high / f_low) - 1023.0 * FINE_LN) / 63.0;
+        dco_drift = 1.0;
+        line_drift = 1.0;
+        line_scale = 1.0;
+        line_settle_ns = LINE_SETTLE[corner_index];
+    endtask
+
     real    count_acc = 0.0;
     int     jitter_seed = 11;
     localparam int JITTER_FS = 500;     // rms
@@ -130,6 +164,25 @@ module logic_tb;
     end
 
 
+    // Decisions on a line still settling: the servo's and the re-servo's synchronisers sample
+    // late and guard at each clock; a sample taken while the line still shows other codes than
+    // those set (a coarse step settling) is carried alongside, and a decision that uses one is
+    // counted (servo: acquisition steps and tracking votes; re-servo: its steps).
+    logic [1:0] unsettled_sample = 2'b00;
+    int         unsettled_reads = 0, first_unsettled_cycle = -1;
+    always @(posedge clk) begin
+        if (!rst && !dut.servo.load && dut.servo.settled && unsettled_sample[1]
+            && (dut.servo.state == 2'd1 || dut.servo.state == 2'd2) || dut.sequencer.sar_move && unsettled_sample[1]) begin
+            unsettled_reads++;
+            if (first_unsettled_cycle < 0)
+                first_unsettled_cycle = cycle;
+            if ($test$plusargs("trace"))
+                $display("trace %0d %s unsettled read: servo state %0d sar_move %0b line %0d/%0d shows %0d/%0d",
+                         cycle, case_name, dut.servo.state, dut.sequencer.sar_move, dlc, dlf, line_c, line_f);
+        end
+        unsettled_sample <= {unsettled_sample[0], line_c !== dlc || line_f !== dlf};
+    end
+
     // ---------------------------------------------------------------- checks
 
     task automatic check(input bit ok, input string name, input string detail);
@@ -171,7 +224,7 @@ module logic_tb;
     endfunction
 
     function automatic real line_error_ps();
-        line_error_ps = span_ps(dlc, dlf) - 2000.0 / dco_ghz(band, fine);
+        line_error_ps = span_ps(line_c, line_f) - 2000.0 / dco_ghz(band, fine);
     endfunction
 
     // wait for lock up to limit_us; the time in us (or -1)
@@ -238,6 +291,40 @@ module logic_tb;
             check(max_count > 255, "count_above_255", $sformatf("largest count %0d (S5)", max_count));
         if (locked)
             hold_checks(300);
+    endtask
+
+    // the corner's line law against the dline bench: its LSB at 1333 ps, read as the bench reads
+    // it, and every span from 600 to 1470 ps inside a range with 64 LSB to both rails
+    task automatic law_case(input string c);
+        int best;
+        real low, high, code, margin, best_margin, lsb;
+        bit covered;
+        case_name = $sformatf("law_%s", c);
+        set_corner(c);
+        best = -1;
+        best_margin = 0.0;
+        lsb = 0.0;
+        for (int k = 0; k < 4; k++) begin
+            low = span_ps(2'(k), 10'd64);
+            high = span_ps(2'(k), 10'd959);
+            if (low < 1333.0 && 1333.0 < high) begin
+                code = 64.0 + (1333.0 - low) / (high - low) * 895.0;
+                margin = code - 64.0 < 959.0 - code ? code - 64.0 : 959.0 - code;
+                if (best < 0 || margin > best_margin) begin
+                    best = k;
+                    best_margin = margin;
+                    lsb = (high - low) / 895.0;
+                end
+            end
+        end
+        figure("lsb_1333_ps", lsb);
+        check(best >= 0 && abs(lsb / LINE_LSB_1333[corner_index] - 1.0) <= 0.005, "lsb_1333",
+              $sformatf("%0.3f ps at coarse %0d (dline bench %0.3f)", lsb, best, LINE_LSB_1333[corner_index]));
+        covered = span_ps(2'd0, 10'd64) <= 600.0 && span_ps(2'd3, 10'd959) >= 1470.0;
+        for (int k = 0; k < 3; k++)
+            covered &= span_ps(2'(k + 1), 10'd64) <= span_ps(2'(k), 10'd959);
+        check(covered, "cover", $sformatf("coarse 0 fine 64 at %0.1f ps, coarse 3 fine 959 at %0.1f ps",
+                                          span_ps(2'd0, 10'd64), span_ps(2'd3, 10'd959)));
     endtask
 
     bit rail_seen;      // the fine code reached a rail during a relock
@@ -355,9 +442,11 @@ module logic_tb;
 
     // ---------------------------------------------------------------- cases
     string corner_list[3] = '{"tt", "slow", "fast"};
-    // spans at the top of a coarse range: the first hit lies in the range's top quarter
-    string rail_corner[3] = '{"tt", "tt", "slow"};
-    real   rail_ratio[3] = '{21.25, 15.25, 30.0};
+    // spans at the top of a coarse range: the first hit lies in the range's top quarter, at
+    // fine 960 (tt coarse 1 and 0, slow coarse 1) and 896 (fast coarse 2) on the corners' laws
+    localparam int N_RAIL = 4;
+    string rail_corner[N_RAIL] = '{"tt", "tt", "slow", "fast"};
+    real   rail_ratio[N_RAIL] = '{18.5, 26.5, 15.25, 15.0};
     real t, t2;
     logic [15:0] word;
     int moves, w, cmoves, start_cycle, held_code;
@@ -389,6 +478,9 @@ module logic_tb;
             jitter_seed = seed;
         end
         set_corner("tt");
+
+        for (int k = 0; k < 3; k++)
+            law_case(corner_list[k]);
 
         // cold lock at both ends, every corner; the fast corner's 1.5 GHz search counts above 255
         for (int k = 0; k < 3; k++) begin
@@ -510,7 +602,7 @@ module logic_tb;
 
         // the line near each rail (S3): acquisition leaves the code away from both rails at
         // spans at the top of a range, and a +-30 C line drift while locked keeps it in range
-        for (int k = 0; k < 3; k++) begin
+        for (int k = 0; k < N_RAIL; k++) begin
             for (int side = 0; side < 2; side++) begin
                 real step;
                 case_name = $sformatf("line_%s_%0.2f_%0dC", rail_corner[k], rail_ratio[k] / 10.0, side ? -30 : 30);
@@ -540,7 +632,7 @@ module logic_tb;
             check(locked, "cold_lock", $sformatf("at %0.2f us, line coarse %0d fine %0d", t, dlc, dlf));
             // drift the line slowly until the tracked code sits 40 LSB from the rail
             target_code = side ? 40.0 : 983.0;
-            need = (1.0 + 0.9 * dlf / 1023.0) / (1.0 + 0.9 * target_code / 1023.0);
+            need = fine_gain(dlf) / fine_gain(target_code);
             for (int n = 0; n < 4000; n++) begin
                 @(posedge clk);
                 line_drift = line_drift * $pow(need, 1.0 / 4000.0);
@@ -556,7 +648,10 @@ module logic_tb;
         end
 
         // calibrations that can't succeed end flagged, never locked: no band brackets the target
-        // (a DCO at 0.6 of its law), and the line's servo at a rail (a line three times too long)
+        // (a DCO at 0.6 of its law), and the line's servo at a rail: a line three times too long
+        // (at tt and 3.0 GHz its shortest span, 1236 ps, lies between one and two periods, and the
+        // servo's first hit is the alias at two periods), and 3.5 times (1442 ps, past two periods:
+        // the servo shortens into its rail)
         case_name = "cal_no_band";
         set_corner("tt");
         dco_scale = 0.6;
@@ -578,13 +673,14 @@ module logic_tb;
                   "flagged", $sformatf("cal_error %0b cause %0d state %0d, locked for %0d cycles", cal_error, word[7:6], dut.sequencer.state, seen_locked));
         end
         dco_scale = 1.0;
-        case_name = "cal_line_rail";
-        begin
+        for (int k = 0; k < 2; k++) begin
             int seen_locked;
+            case_name = k ? "cal_line_rail_3.5x" : "cal_line_rail";
+            set_corner("tt");
             seen_locked = 0;
             rst = 1'b1;
             repeat (3) @(posedge clk);
-            line_corner = 3.0;
+            line_scale = k ? 3.5 : 3.0;
             @(negedge clk);
             rst = 1'b0;
             write_reg(4'd8, ratio_word(30.0));
@@ -658,6 +754,11 @@ module logic_tb;
         set_corner("tt");
         cold_start(25.0, t);
         check(locked && t <= 10.0, "lock_after_resets", $sformatf("locked at %0.2f us", t));
+
+        // every case above: no servo or re-servo decision on a line still settling
+        case_name = "line_reads";
+        check(unsettled_reads == 0, "settled", $sformatf("%0d servo or re-servo decisions on a line still settling (first at cycle %0d)",
+                                                         unsettled_reads, first_unsettled_cycle));
 
         $display("logic_tb done checks %0d failed %0d", checks, failures);
         if (failures != 0 && !$test$plusargs("report"))
