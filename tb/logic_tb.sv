@@ -15,7 +15,9 @@
 //             shown after the corner's settle time (tb/loop_step.svh); late = frac(span/Tpre)
 //             < 1/2 (t0 sampled at t8), guard = frac(0.75 span/Tpre) < 1/2 (t0 sampled at t6)
 // Prints "check CASE NAME pass|fail DETAIL" for every check, "figure CASE NAME VALUE" for
-// figures, and closes with "logic_tb done checks N failed M" (benches/logic.py).
+// figures, and closes with "logic_tb done checks N failed M" (benches/logic.py). By hand:
+// +seed=N (another draw), +trace (state changes, decisions on a settling line), +line_settle_ns=N
+// (one coarse settle time at every corner).
 module logic_tb;
 
     // ---------------------------------------------------------------- laws
@@ -109,6 +111,8 @@ module logic_tb;
         line_drift = 1.0;
         line_scale = 1.0;
         line_settle_ns = LINE_SETTLE[corner_index];
+        // +line_settle_ns=N: one settle time at every corner, for a margin run by hand
+        void'($value$plusargs("line_settle_ns=%f", line_settle_ns));
     endtask
 
     real    count_acc = 0.0;
