@@ -628,18 +628,26 @@ module logic_tb;
 
         // the line pushed near a rail while locked (beyond the 30 C budget), then standby and a
         // further drift: the exit's re-servo steps the coarse range once with a preset fine code
-        for (int side = 0; side < 2; side++) begin
+        // (512 LSB across, where the corners' laws need 338 to 601, within the re-servo's 127 LSB
+        // reach: slow's step up from the top rail is the nearest, at 125). Every corner's law, at
+        // ratios whose tracked code lies in a range with another on the side pushed to
+        for (int k = 0; k < 3 * 2; k++) begin
             real target_code, need;
+            int side;
+            side = k % 2;
             case_name = side ? "line_rail_low" : "line_rail_high";
-            set_corner("tt");
-            cold_start(side ? 23.75 : 24.0, t);
+            if (k >= 2)
+                case_name = {case_name, "_", corner_list[k / 2]};
+            set_corner(corner_list[k / 2]);
+            cold_start(side ? (corner_list[k / 2] == "slow" ? 17.0 : 23.75) : 24.0, t);
             check(locked, "cold_lock", $sformatf("at %0.2f us, line coarse %0d fine %0d", t, dlc, dlf));
-            // drift the line slowly until the tracked code sits 40 LSB from the rail
+            // drift the line slowly until the tracked code sits 40 LSB from the rail: at most
+            // 0.1 LSB a cycle, which the servo's 1 LSB tracking steps (one in six cycles) follow
             target_code = side ? 40.0 : 983.0;
             need = fine_gain(dlf) / fine_gain(target_code);
-            for (int n = 0; n < 4000; n++) begin
+            for (int n = 0; n < 8000; n++) begin
                 @(posedge clk);
-                line_drift = line_drift * $pow(need, 1.0 / 4000.0);
+                line_drift = line_drift * $pow(need, 1.0 / 8000.0);
             end
             repeat (300) @(posedge clk);
             #1 figure("tracked_code", dlf);
