@@ -33,10 +33,9 @@ module logic_tb;
     // Line: the redesigned line (analog/dline.sp, schematic), one law a corner,
     //   span = S0 x K^coarse x (1 + fine/1700)^P
     //   S0, K   shortest span (coarse 0, fine 0) and the span's ratio per coarse step: the line's
-    //           fitted law from its transistor benches (dline bench and model bench, schematic;
-    //           signoff/pending, row logic-line-law). Against analog/dline.sp's notes of the dline
-    //           bench: coarse 0 fine 64 at slow 575 ps here (572), coarse 3 fine 959 at fast
-    //           2107 ps here (2089).
+    //           fitted law from its transistor benches (dline bench and model bench, schematic,
+    //           tt, slow, fast). Against analog/dline.sp's notes of the dline bench: coarse 0
+    //           fine 64 at slow 575 ps here (572), coarse 3 fine 959 at fast 2107 ps here (2089).
     //   1700    the fine code is a share of the coarse width, D = Dc (1 + fine/1700) a stage
     //           (analog/dline.sp, benches/dline.py).
     //   P       the span grows faster than D (analog/dline.sp; pending row dline-lsb). Fitted here
