@@ -74,6 +74,9 @@ xl3 d3b ld n3 ldb m3 vddl vss sg13g2_a22oi_1
 * It is the state before 1 without cin (q = 2), before 0 with it (q = 1); the flop that
 * holds it is high for the period two ahead of div. Reset needs no gate here:
 * it reloads Ndiv every period, which is never 2 or 3.
+* cin is the accumulator's registered direction (bwd): it changes at adv's falling edge, one
+* period before div, while the state is 1 or 0, so never while the decode of 3 or 2 is read;
+* each cycle counts with the direction that its own walk takes.
 xci cinb cin vddl vss sg13g2_inv_1
 xp1 vddl vss cin cinb q0b q0 pc counter_sel
 xp2 pd q3b q2b q1 pc vddl vss sg13g2_nand4_1
@@ -112,10 +115,14 @@ xfd vddl vss ck dd divb counter_ff
 * one period before div: the accumulator's new target then reaches the mux a fixed short delay
 * after a mux edge, inside the period before the walk, at every corner and frequency. The flop
 * gives preb straight, so that it settles within the high half of clk even at slow.
-* inv_2 for div: the detector's input and 20 fF of wire; nor2_2 for adv: the accumulator's
-* three flops and their wire
+* inv_2 for div: the detector's input and 20 fF of wire. adv: a nor2_2 into a buf_4, which
+* drives the accumulator's eight flops (sum and output registers) and their wire. The pulse is
+* under half a period wide (preb settles after clk falls at slow); the nor2_2 alone into the eight
+* flops rose to 0.56 V of 1.14 at slow, 2.975 GHz, in the divider chain, and the accumulator
+* never stepped: the nor2_2 now only drives the buffer's input.
 xo1 div divb vddl vss sg13g2_inv_2
-xo3 adv clk preb vddl vss sg13g2_nor2_2
+xo3 advp clk preb vddl vss sg13g2_nor2_2
+xo4 adv advp vddl vss sg13g2_buf_4
 
 * wire loads
 xcw1 clk vss cparasitic c=3f
@@ -172,6 +179,7 @@ xcw51 dd vss cparasitic c=1f
 xcw52 divb vss cparasitic c=2f
 xcw53 div vss cparasitic c=5f
 xcw54 adv vss cparasitic c=5f
+xcw63 advp vss cparasitic c=1f
 xcw61 preb vss cparasitic c=2f
 xcw62 pdb vss cparasitic c=1f
 xcw55 rst vss cparasitic c=2f

@@ -1,7 +1,7 @@
 * 8:1 CML phase mux whose select walks one tap a prescaler period toward the target, the short way
 * round the ring of eight taps: forward while bwd is low, backward while it is high
 .subckt pmux vcc vddl vss pd ib hold tsel0 tsel1 tsel2 bwd
-+ t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n outp outn
++ t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n outp outn
 
 * The position is a 4-bit Johnson code b0..b3, read as eight boundaries round the ring: boundary k
 * is bit k for k < 4 and the complement of bit k-4 above. Position p has boundaries p-3..p set, so a
@@ -50,7 +50,8 @@ xmt tail ib vss vss sg13_hv_nmos w=30u l=1u ng=6 as=6.8p ad=5.1p ps=42.72u pd=32
 xrl1 vcc outp vss rppd w=2u l=8.5u b=0
 xrl2 vcc outn vss rppd w=2u l=8.5u b=0
 
-* output followers, 80 uA: clock of the next-position latches and of the boundary latches
+* output followers, 80 uA: clock of the next-position latches and of the boundary latches; on
+* drives 16 bases and op 12, with their wire. 80 uA was set by hand for that load, not swept.
 xqop vcc outp op vss npn13G2 Nx=1 selft=0
 xqon vcc outn on vss npn13G2 Nx=1 selft=0
 xmop op ib vss vss sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
@@ -73,6 +74,21 @@ xqt6 vcc t6n tf6 vss npn13G2 Nx=1 selft=0
 xmt6 tf6 ib vss vss sg13_hv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xqt7 vcc t7n tf7 vss npn13G2 Nx=1 selft=0
 xmt7 tf7 ib vss vss sg13_hv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* t8, the line's last tap, feeds only the line's detector, yet its stage must be loaded as the
+* stages of t0..t7 are, or the span that the servo sets from t0 to t8 is not eight equal taps:
+* t8 gets the load of a tap here, a ninth input that is never selected. Its pair is an input pair
+* on the output loads whose selector is replaced by a 1 uA sink (an unselected arm carries no
+* more); its clock-selector pair carries 50 uA for good, the mean of a real pair, which carries
+* 100 uA in half the positions and none in the others; its follower and wires are a tap's.
+xqi8p outn t8p arm8 vss npn13G2 Nx=1 selft=0
+xqi8n outp t8n arm8 vss npn13G2 Nx=1 selft=0
+xmi8 arm8 ib vss vss sg13_hv_nmos w=0.3u l=3u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xqc8a vcc t8p cs8 vss npn13G2 Nx=1 selft=0
+xqc8b vcc t8n cs8 vss npn13G2 Nx=1 selft=0
+xmc8 cs8 ib vss vss sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xqt8 vcc t8n tf8 vss npn13G2 Nx=1 selft=0
+xmt8 tf8 ib vss vss sg13_hv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+
 * clock reference: the mean of two taps half a period apart
 xrr1 tf0 ref vss rppd w=0.5u l=38u b=0
 xrr2 tf4 ref vss rppd w=0.5u l=38u b=0
@@ -253,12 +269,14 @@ xqm0a1 mn0 bn3 ma0 vss npn13G2 Nx=1 selft=0
 xqm0a2 mp0 bp3 ma0 vss npn13G2 Nx=1 selft=0
 xqm0a3 ma0 on mka0 vss npn13G2 Nx=1 selft=0
 xqm0a4 mh0 op mka0 vss npn13G2 Nx=1 selft=0
-xmma0 mka0 gf vss vss sg13_hv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmma0 mka0 ib nsa0 vss sg13_hv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmsa0 nsa0 fwd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xqm0b1 mn0 bp1 mb0 vss npn13G2 Nx=1 selft=0
 xqm0b2 mp0 bn1 mb0 vss npn13G2 Nx=1 selft=0
 xqm0b3 mb0 on mkb0 vss npn13G2 Nx=1 selft=0
 xqm0b4 mh0 op mkb0 vss npn13G2 Nx=1 selft=0
-xmmb0 mkb0 gb vss vss sg13_hv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmmb0 mkb0 ib nsb0 vss sg13_hv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmsb0 nsb0 bwd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xqm0c1 mn0 bp0 mc0 vss npn13G2 Nx=1 selft=0
 xqm0c2 mp0 bn0 mc0 vss npn13G2 Nx=1 selft=0
 xqm0c3 mc0 on mkc0 vss npn13G2 Nx=1 selft=0
@@ -276,12 +294,14 @@ xqm1a1 mn1 bp0 ma1 vss npn13G2 Nx=1 selft=0
 xqm1a2 mp1 bn0 ma1 vss npn13G2 Nx=1 selft=0
 xqm1a3 ma1 on mka1 vss npn13G2 Nx=1 selft=0
 xqm1a4 mh1 op mka1 vss npn13G2 Nx=1 selft=0
-xmma1 mka1 gf vss vss sg13_hv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmma1 mka1 ib nsa1 vss sg13_hv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmsa1 nsa1 fwd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xqm1b1 mn1 bp2 mb1 vss npn13G2 Nx=1 selft=0
 xqm1b2 mp1 bn2 mb1 vss npn13G2 Nx=1 selft=0
 xqm1b3 mb1 on mkb1 vss npn13G2 Nx=1 selft=0
 xqm1b4 mh1 op mkb1 vss npn13G2 Nx=1 selft=0
-xmmb1 mkb1 gb vss vss sg13_hv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmmb1 mkb1 ib nsb1 vss sg13_hv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmsb1 nsb1 bwd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xqm1c1 mn1 bp1 mc1 vss npn13G2 Nx=1 selft=0
 xqm1c2 mp1 bn1 mc1 vss npn13G2 Nx=1 selft=0
 xqm1c3 mc1 on mkc1 vss npn13G2 Nx=1 selft=0
@@ -298,12 +318,14 @@ xqm2a1 mn2 bp1 ma2 vss npn13G2 Nx=1 selft=0
 xqm2a2 mp2 bn1 ma2 vss npn13G2 Nx=1 selft=0
 xqm2a3 ma2 on mka2 vss npn13G2 Nx=1 selft=0
 xqm2a4 mh2 op mka2 vss npn13G2 Nx=1 selft=0
-xmma2 mka2 gf vss vss sg13_hv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmma2 mka2 ib nsa2 vss sg13_hv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmsa2 nsa2 fwd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xqm2b1 mn2 bp3 mb2 vss npn13G2 Nx=1 selft=0
 xqm2b2 mp2 bn3 mb2 vss npn13G2 Nx=1 selft=0
 xqm2b3 mb2 on mkb2 vss npn13G2 Nx=1 selft=0
 xqm2b4 mh2 op mkb2 vss npn13G2 Nx=1 selft=0
-xmmb2 mkb2 gb vss vss sg13_hv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmmb2 mkb2 ib nsb2 vss sg13_hv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmsb2 nsb2 bwd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xqm2c1 mn2 bp2 mc2 vss npn13G2 Nx=1 selft=0
 xqm2c2 mp2 bn2 mc2 vss npn13G2 Nx=1 selft=0
 xqm2c3 mc2 on mkc2 vss npn13G2 Nx=1 selft=0
@@ -320,12 +342,14 @@ xqm3a1 mn3 bp2 ma3 vss npn13G2 Nx=1 selft=0
 xqm3a2 mp3 bn2 ma3 vss npn13G2 Nx=1 selft=0
 xqm3a3 ma3 on mka3 vss npn13G2 Nx=1 selft=0
 xqm3a4 mh3 op mka3 vss npn13G2 Nx=1 selft=0
-xmma3 mka3 gf vss vss sg13_hv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmma3 mka3 ib nsa3 vss sg13_hv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmsa3 nsa3 fwd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xqm3b1 mn3 bn0 mb3 vss npn13G2 Nx=1 selft=0
 xqm3b2 mp3 bp0 mb3 vss npn13G2 Nx=1 selft=0
 xqm3b3 mb3 on mkb3 vss npn13G2 Nx=1 selft=0
 xqm3b4 mh3 op mkb3 vss npn13G2 Nx=1 selft=0
-xmmb3 mkb3 gb vss vss sg13_hv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmmb3 mkb3 ib nsb3 vss sg13_hv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmsb3 nsb3 bwd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xqm3c1 mn3 bp3 mc3 vss npn13G2 Nx=1 selft=0
 xqm3c2 mp3 bn3 mc3 vss npn13G2 Nx=1 selft=0
 xqm3c3 mc3 on mkc3 vss npn13G2 Nx=1 selft=0
@@ -338,15 +362,13 @@ xrm3n vcc mn3 vss rppd w=0.5u l=4.8u b=0
 xmi3 mn3 ib ni3 vss sg13_hv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xms3 ni3 tj3 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* direction: a transmission gate passes ib to the gates of the tails in use, a pull-down holds
-* the others off; bwd is static while a ratio holds, so 1 um devices, which carry no current
+* direction: the forward and backward neighbour tails mirror ib all the time and are switched
+* in their sources by fwd and bwd, like the target current. bwd is registered with the target
+* and changes with it, a period before the walk, so it must act within a period; switching the
+* tails' gates instead, through 1 um pass gates from ib as before, moves four 6u/1u gates (about
+* 100 fF, estimated) on the ib line that every tail of the mux mirrors. The inv_1 drives four
+* 2 um gates.
 xib fwd bwd vddl vss sg13g2_inv_1
-xmgf1 ib fwd gf vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmgf2 ib bwd gf vddl sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmgf3 gf bwd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmgb1 ib bwd gb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmgb2 ib fwd gb vddl sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmgb3 gb fwd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * target in the Johnson code: tj_i is set while tsel lies in i..i+3; kit cells, as tsel changes
 * once a divider cycle and has the rest of the output period to settle
@@ -513,8 +535,19 @@ xcw151 ni3 vss cparasitic c=2f
 xcw152 tj3 vss cparasitic c=2f
 xcw153 to1 vss cparasitic c=2f
 xcw154 ta3 vss cparasitic c=2f
-xcw155 gf vss cparasitic c=5f
-xcw156 gb vss cparasitic c=5f
+xcw163 t8p vss cparasitic c=4f
+xcw164 t8n vss cparasitic c=2f
+xcw165 arm8 vss cparasitic c=2f
+xcw166 cs8 vss cparasitic c=2f
+xcw167 tf8 vss cparasitic c=2f
+xcw170 nsa0 vss cparasitic c=1f
+xcw171 nsa1 vss cparasitic c=1f
+xcw172 nsa2 vss cparasitic c=1f
+xcw173 nsa3 vss cparasitic c=1f
+xcw174 nsb0 vss cparasitic c=1f
+xcw175 nsb1 vss cparasitic c=1f
+xcw176 nsb2 vss cparasitic c=1f
+xcw177 nsb3 vss cparasitic c=1f
 xcw157 fwd vss cparasitic c=2f
 xcw158 bwd vss cparasitic c=2f
 xcw159 tsel0 vss cparasitic c=2f

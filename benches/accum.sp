@@ -1,4 +1,7 @@
-accum bench: eight advance pulses at Npi 3 and 5, the sum and the direction read back after each
+accum bench: eight advance pulses at Npi 3 and 5, the target and the direction read back after each
+* The accumulator is a divider cycle ahead of the mux: after pulse k the target is (k - 1) Npi mod 8
+* and the direction is that of the Npi registered at pulse k - 1 (the reset state, forward, after
+* the first pulse).
 .options rshunt=1e12
 .param np=3
 vddl vddl 0 {vddl}
@@ -35,9 +38,9 @@ foreach n 3 5
   let target = 0
   let k = 0
   while k < 8
-    let target = target + $n
+    let target = k*$n
     let target = target - 8*floor(target/8)
-    let back = ($n ge 5)
+    let back = ($n ge 5)*(k ge 1)
     let at = 8n + k*10n
     meas tran s0 find v(tsel0) at=$&at
     meas tran s1 find v(tsel1) at=$&at

@@ -42,7 +42,9 @@ meas tran ta when v(adv)=0.6 fall=1 td=$&tw
 let cycles = (t2 - t1)*1.5e9
 let lead = (t2 - ta)*1.5e9
 echo div_cycles_n7_c0 = $&cycles
+meas tran advpk max v(adv) from=$&tw to=$&t2
 echo adv_lead_cycles_n7_c0 = $&lead
+echo adv_peak_v_n7_c0 = $&advpk
 alterparam nd=7
 alterparam ci=1
 reset

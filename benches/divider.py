@@ -1,15 +1,31 @@
 #!/usr/bin/env python3
 """Divider bench: prescaler, delay line, detector, phase mux, CML-to-CMOS, counter and accumulator.
 
-Signoff runs it at each corner. One transient at each end of the range, each from a CML clock
-source through a real source impedance at one fixed frequency, with the delay line at the code
-whose span is one prescaler period at this corner (found first, as the servo would: from the
-table of every range, then read again 64 fine LSB either side, where a code exists). After the
-reset, Npi steps through every value, two divider cycles each, in an order that makes every Npi
-walk across t7/t0 in one cycle and not in the other, from the accumulator's reset value 0.
-Npi changes halfway through a divider cycle, as the logic may change it; the clock stays put, so
-a cycle is 2 (Ndiv + Npi/8) clock cycles but not 10 ns, which the chain does not care about.
-benches/divider_post.py holds every div edge to a quarter tap of where the codes put it.
+Signoff runs it at each corner, in three ngspice runs.
+
+The line's span moves for several ns after a code step (at slow, 2.975 GHz, 656 to 846 ps and
+still rising 7 ns after a step of 512 fine LSB; after a coarse step it swings by hundreds of ps
+first), so its code is found as the servo would leave it, in two runs of a few long windows, each
+read t0 to t8 stage by stage over two prescaler periods. The scan reads each coarse range at fine
+512, first with the clock at the top of the range, then at its bottom; the range whose span there
+is nearest the prescaler period is taken (ranges overlap by a third, so that range holds the
+period well inside its fine codes). The local run reads fine 256, 512 and 768 of that range at
+each end, each read settled to 3 ps, and a quadratic through them gives the fine code.
+
+The divider run then holds both ends in one transient, each a segment with its own clock, Ndiv and
+line code, started by a release of the reset (which also holds the mux at t0): the second segment
+starts from a reset like the first, so each end is a run of its own that shares the supply ramp.
+After each release Npi steps through WALKS, which from the accumulator's reset value 0 make every
+Npi walk across t7/t0 once and not once. The accumulator registers Npi at each load edge and the
+mux walks it in the cycle after, so each Npi is set halfway through the cycle two before the one
+that walks it. The clock stays put, so a cycle is 2 (Ndiv + Npi/8) clock cycles but not 10 ns,
+which the chain does not care about. benches/divider_post.py holds every div edge to a quarter
+tap of where the codes put it.
+
+Cut for run time, not for checks: one supply ramp for both ends, release 35 ns after it (the bias
+block is within 0.1% of final by 31 ns at every corner), Ndiv 7 at both ends (the fewest spare
+prescaler periods for the walk; the counter's larger moduli have the counter bench), one cycle left
+out after a release, and the frequency counter replaced by the load of its clock pin.
 """
 
 import os
@@ -22,126 +38,282 @@ import divider_post  # noqa: E402
 import decks  # noqa: E402
 import measure  # noqa: E402
 
-# (name, Ndiv, clock): 2.975 GHz is the top of the range; 1.5 GHz, its bottom, lies inside a coarse
-# range of the delay line at every corner, where 1.575 GHz (1270 ps) fell in a gap
-ENDS = [("2g975", 14, 2.975e9), ("1g5", 7, 1.5e9)]
-# from tsel = 0, each Npi in turn walks once across t7/t0 and once not (Npi 0 never walks)
-ORDER = [0, 4, 5, 3, 6, 2, 7, 1]
-CYCLES = 2
-HOLD = 3e-9      # hold and reset at the start, the clock running
+# (name, Ndiv, clock): the top and the bottom of the range
+ENDS = [("2g975", 7, 2.975e9), ("1g5", 7, 1.5e9)]
+# Npi walked in each checked cycle: from tsel = 0 each Npi but 0 walks once across t7/t0 and once
+# not (Npi 0 never walks)
+WALKS = [0, 4, 4, 5, 5, 3, 3, 6, 6, 2, 2, 7, 7, 1, 1]
+FINES = [256, 512, 768]     # the local run's fine codes
+START = 35e-9       # the first release, and the code runs' first window
+SWITCH = 12e-9      # reset held between the ends: the line settles on the second end's code
+# waits before a code window's reads: a scan window (coarse steps, read to a few per cent), a
+# local window after a fine step of 256, and the first local window of the second end, which
+# follows a step of range
+SCAN_SETTLE = 6e-9
+SETTLE = 9e-9
+SETTLE_COARSE = 12e-9
+READS = 2           # prescaler periods read in a code window; a local window's reads agree to 3 ps
 EDGE = 25e-12
+# the walk's own nets, written beside the checked waves to read a failure by: mux output, counter
+# clock, accumulator clock, target and direction, the target's Johnson code and the position bits
+PROBES = ["v(muxp)-v(muxn)", "v(mck)", "v(adv)", "v(tsel0)", "v(tsel1)", "v(tsel2)", "v(bwd)",
+          *[f"v(xpmux.tj{k})" for k in range(4)], *[f"v(xpmux.bp{k})-v(xpmux.bn{k})" for k in range(4)],
+          *[f"v(xpmux.mp{k})-v(xpmux.mn{k})" for k in range(4)], "v(t0p)-v(t0n)", "v(t8p)-v(t8n)"]
 
 
 def walk(npi):
     return npi if npi <= 4 else npi - 8
 
 
-def crossings(order=ORDER, cycles=CYCLES):
-    """(npi, crossed t7/t0) of each walk in the order, from tsel = 0."""
+def crossings(walks=WALKS):
+    """(npi, crossed t7/t0) of each walk in turn, from tsel = 0."""
     position, found = 0, []
-    for npi in order:
-        for _ in range(cycles):
-            step = walk(npi)
-            found.append((npi, npi != 0 and not 0 <= position + step <= 7))
-            position = (position + step) % 8
+    for npi in walks:
+        step = walk(npi)
+        found.append((npi, npi != 0 and not 0 <= position + step <= 7))
+        position = (position + step) % 8
     return found
 
 
-def cycle_npis(order=ORDER, cycles=CYCLES, settle=divider_post.SETTLE):
-    """Npi of each divider cycle from the release: the first Npi also covers the settling cycles
-    and the first, part cycle."""
-    return [order[0]] * (settle + 1) + [npi for npi in order for _ in range(cycles)]
+def schedule(ndiv, clock, release, walks=WALKS, settle=divider_post.SETTLE):
+    """Npi levels of one end, as (time, npi) from its release on, and the time to stop.
 
-
-def schedule(ndiv, clock, release, npis):
-    """(cycle, time) at which Npi changes, halfway through the cycle before each new value; the stop.
-
-    npis[0] is the part cycle from the release to the first div edge, which comes about one cycle
-    after it; cycle k ends about k + 1 cycles after it, so halfway leaves half a cycle of margin
-    either way. The target for a cycle is set just before the edge that opens it, and the count
-    of a cycle is decided near its end, so both see the new Npi.
+    The first load edge (edge 0) comes about a prescaler period after the release. The
+    accumulator registers Npi a clock period before each later edge k and the mux walks it in the
+    cycle from edge k + 1, so cycles 0 and 1 walk the reset state (nothing) and the Npi that cycle
+    k walks is set halfway through cycle k - 2, half a cycle from either edge. Cycles before the
+    first checked one (cycle settle) walk nothing, and a checked cycle 1 must walk 0.
     """
-    period = 1 / clock
-    ratios = [2 * (ndiv + walk(npi) / 8 + (npi >= 5)) for npi in npis]
-    edges = release + np.cumsum(ratios) * period
-    changes = [(index, (edges[index - 2] + edges[index - 1]) / 2 if index else release)
-               for index in range(len(npis)) if index == 0 or npis[index] != npis[index - 1]]
-    return changes, float(edges[-1] + ratios[-1] * period)
+    walked = [0] * settle + list(walks)                       # Npi walked by cycles 0, 1, ...
+    if settle < 1 or walked[1] != 0:
+        raise ValueError("the first two cycles after a release walk the reset state: walk 0 in cycle 1")
+    period = 2 / clock
+    registered = walked[1:]                                   # Npi level read at edges 0, 1, ...
+    ratios = [ndiv + (npi >= 5) + walk(npi) / 8 for npi in walked]
+    edges = release + period * (1 + np.concatenate([[0.0], np.cumsum(ratios)]))
+    levels = [(release, registered[0])]
+    for index in range(1, len(registered)):
+        if registered[index] != registered[index - 1]:
+            levels.append((float((edges[index - 1] + edges[index]) / 2), registered[index]))
+    return levels, float(edges[len(walked)] + ratios[-1] * period / 2)
 
 
-def clock_points(clock, stop, ramp, plus=True):
-    """PWL points of one side of the clock, as a swing under vcc, at one frequency."""
+def clock_points(segments, stop, ramp, plus=True):
+    """PWL points of one side of the clock, a swing under vcc, in segments of (start, frequency)."""
     low, high = ("-0.3", "0") if plus else ("0", "-0.3")
     points, state = ["0 0", f"{ramp:.6e} {low}"], False
-    half = 0.5 / clock
-    edge = 2 * ramp + half
-    while edge <= stop:
-        before, after = (high, low) if state else (low, high)
-        points += [f"{edge - EDGE / 2:.6e} {before}", f"{edge + EDGE / 2:.6e} {after}"]
-        state = not state
-        edge += half
+    edge = 2 * ramp
+    for index, (start, frequency) in enumerate(segments):
+        end = segments[index + 1][0] if index + 1 < len(segments) else stop
+        edge = max(edge, start)
+        while edge < end:
+            before, after = (high, low) if state else (low, high)
+            points += [f"{edge - EDGE / 2:.9e} {before}", f"{edge + EDGE / 2:.9e} {after}"]
+            state = not state
+            edge += 0.5 / frequency
     return points
 
 
-def deck_lines(env, ndiv, clock, code, release, changes, stop):
-    held = f"pwl(0 0 {release:.6e} 0 {release + 50e-12:.6e} {{vddl}})"
-    inputs = {"pd": 0, "rst": held, "hold": held}
-    inputs |= decks.levels("n", ndiv) | decks.levels("dlc", code[0]) | decks.levels("dlf", code[1])
-    times = [0.0] + [time for _, time, _ in changes[1:]]
-    values = [npi for _, _, npi in changes]
-    for bit in range(3):
-        inputs[f"npi{bit}"] = decks.pwl(times, [(value >> bit) & 1 for value in values])
-    plus = clock_points(clock, stop, decks.RAMP)
-    minus = clock_points(clock, stop, decks.RAMP, plus=False)
-    return decks.preamble(env, f"divider chain at {clock / 1e9:.3f} GHz, Ndiv {ndiv}, Npi {' '.join(map(str, values))}") + \
-        decks.drivers(inputs) + [
-            *decks.cml_clock(f"pwl({' '.join(plus)})", f"pwl({' '.join(minus)})"),
-            *decks.bias_block(("ibdco", "ibbuf", "ibpd")),
-            *decks.divider_chain(),
-        ]
+def scan_windows(clock):
+    """[(coarse, fine, settle, width)] of one end's scan: each range at fine 512."""
+    return [(coarse, 512, SCAN_SETTLE, SCAN_SETTLE + READS * 2 / clock) for coarse in range(4)]
 
 
-def delay_code(table, period):
-    """Delay code for a span of one period, and whether one exists.
+def local_windows(clock, coarse, first):
+    """[(coarse, fine, settle, width)] of one end's local read in its range; the first window of
+    the second end follows a step of range."""
+    found = []
+    for index, fine in enumerate(FINES):
+        settle = SETTLE_COARSE if index == 0 and not first else SETTLE
+        found.append((coarse, fine, settle, settle + READS * 2 / clock))
+    return found
 
-    Where no coarse range holds the period, the code with the nearest span stands in, as the
-    servo would leave it at a rail, and the divider's edges show what that costs.
+
+def wavefront_spans(taps, low, high):
+    """Span t0 to t8 of each t8 rising edge in (low, high), stage by stage back from t8.
+
+    Each stage's delay is under a period even where the span is over one, so each tap's edge is
+    the latest edge of the tap before it that precedes the later tap's.
     """
-    try:
-        coarse, _ = decks.delay_range(table, decks.DELAY_FINES, period)
-        fine, _ = decks.fine_for(period, decks.DELAY_FINES, table[coarse])
-        return coarse, fine, True
-    except decks.BenchError:
-        error = np.abs(np.nan_to_num(np.asarray(table, float), nan=np.inf) - period)
-        coarse, index = np.unravel_index(int(np.argmin(error)), error.shape)
-        if not np.isfinite(error[coarse, index]):
-            raise
-        return int(coarse), int(decks.DELAY_FINES[index]), False
+    found = []
+    for end in taps[8][(taps[8] > low) & (taps[8] < high)]:
+        edge = end
+        for tap in taps[7::-1]:
+            before = tap[tap < edge]
+            if before.size == 0:
+                raise decks.BenchError(f"a t8 edge at {end:g} s has no wavefront behind it")
+            edge = before[-1]
+        found.append(end - edge)
+    return found
+
+
+def window_span(taps, low, settle, width, check=True):
+    """The line's span in one code window: the mean over the reads after the settle, or with check
+    off the last read; nan where the line carries fewer than READS edges (too slow for the clock)
+    or, with check, the reads differ by over 3 ps (not settled)."""
+    found = wavefront_spans(taps, low + settle, low + width)
+    if len(found) < READS:
+        return float("nan")
+    if not check:
+        return float(found[-1])
+    if max(found) - min(found) > 3e-12:
+        return float("nan")
+    return float(np.mean(found))
+
+
+def spans_run(env, name, plans, check):
+    """One transient from the supply ramp that reads the line at each end's windows in turn, the
+    clock at that end's frequency: [[span of each window] for each end], CPU seconds."""
+    times, points, windows = [0.0], [], []
+    segments, start = [], START
+    for (_, _, clock), plan in zip(ENDS, plans):
+        segments.append((0.0 if start == START else start, clock))
+        for coarse, fine, settle, width in plan:
+            if start > START:
+                times.append(start)
+            points.append((coarse, fine))
+            windows.append((start, settle, width))
+            start += width
+    stop = start
+    inputs = {"pd": 0, "hold": 1, "tsel0": 0, "tsel1": 0, "tsel2": 0}
+    for index, code in ((0, "dlc"), (1, "dlf")):
+        for bit in range(decks.WIDTHS[code]):
+            inputs[f"{code}{bit}"] = decks.pwl(times, [(point[index] >> bit) & 1 for point in points])
+    plus = clock_points(segments, stop, decks.RAMP)
+    minus = clock_points(segments, stop, decks.RAMP, plus=False)
+    lines = decks.preamble(env, f"divider bench: delay-line span, {name}") + \
+        decks.drivers(inputs) + decks.cml_clock(f"pwl({' '.join(plus)})", f"pwl({' '.join(minus)})") + \
+        decks.bias_block(("ibdco", "ibbuf", "ibpd")) + decks.divider_chain(counter=False)
+    taps = " ".join(f"v(t{k}p)-v(t{k}n)" for k in range(9))
+    _, seconds = decks.run(env, name, lines, [f"tran 5p {stop:.6e} 0 5p", f"wrdata {name}.txt {taps}"])
+    columns = measure.read_wrdata(env["folder"] / f"{name}.txt", [f"t{k}" for k in range(9)])
+    if columns["time"][-1] < stop * 0.999:
+        raise decks.BenchError(f"{name} ended at {columns['time'][-1]:g} s of {stop:g} s")
+    edges = [measure.crossings(columns["time"], columns[f"t{k}"], 0.0) for k in range(9)]
+    spans = [window_span(edges, low, settle, width, check) for low, settle, width in windows]
+    found, index = [], 0
+    for plan in plans:
+        found.append(spans[index:index + len(plan)])
+        index += len(plan)
+    return found, seconds
+
+
+def scan_range(spans, period):
+    """The range whose span at fine 512 lies nearest the period; none read fails."""
+    spans = np.asarray(spans, float)
+    if not np.any(np.isfinite(spans)):
+        raise decks.BenchError(f"no range carries the clock at fine 512: {np.round(spans * 1e12, 1).tolist()} ps")
+    return int(np.nanargmin(np.abs(spans - period)))
+
+
+def local_fine(spans, period, fines=FINES, margin=64):
+    """Fine code whose span is the period: the quadratic through the local reads, on its rising
+    branch, between margin and 1023 - margin; a read missing, or no such code, fails."""
+    spans, codes = np.asarray(spans, float), np.asarray(fines, float)
+    if spans.size != codes.size or not np.all(np.isfinite(spans)) or np.any(np.diff(spans) <= 0):
+        raise decks.BenchError(f"the local spans are not read or do not rise with the fine code: "
+                               f"{np.round(spans * 1e12, 1).tolist()} ps")
+    a, b, c = np.polyfit(codes, spans, 2)
+    roots = np.roots([a, b, c - period])
+    roots = np.real(roots[np.abs(np.imag(roots)) < 1e-9])
+    roots = roots[(roots >= margin) & (roots <= 1023 - margin) & (2 * a * roots + b > 0)]
+    if roots.size != 1:
+        raise decks.BenchError(f"no fine code {margin} LSB inside the rails gives {period * 1e12:.1f} ps: "
+                               f"{np.round(spans * 1e12, 1).tolist()} ps at {list(fines)}")
+    return int(round(roots[0]))
+
+
+def line_codes(env):
+    """Each end's line code (coarse, fine), the spans read, and the CPU seconds of both runs."""
+    scans, seconds = spans_run(env, "line_scan", [scan_windows(clock) for _, _, clock in ENDS], check=False)
+    ranges = [scan_range(found, 2 / clock) for found, (_, _, clock) in zip(scans, ENDS)]
+    plans = [local_windows(clock, coarse, number == 0)
+             for number, ((_, _, clock), coarse) in enumerate(zip(ENDS, ranges))]
+    found, more = spans_run(env, "line_local", plans, check=True)
+    codes = [(coarse, local_fine(spans, 2 / clock)) for coarse, spans, (_, _, clock) in zip(ranges, found, ENDS)]
+    return codes, scans, found, seconds + more
+
+
+def span_errors(probes, stop):
+    """Span t0 to t8 less the prescaler period, for each end, from the divider run's probes (the
+    last two columns), read over the last half of each end."""
+    t0 = measure.crossings(probes["time"], probes[f"p{len(PROBES) - 2}"], 0.0)
+    t8 = measure.crossings(probes["time"], probes[f"p{len(PROBES) - 1}"], 0.0)
+    found, release = [], START
+    for _, ndiv, clock in ENDS:
+        _, end = schedule(ndiv, clock, release)
+        mine = t8[(t8 > (release + end) / 2) & (t8 < end)]
+        if mine.size < 2 or t0.size < 2:
+            raise decks.BenchError(f"the line carries no edges at {clock / 1e9:.3f} GHz in the divider run")
+        nearest = t0[np.clip(np.searchsorted(t0, mine), 1, t0.size - 1) - 1]
+        later = t0[np.clip(np.searchsorted(t0, mine), 0, t0.size - 1)]
+        offset = np.where(np.abs(mine - later) < np.abs(mine - nearest), mine - later, mine - nearest)
+        found.append(float(np.median(offset)))
+        release = end + SWITCH
+    return found
+
+
+def deck_lines(env, codes):
+    """The divider run: the ends one after the other, each from a release. (lines, stop)"""
+    rst_times, rst_bits, code_times = [0.0], [1], [0.0]
+    npi_times, npi_values, segments = [0.0], [], []
+    release = START
+    for number, (_, ndiv, clock) in enumerate(ENDS):
+        levels, stop = schedule(ndiv, clock, release)
+        if number:
+            rst_times.append(release - SWITCH)
+            rst_bits.append(1)
+            code_times.append(release - SWITCH)
+            npi_times.append(release - SWITCH)
+        segments.append((release - SWITCH if number else 0.0, clock))
+        rst_times.append(release)
+        rst_bits.append(0)
+        npi_values += [npi for _, npi in levels]
+        npi_times += [time for time, _ in levels[1:]]
+        release = stop + SWITCH
+    stop = release - SWITCH
+    inputs = {"pd": 0, "rst": decks.pwl(rst_times, rst_bits), "hold": decks.pwl(rst_times, rst_bits)}
+    for bit in range(decks.WIDTHS["n"]):
+        inputs[f"n{bit}"] = decks.pwl(code_times, [(ndiv >> bit) & 1 for _, ndiv, _ in ENDS])
+    for index, name in ((0, "dlc"), (1, "dlf")):
+        for bit in range(decks.WIDTHS[name]):
+            inputs[f"{name}{bit}"] = decks.pwl(code_times, [(code[index] >> bit) & 1 for code in codes])
+    for bit in range(3):
+        inputs[f"npi{bit}"] = decks.pwl(npi_times, [(value >> bit) & 1 for value in npi_values])
+    plus = clock_points(segments, stop, decks.RAMP)
+    minus = clock_points(segments, stop, decks.RAMP, plus=False)
+    chain = [line for line in decks.divider_chain() if not line.startswith("xfcount")]
+    if len(chain) != len(decks.divider_chain()) - 1:
+        raise decks.BenchError("the divider chain has no frequency counter to replace")
+    title = "divider chain, " + "; ".join(f"{clock / 1e9:.3f} GHz, Ndiv {ndiv}, line {code[0]}/{code[1]}"
+                                          for (_, ndiv, clock), code in zip(ENDS, codes))
+    return decks.preamble(env, title) + decks.drivers(inputs) + [
+        *decks.cml_clock(f"pwl({' '.join(plus)})", f"pwl({' '.join(minus)})"),
+        *decks.bias_block(("ibdco", "ibbuf", "ibpd")),
+        *chain,
+        "* the frequency counter, disabled in this bench, as the load of its clock pin: a nand2_1",
+        "* input (about 2 fF) and its 3 fF of wire",
+        "xcwfc mck 0 cparasitic c=5f",
+    ], stop
 
 
 def main():
     env = decks.environment()
     decks.kit_cells(env, ["sg13g2_inv_1", "sg13g2_buf_1"])
-    cpu = 0.0
-    npis = cycle_npis()
+    codes, scans, found, cpu = line_codes(env)
+    for (_, ndiv, clock), code, scan, local in zip(ENDS, codes, scans, found):
+        print(f"# {clock / 1e9:.3f} GHz, Ndiv {ndiv}: line code {code[0]}/{code[1]}; spans (ps) at fine 512 of each range "
+              f"{np.round(np.array(scan) * 1e12, 1).tolist()}, at fine {FINES} of range {code[0]} "
+              f"{np.round(np.array(local) * 1e12, 1).tolist()}")
+    lines, stop = deck_lines(env, codes)
     names = " ".join(["v(ckp)-v(ckn)", "v(div)"] + [f"v({name})" for name in divider_post.NAMES[2:]])
-    for name, ndiv, clock in ENDS:
-        table, seconds = decks.delay_table(env, clock)
-        cpu += seconds
-        coarse, fine, exact = delay_code(table, 2 / clock)
-        if exact:
-            points = decks.refine_points(coarse, fine)
-            found, seconds = decks.spans(env, f"spans_local_{name}", points, clock)
-            cpu += seconds
-            fine = decks.refined_fine(points, found, 2 / clock, table[coarse])
-        print(f"# {clock / 1e9:.3f} GHz, Ndiv {ndiv}: delay code {coarse}, {fine}" + ("" if exact else
-              f"; no code spans {2e12 / clock:.0f} ps, spans (ps) {np.round(table * 1e12).tolist()}"))
-        release = decks.STARTED + HOLD
-        changes, stop = schedule(ndiv, clock, release, npis)
-        changes = [(index, time, npis[index]) for index, time in changes]
-        _, seconds = decks.run(env, f"divider_{name}", deck_lines(env, ndiv, clock, (coarse, fine), release, changes, stop),
-                               [f"tran 5p {stop:.6e} 0 5p", f"wrdata divider_{name}.txt {names}"])
-        cpu += seconds
+    _, seconds = decks.run(env, "divider_ends", lines, [f"tran 5p {stop:.6e} 0 5p", f"wrdata divider_ends.txt {names}",
+                                                         f"wrdata walk_probes.txt {' '.join(PROBES)}"])
+    cpu += seconds
+    probes = measure.read_wrdata(env["folder"] / "walk_probes.txt", [f"p{k}" for k in range(len(PROBES))])
+    for (_, _, clock), error in zip(ENDS, span_errors(probes, stop)):
+        print(f"# {clock / 1e9:.3f} GHz: the line's span in the divider run is {error * 1e12:+.1f} ps off a prescaler period "
+              f"(a uniform error e moves the edge at tap p by p e / 8)")
     divider_post.main(str(env["folder"]))
     print(f"cpu_min = {cpu / 60:.1f}")
 

@@ -3,11 +3,14 @@
 Each wave file holds the prescaler's input clock (differential), div, the buffered code nets and
 the counter's reset; the clock's frequency may change from one segment to the next.
 The codes are read back from the file, so the deck's schedule lives in the deck alone. A segment
-runs from a release of the reset, or from a change of Ndiv, to the next; its first cycles are left
-out while the counter and the walk settle. Npi may change inside a segment, between two div edges:
-from then on every div edge is held to where the codes put it, in clock cycles counted from the
-segment's first edge kept, to a quarter of a tap (a tap is an eighth of a prescaler period, two
-clock cycles).
+runs from a release of the reset, or from a change of Ndiv, to the next; its first cycle is left
+out. Npi may change inside a segment, between two div edges. The accumulator registers Npi and its
+direction one clock period before each div edge but the first after a release, and presents them
+to the mux and the counter one divider cycle later, so the cycle from div edge k walks, and counts
+Ndiv + (Npi >= 5) for, the Npi read at edge k - 1; the first two cycles after a release walk the
+reset state (nothing). Every div edge is held to where the codes
+put it, in clock cycles counted from the segment's first edge kept, to a quarter of a tap (a tap
+is an eighth of a prescaler period, two clock cycles).
 """
 
 import glob
@@ -20,7 +23,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
 NAMES = ["clock", "div", "n0", "n1", "n2", "n3", "npi0", "npi1", "npi2", "rst"]
-SETTLE = 2  # div cycles left out after a release of the reset or a change of Ndiv
+SETTLE = 1  # div cycles left out after a release of the reset or a change of Ndiv
 TOLERANCE = 2 / 8 / 4  # a quarter tap, in clock cycles
 
 
@@ -48,16 +51,11 @@ def walk(npi):
     return np.where(npi <= 4, npi, npi - 8)
 
 
-def cycle_ratios(ndiv, npi):
-    """Clock cycles from each div edge to the next, from the codes read at the two edges.
-
-    The walk of a cycle goes to the target set just before the edge that opens it, so it takes
-    that edge's Npi; the count is decided near the cycle's end, so it takes the closing edge's
-    Ndiv and direction. Where Npi holds, this is 2 (Ndiv + Npi/8) either way round.
-    """
-    ndiv, npi = np.asarray(ndiv), np.asarray(npi)
-    backward = (npi[1:] >= 5).astype(int)
-    return 2 * (ndiv[1:] + backward + walk(npi[:-1]) / 8)
+def cycle_ratios(ndiv, walked):
+    """Clock cycles of each divider cycle: 2 (Ndiv + (Npi >= 5) + walk/8), with the Npi that the cycle
+    walks (registered at the edge before the one that opens it), so the count and the walk agree."""
+    ndiv, walked = np.asarray(ndiv), np.asarray(walked)
+    return 2 * (ndiv + (walked >= 5).astype(int) + walk(walked) / 8)
 
 
 def releases(columns):
@@ -74,9 +72,9 @@ def releases(columns):
 
 
 def segments(columns, settle=SETTLE):
-    """(ndiv, npi, div edges) for each stretch between releases and Ndiv changes, settling cycles left out.
-
-    npi is read at every edge kept.
+    """(ndiv, walked, div edges) for each stretch between releases and Ndiv changes, settling cycles
+    left out. walked[j] is the Npi that the cycle from edge j walks: the Npi read at the edge
+    before it, or the reset state (0) where that edge is the first after a release or none.
     """
     time = columns["time"]
     threshold = levels(columns["div"])
@@ -84,14 +82,18 @@ def segments(columns, settle=SETTLE):
     if div.size < 2:
         raise measure.MeasureError(f"{div.size} div edges")
     ndiv, npi = codes_at(columns, div, threshold)
-    owner = np.searchsorted(releases(columns), div) - 1
+    starts = releases(columns)
+    owner = np.searchsorted(starts, div) - 1
     found = []
     start = 0
     for stop in range(1, div.size + 1):
         if stop == div.size or owner[stop] != owner[start] or ndiv[stop] != ndiv[start]:
             keep = slice(start + settle, stop)
             if div[keep].size >= 2:
-                found.append((ndiv[keep], npi[keep], div[keep]))
+                index = np.arange(start + settle, stop)
+                first_after = np.searchsorted(owner, owner[index])   # each edge's release's first edge
+                walked = np.where(index - 1 > first_after, npi[np.maximum(index - 1, 0)], 0)
+                found.append((ndiv[keep], walked, div[keep]))
             start = stop
     return found
 
@@ -115,19 +117,19 @@ def evaluate(columns, settle=SETTLE):
     if not found:
         raise measure.MeasureError("no segment holds two div edges after settling")
     errors, worst, report = 0, 0.0, []
-    for ndiv, npi, div in found:
+    for ndiv, walked, div in found:
         inside = (div > clock[0]) & (div < clock[-1])
-        ndiv, npi, div = ndiv[inside], npi[inside], div[inside]
+        ndiv, walked, div = ndiv[inside], walked[inside], div[inside]
         if div.size < 2:
             continue
         period = np.median(np.diff(clock[(clock >= div[0]) & (clock <= div[-1])]))
-        error = edge_errors(clock, div, cycle_ratios(ndiv, npi))
+        error = edge_errors(clock, div, cycle_ratios(ndiv[:-1], walked[:-1]))
         wrong = np.abs(error) > TOLERANCE
         errors += int(np.count_nonzero(wrong))
         worst = max(worst, float(np.max(np.abs(error))) * period)
         frequency = 1 / period
-        for value in dict.fromkeys(npi[:-1].tolist()):
-            mine = npi[:-1] == value
+        for value in dict.fromkeys(walked[:-1].tolist()):
+            mine = walked[:-1] == value
             report.append((int(ndiv[0]), int(value), frequency, int(np.count_nonzero(mine)),
                            int(np.count_nonzero(wrong[mine])), float(np.max(np.abs(error[mine]))) * period))
     if not report:
