@@ -185,7 +185,7 @@ def spans_run(env, name, plans, check):
         decks.drivers(inputs) + decks.cml_clock(f"pwl({' '.join(plus)})", f"pwl({' '.join(minus)})") + \
         decks.bias_block(("ibdco", "ibbuf", "ibpd")) + decks.divider_chain(counter=False)
     taps = " ".join(f"v(t{k}p)-v(t{k}n)" for k in range(9))
-    _, seconds = decks.run(env, name, lines, [f"tran 5p {stop:.6e} 0 5p", f"wrdata {name}.txt {taps}"])
+    _, seconds = decks.run(env, name, lines, [decks.tran(stop), f"wrdata {name}.txt {taps}"])
     columns = measure.read_wrdata(env["folder"] / f"{name}.txt", [f"t{k}" for k in range(9)])
     if columns["time"][-1] < stop * 0.999:
         raise decks.BenchError(f"{name} ended at {columns['time'][-1]:g} s of {stop:g} s")
@@ -307,7 +307,7 @@ def main():
               f"{np.round(np.array(local) * 1e12, 1).tolist()}")
     lines, stop = deck_lines(env, codes)
     names = " ".join(["v(ckp)-v(ckn)", "v(div)"] + [f"v({name})" for name in divider_post.NAMES[2:]])
-    _, seconds = decks.run(env, "divider_ends", lines, [f"tran 5p {stop:.6e} 0 5p", f"wrdata divider_ends.txt {names}",
+    _, seconds = decks.run(env, "divider_ends", lines, [decks.tran(stop), f"wrdata divider_ends.txt {names}",
                                                          f"wrdata walk_probes.txt {' '.join(PROBES)}"])
     cpu += seconds
     probes = measure.read_wrdata(env["folder"] / "walk_probes.txt", [f"p{k}" for k in range(len(PROBES))])
