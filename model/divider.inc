@@ -172,21 +172,31 @@ adiv div_next clk null rst div divb div_register
 .model div_register d_dff clk_delay={delay - 1p} rise_delay=1p fall_delay=1p ic=0
 .ends
 
-* Accumulator: tsel += Npi mod 8 at each rising div edge, and the walk's direction, static
-* while a ratio holds: bwd = Npi >= 5. The transistor accumulator is clocked a counter period
-* before div; the walk still takes its steps once a divider cycle, so the div edges are the same.
+* Accumulator, a divider cycle ahead of the mux, as analog/accum.sp: at each rising div edge the
+* sum register takes s + Npi mod 8 and sb takes Npi >= 5, and the output register takes what s and
+* sb held before, so the target tsel and the direction bwd of the cycle that the edge opens were
+* settled a whole divider cycle earlier and change together at one edge. After a reset the first
+* two cycles walk nothing. The transistor accumulator is clocked a counter period before div; the
+* walk still takes its steps once a divider cycle, so the div edges are the same.
 .subckt accum_model clk rst npi0 npi1 npi2 tsel0 tsel1 tsel2 bwd delay=150p
-as0 [tsel0 npi0] s0 gate_xor
-ak1 [tsel0 npi0] k1 gate_and
-as1 [tsel1 npi1 k1] s1 gate_xor
-ak2 [tsel1 npi1 k1] k2 gate_majority
-as2 [tsel2 npi2 k2] s2 gate_xor
-aq0 s0 clk null rst tsel0 tsel0b sum_register
-aq1 s1 clk null rst tsel1 tsel1b sum_register
-aq2 s2 clk null rst tsel2 tsel2b sum_register
-.model sum_register d_dff clk_delay={delay - 1p} rise_delay=1p fall_delay=1p ic=0
-adirection [npi0 npi1 npi2] bwd direction
+* sum register: s + Npi
+as0 [s0 npi0] d0 gate_xor
+ak1 [s0 npi0] k1 gate_and
+as1 [s1 npi1 k1] d1 gate_xor
+ak2 [s1 npi1 k1] k2 gate_majority
+as2 [s2 npi2 k2] d2 gate_xor
+aq0 d0 clk null rst s0 s0b sum_register
+aq1 d1 clk null rst s1 s1b sum_register
+aq2 d2 clk null rst s2 s2b sum_register
+adirection [npi0 npi1 npi2] dn direction
 .model direction d_lut rise_delay=1p fall_delay=1p table_values="00000111"
+aqd dn clk null rst sb sbb sum_register
+.model sum_register d_dff clk_delay={delay - 1p} rise_delay=1p fall_delay=1p ic=0
+* output register: the sum and direction of the edge before
+ao0 s0 clk null rst tsel0 tsel0b sum_register
+ao1 s1 clk null rst tsel1 tsel1b sum_register
+ao2 s2 clk null rst tsel2 tsel2b sum_register
+aod sb clk null rst bwd bwdb sum_register
 .ends
 
 * phase detector: div sampled at the rising reference edge; the logic reads it one cycle on

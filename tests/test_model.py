@@ -159,5 +159,77 @@ class DividerTables(unittest.TestCase):
             self.assertEqual(hold(index), int(first or (second and not third)))
 
 
+class AccumModel(unittest.TestCase):
+    """model/divider.inc's accum_model, read gate by gate and clocked here: the sum register a
+    divider cycle ahead, the output register with the target and direction for the cycle that the
+    edge opens, as analog/accum.sp."""
+
+    GATES = {"gate_xor": lambda v: sum(v) % 2, "gate_and": lambda v: int(all(v)),
+             "gate_majority": lambda v: int(sum(v) >= 2)}
+
+    @classmethod
+    def setUpClass(cls):
+        with open(os.path.join(ROOT, "model", "divider.inc")) as handle:
+            text = handle.read().replace("\n+", " ")
+        body = re.search(r"(?ms)^\.subckt accum_model .*?^\.ends", text).group(0)
+        cls.luts = dict(re.findall(r"\.model (\w+) d_lut .*?table_values=\"([01]+)\"", body))
+        cls.registers = set(re.findall(r"\.model (\w+) d_dff", body))
+        cls.combinational, cls.flops = [], []
+        for line in body.splitlines():
+            gate = re.match(r"^a\w+ \[([\w ]+)\] (\w+) (\w+)$", line)
+            flop = re.match(r"^a\w+ (\w+) clk null rst (\w+) \w+ (\w+)$", line)
+            if gate:
+                cls.combinational.append((gate.group(1).split(), gate.group(2), gate.group(3)))
+            elif flop and flop.group(3) in cls.registers:
+                cls.flops.append((flop.group(1), flop.group(2)))
+            elif line.startswith("a"):
+                raise AssertionError(f"accum_model line not read: {line}")
+
+    def settle(self, nodes):
+        for _ in range(len(self.combinational) + 1):
+            for inputs, output, model in self.combinational:
+                values = [nodes[name] for name in inputs]
+                if model in self.GATES:
+                    nodes[output] = self.GATES[model](values)
+                else:
+                    table = self.luts[model]
+                    nodes[output] = int(table[sum(value << bit for bit, value in enumerate(values))])
+        return nodes
+
+    def clocked(self, npis):
+        """(tsel, bwd) after each clock edge, Npi set before each edge, from the reset."""
+        nodes = {q: 0 for _, q in self.flops}
+        found = []
+        for npi in npis:
+            nodes.update({f"npi{bit}": (npi >> bit) & 1 for bit in range(3)})
+            self.settle(nodes)
+            sampled = {q: nodes[d] for d, q in self.flops}
+            nodes.update(sampled)
+            self.settle(nodes)
+            found.append((nodes["tsel0"] + 2 * nodes["tsel1"] + 4 * nodes["tsel2"], nodes["bwd"]))
+        return found
+
+    def test_two_registers(self):
+        self.assertEqual(len(self.flops), 8)
+        self.assertEqual(sorted(q for _, q in self.flops), ["bwd", "s0", "s1", "s2", "sb", "tsel0", "tsel1", "tsel2"])
+
+    def test_target_and_direction_a_cycle_late_together(self):
+        # the edge that reads Npi puts it in the sum; the next edge hands the sum to the mux
+        npis = [3, 5, 7, 2, 6, 1, 4, 0, 0]
+        sums, total = [], 0
+        for npi in npis:
+            total = (total + npi) % 8
+            sums.append(total)
+        expected = [(0, 0)] + [(total, int(npi >= 5)) for total, npi in zip(sums[:-1], npis[:-1])]
+        self.assertEqual(self.clocked(npis), expected)
+
+    def test_unequal_steps_in_both_orders(self):
+        self.assertEqual(self.clocked([1, 6, 0]), [(0, 0), (1, 0), (7, 1)])
+        self.assertEqual(self.clocked([6, 1, 0]), [(0, 0), (6, 1), (7, 0)])
+
+    def test_wraps_mod_eight(self):
+        self.assertEqual(self.clocked([7, 7, 7, 0])[-1], (5, 1))
+
+
 if __name__ == "__main__":
     unittest.main()
