@@ -44,7 +44,9 @@ xm4 out s b vddl sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=
 .subckt accum vddl vss clk rst npi0 npi1 npi2 tsel0 tsel1 tsel2 bwd
 
 * complements
-* The sum has a whole divider cycle to settle, so pass gates in series are fast enough.
+* The sum has a whole divider cycle to settle (at least 7 prescaler periods, 4.7 ns at 2.975 GHz),
+* so pass gates in series are fast enough. inv_1, the kit's smallest: each drives two or three
+* 0.5 um pass-gate pairs and a flop input, under 5 fF.
 * s0b..s2b also feed the output register, one inverter delay behind s: that delay is the
 * output flops' hold margin, as both registers share the clock edge.
 xi0 n0b npi0 vddl vss sg13g2_inv_1
@@ -57,6 +59,8 @@ xi5 s2b s2 vddl vss sg13g2_inv_1
 * bit 0, and the carry out of it
 * Each flop takes the complement of its next state.
 xs0 vddl vss npi0 n0b s0 s0b d0 accum_sel
+* carry out of bit 0, c1 = npi0 and s0: minimum 0.5 um devices, one pass gate and a pull-down
+* into an inv_1, settled long before the sum is clocked a divider cycle later
 xm1 c1 npi0 s0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xm2 c1 n0b s0 vddl sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xm3 c1 n0b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -80,11 +84,17 @@ xf1 vddl vss clk d1 x1 s1 accum_ff
 xf2 vddl vss clk d2 x2 s2 accum_ff
 
 * direction for the next cycle, static while a ratio holds: Npi >= 5 = npi2 and (npi1 or npi0)
+* o21ai_1 and inv_1, the smallest kit cells: Npi is static while a ratio holds, and xd2 drives
+* one flop input
 xd1 nbb npi1 npi0 npi2 vddl vss sg13g2_o21ai_1
 xfd vddl vss clk nbb xd sb accum_ff
 xd2 sbb sb vddl vss sg13g2_inv_1
 
 * output register: the target and direction of the cycle that the edge opens
+* The same flop as the sum register: it takes s0b..s2b one inv_1 delay after s changes, the hold
+* margin at the shared edge. Its outputs drive the mux's target gates and direction inverter (a
+* few kit-cell inputs, under 10 fF with wire), which must settle within the prescaler period
+* between adv's falling edge and the walk (analog/pmux.sp, direction).
 xq0 vddl vss clk s0b gx0 tsel0 accum_ff
 xq1 vddl vss clk s1b gx1 tsel1 accum_ff
 xq2 vddl vss clk s2b gx2 tsel2 accum_ff

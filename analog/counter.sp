@@ -48,6 +48,11 @@ xi2 q2b q2 vddl vss sg13g2_inv_1
 xi3 q3b q3 vddl vss sg13g2_inv_1
 
 * decrement, each bit chosen by the borrow from below through a transmission gate
+* Kit cells at their smallest (x1) where the inputs are the state, a registered borrow or a static
+* code: the path from a clock edge (flop, inv_1, gate, a22oi) to the next flop input must fit one
+* prescaler period, 672 ps at 2.975 GHz, with the flop's setup. xc3 is the 2x nor3: three pmos
+* in series rise slowest of these gates, and its 2x cell halves that rise (estimated from the
+* series stack, not swept).
 * The borrows into bits 2 and 3 are registered one period ahead, from the state before (q ends
 * in 01 or 001) or from the code at a load, so that no bit waits for a gate chain.
 xd1 vddl vss q0 q0b q1 q1b m1 counter_sel
@@ -85,6 +90,8 @@ xfp vddl vss ck pdb preb counter_ff
 xp4 pre preb vddl vss sg13g2_inv_1
 
 * terminal state: the next edge loads Ndiv and raises div; reset holds it
+* ld drives the four load gates and two borrow gates (about 15 fF with wire) through the flop's
+* 4 um output pmos; xt2 (inv_1) drives the same six gates' other inputs.
 xt1 tdb pre rst vddl vss sg13g2_nor2_1
 xft vddl vss ck tdb ld counter_ff
 xt2 ldb ld vddl vss sg13g2_inv_1

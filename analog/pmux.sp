@@ -90,6 +90,8 @@ xqt8 vcc t8n tf8 vss npn13G2 Nx=1 selft=0
 xmt8 tf8 ib vss vss sg13_hv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * clock reference: the mean of two taps half a period apart
+* 38 um of rppd (about 20 kohm) a side: 0.33 V across 40 kohm, 8 uA at most against the followers' 30 uA,
+* so the two tap followers stay on and t0 and t4 keep loads like the other taps'
 xrr1 tf0 ref vss rppd w=0.5u l=38u b=0
 xrr2 tf4 ref vss rppd w=0.5u l=38u b=0
 
@@ -130,6 +132,8 @@ xqf7 vcc la7 sel7 vss npn13G2 Nx=1 selft=0
 xmf7 sel7 ib vss vss sg13_hv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * bit followers, 30 uA: the bits one Vbe down, for the clock selectors
+* 30 uA (3 um at 10 uA/um): each drives the bases of two clock-selector halves of a 100 uA tail,
+* under 1 uA of base current, and switches once a walk step, not at the clock rate
 xqgp0 vcc bp0 fbp0 vss npn13G2 Nx=1 selft=0
 xmgp0 fbp0 ib vss vss sg13_hv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xqgn0 vcc bn0 fbn0 vss npn13G2 Nx=1 selft=0
@@ -160,6 +164,7 @@ xqc0f cb0 fbp3 ck0 vss npn13G2 Nx=1 selft=0
 xmc0 ck0 ib vss vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
 xrc0p vcc cp0 vss rppd w=1u l=12.7u b=0
 xrc0n vcc cn0 vss rppd w=1u l=12.7u b=0
+* cf followers, 30 uA: each drives one latch-clock base (xqb*g) of a 100 uA tail
 xqx0 vcc cn0 cf0 vss npn13G2 Nx=1 selft=0
 xmx0 cf0 ib vss vss sg13_hv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xqc1a cn1 t1p ca1 vss npn13G2 Nx=1 selft=0
@@ -362,6 +367,8 @@ xrm3n vcc mn3 vss rppd w=0.5u l=4.8u b=0
 xmi3 mn3 ib ni3 vss sg13_hv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xms3 ni3 tj3 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
+* The direction switches xmsa/xmsb are 2 um like the target switch: a few mV at 60 uA against the
+* mirror's headroom.
 * direction: the forward and backward neighbour tails mirror ib all the time and are switched
 * in their sources by fwd and bwd, like the target current. bwd is registered with the target
 * and changes with it, a period before the walk, so it must act within a period; switching the
