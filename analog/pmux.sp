@@ -15,27 +15,28 @@ xmb ib ib vss vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.6
 * power-down pulls the mirror gates to ground; a static pull, so 1 um
 xmpd ib pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* mux core: eight tap pairs on one tail, steered by emitter-coupled selectors
+* mux core: eight input pairs on one tail, fed by the tap buffers below and steered by
+* emitter-coupled selectors
 * Only the selector whose line stands half a boundary swing above the rest conducts; in a step
 * the two lines cross and share the current, so the loads never go without it.
-* Smallest HBTs (Nx=1) throughout, for the least load on the taps; the 300 uA tail lies below
+* Smallest HBTs (Nx=1) throughout, for the least load on the buffers; the 300 uA tail lies below
 * one device's peak-fT current.
-xqi0p outn t0p arm0 vss npn13G2 Nx=1 selft=0
-xqi0n outp t0n arm0 vss npn13G2 Nx=1 selft=0
-xqi1p outn t1p arm1 vss npn13G2 Nx=1 selft=0
-xqi1n outp t1n arm1 vss npn13G2 Nx=1 selft=0
-xqi2p outn t2p arm2 vss npn13G2 Nx=1 selft=0
-xqi2n outp t2n arm2 vss npn13G2 Nx=1 selft=0
-xqi3p outn t3p arm3 vss npn13G2 Nx=1 selft=0
-xqi3n outp t3n arm3 vss npn13G2 Nx=1 selft=0
-xqi4p outn t4p arm4 vss npn13G2 Nx=1 selft=0
-xqi4n outp t4n arm4 vss npn13G2 Nx=1 selft=0
-xqi5p outn t5p arm5 vss npn13G2 Nx=1 selft=0
-xqi5n outp t5n arm5 vss npn13G2 Nx=1 selft=0
-xqi6p outn t6p arm6 vss npn13G2 Nx=1 selft=0
-xqi6n outp t6n arm6 vss npn13G2 Nx=1 selft=0
-xqi7p outn t7p arm7 vss npn13G2 Nx=1 selft=0
-xqi7n outp t7n arm7 vss npn13G2 Nx=1 selft=0
+xqi0p outn kp0 arm0 vss npn13G2 Nx=1 selft=0
+xqi0n outp kn0 arm0 vss npn13G2 Nx=1 selft=0
+xqi1p outn kp1 arm1 vss npn13G2 Nx=1 selft=0
+xqi1n outp kn1 arm1 vss npn13G2 Nx=1 selft=0
+xqi2p outn kp2 arm2 vss npn13G2 Nx=1 selft=0
+xqi2n outp kn2 arm2 vss npn13G2 Nx=1 selft=0
+xqi3p outn kp3 arm3 vss npn13G2 Nx=1 selft=0
+xqi3n outp kn3 arm3 vss npn13G2 Nx=1 selft=0
+xqi4p outn kp4 arm4 vss npn13G2 Nx=1 selft=0
+xqi4n outp kn4 arm4 vss npn13G2 Nx=1 selft=0
+xqi5p outn kp5 arm5 vss npn13G2 Nx=1 selft=0
+xqi5n outp kn5 arm5 vss npn13G2 Nx=1 selft=0
+xqi6p outn kp6 arm6 vss npn13G2 Nx=1 selft=0
+xqi6n outp kn6 arm6 vss npn13G2 Nx=1 selft=0
+xqi7p outn kp7 arm7 vss npn13G2 Nx=1 selft=0
+xqi7n outp kn7 arm7 vss npn13G2 Nx=1 selft=0
 xqs0 arm0 sel0 tail vss npn13G2 Nx=1 selft=0
 xqs1 arm1 sel1 tail vss npn13G2 Nx=1 selft=0
 xqs2 arm2 sel2 tail vss npn13G2 Nx=1 selft=0
@@ -76,16 +77,17 @@ xqt7 vcc t7n tf7 vss npn13G2 Nx=1 selft=0
 xmt7 tf7 ib vss vss sg13_hv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * t8, the line's last tap, feeds only the line's detector, yet its stage must be loaded as the
 * stages of t0..t7 are, or the span that the servo sets from t0 to t8 is not eight equal taps:
-* t8 gets the load of a tap here, a ninth input that is never selected. Its pair is an input pair
-* on the output loads whose selector is replaced by a 1 uA sink (an unselected arm carries no
-* more); its clock-selector pair carries 50 uA for good, the mean of a real pair, which carries
-* 100 uA in half the positions and none in the others; its follower and wires are a tap's.
-xqi8p outn t8p arm8 vss npn13G2 Nx=1 selft=0
-xqi8n outp t8n arm8 vss npn13G2 Nx=1 selft=0
+* t8 gets the load of a tap here: its tap buffer, follower and wires are a tap's, and its buffer
+* drives a ninth input pair that is never selected, on the output loads, whose selector is
+* replaced by a 1 uA sink (an unselected arm carries no more).
+xqi8p outn kp8 arm8 vss npn13G2 Nx=1 selft=0
+xqi8n outp kn8 arm8 vss npn13G2 Nx=1 selft=0
 xmi8 arm8 ib vss vss sg13_hv_nmos w=0.3u l=3u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xqc8a vcc t8p cs8 vss npn13G2 Nx=1 selft=0
-xqc8b vcc t8n cs8 vss npn13G2 Nx=1 selft=0
-xmc8 cs8 ib vss vss sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xqk8p kn8 t8p ek8 vss npn13G2 Nx=1 selft=0
+xqk8n kp8 t8n ek8 vss npn13G2 Nx=1 selft=0
+xmk8 ek8 ib vss vss sg13_hv_nmos w=20u l=1u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u
+xrk8p vcc kp8 vss rppd w=2u l=12.7u b=0
+xrk8n vcc kn8 vss rppd w=2u l=12.7u b=0
 xqt8 vcc t8n tf8 vss npn13G2 Nx=1 selft=0
 xmt8 tf8 ib vss vss sg13_hv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
@@ -151,14 +153,66 @@ xmgp3 fbp3 ib vss vss sg13_hv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=
 xqgn3 vcc bn3 fbn3 vss npn13G2 Nx=1 selft=0
 xmgn3 fbn3 ib vss vss sg13_hv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
+* tap buffers: each tap drives one pair that is always on, 200 uA into 1.65 kohm (0.33 V, the
+* taps' swing), and the mux's input pairs and the clock selectors take the buffers' outputs, kp
+* following the tap's p side and kn its n side. Pairs that conduct only while selected load the
+* line by state, and the line's stages slow with the load they drive. In a chain deck at fast,
+* 1.5 GHz (line 2/700) with the selectors' tap pairs on the taps, t0 moved by 0 to -37 ps against
+* the clock as the walk stepped round the ring and the mux output by +13 to -47 ps against eight
+* equal taps, while a second line on the same bias block and prescaler, without the mux, did not
+* move (0.0 ps). With 100 uA buffers on the selectors alone, the input pairs still on the taps,
+* t0 moved 0 to -16 ps and the output +1 to -23 ps. Behind the buffers every tap carries the same
+* load in every position. 200 uA: the buffer drives an input pair of the 300 uA tail (a few tens
+* of fF when on) with edges near the line's own (1.65 kohm, 975 ohm in the line).
+xqk0p kn0 t0p ek0 vss npn13G2 Nx=1 selft=0
+xqk0n kp0 t0n ek0 vss npn13G2 Nx=1 selft=0
+xmk0 ek0 ib vss vss sg13_hv_nmos w=20u l=1u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u
+xrk0p vcc kp0 vss rppd w=2u l=12.7u b=0
+xrk0n vcc kn0 vss rppd w=2u l=12.7u b=0
+xqk1p kn1 t1p ek1 vss npn13G2 Nx=1 selft=0
+xqk1n kp1 t1n ek1 vss npn13G2 Nx=1 selft=0
+xmk1 ek1 ib vss vss sg13_hv_nmos w=20u l=1u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u
+xrk1p vcc kp1 vss rppd w=2u l=12.7u b=0
+xrk1n vcc kn1 vss rppd w=2u l=12.7u b=0
+xqk2p kn2 t2p ek2 vss npn13G2 Nx=1 selft=0
+xqk2n kp2 t2n ek2 vss npn13G2 Nx=1 selft=0
+xmk2 ek2 ib vss vss sg13_hv_nmos w=20u l=1u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u
+xrk2p vcc kp2 vss rppd w=2u l=12.7u b=0
+xrk2n vcc kn2 vss rppd w=2u l=12.7u b=0
+xqk3p kn3 t3p ek3 vss npn13G2 Nx=1 selft=0
+xqk3n kp3 t3n ek3 vss npn13G2 Nx=1 selft=0
+xmk3 ek3 ib vss vss sg13_hv_nmos w=20u l=1u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u
+xrk3p vcc kp3 vss rppd w=2u l=12.7u b=0
+xrk3n vcc kn3 vss rppd w=2u l=12.7u b=0
+xqk4p kn4 t4p ek4 vss npn13G2 Nx=1 selft=0
+xqk4n kp4 t4n ek4 vss npn13G2 Nx=1 selft=0
+xmk4 ek4 ib vss vss sg13_hv_nmos w=20u l=1u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u
+xrk4p vcc kp4 vss rppd w=2u l=12.7u b=0
+xrk4n vcc kn4 vss rppd w=2u l=12.7u b=0
+xqk5p kn5 t5p ek5 vss npn13G2 Nx=1 selft=0
+xqk5n kp5 t5n ek5 vss npn13G2 Nx=1 selft=0
+xmk5 ek5 ib vss vss sg13_hv_nmos w=20u l=1u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u
+xrk5p vcc kp5 vss rppd w=2u l=12.7u b=0
+xrk5n vcc kn5 vss rppd w=2u l=12.7u b=0
+xqk6p kn6 t6p ek6 vss npn13G2 Nx=1 selft=0
+xqk6n kp6 t6n ek6 vss npn13G2 Nx=1 selft=0
+xmk6 ek6 ib vss vss sg13_hv_nmos w=20u l=1u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u
+xrk6p vcc kp6 vss rppd w=2u l=12.7u b=0
+xrk6n vcc kn6 vss rppd w=2u l=12.7u b=0
+xqk7p kn7 t7p ek7 vss npn13G2 Nx=1 selft=0
+xqk7n kp7 t7n ek7 vss npn13G2 Nx=1 selft=0
+xmk7 ek7 ib vss vss sg13_hv_nmos w=20u l=1u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u
+xrk7p vcc kp7 vss rppd w=2u l=12.7u b=0
+xrk7n vcc kn7 vss rppd w=2u l=12.7u b=0
+
 * clock selectors, 100 uA into 3.3 kohm like the taps: bit i changes between lines i-1 and i, timed
 * by tap i, or between lines i+3 and i+4, timed by tap i+4. Boundary i-1 tells which: it is set
 * next to the first and clear next to the second, and it holds still while bit i steps. Each tap
-* drives one selector.
-xqc0a cn0 t0p ca0 vss npn13G2 Nx=1 selft=0
-xqc0b cp0 t0n ca0 vss npn13G2 Nx=1 selft=0
-xqc0c cn0 t4p cb0 vss npn13G2 Nx=1 selft=0
-xqc0d cp0 t4n cb0 vss npn13G2 Nx=1 selft=0
+* buffer drives one selector pair.
+xqc0a cn0 kp0 ca0 vss npn13G2 Nx=1 selft=0
+xqc0b cp0 kn0 ca0 vss npn13G2 Nx=1 selft=0
+xqc0c cn0 kp4 cb0 vss npn13G2 Nx=1 selft=0
+xqc0d cp0 kn4 cb0 vss npn13G2 Nx=1 selft=0
 xqc0e ca0 fbn3 ck0 vss npn13G2 Nx=1 selft=0
 xqc0f cb0 fbp3 ck0 vss npn13G2 Nx=1 selft=0
 xmc0 ck0 ib vss vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
@@ -167,10 +221,10 @@ xrc0n vcc cn0 vss rppd w=1u l=12.7u b=0
 * cf followers, 30 uA: each drives one latch-clock base (xqb*g) of a 100 uA tail
 xqx0 vcc cn0 cf0 vss npn13G2 Nx=1 selft=0
 xmx0 cf0 ib vss vss sg13_hv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xqc1a cn1 t1p ca1 vss npn13G2 Nx=1 selft=0
-xqc1b cp1 t1n ca1 vss npn13G2 Nx=1 selft=0
-xqc1c cn1 t5p cb1 vss npn13G2 Nx=1 selft=0
-xqc1d cp1 t5n cb1 vss npn13G2 Nx=1 selft=0
+xqc1a cn1 kp1 ca1 vss npn13G2 Nx=1 selft=0
+xqc1b cp1 kn1 ca1 vss npn13G2 Nx=1 selft=0
+xqc1c cn1 kp5 cb1 vss npn13G2 Nx=1 selft=0
+xqc1d cp1 kn5 cb1 vss npn13G2 Nx=1 selft=0
 xqc1e ca1 fbp0 ck1 vss npn13G2 Nx=1 selft=0
 xqc1f cb1 fbn0 ck1 vss npn13G2 Nx=1 selft=0
 xmc1 ck1 ib vss vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
@@ -178,10 +232,10 @@ xrc1p vcc cp1 vss rppd w=1u l=12.7u b=0
 xrc1n vcc cn1 vss rppd w=1u l=12.7u b=0
 xqx1 vcc cn1 cf1 vss npn13G2 Nx=1 selft=0
 xmx1 cf1 ib vss vss sg13_hv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xqc2a cn2 t2p ca2 vss npn13G2 Nx=1 selft=0
-xqc2b cp2 t2n ca2 vss npn13G2 Nx=1 selft=0
-xqc2c cn2 t6p cb2 vss npn13G2 Nx=1 selft=0
-xqc2d cp2 t6n cb2 vss npn13G2 Nx=1 selft=0
+xqc2a cn2 kp2 ca2 vss npn13G2 Nx=1 selft=0
+xqc2b cp2 kn2 ca2 vss npn13G2 Nx=1 selft=0
+xqc2c cn2 kp6 cb2 vss npn13G2 Nx=1 selft=0
+xqc2d cp2 kn6 cb2 vss npn13G2 Nx=1 selft=0
 xqc2e ca2 fbp1 ck2 vss npn13G2 Nx=1 selft=0
 xqc2f cb2 fbn1 ck2 vss npn13G2 Nx=1 selft=0
 xmc2 ck2 ib vss vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
@@ -189,10 +243,10 @@ xrc2p vcc cp2 vss rppd w=1u l=12.7u b=0
 xrc2n vcc cn2 vss rppd w=1u l=12.7u b=0
 xqx2 vcc cn2 cf2 vss npn13G2 Nx=1 selft=0
 xmx2 cf2 ib vss vss sg13_hv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xqc3a cn3 t3p ca3 vss npn13G2 Nx=1 selft=0
-xqc3b cp3 t3n ca3 vss npn13G2 Nx=1 selft=0
-xqc3c cn3 t7p cb3 vss npn13G2 Nx=1 selft=0
-xqc3d cp3 t7n cb3 vss npn13G2 Nx=1 selft=0
+xqc3a cn3 kp3 ca3 vss npn13G2 Nx=1 selft=0
+xqc3b cp3 kn3 ca3 vss npn13G2 Nx=1 selft=0
+xqc3c cn3 kp7 cb3 vss npn13G2 Nx=1 selft=0
+xqc3d cp3 kn7 cb3 vss npn13G2 Nx=1 selft=0
 xqc3e ca3 fbp2 ck3 vss npn13G2 Nx=1 selft=0
 xqc3f cb3 fbn2 ck3 vss npn13G2 Nx=1 selft=0
 xmc3 ck3 ib vss vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
@@ -545,7 +599,33 @@ xcw154 ta3 vss cparasitic c=2f
 xcw163 t8p vss cparasitic c=4f
 xcw164 t8n vss cparasitic c=2f
 xcw165 arm8 vss cparasitic c=2f
-xcw166 cs8 vss cparasitic c=2f
+xcw200 kp0 vss cparasitic c=4f
+xcw201 kn0 vss cparasitic c=4f
+xcw202 ek0 vss cparasitic c=2f
+xcw203 kp1 vss cparasitic c=4f
+xcw204 kn1 vss cparasitic c=4f
+xcw205 ek1 vss cparasitic c=2f
+xcw206 kp2 vss cparasitic c=4f
+xcw207 kn2 vss cparasitic c=4f
+xcw208 ek2 vss cparasitic c=2f
+xcw209 kp3 vss cparasitic c=4f
+xcw210 kn3 vss cparasitic c=4f
+xcw211 ek3 vss cparasitic c=2f
+xcw212 kp4 vss cparasitic c=4f
+xcw213 kn4 vss cparasitic c=4f
+xcw214 ek4 vss cparasitic c=2f
+xcw215 kp5 vss cparasitic c=4f
+xcw216 kn5 vss cparasitic c=4f
+xcw217 ek5 vss cparasitic c=2f
+xcw218 kp6 vss cparasitic c=4f
+xcw219 kn6 vss cparasitic c=4f
+xcw220 ek6 vss cparasitic c=2f
+xcw221 kp7 vss cparasitic c=4f
+xcw222 kn7 vss cparasitic c=4f
+xcw223 ek7 vss cparasitic c=2f
+xcw224 kp8 vss cparasitic c=4f
+xcw225 kn8 vss cparasitic c=4f
+xcw226 ek8 vss cparasitic c=2f
 xcw167 tf8 vss cparasitic c=2f
 xcw170 nsa0 vss cparasitic c=1f
 xcw171 nsa1 vss cparasitic c=1f

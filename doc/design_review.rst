@@ -152,11 +152,13 @@ kept with the run that now covers it.
      - A ring of eight taps walked the short way (at most four steps), a count of Ndiv + bwd.
      - Divider bench (make divider), 2.975 GHz end: tt, every count right and 1 of 17 edges over
        a quarter tap (21.1 ps against 21.0 ps, at the t7/t0 step); slow, 11 wrong (backward walks
-       gain a prescaler period). 1.5 GHz end and fast not run. Not met. A target a divider cycle
-       ahead (two-register accumulator, registered bwd) is on branch wip-divider-walk: in scratch
-       runs of the divider bench walks and counts are right at fast and at slow, 1.5 GHz, but adv
-       was too weak at slow, 2.975 GHz (mended at block level only), and 1.5 GHz edges land up to
-       53 ps off against a 41.7 ps quarter tap; not run at tt nor in the loop.
+       gain a prescaler period). 1.5 GHz end and fast not run. Not met. Branch wip-divider-walk:
+       a target a divider cycle ahead (two-register accumulator, registered bwd, adv through a
+       buf_4), a ninth mux input on t8, and tap buffers: the long forward t7/t0 steps and the
+       1.5 GHz edges up to 53 ps off (scratch divider runs, old line) came from mux pairs that
+       load a tap only while selected. In a chain deck at fast, 1.5 GHz, the buffered mux leaves
+       t0 within 0.3 ps and the output 0 to -9.1 ps off eight equal taps in every position
+       (+13 to -47 ps before). The divider bench has not been rerun at any corner, nor the loop.
    * - L2
      - The DCO fell 1250 ppm between 70 and 200 ns after the supply ramp, so codes were read
        off an unsettled DCO.
@@ -203,7 +205,8 @@ kept with the run that now covers it.
      - Reasons beside the devices.
      - Reasons beside every size in dline and dldet, and added in dco, fcount and pd (reading;
        no run). Accum, counter and pmux carry theirs on branch wip-divider-walk with the new
-       divider; in the tree they still carry too few. Open.
+       divider (from the one-period path budget, gate loads and the chain decks named there;
+       the counter's nor3_2 is an estimate, not swept). Open until the branch is merged.
    * - L8
      - Decks started the DCO's bias input from an initial condition.
      - hides L2

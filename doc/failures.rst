@@ -176,18 +176,40 @@ Walk never crossed t7/t0
    4-bit Johnson code read as eight boundaries round a ring, walked the short way (at most four
    steps), and the counter counts Ndiv + bwd with no carry.
 
-Backward walks fail at slow (open)
-   In the divider bench at slow, 2.975 GHz, backward walks gain about a prescaler period. A
+Backward walks fail at slow
+   In the divider bench at slow, 2.975 GHz, backward walks gained about a prescaler period. A
    backward step opens the position latch at the same output rise at which the next-position
    latch closes, and with the target arriving late in the output's low half the latch likely
-   catches a half-settled value. The plan's fix, the target a whole divider cycle ahead, is not
-   built yet.
+   caught a half-settled value. The accumulator now has a sum register a divider cycle ahead and
+   an output register that hands the mux its target and direction together at adv's falling
+   edge, a prescaler period before the walk. In scratch runs of the divider run on branch
+   wip-divider-walk (old line) walks and counts were right at slow and fast at 1.5 GHz; the
+   divider bench has not been run on it at any corner since.
 
-t7/t0 step short by 20 ps (open)
-   At tt every count is right, but the Npi 7 step across t7/t0 lands 19.5 to 28.3 ps off, just
-   over a quarter tap. t8 carries only the detector's load while t0 to t7 carry the mux's, so the
-   servoed span differs from eight equal stages. A dummy of the mux's tap load on t8 is the
-   likely fix.
+t7/t0 step short by 20 ps
+   At tt every count was right, but the Npi 7 step across t7/t0 landed 19.5 to 28.3 ps off, just
+   over a quarter tap. t8 carried only the detector's load while t0 to t7 carried the mux's, so
+   the servoed span differed from eight equal stages. The mux now takes t8 as a ninth input that
+   is never selected, with a tap's follower and clock-selector pair, so t8 carries a tap's load;
+   the line's own copy of a mux input on t8 is gone.
+
+Tap timing moved with the walk's position
+   In scratch runs of the divider bench every forward t7 to t0 step was 43 to 54 ps long at
+   1.5 GHz (about 23 at 2.975 GHz), and edges at positions 5 to 7 landed up to 53 ps off against
+   a 41.7 ps quarter tap. It was no single step: the taps themselves moved with the position. In a
+   chain deck at fast, 1.5 GHz (line 2/700, the walk stepped round the ring), t0 moved 0 to -37 ps
+   against the clock and the mux output +13 to -47 ps against eight equal taps, while a second
+   line on the same bias block and prescaler, without the mux, stayed within 0.1 ps and its taps
+   equal within 0.5 ps. Cause: the mux's tap pairs (an input pair of the 300 uA tail, and a
+   clock-selector pair of 100 uA) conduct only while selected, and the line's stages, weak
+   latches at long spans, slow with the load they drive, so each position loaded the line
+   differently. Fix: every tap drives one always-on 200 uA buffer pair, and the input pairs and
+   clock selectors hang on the buffers. With 100 uA buffers on the selectors alone t0 moved 0 to
+   -16 ps and the output +1 to -23 ps; with 200 uA buffers under both, t0 holds within 0.3 ps and
+   every tap within 0.5 ps of its own place in every position, and the output lies 0 to -9.1 ps
+   off eight equal taps, which is the line's own spread at that code (its t5 to t6 stage, the
+   detector's guard tap, is 10.9 ps longer than the rest). The buffers add about 1.8 mA and 16 ps
+   to the mux's delay. The divider bench has not been rerun with them.
 
 Walk rule oscillated
    A first rule, the OR of 'lower neighbour when the target reaches the bit' and 'upper neighbour',
@@ -223,6 +245,25 @@ Late first step at tt
 adv pulsed twice at slow
    ``pre`` and an inverter settled after ``clk`` fell, so the accumulator stepped twice. The flop
    now gives ``preb`` directly.
+
+Accumulator clocked at the load edge missed at slow
+   Clocked by NOR(clk, ldb) at the load edge, adv never pulsed at slow: ld settles about 380 ps
+   after the clock edge (190 ps of clock buffer, 190 ps of TSPC flop) and ldb 120 ps later, past
+   the 333 ps high half at 1.5 GHz, and the counter bench found no adv edge. adv stays
+   NOR(clk, preb), preb straight from its flop a period before div; the registered bwd changes
+   there, in count state 1 or 0, clear of the decode of 3 or 2.
+
+adv too weak for eight flops at slow
+   With the output register the accumulator has eight flops on adv. The nor2_2 alone rose to
+   0.56 V of 1.14 V at slow, 2.975 GHz, in the divider chain, and the accumulator never stepped
+   (20 wrong cycles). The nor2_2 now drives a buf_4, which drives the flops: 1.147 V on the
+   counter bench at slow. Not yet rerun in the divider chain.
+
+Divider bench read unsettled line codes
+   Code windows of 2.9 ns read spans still moving 20 ps a period (slow, 2.975 GHz, fine 341: 550
+   to 596 ps), and after a coarse change the span swings by hundreds of ps first. The scan and
+   local windows now wait 6 to 12 ns after each code change, and a local window whose reads
+   differ by over 3 ps reads as unread.
 
 Kit flops too costly
    The accumulator and frequency counter built from kit flops had 218 and 348 devices. TSPC
