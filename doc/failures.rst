@@ -208,8 +208,10 @@ Tap timing moved with the walk's position
    -16 ps and the output +1 to -23 ps; with 200 uA buffers under both, t0 holds within 0.3 ps and
    every tap within 0.5 ps of its own place in every position, and the output lies 0 to -9.1 ps
    off eight equal taps, which is the line's own spread at that code (its t5 to t6 stage, the
-   detector's guard tap, is 10.9 ps longer than the rest). The buffers add about 1.8 mA and 16 ps
-   to the mux's delay. The divider bench has not been rerun with them.
+   detector's guard tap, is 10.9 ps longer than the rest). At slow (line 2/500, release 40 ns)
+   t0 holds within 0.6 ps and each tap within 2 ps; the t5 to t6 stage is 18 ps longer there,
+   so the output lies +2 to -11 ps off equal taps. The buffers add about 1.8 mA and 16 ps to the
+   mux's delay. The divider bench has not been rerun with them.
 
 Walk rule oscillated
    A first rule, the OR of 'lower neighbour when the target reaches the bit' and 'upper neighbour',
