@@ -86,7 +86,7 @@ from that run's `phase_noise.txt`.
 | outbuf | 3.70 to 3.98 mA into 100 fF a side | outbuf bench, tt, 3 samples, schematic |
 | dline | coarse steps x1.37, fine a share of the coarse width; every span 600 to 1470 ps reached 64 LSB from both rails at tt, slow and fast (uncovered 0 ps), overlap 54.4, 52.0, 56.7%; a coarse step settles to 2 ps in 10.1, 12.2, 8.5 ns; fine LSB at 672 ps 0.372, 0.459, 0.481 ps and at 1333 ps 0.767, 0.820, 1.169 ps; 9.05 to 10.25 mW | dline bench, schematic |
 | dldet | arbiter for late: flips at +0.65, +0.59, +0.43 ps (tt, slow, fast) at the taps, no wrong decision beyond 1 ps; 0.88 mA (0.6 budgeted) | dldet bench, schematic |
-| pmux | ring of eight taps, walked the short way; every target reached, 0 bad periods at tt and slow; pmux bench 0 errors at slow and fast; 3.85 to 4.21 mA | pmux bench and design decks, schematic |
+| pmux | ring of eight taps, walked the short way; every tap drives one always-on buffer, so the line's taps do not move with the position (chain decks at fast and slow, 1.5 GHz: t0 within 0.6 ps); pmux bench 0 errors at tt, slow and fast; 5.77 to 5.88 mA (about 1.8 mA for the buffers) | pmux bench and scratch chain decks, schematic |
 | c2c | narrowest pulse out 251.5, 253.5, 245.1 ps for 250 ps in | c2c bench, schematic, with the first bias block |
 | counter | counts 7, 8, 15, 16 (Ndiv + bwd) at slow | counter bench, schematic |
 | accum | no error for Npi 3 and 5 at slow; bwd = Npi >= 5 | accum bench, schematic |
