@@ -153,19 +153,13 @@ xs6 vcc vss ga gb t5p t5n t6p t6n dline_stage
 xs7 vcc vss ga gb t6p t6n t7p t7n dline_stage
 xs8 vcc vss ga gb t7p t7n t8p t8n dline_stage
 
-* t8's missing loads: a next-stage input pair on its own loads, tailed like a stage input, and a
-* copy of a phase-mux input (the mux takes t0..t7 only). The mux input's followers get a sink of
-* their own: an emitter node held only by leakage left the whole IP without a DC operating point.
+* t8's missing load: a next-stage input pair on its own loads, tailed like a stage input. The
+* phase mux takes t8 as a ninth, never-selected input, so t8 carries a mux input like every tap.
 xqd1 dn t8p ed vss npn13G2 Nx=2 selft=0
 xqd2 dp t8n ed vss npn13G2 Nx=2 selft=0
 xrd1 vcc dp vss rppd w=2u l=7.5u b=0
 xrd2 vcc dn vss rppd w=2u l=7.5u b=0
 xmd ed ga vss vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
-xqm1 vcc t8p arm vss npn13G2 Nx=1 selft=0
-xqm2 vcc t8n arm vss npn13G2 Nx=1 selft=0
-xmm3 arm ib vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xqm4 vcc t8n tap vss npn13G2 Nx=1 selft=0
-xmm4 tap ib vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * the detector's input load on the taps that do not feed it, so the stages see equal loads
 xcd1p t1p vss cparasitic c=1.2f

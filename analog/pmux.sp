@@ -1,7 +1,7 @@
 * 8:1 CML phase mux whose select walks one tap a prescaler period toward the target, the short way
 * round the ring of eight taps: forward while bwd is low, backward while it is high
 .subckt pmux vcc vddl vss pd ib hold tsel0 tsel1 tsel2 bwd
-+ t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n outp outn
++ t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n outp outn
 
 * The position is a 4-bit Johnson code b0..b3, read as eight boundaries round the ring: boundary k
 * is bit k for k < 4 and the complement of bit k-4 above. Position p has boundaries p-3..p set, so a
@@ -15,27 +15,28 @@ xmb ib ib vss vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.6
 * power-down pulls the mirror gates to ground; a static pull, so 1 um
 xmpd ib pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* mux core: eight tap pairs on one tail, steered by emitter-coupled selectors
+* mux core: eight input pairs on one tail, fed by the tap buffers below and steered by
+* emitter-coupled selectors
 * Only the selector whose line stands half a boundary swing above the rest conducts; in a step
 * the two lines cross and share the current, so the loads never go without it.
-* Smallest HBTs (Nx=1) throughout, for the least load on the taps; the 300 uA tail lies below
+* Smallest HBTs (Nx=1) throughout, for the least load on the buffers; the 300 uA tail lies below
 * one device's peak-fT current.
-xqi0p outn t0p arm0 vss npn13G2 Nx=1 selft=0
-xqi0n outp t0n arm0 vss npn13G2 Nx=1 selft=0
-xqi1p outn t1p arm1 vss npn13G2 Nx=1 selft=0
-xqi1n outp t1n arm1 vss npn13G2 Nx=1 selft=0
-xqi2p outn t2p arm2 vss npn13G2 Nx=1 selft=0
-xqi2n outp t2n arm2 vss npn13G2 Nx=1 selft=0
-xqi3p outn t3p arm3 vss npn13G2 Nx=1 selft=0
-xqi3n outp t3n arm3 vss npn13G2 Nx=1 selft=0
-xqi4p outn t4p arm4 vss npn13G2 Nx=1 selft=0
-xqi4n outp t4n arm4 vss npn13G2 Nx=1 selft=0
-xqi5p outn t5p arm5 vss npn13G2 Nx=1 selft=0
-xqi5n outp t5n arm5 vss npn13G2 Nx=1 selft=0
-xqi6p outn t6p arm6 vss npn13G2 Nx=1 selft=0
-xqi6n outp t6n arm6 vss npn13G2 Nx=1 selft=0
-xqi7p outn t7p arm7 vss npn13G2 Nx=1 selft=0
-xqi7n outp t7n arm7 vss npn13G2 Nx=1 selft=0
+xqi0p outn kp0 arm0 vss npn13G2 Nx=1 selft=0
+xqi0n outp kn0 arm0 vss npn13G2 Nx=1 selft=0
+xqi1p outn kp1 arm1 vss npn13G2 Nx=1 selft=0
+xqi1n outp kn1 arm1 vss npn13G2 Nx=1 selft=0
+xqi2p outn kp2 arm2 vss npn13G2 Nx=1 selft=0
+xqi2n outp kn2 arm2 vss npn13G2 Nx=1 selft=0
+xqi3p outn kp3 arm3 vss npn13G2 Nx=1 selft=0
+xqi3n outp kn3 arm3 vss npn13G2 Nx=1 selft=0
+xqi4p outn kp4 arm4 vss npn13G2 Nx=1 selft=0
+xqi4n outp kn4 arm4 vss npn13G2 Nx=1 selft=0
+xqi5p outn kp5 arm5 vss npn13G2 Nx=1 selft=0
+xqi5n outp kn5 arm5 vss npn13G2 Nx=1 selft=0
+xqi6p outn kp6 arm6 vss npn13G2 Nx=1 selft=0
+xqi6n outp kn6 arm6 vss npn13G2 Nx=1 selft=0
+xqi7p outn kp7 arm7 vss npn13G2 Nx=1 selft=0
+xqi7n outp kn7 arm7 vss npn13G2 Nx=1 selft=0
 xqs0 arm0 sel0 tail vss npn13G2 Nx=1 selft=0
 xqs1 arm1 sel1 tail vss npn13G2 Nx=1 selft=0
 xqs2 arm2 sel2 tail vss npn13G2 Nx=1 selft=0
@@ -50,7 +51,8 @@ xmt tail ib vss vss sg13_hv_nmos w=30u l=1u ng=6 as=6.8p ad=5.1p ps=42.72u pd=32
 xrl1 vcc outp vss rppd w=2u l=8.5u b=0
 xrl2 vcc outn vss rppd w=2u l=8.5u b=0
 
-* output followers, 80 uA: clock of the next-position latches and of the boundary latches
+* output followers, 80 uA: clock of the next-position latches and of the boundary latches; on
+* drives 16 bases and op 12, with their wire. 80 uA was set by hand for that load, not swept.
 xqop vcc outp op vss npn13G2 Nx=1 selft=0
 xqon vcc outn on vss npn13G2 Nx=1 selft=0
 xmop op ib vss vss sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
@@ -73,7 +75,25 @@ xqt6 vcc t6n tf6 vss npn13G2 Nx=1 selft=0
 xmt6 tf6 ib vss vss sg13_hv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xqt7 vcc t7n tf7 vss npn13G2 Nx=1 selft=0
 xmt7 tf7 ib vss vss sg13_hv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* t8, the line's last tap, feeds only the line's detector, yet its stage must be loaded as the
+* stages of t0..t7 are, or the span that the servo sets from t0 to t8 is not eight equal taps:
+* t8 gets the load of a tap here: its tap buffer, follower and wires are a tap's, and its buffer
+* drives a ninth input pair that is never selected, on the output loads, whose selector is
+* replaced by a 1 uA sink (an unselected arm carries no more).
+xqi8p outn kp8 arm8 vss npn13G2 Nx=1 selft=0
+xqi8n outp kn8 arm8 vss npn13G2 Nx=1 selft=0
+xmi8 arm8 ib vss vss sg13_hv_nmos w=0.3u l=3u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xqk8p kn8 t8p ek8 vss npn13G2 Nx=1 selft=0
+xqk8n kp8 t8n ek8 vss npn13G2 Nx=1 selft=0
+xmk8 ek8 ib vss vss sg13_hv_nmos w=20u l=1u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u
+xrk8p vcc kp8 vss rppd w=2u l=12.7u b=0
+xrk8n vcc kn8 vss rppd w=2u l=12.7u b=0
+xqt8 vcc t8n tf8 vss npn13G2 Nx=1 selft=0
+xmt8 tf8 ib vss vss sg13_hv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+
 * clock reference: the mean of two taps half a period apart
+* 38 um of rppd (about 20 kohm) a side: 0.33 V across 40 kohm, 8 uA at most against the followers' 30 uA,
+* so the two tap followers stay on and t0 and t4 keep loads like the other taps'
 xrr1 tf0 ref vss rppd w=0.5u l=38u b=0
 xrr2 tf4 ref vss rppd w=0.5u l=38u b=0
 
@@ -114,6 +134,8 @@ xqf7 vcc la7 sel7 vss npn13G2 Nx=1 selft=0
 xmf7 sel7 ib vss vss sg13_hv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * bit followers, 30 uA: the bits one Vbe down, for the clock selectors
+* 30 uA (3 um at 10 uA/um): each drives the bases of two clock-selector halves of a 100 uA tail,
+* under 1 uA of base current, and switches once a walk step, not at the clock rate
 xqgp0 vcc bp0 fbp0 vss npn13G2 Nx=1 selft=0
 xmgp0 fbp0 ib vss vss sg13_hv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xqgn0 vcc bn0 fbn0 vss npn13G2 Nx=1 selft=0
@@ -131,25 +153,78 @@ xmgp3 fbp3 ib vss vss sg13_hv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=
 xqgn3 vcc bn3 fbn3 vss npn13G2 Nx=1 selft=0
 xmgn3 fbn3 ib vss vss sg13_hv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
+* tap buffers: each tap drives one pair that is always on, 200 uA into 1.65 kohm (0.33 V, the
+* taps' swing), and the mux's input pairs and the clock selectors take the buffers' outputs, kp
+* following the tap's p side and kn its n side. Pairs that conduct only while selected load the
+* line by state, and the line's stages slow with the load they drive. In a chain deck at fast,
+* 1.5 GHz (line 2/700) with the selectors' tap pairs on the taps, t0 moved by 0 to -37 ps against
+* the clock as the walk stepped round the ring and the mux output by +13 to -47 ps against eight
+* equal taps, while a second line on the same bias block and prescaler, without the mux, did not
+* move (0.0 ps). With 100 uA buffers on the selectors alone, the input pairs still on the taps,
+* t0 moved 0 to -16 ps and the output +1 to -23 ps. Behind the buffers every tap carries the same
+* load in every position: in the same deck t0 holds within 0.3 ps and each tap within 0.5 ps. 200 uA: the buffer drives an input pair of the 300 uA tail (a few tens
+* of fF when on) with edges near the line's own (1.65 kohm, 975 ohm in the line).
+xqk0p kn0 t0p ek0 vss npn13G2 Nx=1 selft=0
+xqk0n kp0 t0n ek0 vss npn13G2 Nx=1 selft=0
+xmk0 ek0 ib vss vss sg13_hv_nmos w=20u l=1u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u
+xrk0p vcc kp0 vss rppd w=2u l=12.7u b=0
+xrk0n vcc kn0 vss rppd w=2u l=12.7u b=0
+xqk1p kn1 t1p ek1 vss npn13G2 Nx=1 selft=0
+xqk1n kp1 t1n ek1 vss npn13G2 Nx=1 selft=0
+xmk1 ek1 ib vss vss sg13_hv_nmos w=20u l=1u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u
+xrk1p vcc kp1 vss rppd w=2u l=12.7u b=0
+xrk1n vcc kn1 vss rppd w=2u l=12.7u b=0
+xqk2p kn2 t2p ek2 vss npn13G2 Nx=1 selft=0
+xqk2n kp2 t2n ek2 vss npn13G2 Nx=1 selft=0
+xmk2 ek2 ib vss vss sg13_hv_nmos w=20u l=1u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u
+xrk2p vcc kp2 vss rppd w=2u l=12.7u b=0
+xrk2n vcc kn2 vss rppd w=2u l=12.7u b=0
+xqk3p kn3 t3p ek3 vss npn13G2 Nx=1 selft=0
+xqk3n kp3 t3n ek3 vss npn13G2 Nx=1 selft=0
+xmk3 ek3 ib vss vss sg13_hv_nmos w=20u l=1u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u
+xrk3p vcc kp3 vss rppd w=2u l=12.7u b=0
+xrk3n vcc kn3 vss rppd w=2u l=12.7u b=0
+xqk4p kn4 t4p ek4 vss npn13G2 Nx=1 selft=0
+xqk4n kp4 t4n ek4 vss npn13G2 Nx=1 selft=0
+xmk4 ek4 ib vss vss sg13_hv_nmos w=20u l=1u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u
+xrk4p vcc kp4 vss rppd w=2u l=12.7u b=0
+xrk4n vcc kn4 vss rppd w=2u l=12.7u b=0
+xqk5p kn5 t5p ek5 vss npn13G2 Nx=1 selft=0
+xqk5n kp5 t5n ek5 vss npn13G2 Nx=1 selft=0
+xmk5 ek5 ib vss vss sg13_hv_nmos w=20u l=1u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u
+xrk5p vcc kp5 vss rppd w=2u l=12.7u b=0
+xrk5n vcc kn5 vss rppd w=2u l=12.7u b=0
+xqk6p kn6 t6p ek6 vss npn13G2 Nx=1 selft=0
+xqk6n kp6 t6n ek6 vss npn13G2 Nx=1 selft=0
+xmk6 ek6 ib vss vss sg13_hv_nmos w=20u l=1u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u
+xrk6p vcc kp6 vss rppd w=2u l=12.7u b=0
+xrk6n vcc kn6 vss rppd w=2u l=12.7u b=0
+xqk7p kn7 t7p ek7 vss npn13G2 Nx=1 selft=0
+xqk7n kp7 t7n ek7 vss npn13G2 Nx=1 selft=0
+xmk7 ek7 ib vss vss sg13_hv_nmos w=20u l=1u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u
+xrk7p vcc kp7 vss rppd w=2u l=12.7u b=0
+xrk7n vcc kn7 vss rppd w=2u l=12.7u b=0
+
 * clock selectors, 100 uA into 3.3 kohm like the taps: bit i changes between lines i-1 and i, timed
 * by tap i, or between lines i+3 and i+4, timed by tap i+4. Boundary i-1 tells which: it is set
 * next to the first and clear next to the second, and it holds still while bit i steps. Each tap
-* drives one selector.
-xqc0a cn0 t0p ca0 vss npn13G2 Nx=1 selft=0
-xqc0b cp0 t0n ca0 vss npn13G2 Nx=1 selft=0
-xqc0c cn0 t4p cb0 vss npn13G2 Nx=1 selft=0
-xqc0d cp0 t4n cb0 vss npn13G2 Nx=1 selft=0
+* buffer drives one selector pair.
+xqc0a cn0 kp0 ca0 vss npn13G2 Nx=1 selft=0
+xqc0b cp0 kn0 ca0 vss npn13G2 Nx=1 selft=0
+xqc0c cn0 kp4 cb0 vss npn13G2 Nx=1 selft=0
+xqc0d cp0 kn4 cb0 vss npn13G2 Nx=1 selft=0
 xqc0e ca0 fbn3 ck0 vss npn13G2 Nx=1 selft=0
 xqc0f cb0 fbp3 ck0 vss npn13G2 Nx=1 selft=0
 xmc0 ck0 ib vss vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
 xrc0p vcc cp0 vss rppd w=1u l=12.7u b=0
 xrc0n vcc cn0 vss rppd w=1u l=12.7u b=0
+* cf followers, 30 uA: each drives one latch-clock base (xqb*g) of a 100 uA tail
 xqx0 vcc cn0 cf0 vss npn13G2 Nx=1 selft=0
 xmx0 cf0 ib vss vss sg13_hv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xqc1a cn1 t1p ca1 vss npn13G2 Nx=1 selft=0
-xqc1b cp1 t1n ca1 vss npn13G2 Nx=1 selft=0
-xqc1c cn1 t5p cb1 vss npn13G2 Nx=1 selft=0
-xqc1d cp1 t5n cb1 vss npn13G2 Nx=1 selft=0
+xqc1a cn1 kp1 ca1 vss npn13G2 Nx=1 selft=0
+xqc1b cp1 kn1 ca1 vss npn13G2 Nx=1 selft=0
+xqc1c cn1 kp5 cb1 vss npn13G2 Nx=1 selft=0
+xqc1d cp1 kn5 cb1 vss npn13G2 Nx=1 selft=0
 xqc1e ca1 fbp0 ck1 vss npn13G2 Nx=1 selft=0
 xqc1f cb1 fbn0 ck1 vss npn13G2 Nx=1 selft=0
 xmc1 ck1 ib vss vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
@@ -157,10 +232,10 @@ xrc1p vcc cp1 vss rppd w=1u l=12.7u b=0
 xrc1n vcc cn1 vss rppd w=1u l=12.7u b=0
 xqx1 vcc cn1 cf1 vss npn13G2 Nx=1 selft=0
 xmx1 cf1 ib vss vss sg13_hv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xqc2a cn2 t2p ca2 vss npn13G2 Nx=1 selft=0
-xqc2b cp2 t2n ca2 vss npn13G2 Nx=1 selft=0
-xqc2c cn2 t6p cb2 vss npn13G2 Nx=1 selft=0
-xqc2d cp2 t6n cb2 vss npn13G2 Nx=1 selft=0
+xqc2a cn2 kp2 ca2 vss npn13G2 Nx=1 selft=0
+xqc2b cp2 kn2 ca2 vss npn13G2 Nx=1 selft=0
+xqc2c cn2 kp6 cb2 vss npn13G2 Nx=1 selft=0
+xqc2d cp2 kn6 cb2 vss npn13G2 Nx=1 selft=0
 xqc2e ca2 fbp1 ck2 vss npn13G2 Nx=1 selft=0
 xqc2f cb2 fbn1 ck2 vss npn13G2 Nx=1 selft=0
 xmc2 ck2 ib vss vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
@@ -168,10 +243,10 @@ xrc2p vcc cp2 vss rppd w=1u l=12.7u b=0
 xrc2n vcc cn2 vss rppd w=1u l=12.7u b=0
 xqx2 vcc cn2 cf2 vss npn13G2 Nx=1 selft=0
 xmx2 cf2 ib vss vss sg13_hv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xqc3a cn3 t3p ca3 vss npn13G2 Nx=1 selft=0
-xqc3b cp3 t3n ca3 vss npn13G2 Nx=1 selft=0
-xqc3c cn3 t7p cb3 vss npn13G2 Nx=1 selft=0
-xqc3d cp3 t7n cb3 vss npn13G2 Nx=1 selft=0
+xqc3a cn3 kp3 ca3 vss npn13G2 Nx=1 selft=0
+xqc3b cp3 kn3 ca3 vss npn13G2 Nx=1 selft=0
+xqc3c cn3 kp7 cb3 vss npn13G2 Nx=1 selft=0
+xqc3d cp3 kn7 cb3 vss npn13G2 Nx=1 selft=0
 xqc3e ca3 fbp2 ck3 vss npn13G2 Nx=1 selft=0
 xqc3f cb3 fbn2 ck3 vss npn13G2 Nx=1 selft=0
 xmc3 ck3 ib vss vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
@@ -253,12 +328,14 @@ xqm0a1 mn0 bn3 ma0 vss npn13G2 Nx=1 selft=0
 xqm0a2 mp0 bp3 ma0 vss npn13G2 Nx=1 selft=0
 xqm0a3 ma0 on mka0 vss npn13G2 Nx=1 selft=0
 xqm0a4 mh0 op mka0 vss npn13G2 Nx=1 selft=0
-xmma0 mka0 gf vss vss sg13_hv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmma0 mka0 ib nsa0 vss sg13_hv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmsa0 nsa0 fwd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xqm0b1 mn0 bp1 mb0 vss npn13G2 Nx=1 selft=0
 xqm0b2 mp0 bn1 mb0 vss npn13G2 Nx=1 selft=0
 xqm0b3 mb0 on mkb0 vss npn13G2 Nx=1 selft=0
 xqm0b4 mh0 op mkb0 vss npn13G2 Nx=1 selft=0
-xmmb0 mkb0 gb vss vss sg13_hv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmmb0 mkb0 ib nsb0 vss sg13_hv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmsb0 nsb0 bwd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xqm0c1 mn0 bp0 mc0 vss npn13G2 Nx=1 selft=0
 xqm0c2 mp0 bn0 mc0 vss npn13G2 Nx=1 selft=0
 xqm0c3 mc0 on mkc0 vss npn13G2 Nx=1 selft=0
@@ -276,12 +353,14 @@ xqm1a1 mn1 bp0 ma1 vss npn13G2 Nx=1 selft=0
 xqm1a2 mp1 bn0 ma1 vss npn13G2 Nx=1 selft=0
 xqm1a3 ma1 on mka1 vss npn13G2 Nx=1 selft=0
 xqm1a4 mh1 op mka1 vss npn13G2 Nx=1 selft=0
-xmma1 mka1 gf vss vss sg13_hv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmma1 mka1 ib nsa1 vss sg13_hv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmsa1 nsa1 fwd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xqm1b1 mn1 bp2 mb1 vss npn13G2 Nx=1 selft=0
 xqm1b2 mp1 bn2 mb1 vss npn13G2 Nx=1 selft=0
 xqm1b3 mb1 on mkb1 vss npn13G2 Nx=1 selft=0
 xqm1b4 mh1 op mkb1 vss npn13G2 Nx=1 selft=0
-xmmb1 mkb1 gb vss vss sg13_hv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmmb1 mkb1 ib nsb1 vss sg13_hv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmsb1 nsb1 bwd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xqm1c1 mn1 bp1 mc1 vss npn13G2 Nx=1 selft=0
 xqm1c2 mp1 bn1 mc1 vss npn13G2 Nx=1 selft=0
 xqm1c3 mc1 on mkc1 vss npn13G2 Nx=1 selft=0
@@ -298,12 +377,14 @@ xqm2a1 mn2 bp1 ma2 vss npn13G2 Nx=1 selft=0
 xqm2a2 mp2 bn1 ma2 vss npn13G2 Nx=1 selft=0
 xqm2a3 ma2 on mka2 vss npn13G2 Nx=1 selft=0
 xqm2a4 mh2 op mka2 vss npn13G2 Nx=1 selft=0
-xmma2 mka2 gf vss vss sg13_hv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmma2 mka2 ib nsa2 vss sg13_hv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmsa2 nsa2 fwd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xqm2b1 mn2 bp3 mb2 vss npn13G2 Nx=1 selft=0
 xqm2b2 mp2 bn3 mb2 vss npn13G2 Nx=1 selft=0
 xqm2b3 mb2 on mkb2 vss npn13G2 Nx=1 selft=0
 xqm2b4 mh2 op mkb2 vss npn13G2 Nx=1 selft=0
-xmmb2 mkb2 gb vss vss sg13_hv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmmb2 mkb2 ib nsb2 vss sg13_hv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmsb2 nsb2 bwd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xqm2c1 mn2 bp2 mc2 vss npn13G2 Nx=1 selft=0
 xqm2c2 mp2 bn2 mc2 vss npn13G2 Nx=1 selft=0
 xqm2c3 mc2 on mkc2 vss npn13G2 Nx=1 selft=0
@@ -320,12 +401,14 @@ xqm3a1 mn3 bp2 ma3 vss npn13G2 Nx=1 selft=0
 xqm3a2 mp3 bn2 ma3 vss npn13G2 Nx=1 selft=0
 xqm3a3 ma3 on mka3 vss npn13G2 Nx=1 selft=0
 xqm3a4 mh3 op mka3 vss npn13G2 Nx=1 selft=0
-xmma3 mka3 gf vss vss sg13_hv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmma3 mka3 ib nsa3 vss sg13_hv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmsa3 nsa3 fwd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xqm3b1 mn3 bn0 mb3 vss npn13G2 Nx=1 selft=0
 xqm3b2 mp3 bp0 mb3 vss npn13G2 Nx=1 selft=0
 xqm3b3 mb3 on mkb3 vss npn13G2 Nx=1 selft=0
 xqm3b4 mh3 op mkb3 vss npn13G2 Nx=1 selft=0
-xmmb3 mkb3 gb vss vss sg13_hv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmmb3 mkb3 ib nsb3 vss sg13_hv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmsb3 nsb3 bwd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xqm3c1 mn3 bp3 mc3 vss npn13G2 Nx=1 selft=0
 xqm3c2 mp3 bn3 mc3 vss npn13G2 Nx=1 selft=0
 xqm3c3 mc3 on mkc3 vss npn13G2 Nx=1 selft=0
@@ -338,15 +421,15 @@ xrm3n vcc mn3 vss rppd w=0.5u l=4.8u b=0
 xmi3 mn3 ib ni3 vss sg13_hv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xms3 ni3 tj3 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* direction: a transmission gate passes ib to the gates of the tails in use, a pull-down holds
-* the others off; bwd is static while a ratio holds, so 1 um devices, which carry no current
+* The direction switches xmsa/xmsb are 2 um like the target switch: a few mV at 60 uA against the
+* mirror's headroom.
+* direction: the forward and backward neighbour tails mirror ib all the time and are switched
+* in their sources by fwd and bwd, like the target current. bwd is registered with the target
+* and changes with it, a period before the walk, so it must act within a period; switching the
+* tails' gates instead, through 1 um pass gates from ib as before, moves four 6u/1u gates (about
+* 100 fF, estimated) on the ib line that every tail of the mux mirrors. The inv_1 drives four
+* 2 um gates.
 xib fwd bwd vddl vss sg13g2_inv_1
-xmgf1 ib fwd gf vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmgf2 ib bwd gf vddl sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmgf3 gf bwd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmgb1 ib bwd gb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmgb2 ib fwd gb vddl sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmgb3 gb fwd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * target in the Johnson code: tj_i is set while tsel lies in i..i+3; kit cells, as tsel changes
 * once a divider cycle and has the rest of the output period to settle
@@ -513,8 +596,45 @@ xcw151 ni3 vss cparasitic c=2f
 xcw152 tj3 vss cparasitic c=2f
 xcw153 to1 vss cparasitic c=2f
 xcw154 ta3 vss cparasitic c=2f
-xcw155 gf vss cparasitic c=5f
-xcw156 gb vss cparasitic c=5f
+xcw163 t8p vss cparasitic c=4f
+xcw164 t8n vss cparasitic c=2f
+xcw165 arm8 vss cparasitic c=2f
+xcw200 kp0 vss cparasitic c=4f
+xcw201 kn0 vss cparasitic c=4f
+xcw202 ek0 vss cparasitic c=2f
+xcw203 kp1 vss cparasitic c=4f
+xcw204 kn1 vss cparasitic c=4f
+xcw205 ek1 vss cparasitic c=2f
+xcw206 kp2 vss cparasitic c=4f
+xcw207 kn2 vss cparasitic c=4f
+xcw208 ek2 vss cparasitic c=2f
+xcw209 kp3 vss cparasitic c=4f
+xcw210 kn3 vss cparasitic c=4f
+xcw211 ek3 vss cparasitic c=2f
+xcw212 kp4 vss cparasitic c=4f
+xcw213 kn4 vss cparasitic c=4f
+xcw214 ek4 vss cparasitic c=2f
+xcw215 kp5 vss cparasitic c=4f
+xcw216 kn5 vss cparasitic c=4f
+xcw217 ek5 vss cparasitic c=2f
+xcw218 kp6 vss cparasitic c=4f
+xcw219 kn6 vss cparasitic c=4f
+xcw220 ek6 vss cparasitic c=2f
+xcw221 kp7 vss cparasitic c=4f
+xcw222 kn7 vss cparasitic c=4f
+xcw223 ek7 vss cparasitic c=2f
+xcw224 kp8 vss cparasitic c=4f
+xcw225 kn8 vss cparasitic c=4f
+xcw226 ek8 vss cparasitic c=2f
+xcw167 tf8 vss cparasitic c=2f
+xcw170 nsa0 vss cparasitic c=1f
+xcw171 nsa1 vss cparasitic c=1f
+xcw172 nsa2 vss cparasitic c=1f
+xcw173 nsa3 vss cparasitic c=1f
+xcw174 nsb0 vss cparasitic c=1f
+xcw175 nsb1 vss cparasitic c=1f
+xcw176 nsb2 vss cparasitic c=1f
+xcw177 nsb3 vss cparasitic c=1f
 xcw157 fwd vss cparasitic c=2f
 xcw158 bwd vss cparasitic c=2f
 xcw159 tsel0 vss cparasitic c=2f
