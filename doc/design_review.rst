@@ -120,7 +120,10 @@ Second review
      - Overlapping coarse ranges, acquisition that chooses one with margin at both ends.
      - Logic: the line cases of the logic bench pass (fine code at least 64 LSB from both rails
        after acquisition, a +-30 C drift with no servo error, one coarse step at standby exit).
-       Circuit: still open, see L4.
+       Circuit: still open, see L4. On the redesigned line's fitted law (S0 412, 549, 314 ps,
+       x1.43, 1.39, 1.47 a coarse step, a coarse step settling in 10.1, 12.2, 8.5 ns) the line
+       cases and line-rail re-servo cases run at tt, slow and fast: logic bench, 322 checks,
+       0 failed.
    * - S4
      - At Ndiv 7, Npi 7 the walk has no spare cycle; a step one cycle late makes a 12.5 MHz
        spur that a whole-cycle count misses.

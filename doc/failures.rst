@@ -397,6 +397,21 @@ Tracking drifted after the last shift
    integral step took hundreds of cycles to remove: the phase drifted 20 ps and loss of lock
    followed. Gears 2 and 3 now also wait for a window of balanced early and late decisions.
 
+Line servo decided on a line still settling after a coarse step
+   The servo and the relock re-servo waited two reference cycles after any line step, so their
+   first decision after a coarse step used a detector sample taken 10 ns after it, while the
+   redesigned line needs 10.1 ns (tt) and 12.2 ns (slow) to settle to 2 ps; the logic bench on
+   the line's fitted law counted 55 such decisions. A step that changes the coarse code now
+   waits three cycles (dl_servo's COARSE_SETTLE, seq's SAR_COARSE_WAIT): 0 such decisions, with
+   margin up to a 19.5 ns settle (logic bench, +line_settle_ns by hand).
+
+A line three times too long waited for ever unflagged
+   On the fitted law a line three times too long has its shortest span, 1236 ps, between one and
+   two periods at 3.0 GHz. The servo's first hit was the false match at two periods; its guard
+   restarted it, and the sequencer waited in SERVO with no flag. During the cold servo the DCO is
+   held, so a guard restart after a hit now fails the calibration with cause 2, flagged in 25
+   cycles (logic bench, cal_line_rail).
+
 Overshoot at each gear shift
    Shifting at the sign change itself left 1.5 to 2 steps of overshoot from the two-cycle
    latency. The shift now comes two decisions into the new run, so the old step, reversed for

@@ -48,7 +48,7 @@ made while designing.
 | power at 2.975 GHz | at most 60 mW | 50.7 mW (tt, CI) | loop bench, tt, schematic, as above |
 | lock at every corner, hold count and sign, model agreement | 30 ps, 0, 0, 20% | not measured in CI: the hold bench takes 73.5 CPU minutes at tt and runs as make hold. At tt: model settling 0.47 ps, no count error and no sign error in ten transistor cycles, agreement 6.7% (2.0% for the refitted model replayed on that run's transistor waveforms); at slow and fast the bench stops in the line's span table (see Runs outside CI) | hold bench, model and schematic, tt, 5 ps step, first-cut line and detector |
 | divider ratio errors | 0 | not met: at 2.975 GHz every count right at tt, one edge 21.1 ps off against a quarter tap of 21.0 ps; 11 wrong at slow; 1.5 GHz end and fast not run | divider bench (make divider, outside CI), schematic |
-| logic bench failures | 0 | 0 of 264 checks (CI; seeds 1 to 7 alike in a run before the loop equations moved into tb/loop_step.svh) | logic bench, RTL in Icarus around the model's equations |
+| logic bench failures | 0 | 0 of 322 checks (seeds 1 to 6 alike), on the redesigned line's fitted law at every corner | logic bench, RTL in Icarus around the model's equations |
 | logic reset | 0 unknown bits | 0 of 62 output bits, in every reset case | logic bench, Icarus |
 | frequency counter at 1.75 GHz | 349 to 351 counts (the project's own row) | 350 at tt, slow and fast | fcount bench, schematic |
 | cold lock (1.5 and 3.0 GHz, band search included) | at most 10 us | 8.41 (tt), 8.62 us (slow), met (CI); fast: 8.45 us in the bench's log, but the bench then stopped in its noise deck, so no figure | model bench: the RTL in Icarus around the DCO and line laws fitted to transistor runs at the corner |
