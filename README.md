@@ -178,7 +178,7 @@ The logic's registers, 16 bits at a 4-bit address:
 | 6 | read only: [7:5] gear, [4] lost, [3] fine_rail, [2] servo_error, [1] servo_tracking, [0] tracking | 0 | loop status |
 | 7 | [2:0] first gear | 0 | preset start only |
 | 8 | [6:3] Ndiv, [2:0] Npi | 0x77 (14, 7: 2.975 GHz) | ratio 2 Ndiv + Npi/4; a write outside 15 to 30, or with bits above 6, is refused and flagged and the running ratio is kept; an accepted write is a rate change |
-| 9 | read only: [8] ratio refused, [7:6] cause (1 no band brackets the target, 2 line servo at a rail, 3 fine rail in an end band), [5] cal_error, [4] locked, [3:0] state | 0 | sequencer status |
+| 9 | read only: [8] ratio refused, [7:6] cause (1 no band brackets the target, 2 line servo at a rail or a false match at two periods, 3 fine rail in an end band), [5] cal_error, [4] locked, [3:0] state | 0 | sequencer status |
 | 10 | [9:0] band step in fine LSB | 642 | preset shift for a one-band step ((1 - 0.372) x 1023) |
 | 11 | read only: [9:0] last count | 0 | last frequency count |
 
