@@ -11,12 +11,15 @@ cases and 0.66 ms for the jitter transfer, which would be over an hour a corner;
 under a CPU minute. Both forms run the same RTL with its reset gains.
 
 Two transistor decks, one after the other, with the DCO, its loads and the delay line clocked by
-the prescaler as in the loop. The first, at the corner's temperature, reads the DCO at mid fine
-across the bands and at fine 0, 512 and 1023 in bands 18 and 45, and the line's span at each coarse
-range's fine rails, each span in a window whose DCO clock the span can follow. The line's codes
-settle slowly (a few ns, up to 10 after a coarse step), so a window that reads the line lasts 14 ns
-and reads it over its last 4. The second deck repeats the first window, whose line has settled
-since the supply ramp, and the DCO at band 18, 30 C away (hotter at tt and fast, cooler at slow,
+the prescaler as in the loop, at the transistor decks' 6 ps largest step (decks.tran), saving only
+the vectors read. The first, at the corner's temperature, reads the DCO at mid fine across the
+bands and at fine 0, 512 and 1023 in bands 18 and 45, and the line's span at each coarse range's
+fine rails, each span in a window whose DCO clock the span can follow. The line's codes settle
+slowly (a coarse step to 2 ps in 8.5 to 12.2 ns, dline bench), so the line is read 10 to 14 ns
+after its code changed. The DCO alone settles within 1.5 ns of a band step, so the three bands
+read for the DCO alone are read in the first 4.5 ns of a line's wait, the line already at its
+next code: 14 ns a line window in all. The second deck repeats the first window, whose line has
+settled since the supply ramp, and the DCO at band 18, 30 C away (hotter at tt and fast, cooler at slow,
 whose 125 C is the range's top), in a copy of the corner's header with only its temperature
 changed: the DCO's and the line's drift. The DCO law is piecewise linear in ln f over fine between
 those knots, its mid-fine frequency interpolated between the scanned bands and its shape across
@@ -42,7 +45,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
 import measure  # noqa: E402
 from decks import (FREF, ROOT, STARTED, WIDTHS, BenchError, chain_spans, dco_with_loads, drivers,  # noqa: E402
-                   environment, kit_cells, preamble, pwl, run, window_frequencies)
+                   environment, kit_cells, preamble, pwl, run, tran, window_frequencies)
 
 ENDS = {"lo": 15.0, "hi": 30.0}         # ratios of the range's ends, 1.5 and 3.0 GHz
 TRACK_RATIOS = (29.75,)                 # at the product clock, where the noise budget is taken
@@ -51,17 +54,22 @@ DRIFT_C = 30.0
 HOTTEST = 125.0
 WIDTH = 4.5e-9                          # a window that reads the DCO alone
 SETTLE = 1.5e-9
-LINE_WIDTH = 14e-9                      # a window that reads the line too: its codes settle slowly
+LINE_WIDTH = 14e-9                      # from a line code change to the end of its read: its codes settle slowly
 LINE_READ = 4e-9                        # two prescaler periods at slow, band 18: the window's last 4 ns
 
 # Windows of the law deck: (band, fine, coarse, line fine, span read). Spans are read only where the
 # DCO runs at 1.1 to 3.9 GHz at every corner, and in order of length, the longest at the slowest
-# clocks, so that each line step is short. The first window's line has settled since the ramp.
+# clocks, so that each line step is short. The first window's line has settled since the ramp. A
+# window that reads the DCO alone carries the next window's line code: the line settles while the
+# DCO is read there (schedule()).
 LAW_POINTS = [
     (45, 512, 1, 512, True),
-    (0, 512, 1, 512, False), (12, 512, 1, 512, False), (63, 512, 1, 512, False),
-    (48, 512, 0, 0, True), (45, 1023, 1, 0, True), (45, 0, 0, 1023, True), (36, 512, 2, 0, True),
-    (24, 512, 1, 1023, True), (18, 1023, 3, 0, True), (18, 512, 2, 1023, True), (18, 0, 3, 1023, True),
+    (63, 512, 0, 0, False), (48, 512, 0, 0, True),
+    (45, 1023, 1, 0, True), (45, 0, 0, 1023, True),
+    (12, 512, 2, 0, False), (36, 512, 2, 0, True),
+    (24, 512, 1, 1023, True),
+    (0, 512, 3, 0, False), (18, 1023, 3, 0, True),
+    (18, 512, 2, 1023, True), (18, 0, 3, 1023, True),
 ]
 # read again 30 C away: the first window, and the DCO alone in a band near 1.5 GHz
 DRIFT_POINTS = [(45, 512, 1, 512, True), (18, 512, 1, 512, False)]
@@ -117,15 +125,19 @@ def drift_environment(env, temp):
 def schedule(points):
     """Change times, DCO read windows and line read windows (None where not read) of a law deck.
 
-    The first window starts at time zero and is read from STARTED on."""
+    The first window starts at time zero and is read from STARTED on. A window lasts WIDTH, or,
+    where it reads the line, until LINE_WIDTH after the line's code last changed (so a window before
+    it that carries its line code shortens it), and reads the line over its last LINE_READ."""
     changes, dco, line = [0.0], [], []
-    end = STARTED
+    end, since = STARTED, 0.0
     for index, point in enumerate(points):
         start = end
-        width = LINE_WIDTH if point[4] and index > 0 else WIDTH
-        end = start + width
         if index > 0:
             changes.append(start)
+            if tuple(point[2:4]) != tuple(points[index - 1][2:4]):
+                since = start
+        width = max(WIDTH, since + LINE_WIDTH - start) if point[4] and index > 0 else WIDTH
+        end = start + width
         dco.append((start, end))
         line.append((end - LINE_READ, end) if point[4] else None)
     return changes, dco, line
@@ -140,7 +152,8 @@ def law_deck(env, name, points):
             inputs[f"{code}{bit}"] = pwl(changes, [(point[index] >> bit) & 1 for point in points])
     lines = preamble(env, "DCO and delay line at band, fine and line codes") + drivers(inputs) + dco_with_loads()
     taps = " ".join(f"v(t{k}p)-v(t{k}n)" for k in range(9))
-    log, seconds = run(env, name, lines, [f"tran 5p {reads[-1][1]:.6e} 0 5p",
+    saved = " ".join(["dcop", "dcon"] + [f"t{k}{side}" for k in range(9) for side in "pn"])
+    log, seconds = run(env, name, lines, [f"save {saved}", tran(reads[-1][1]),
                                           f"wrdata {name}.txt v(dcop)-v(dcon) {taps}"])
     columns = measure.read_wrdata(env["folder"] / f"{name}.txt", ["dco"] + [f"t{k}" for k in range(9)])
     dco = window_frequencies(measure.crossings(columns["time"], columns["dco"], 0.0), reads, SETTLE)

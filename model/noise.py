@@ -443,6 +443,59 @@ RING = ("r0p", "r0n", "r1p", "r1n", "r2p", "r2n")
 UNUSED = ("ibdl", "ibdet", "ibmux", "ibc2c", "ibpd")
 
 
+def subckt_nodes(netlist, name):
+    """Ports and internal nodes of a subcircuit in the netlist text, from its element lines
+    (x, r, c, l, d, m, v, i); another element kind fails."""
+    match = re.search(rf"(?ims)^\.subckt\s+{name}\s(.*?)^\.ends", netlist)
+    if not match:
+        raise NoiseError(f"the netlist has no subcircuit {name}")
+    lines = []
+    for line in match.group(0).splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    ports = lines[0].split()[2:]
+    counts = {"r": 2, "c": 2, "l": 2, "d": 2, "v": 2, "i": 2, "m": 4}
+    nodes = set()
+    for line in lines[1:]:
+        tokens = line.split()
+        if not tokens or tokens[0][0] in "*.$":
+            continue
+        kind = tokens[0][0].lower()
+        if kind == "x":
+            plain = [token for token in tokens[1:] if "=" not in token]
+            nodes.update(token.lower() for token in plain[:-1])
+        elif kind in counts:
+            nodes.update(token.lower() for token in tokens[1:1 + counts[kind]])
+        else:
+            raise NoiseError(f"{name}: element {tokens[0]} is of a kind whose nodes this reader does not know")
+    internal = sorted(nodes - {port.lower() for port in ports} - {"0", "gnd"})
+    return [port.lower() for port in ports], internal
+
+
+def snapshot_lines(nodes, at):
+    """meas lines that read each node's voltage at time at, as ns0, ns1, ..."""
+    return [f"meas tran ns{k} find v({node}) at={at:.6e}" for k, node in enumerate(nodes)]
+
+
+def snapshot_values(log, nodes):
+    """The voltages that snapshot_lines() printed, by node; a node without one fails."""
+    found = dict(re.findall(r"(?m)^\s*(ns\d+)\s*=\s*([-+0-9.eE]+)", log))
+    values = {}
+    for k, node in enumerate(nodes):
+        if f"ns{k}" not in found:
+            raise NoiseError(f"the transient gave no voltage for {node}")
+        values[node] = float(found[f"ns{k}"])
+    return values
+
+
+def nodeset_lines(values, per_line=6):
+    """.nodeset cards for the given node voltages."""
+    items = [f"v({node})={value:.6f}" for node, value in values.items()]
+    return [".nodeset " + " ".join(items[k:k + per_line]) for k in range(0, len(items), per_line)]
+
+
 def code_inputs(fit):
     import decks
     return {"pd": 0} | decks.levels("band", int(fit["band"])) | decks.levels("fine", int(fit["fine"]))
@@ -486,9 +539,15 @@ def isf_run(env, fit):
         f"ik r0n r0p {kick_source(times, charges)}",
     ]
     saved = " ".join(f"v({node})" for node in RING + TAILS)
+    # every other node of the DCO 1 ns before the first kick, in the clean cycles: the start of
+    # the .noise decks' operating points (ring_noise)
+    _, internal = subckt_nodes(probe, "dco_probe")
+    snapped = [f"xdco.{node}" for node in internal] + ["dcop", "dcon"]
     log, seconds = decks.run(env, "noise_isf", lines, [f"tran 5p {stop:.6e} 0 5p",
-                                                        f"wrdata noise_isf.txt {saved} v(ibd) i(vib)"])
+                                                        f"wrdata noise_isf.txt {saved} v(ibd) i(vib)",
+                                                        *snapshot_lines(snapped, times[0] - 1e-9)])
     columns = measure.read_wrdata(env["folder"] / "noise_isf.txt", list(RING + TAILS) + ["ib", "iib"])
+    columns["snapshot"] = snapshot_values(log, snapped)
     return columns, times, charges, steps, stop, seconds
 
 
@@ -533,7 +592,7 @@ def isf_figures(columns, times, charges, steps, stop, fout):
         sensitivity[node] = (after - before) / size
     return {"coefficients": coefficients, "phases": phases, "h": h, "spread": spread, "period": period,
             "voltages": voltages, "ib_voltage": ib_voltage, "ib_current": ib_current,
-            "sensitivity": sensitivity}
+            "sensitivity": sensitivity, "snapshot": columns.get("snapshot", {})}
 
 
 def noise_lines(env, title):
@@ -568,8 +627,14 @@ def ring_noise(env, fit, figures):
     the PSD of each tail's current into its held node (A^2/Hz)."""
     import decks
     held = RING + TAILS
+    # Each .noise starts its operating point from the running DCO's node voltages (ISF transient,
+    # 1 ns before the first kick) and the bias pin's: at fast (-40 C) the held DCO has none that
+    # ngspice finds from its default start (gmin and source stepping and the transient op fail).
+    if not figures.get("snapshot"):
+        raise NoiseError("no node voltages from the DCO transient to start the held DCO's operating point")
+    start = dict(figures["snapshot"]) | {"ibd": figures["ib_voltage"]}
     lines = noise_lines(env, "DCO ring noise at bias points of its cycle") + [".include dco_probe.spice"] + \
-        decks.drivers(code_inputs(fit)) + [
+        decks.drivers(code_inputs(fit)) + nodeset_lines(start) + [
         f"iib vcc ibd dc {figures['ib_current']:.6e}",
         f"xdco vcc vddl 0 pd ibd {decks.ports('band')} {decks.ports('fine')} dcop dcon {' '.join(held)} dco_probe",
         *[f"vh{node} {node} 0 dc {figures['voltages'][node][0]:.6f}" for node in held],

@@ -161,7 +161,7 @@ class Fit(unittest.TestCase):
 
         found = [self.dco(point[0], point[1]) for point in model.LAW_POINTS]
         swapped = list(found)
-        swapped[0], swapped[1] = swapped[1], swapped[0]          # bands 0 and 12 swapped
+        swapped[0], swapped[1] = swapped[1], swapped[0]          # bands 45 and 63 swapped
         for bad in (swapped, found[:-1], found[:-1] + [np.nan]):
             with self.assertRaises(model.BenchError):
                 model.dco_law(model.LAW_POINTS, bad)
@@ -198,14 +198,29 @@ class Fit(unittest.TestCase):
         self.assertEqual(len(changes), len(model.LAW_POINTS))
         self.assertEqual(changes[0], 0.0)
         self.assertEqual(dco[0][0], model.STARTED)
+        since = 0.0
         for index, point in enumerate(model.LAW_POINTS):
             self.assertEqual(line[index] is not None, point[4])
             if index:
                 self.assertEqual(dco[index][0], changes[index])
                 self.assertEqual(dco[index][0], dco[index - 1][1])
+                if point[2:4] != model.LAW_POINTS[index - 1][2:4]:
+                    since = changes[index]
+            self.assertGreaterEqual(dco[index][1] - dco[index][0] + 1e-15, model.WIDTH)
             if point[4]:
                 self.assertEqual(line[index][1], dco[index][1])
-                self.assertGreaterEqual(line[index][0] - dco[index][0], 0 if index == 0 else 9e-9)
+                # the line read starts 10 ns after its code last changed (the first: since the ramp)
+                self.assertAlmostEqual(line[index][0] - since, 50.5e-9 if index == 0 else 10e-9, delta=1e-15)
+        # the three DCO-alone windows sit in the line's waits: 166.5 ns in all, not 180
+        self.assertAlmostEqual(dco[-1][1], 166.5e-9, delta=1e-15)
+
+    def test_schedule_without_a_lead_keeps_the_whole_wait(self):
+        points = [(45, 512, 1, 512, True), (0, 512, 1, 512, False), (48, 512, 0, 0, True)]
+        _, dco, line = model.schedule(points)
+        self.assertAlmostEqual(dco[2][1] - dco[2][0], model.LINE_WIDTH, delta=1e-15)
+        _, dco, line = model.schedule([points[0], (0, 512, 0, 0, False), points[2]])
+        self.assertAlmostEqual(dco[2][1] - dco[2][0], model.LINE_WIDTH - model.WIDTH, delta=1e-15)
+        self.assertAlmostEqual(line[2][0] - dco[1][0], model.LINE_WIDTH - model.LINE_READ, delta=1e-15)
 
     def test_drifts(self):
         found = [self.dco(p[0], p[1]) for p in model.LAW_POINTS]

@@ -193,6 +193,29 @@ class Sensitivity(unittest.TestCase):
         with self.assertRaises(noise.NoiseError):
             noise.probe_subckt(text, "other", ("x",))
 
+    def test_subckt_nodes(self):
+        text = (".subckt blk a b\n+ c\n* x9 not a device\nxq1 a m e 0 npn13G2 Nx=1 selft=0\n"
+                "xr1 m b 0 rppd w=1u\n+ l=2u\nr2 e 0 1k\nc1 m\n+ c 1f\nxi1 y a vdd 0 inv_1\n.ends blk\n")
+        ports, internal = noise.subckt_nodes(text, "blk")
+        self.assertEqual(ports, ["a", "b", "c"])
+        self.assertEqual(internal, ["e", "m", "vdd", "y"])
+        with self.assertRaises(noise.NoiseError):
+            noise.subckt_nodes(text.replace("r2 e 0 1k", "q2 e 0 m npn"), "blk")
+        with self.assertRaises(noise.NoiseError):
+            noise.subckt_nodes(text, "other")
+
+    def test_snapshot_round_trip(self):
+        nodes = ["xdco.ie", "xdco.ig", "dcop"]
+        lines = noise.snapshot_lines(nodes, 44e-9)
+        self.assertEqual(lines[1], "meas tran ns1 find v(xdco.ig) at=4.400000e-08")
+        log = "ns0                 =  8.50000e-01\nns1                 =  8.4e-01\nns2 = 2.5e+00\n"
+        values = noise.snapshot_values(log, nodes)
+        self.assertEqual(values, {"xdco.ie": 0.85, "xdco.ig": 0.84, "dcop": 2.5})
+        with self.assertRaises(noise.NoiseError):
+            noise.snapshot_values(log.replace("ns1 ", "nsx "), nodes)         # a node without a value
+        cards = noise.nodeset_lines(values, per_line=2)
+        self.assertEqual(cards, [".nodeset v(xdco.ie)=0.850000 v(xdco.ig)=0.840000", ".nodeset v(dcop)=2.500000"])
+
 
 class Table(unittest.TestCase):
     def test_round_trip_and_garbled(self):
