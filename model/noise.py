@@ -61,7 +61,9 @@ Run by hand (budget() outside signoff, in the environment signoff sets) at tt, s
 2.975 GHz, the tracking gear, 283, 237 and 328 CPU seconds: the free DCO at 1 MHz -74.9, -73.7
 and -74.5 dBc/Hz, nearly all the ring nodes' white noise; the linearised loop 24 to 31 kHz wide
 with 22 to 24 dB of peaking, so valid is False and rj (740 to 1320 ps) only says how far the loop
-is from following the DCO. Not run under signoff's model bench.
+is from following the DCO. The model bench (benches/model.py) runs it at every corner. The held
+DCO's .noise operating points start from the node voltages of the running DCO in the impulse-
+sensitivity transient (.nodeset): at fast (-40 C) ngspice finds none from its default start.
 """
 
 import re
