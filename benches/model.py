@@ -18,7 +18,8 @@ fine rails, each span in a window whose DCO clock the span can follow. The line'
 slowly (a coarse step to 2 ps in 8.5 to 12.2 ns, dline bench), so the line is read 10 to 14 ns
 after its code changed. The DCO alone settles within 1.5 ns of a band step, so the three bands
 read for the DCO alone are read in the first 4.5 ns of a line's wait, the line already at its
-next code: 14 ns a line window in all. The second deck repeats the first window, whose line has
+next code: 14 ns a line window in all. The waits stay: on the law fitted at fast, spans 1 % long
+moved the model's worst cold lock from 8.45 to 9.54 us. The second deck repeats the first window, whose line has
 settled since the supply ramp, and the DCO at band 18, 30 C away (hotter at tt and fast, cooler at slow,
 whose 125 C is the range's top), in a copy of the corner's header with only its temperature
 changed: the DCO's and the line's drift. The DCO law is piecewise linear in ln f over fine between
