@@ -25,8 +25,11 @@ FOUT = RATIO * FREF
 TPRE = 2 / FOUT
 
 # loop run schedule
-RELEASE = 45e-9         # counter, accumulator and mux hold released
-PAUSE = 55e-9           # divider phase read here, and the reference started after it
+RELEASE = 35e-9         # counter, accumulator and mux hold released
+PAUSE = 65e-9           # divider phase read here, and the reference started after it
+# The accumulator works a divider cycle ahead through two registers, so the divider's first two
+# cycles after release carry no fraction (14 prescaler periods, 9.41 ns at tt): its phase is read
+# at the end of the first whole cycle, about 29 ns after release.
 START_ERROR = 60e-12    # the first reference edges come this much after the divider's
 CYCLES = 30             # reference cycles from the first
 LAST = 16               # cycles judged
