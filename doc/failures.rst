@@ -80,6 +80,17 @@ Offset past 2 ps at slow_cold (open)
    that tracks the latch's own lead, such as a replica of its data stage in place of the
    followers, is the likely fix; not built.
 
+Replica clock stage did not cancel the slow_cold offset (open)
+   A copy of the latch's data stage in the clock path (an HBT pair at 200 uA, 1.5 kohm loads hung
+   from a diode) tracks the latch's data lead within 5% at tt, slow_cold and fast (15.1/14.5,
+   18.0/19.0, 11.1/10.8 ps). But the reference input stage driving it runs 9.6 ps slower than the
+   divider's at tt, by amounts that differ from corner to corner, so no load setting met 1 ps at
+   both slow_cold and fast (18 scratch decks of the pd bench, schematic; best: +1.27 ps at
+   slow_cold and -1.71 ps at fast, one wrong decision each, at 0.93 mA against 0.6). Neither the
+   diode nor the input stages' level explains the excess; the copy's Miller capacitance is not yet
+   tested. The followers stay; the pd bench gives -0.53, +0.10, -1.46 ps at tt, slow, fast and
+   -2.48 ps with 2 wrong decisions at slow_cold.
+
 Output buffer
 -------------
 
@@ -371,6 +382,14 @@ Prescaler stalls on long time steps
    loop and hold benches now run at 6 ps (decks.STEP), 56 steps a cycle at 2.975 GHz. The loop bench at tt locks the same at 6 ps (12.81 ps against 15.28 at
    5 ps) in 105 CPU minutes against 115.
 
+Loop bench started 800 ps off with the divider a cycle ahead
+   The accumulator now works a divider cycle ahead through two registers, so the divider's first
+   two cycles after its hold is released carry no fraction (14 prescaler periods, 9.41 ns at tt).
+   The loop bench read the divider's phase at the end of the first of them and set the reference
+   from it, so the run started 797 ps off instead of 60 ps and was still slewing at the judged
+   cycles (lock 321 ps, loop bench, tt, schematic). The hold is now released at 35 ns and the
+   phase read at 65 ns, after the first whole cycle.
+
 Prescaler bench without an operating point at fast and hot
    At ff, 125 C and 2.375 V (the crossings' fast_hot corner) the prescaler bench's operating
    point failed in the bias block, as the whole IP's does everywhere. The bench now ramps its
@@ -450,6 +469,15 @@ Random jitter of hundreds of ps: the DCO's noise against the tracking gear
    of the bang-bang loop gave 3 to 12% more jitter than the linearised estimate: the DCO must
    reach about -85 dBc/Hz at 1 MHz with its bias feed, a better ring rather than more current.
 
+Model bench stopped at fast in its noise deck
+   The ring noise deck holds the DCO's ring nodes and stage 0's tails at points of its cycle. At
+   fast (-40 C) ngspice found no operating point for that held DCO from its default start (gmin
+   stepping, source stepping and the transient op all failed, every node NaN, the first singular
+   warnings at stage 0's main pair), while the same deck at 27 C converged. Each .noise now starts
+   from the running DCO's node voltages read 1 ns before the first kick of the impulse-sensitivity
+   transient (.nodeset on its 60 internal nodes, its outputs and the bias pin): model bench at
+   fast, cold lock 8.36 us, relock 1.51 us, track_bw 0.89 MHz, rj 957 ps.
+
 Delay line without an operating point at a balanced input
    The line's noise deck failed every stepping: with 0.1 mV of input offset its buffer already
    sits 150 mV apart, so the balance is not a stable point. The noise deck holds t0 5 mV apart at
@@ -463,16 +491,16 @@ Detector noise read at its DC balance as 5.5 ps
 Crossed corners
 ---------------
 
-Detector outputs never flipped at slow_cold (fixed on a branch)
+Detector outputs never flipped at slow_cold
    At ss, -40 C and 2.375/1.14 V the arbiter's output stage drove its thin nmos from vcc less two
    Vbe, about 0.72 V, while that nmos needs 0.63 V for its 20 uA, so it could not overturn the
-   pmos and late never flipped. Branch wip-slow-cold drops a Vbe and the bias current through a
+   pmos and late never flipped. The output stage now drops a Vbe and the bias current through a
    resistor instead: +0.58 ps at slow_cold and unchanged elsewhere (dldet bench, seven corners);
    not yet in the loop.
 
-c2c passed no pulse at slow_cold (fixed on a branch)
+c2c passed no pulse at slow_cold
    Two follower Vbe left the core pair's gate high level at 0.69 V, under its 0.7 V threshold at
-   slow_cold, and a 250 ps pulse vanished. Branch wip-slow-cold feeds the pair through one Vbe and a
+   slow_cold, and a 250 ps pulse vanished. The pair is now fed through one Vbe and a
    resistor drop: 241 ps out at slow_cold, 267 ps at tt; its rise and fall now differ by up to
    23 ps (5 ps before), not yet resolved, nor run in the loop.
 
