@@ -361,6 +361,13 @@ def window_spans(first, last, reads, settle):
 
 
 DELAY_FINES = [0, 512, 1023]
+# Wait after every code step of delay_table and delay_code before a window is read. After a fine
+# step of 512 LSB (D x 1.3, as large as a coarse step) the span at slow still rose 19 ps at 8 ns,
+# 2.9 ps at 11.2 ns and 0.54 ps at 13.9 ns, a tail of about 1.6 ns (scratch chain deck, coarse 0,
+# fine 0 to 512, 2.975 GHz): an 8 ns wait left the two halves of the window 7 ps apart and stopped
+# the hold bench. 16 ns leaves about 0.2 ps after such a step, and a coarse step, 2 ps at 12.2 ns
+# (dline bench), about as little; a 64 LSB step at 8 ns would still leave about 2 ps.
+LINE_SETTLE = 16e-9
 
 
 def delay_table(env, clock):
@@ -368,11 +375,10 @@ def delay_table(env, clock):
 
     Spans are read at the clock they serve: at long spans a fast clock no longer passes, and
     those points read nan. The fine codes run up and down in turn (three coarse steps), each
-    window read 12 ns after a coarse step and 8 ns after a fine step of 512, and checked to
-    have settled to 1 ps.
+    window read LINE_SETTLE after its step, coarse or fine, and checked to have settled to 1 ps.
     """
     points = [(coarse, fine) for coarse in range(4) for fine in (DELAY_FINES if coarse % 2 == 0 else DELAY_FINES[::-1])]
-    waits = [0.0] + [12e-9 if point[0] != last[0] else 8e-9 for last, point in zip(points, points[1:])]
+    waits = [0.0] + [LINE_SETTLE] * (len(points) - 1)
     found, seconds = spans(env, f"spans_{clock / 1e9:.3f}", points, clock, waits)
     table = dict(zip(points, found))
     return np.array([[table[(coarse, fine)] for fine in DELAY_FINES] for coarse in range(4)]), seconds
@@ -386,9 +392,9 @@ def delay_code(env, clock, table=None):
     fine/1700), Dc = 1.30, 1.78, 2.44, 3.34 and a span a + b D) fitted to those spans gives the
     range and a first fine code. With a table from delay_table() at the same clock, the range
     and first code come from it. The fine code is then read at 64 and 128 LSB either side in one
-    transient (8 ns after each 64 LSB step, 10 ns after the one of 192), settled windows checked
-    to 1 ps, and interpolated there: the servo, one LSB at a time, would take hundreds of cycles
-    to remove what a first estimate leaves.
+    transient (LINE_SETTLE after each step), settled windows checked to 1 ps, and interpolated
+    there: the servo, one LSB at a time, would take hundreds of cycles to remove what a first
+    estimate leaves.
     """
     period = 2 / clock
     seconds = 0.0
@@ -417,7 +423,7 @@ def delay_code(env, clock, table=None):
     near = refine_points(coarse, wide[1][1], 64)
     # centre first, then down and up: steps of 64 and one of 192
     ordered = [near[1], near[0], wide[0], near[2], wide[2]]
-    found, more = spans(env, f"spans_{clock / 1e9:.3f}_{coarse}_local", ordered, clock, [0.0, 8e-9, 8e-9, 10e-9, 8e-9])
+    found, more = spans(env, f"spans_{clock / 1e9:.3f}_{coarse}_local", ordered, clock, [0.0] + [LINE_SETTLE] * 4)
     seconds += more
     read = sorted(zip(ordered, found), key=lambda item: item[0][1])
     points, found = [point for point, _ in read], [span for _, span in read]
