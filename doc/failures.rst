@@ -198,6 +198,27 @@ Detector loads on t6 and t8 lengthened the span (partly open)
    loop deck rose from +10 to +21 ps at code 0/639. The dummy is gone, since t0's load lies
    outside the span (span now +13 ps); the second follower pair on t6 remains.
 
+Stage into t6 slowed by the detector's clock followers (open)
+   The detector hangs two 15 uA clock-follower pairs on t6 and its arbiter followers on t0 and
+   t8, while the other taps carried 1.2 fF stand-ins: the stage into t6 ran 10.9 (fast) to 18 ps
+   (slow) longer than the rest, and the taps bench at tt (sample 1, first run since the redesign)
+   read a t5 to t6 step 19.4 ps long at 2.975 GHz and 33.2 ps at 1.5 GHz, tap INL 18.6 and
+   28.4 ps. Branch wip-line reads t0, t6 and t8 through cascoded tap buffers and puts a copy on
+   every other tap, with a ninth stage after t8: stages within 0.69, 1.14 and 1.60 ps (tt, slow,
+   fast, chain decks), dline bench at tt uncovered 0 and overlap 54.1%, dldet late flip
+   -0.003 ps. It is not merged: the line then draws 13.82 mW (9.05 to 10.25 before) and the
+   detector 1.70 mA (0.90), about 6 mW more, which would take the loop past the 60 mW power row
+   (55.49 mW at tt with the divider's tap buffers, loop bench, before the line's change). The
+   buffers need less current or a shared stage.
+
+Hold bench stopped in the line's span table
+   delay_table read each window 8 ns after a 512 LSB fine step (D x 1.3, as large as a coarse
+   step), when at slow the span was still 19 ps short of its final value (then 2.85 ps at
+   11.2 ns, 0.54 ps at 13.9 ns, a tail of about 1.6 ns; it holds within 0.1 ps over the next
+   13 ns, so it does not drift). The earlier trial's extra 12 ns went before the first window
+   only. delay_table and delay_code now wait 16 ns after every step, and the table at slow passes
+   its 1 ps check (coarse 0: 512.8, 718.1, 892.9 ps; scratch run of decks.delay_table).
+
 Divider chain
 -------------
 
