@@ -30,10 +30,12 @@ NDIV, NPI, RATIO, FOUT = fitted.NDIV, fitted.NPI, fitted.RATIO, fitted.FOUT
 PERIOD = 1 / FREF
 
 # The transistor run starts as early as the start-up allows: the DCO is within 100 ppm by
-# 40.4 ns after the supply ramp at slow. div rises at the release and again a cycle on; the
-# phase is read from the second, and the run ends just after the last judged read.
-RELEASE = 38e-9         # counter, accumulator and mux hold released
-PAUSE = 49e-9           # divider phase read here, the reference started after it
+# 40.4 ns after the supply ramp at slow. div rises at the release; the accumulator works a
+# divider cycle ahead through two registers, so the next two cycles carry no fraction (14
+# prescaler periods). The phase is read at the end of the first whole cycle, about 29 ns after
+# release, and the run ends just after the last judged read.
+RELEASE = 35e-9         # counter, accumulator and mux hold released
+PAUSE = 65e-9           # divider phase read here, the reference started after it
 STEP = 60e-12           # first reference edges this much after the divider's
 SETTLE_CYCLES = 250
 HOLD_CYCLES = 10
