@@ -1,31 +1,32 @@
 #!/usr/bin/env python3
-"""Taps bench: tap INL through the phase mux after the delay-line servo, then the spur model on those taps.
+"""Taps bench: tap INL through the phase mux with the delay line servoed, then the spur model on those taps.
 
 Signoff runs it at each corner and mismatch sample, with SIGNOFF_HEADER, SIGNOFF_NETLIST and
-SIGNOFF_DIR set. Two transistor decks, each taking 2.975 GHz and then 1.5 GHz in one run:
+SIGNOFF_DIR set. One transistor deck: the prescaler, line, detector, phase mux and CML-to-CMOS from
+a CML clock source, the line's codes from model/servo_cosim.v (rtl/dl_servo.sv behind a search
+for its start) through d_cosim, at 2.975 GHz and then 1.5 GHz. At each clock:
 
-1. spans of the line at each coarse range and three fine codes, with the prescaler at the rate each
-   serves: the coarse range and a first fine code for a span of one prescaler period;
-2. the prescaler, line, detector, phase mux and CML-to-CMOS from a CML clock source, the line's codes
-   from dl_servo (RTL through d_cosim). At each frequency the servo first holds its preset while the
-   control lines search the fine preset by successive approximation on late around the first code
-   (the sequencer's wake re-servo, which the RTL does not have yet); then dl_servo tracks on late
-   and guard. Through both, the mux target steps one tap every STEP_PERIODS prescaler periods
-   through t0..t7 and on across the wrap, as the walk does, so the line carries the loads it
-   tracks under (the mux's selection moves the span).
+1. the search picks the coarse range as the product's acquisition would (the first, from the
+   bench's first range up, whose fine 768 reads late and not guard), then the fine code by
+   successive approximation on the transistor detector's late, 256 LSB down to 1;
+2. dl_servo tracks from there, one LSB a decision, on a LOGIC_PERIOD clock;
+3. all the while the mux target steps one tap every STEP_PERIODS prescaler periods through
+   t0..t7 and on across the wrap, as the walk does, so the line carries the loads it tracks
+   under.
 
 Each mux output edge read after the servo has settled (its first reversal) is a tap's phase; tap
 INL is its distance from the line through t0 that rises Tpre/8 a tap, so the wrap step (t7 to the
 next t0) is in it. The spur model (model/spur.py) then runs on the worst sweep's tap errors.
 
-The logic runs on a LOGIC_PERIOD clock, faster than the product's 100 MHz reference, to fit the
-servo's decisions into the run; each decision still waits the servo's SETTLE cycles, and the bench
-prints how long the line's span took to settle after the last code step (span_settle_ns), which
-must stay under the SETTLE_WAIT cycles' wait.
+CPU goes as simulated time (about 5.6 CPU seconds a nanosecond at tt, probe deck of this chain),
+and that goes to the line's settling after each code move: a 64 LSB step moves the span 1.7 ns
+after the move and then settles with tau 1.1 ns. The search waits by the size of each move (see
+model/servo_cosim.v), not a fixed time. The logic clock is faster than the product's 100 MHz so
+the servo's decisions fit the run: dl_servo's SETTLE cycles must still outlast the line's settling
+after a one-LSB step, and the bench prints that settling (span_settle_ns) to show it.
 """
 
 import os
-import re
 import sys
 
 import numpy as np
@@ -42,24 +43,25 @@ CLOCKS = (2.975e9, 1.5e9)          # prescaler input; Ndiv 14 Npi 7, and Ndiv 7 
 NAMES = ("2g975", "1g5")
 EDGE = 25e-12                      # clock source edges
 
-# span table
-TABLE_SETTLE = 6e-9               # a large code step takes the line over 4 ns to settle
-TABLE_PERIODS = 2.5
+# First coarse range the search reads at each clock. 1.5 GHz starts at 1: range 0's longest
+# span (770, 983, 625 ps at fine 959 at tt, slow, fast, dline bench) is far under 1333 ps, so
+# its fine 768 never reads late there and the search would step on from it anyway.
+FIRST_RANGES = (0, 1)
 
-# servo run, in logic cycles
-LOGIC_PERIOD = 8e-9
-SAR_STEPS = (32, 16, 8, 4, 2, 1)   # successive approximation on late around the table's code
-SAR_CYCLES = 2                     # logic cycles a step: the preset loads on the first edge
-SAR_READ = 4e-9                    # late averaged over the end of each step
-LOAD_CYCLES = 2                    # the last preset loaded before the servo starts
-SERVO_CYCLES = (18, 20)            # tracking, at each clock: two decisions and a sweep
-SETTLE_WAIT = 2                    # dl_servo SETTLE: cycles a decision waits after a code step
-STEP_PERIODS = 3                   # prescaler periods a mux target is held; the last one is read
+LOGIC_PERIOD = 2e-9                # servo_cosim's waits are set for this clock
+SETTLE_CYCLES = 2                  # dl_servo SETTLE: cycles a decision waits after a code step
+STEP_PERIODS = 2                   # prescaler periods a mux target is held; the last one is read
+START = 44e-9                      # the first search starts: the bias runs within 41 ns
+# Time of each clock's part: the search (range reads of 6 ns, as many as FIRST_RANGES leaves at
+# fast, and the fine search's 28 cycles), three servo decisions of 6 cycles, and one sweep of
+# nine mux steps with a spare step.
+SEARCH_CYCLES = (2 * 3 + 28, 3 * 3 + 28)
+SERVO_CYCLES = 3 * 6
 
 # figures of each frequency: key in segment_figures, printed as FIGURE_NAME_UNIT
 FIGURES = [("inl_ps", "inl", "ps", 3), ("dnl_ps", "dnl", "ps", 3), ("wrap_ps", "wrap", "ps", 3),
-           ("lsb_ps", "lsb", "ps", 3), ("dither_lsb", "dither", "lsb", 0), ("span_err_ps", "span_err", "ps", 3),
-           ("settle_ns", "settle", "ns", 1), ("span_settle_ns", "span_settle", "ns", 2)]
+           ("dither_lsb", "dither", "lsb", 0), ("span_err_ps", "span_err", "ps", 3),
+           ("search_ns", "search", "ns", 1), ("settle_ns", "settle", "ns", 1), ("span_settle_ns", "span_settle", "ns", 2)]
 
 # spur settings: Ndiv 14 every Npi on the 2.975 GHz taps, Ndiv 7 Npi 4..7 on the 1.5 GHz taps
 SPUR_SETTINGS = [(0, 14, npi) for npi in range(1, 8)] + [(1, 7, npi) for npi in range(4, 8)]
@@ -93,127 +95,23 @@ def clock_lines(segments):
     return decks.cml_clock(f"pwl({' '.join(plus)})", f"pwl({' '.join(minus)})")
 
 
-# ---------------------------------------------------------------- span table and presets
-
-def table_schedule(clocks, start):
-    """Windows (begin, end, clock, coarse, fine) of the span table, every code at each clock in turn."""
-    windows, time = [], start
-    for clock in clocks:
-        width = TABLE_SETTLE + TABLE_PERIODS * 2 / clock
-        for coarse in range(4):
-            for fine in decks.DELAY_FINES:
-                windows.append((time, time + width, clock, coarse, fine))
-                time += width
-    return windows
-
-
-def span_table(env, clocks):
-    """Span t0 to t8 at each coarse range and fine code in DELAY_FINES, at each clock: {clock: 4 x n}."""
-    windows = table_schedule(clocks, decks.STARTED)
-    times = [0.0] + [window[0] for window in windows[1:]]
-    inputs = {"pd": 0, "hold": 1, "tsel0": 0, "tsel1": 0, "tsel2": 0}
-    for bit in range(decks.WIDTHS["dlc"]):
-        inputs[f"dlc{bit}"] = decks.pwl(times, [(window[3] >> bit) & 1 for window in windows])
-    for bit in range(decks.WIDTHS["dlf"]):
-        inputs[f"dlf{bit}"] = decks.pwl(times, [(window[4] >> bit) & 1 for window in windows])
-    segments, first = [], decks.RAMP
-    for clock in clocks:
-        mine = [window for window in windows if window[2] == clock]
-        segments.append((first, mine[-1][1], clock))
-        first = mine[-1][1]
-    lines = decks.preamble(env, "delay-line spans at both frequencies") + decks.drivers(inputs) + clock_lines(
-        segments) + decks.bias_block(("ibdco", "ibbuf", "ibpd")) + decks.divider_chain(counter=False) + [
-        "xcwmck mck 0 cparasitic c=20f"]
-    taps = " ".join(f"v(t{k}p)-v(t{k}n)" for k in range(9))
-    log, seconds = decks.run(env, "taps_table", lines, [f"tran 5p {windows[-1][1]:.6e} 0 5p",
-                                                        f"wrdata taps_table.txt {taps}"])
-    columns = measure.read_wrdata(env["folder"] / "taps_table.txt", [f"t{k}" for k in range(9)])
-    edges = [measure.crossings(columns["time"], columns[f"t{k}"], 0.0) for k in range(9)]
-    found = decks.chain_spans(edges, [(w[0], w[1]) for w in windows], TABLE_SETTLE)
-    tables = {}
-    for clock in clocks:
-        rows = [span for span, window in zip(found, windows) if window[2] == clock]
-        tables[clock] = np.array(rows).reshape(4, len(decks.DELAY_FINES))
-    return tables, seconds
-
-
-def preset(table, clock):
-    """Coarse and fine preset for a span of one prescaler period, the fine LSB there (s), and whether a range holds it.
-
-    Where no coarse range holds the period, the code with the nearest span stands in, as the
-    servo would leave it at a rail, and the INL shows what that costs.
-    """
-    period = 2 / clock
-    try:
-        coarse, _ = decks.delay_range(table, decks.DELAY_FINES, period)
-        fine, lsb = decks.fine_for(period, decks.DELAY_FINES, table[coarse])
-        return coarse, fine, lsb, True
-    except decks.BenchError:
-        table = np.asarray(table, float)
-        error = np.abs(np.nan_to_num(table, nan=np.inf) - period)
-        coarse, index = np.unravel_index(int(np.argmin(error)), error.shape)
-        if not np.isfinite(error[coarse, index]):
-            raise
-        row = table[coarse]
-        lsb = np.nanmean(np.diff(row) / np.diff(decks.DELAY_FINES))
-        return int(coarse), int(decks.DELAY_FINES[index]), float(lsb), False
-
-
 # ---------------------------------------------------------------- servo and walk
 
 def servo_schedule(clocks, start):
-    """Per clock: (begin, release, end, clock): preset and search from begin, servo from release to end.
-
-    begin sits just after a logic clock edge, so each search step's preset loads on the next one.
-    """
+    """Per clock: (edge, begin, end, clock). The search starts on the logic edge at edge, and
+    the clock and the walk change to this segment at begin, just after it."""
     plan, time = [], start
-    for clock, cycles in zip(clocks, SERVO_CYCLES):
-        begin = (np.floor(time / LOGIC_PERIOD - 0.5) + 0.5) * LOGIC_PERIOD + LOGIC_PERIOD + 0.2e-9
-        release = begin + (len(SAR_STEPS) * SAR_CYCLES + LOAD_CYCLES) * LOGIC_PERIOD
-        end = release + cycles * LOGIC_PERIOD
-        plan.append((begin, release, end, clock))
+    for index, clock in enumerate(clocks):
+        edge = (np.ceil(time / LOGIC_PERIOD - 0.5) + 0.5) * LOGIC_PERIOD
+        begin = edge + 0.2e-9
+        end = begin + (SEARCH_CYCLES[index] + SERVO_CYCLES) * LOGIC_PERIOD + 10 * STEP_PERIODS * 2 / clock
+        plan.append((edge, begin, end, clock))
         time = end
     return plan
 
 
-def search_control(plan, estimates, vddl):
-    """Control lines: at each clock, successive approximation of the fine preset on late.
-
-    The servo holds its codes at the preset while load is high, so the line follows each step's
-    preset one logic edge later. Each step reads late, averaged over the last SAR_READ of the step
-    while the mux walks: late means the span is over a period, and the code steps down. The
-    sequencer's wake re-servo does the same around a held code.
-    """
-    lines = [f"stop when time = {plan[0][0]:.6e}", f"tran 5p {plan[-1][2]:.6e} 0 5p"]
-    for index, ((begin, release, _, _), (coarse, fine)) in enumerate(zip(plan, estimates)):
-        if index:
-            lines += [f"stop when time = {begin:.6e}", "resume"]
-        lines += [f"alter vpc{bit} dc = {(coarse >> bit) & 1}" for bit in range(2)]
-        lines += [f"let code = {fine}"]
-        lines += set_fine()
-        for step_index, step in enumerate(SAR_STEPS):
-            read = begin + (step_index + 1) * SAR_CYCLES * LOGIC_PERIOD - 0.3e-9
-            lines += [f"stop when time = {read:.6e}", "resume",
-                      f"meas tran late_now avg v(late) from={read - SAR_READ:.6e} to={read:.6e}",
-                      f"if late_now gt {vddl / 2:g}", f"let code = code - {step}", "else", f"let code = code + {step}", "end",
-                      "if code lt 0", "let code = 0", "end",
-                      "if code gt 1023", "let code = 1023", "end"]
-            lines += set_fine()
-        lines += [f"echo search_{index} = $&code"]
-    lines += ["resume"] if len(plan) else []
-    return lines
-
-
-def set_fine():
-    """Control lines that set the fine preset sources to the vector code."""
-    lines = []
-    for bit in range(10):
-        lines += [f"let bit = floor(code / {2 ** bit}) - 2 * floor(code / {2 ** (bit + 1)})", f"alter vpf{bit} dc = $&bit"]
-    return lines
-
-
 def walk_schedule(start, end, clock):
-    """Mux target changes from the mux hold's release: (change, read_from, read_to, tap) each.
+    """Mux target changes from start: (change, read_from, read_to, tap) each.
 
     The target steps one tap every STEP_PERIODS prescaler periods, on across t7 to t0; the last
     period of each is read.
@@ -227,19 +125,25 @@ def walk_schedule(start, end, clock):
     return steps
 
 
-def servo_lines(env, plan, codes):
-    """Deck of the divider path from a CML clock, the line's codes from dl_servo through d_cosim."""
-    # load while the preset is searched, per segment; presets start at the first clock's code and
-    # the control lines set them from there
-    load_points = ["0 0"]
-    for begin, release, *_ in plan:
-        load_points += [f"{begin - 0.1e-9:.6e} 0", f"{begin - 0.05e-9:.6e} 1", f"{release:.6e} 1", f"{release + 50e-12:.6e} 0"]
-    preset_bits = {f"pc{bit}": f"dc {(codes[0][0] >> bit) & 1}" for bit in range(2)}
-    preset_bits |= {f"pf{bit}": f"dc {(codes[0][1] >> bit) & 1}" for bit in range(10)}
-    # mux: set to t0 before each frequency, then walking through the search and the servo, so the
-    # line carries the same loads in both
+def servo_lines(env, plan, vddl):
+    """Deck of the divider path from a CML clock, the line's codes from servo_cosim through d_cosim."""
+    # load: high from the start to the first search's edge, then across each later one
+    load_points = ["0 1", f"{plan[0][0] + 0.4 * LOGIC_PERIOD:.6e} 1", f"{plan[0][0] + 0.4 * LOGIC_PERIOD + 50e-12:.6e} 0"]
+    for edge, *_ in plan[1:]:
+        load_points += [f"{edge - 0.4 * LOGIC_PERIOD:.6e} 0", f"{edge - 0.4 * LOGIC_PERIOD + 50e-12:.6e} 1",
+                        f"{edge + 0.4 * LOGIC_PERIOD:.6e} 1", f"{edge + 0.4 * LOGIC_PERIOD + 50e-12:.6e} 0"]
+    # first range of each search, changed half a cycle before its edge
+    first = {}
+    for bit in range(2):
+        points = [f"0 {(FIRST_RANGES[0] >> bit) & 1}"]
+        for index, (edge, *_) in enumerate(plan[1:], 1):
+            before, after = (FIRST_RANGES[index - 1] >> bit) & 1, (FIRST_RANGES[index] >> bit) & 1
+            points += [f"{edge - 0.5 * LOGIC_PERIOD:.6e} {before}", f"{edge - 0.5 * LOGIC_PERIOD + 50e-12:.6e} {after}"]
+        first[f"pc{bit}"] = f"pwl({' '.join(points)})"
+    # mux: held at t0 until the first search, and across each change of clock; walking from t0
+    # through each part
     hold_times, hold_bits, select_times, select_taps = [0.0], [1], [0.0], [0]
-    for index, (begin, release, end, clock) in enumerate(plan):
+    for index, (edge, begin, end, clock) in enumerate(plan):
         if index:
             hold_times.append(plan[index - 1][2])
             hold_bits.append(1)
@@ -261,21 +165,22 @@ def servo_lines(env, plan, codes):
         *decks.bias_block(("ibdco", "ibbuf", "ibpd")),
         *decks.divider_chain(counter=False),
         "xcwmck mck 0 cparasitic c=20f",
-        # logic: dl_servo through d_cosim on its own clock; detector outputs into bridges
+        # logic: servo_cosim through d_cosim on its own clock; detector outputs into bridges
         f".model servo_logic d_cosim simulation=\"{LOGIC}\" delay=150p",
-        f"vlck lck 0 pulse(0 1 {LOGIC_PERIOD / 2:.6e} 50p 50p {LOGIC_PERIOD / 2 - 50e-12:.6e} {LOGIC_PERIOD:.6e})",
+        f"vlck lck 0 pulse(0 1 {LOGIC_PERIOD / 2 - 25e-12:.6e} 50p 50p {LOGIC_PERIOD / 2 - 50e-12:.6e} {LOGIC_PERIOD:.6e})",
         f"vload loada 0 pwl({' '.join(load_points)})",
-        *[f"v{name} {name}a 0 {source}" for name, source in preset_bits.items()],
+        *[f"v{name} {name}a 0 {source}" for name, source in first.items()],
+        *[f"vpf{bit} pf{bit}a 0 0" for bit in range(10)],
         "xcwlate late 0 cparasitic c=5f", "xcwguard guard 0 cparasitic c=5f",
         "ainputs [late guard] [lated guardd] detector_level",
-        ".model detector_level adc_bridge in_low={vddl / 2} in_high={vddl / 2} rise_delay=1p fall_delay=1p",
+        f".model detector_level adc_bridge in_low={vddl / 2} in_high={vddl / 2} rise_delay=1p fall_delay=1p",
         f"acontrols [lck loada {' '.join(f'{name}a' for name in preset_order)}]"
         f" [lckd loadd {' '.join(f'{name}d' for name in preset_order)}] control_level",
         ".model control_level adc_bridge in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p",
         f"aservo [lckd lated guardd loadd {' '.join(f'{name}d' for name in preset_order)}]"
         f" [{' '.join(f'{name}d' for name in code_order)} trackingd errord] servo_logic",
-        f"aoutputs [{' '.join(f'{name}d' for name in code_order)}] [{' '.join(f'{name}b' for name in code_order)}]"
-        " code_level",
+        f"aoutputs [{' '.join(f'{name}d' for name in code_order)} trackingd errord]"
+        f" [{' '.join(f'{name}b' for name in code_order)} tracking error] code_level",
         ".model code_level dac_bridge out_low=0 out_high={vddl} out_undef={vddl / 2} input_load=1f t_rise=50p t_fall=50p",
         *[f"xb{name} {name} {name}b vddl 0 sg13g2_buf_1" for name in code_order],
         *[f"xcw{name} {name} 0 cparasitic c=5f" for name in code_order],
@@ -283,19 +188,18 @@ def servo_lines(env, plan, codes):
     return lines, code_order
 
 
-def servo_run(env, clocks, codes):
-    plan = servo_schedule(clocks, decks.STARTED)
-    lines, code_order = servo_lines(env, plan, codes)
-    names = ["mux", "t0", "t8", "late", "guard"] + code_order
-    vectors = ["v(muxp)-v(muxn)", "v(t0p)-v(t0n)", "v(t8p)-v(t8n)", "v(late)", "v(guard)"] + [f"v({name})" for name in code_order]
+def servo_run(env, clocks):
+    plan = servo_schedule(clocks, START)
     vddl = float(os.environ["SIGNOFF_VDDL"])
-    log, seconds = decks.run(env, "taps_servo", lines, search_control(plan, codes, vddl) + [
-        f"wrdata taps_servo.txt {' '.join(vectors)}"])
-    searched = [re.search(rf"(?m)^search_{index} = ([0-9.]+)", log) for index in range(len(plan))]
-    if not all(searched):
-        raise decks.BenchError("the preset search printed no code")
+    lines, code_order = servo_lines(env, plan, vddl)
+    names = ["mux", "t0", "t8", "late", "guard", "tracking", "error"] + code_order
+    vectors = (["v(muxp)-v(muxn)", "v(t0p)-v(t0n)", "v(t8p)-v(t8n)", "v(late)", "v(guard)", "v(tracking)", "v(error)"]
+               + [f"v({name})" for name in code_order])
+    log, seconds = decks.run(env, "taps_servo", lines, [decks.tran(plan[-1][2]), f"wrdata taps_servo.txt {' '.join(vectors)}"])
     columns = measure.read_wrdata(env["folder"] / "taps_servo.txt", names)
-    return plan, columns, [int(float(match.group(1))) for match in searched], seconds
+    if columns["time"][-1] < plan[-1][2] * 0.999:
+        raise decks.BenchError(f"taps_servo ended at {columns['time'][-1]:g} s of {plan[-1][2]:g} s")
+    return plan, columns, seconds
 
 
 # ---------------------------------------------------------------- measurement
@@ -411,11 +315,26 @@ def settle_time(errors, times, tolerance=0.3e-12):
     return times[0] if far.size == 0 else times[far[-1] + 1] if far[-1] + 1 < times.size else times[-1]
 
 
-def segment_figures(columns, segment, lsb, vddl):
-    """Figures of one frequency from the servo run: INL, DNL, dither, span error, settling."""
-    begin, release, end, clock = segment
-    period = 2 / clock
-    cycles = np.arange(release, end, LOGIC_PERIOD) + 0.75 * LOGIC_PERIOD
+def servo_start(columns, begin, end, vddl):
+    """Time the search hands over to dl_servo: tracking's first rise in the part; error fails."""
+    time = columns["time"]
+    inside = (time >= begin) & (time < end)
+    if np.any(columns["error"][inside] > vddl / 2):
+        raise measure.MeasureError(f"the servo or its search set error from {begin:.4e} s (no range holds the period, or a rail)")
+    rises = measure.crossings(time[inside], columns["tracking"][inside], vddl / 2)
+    if rises.size == 0:
+        raise measure.MeasureError(f"the search from {begin:.4e} s did not hand over to the servo by {end:.4e} s")
+    return float(rises[0])
+
+
+def segment_figures(columns, segment, vddl):
+    """Figures of one frequency from the servo run: INL, DNL, dither, span error, search and settling."""
+    edge, begin, end, clock = segment
+    start = servo_start(columns, begin, end, vddl)
+    # codes read three quarters of a cycle after each logic edge from the servo's start
+    first = np.ceil((start - LOGIC_PERIOD / 2) / LOGIC_PERIOD) + 0.5
+    cycles = np.arange(first * LOGIC_PERIOD, end, LOGIC_PERIOD) + 0.75 * LOGIC_PERIOD
+    cycles = cycles[cycles < end]
     coarse, fine = codes_at(columns, cycles, vddl)
     index = settle_index(coarse, fine)
     settled = cycles[index] - 0.75 * LOGIC_PERIOD
@@ -426,7 +345,7 @@ def segment_figures(columns, segment, lsb, vddl):
     t0 = measure.crossings(columns["time"], columns["t0"], 0.0)
     t8 = measure.crossings(columns["time"], columns["t8"], 0.0)
     errors = span_errors(t0, t8, settled, end, clock)
-    # the line's settling after each code step: last step before the end
+    # the line's settling after the servo's last code step that leaves four cycles to read
     moves = np.nonzero(np.diff(fine))[0]
     moves = moves[cycles[moves + 1] < end - 4 * LOGIC_PERIOD]
     settle_ns = float("nan")
@@ -439,14 +358,14 @@ def segment_figures(columns, segment, lsb, vddl):
         "inl_ps": float(np.max(np.abs(rows))) * 1e12,
         "dnl_ps": float(np.max(np.abs(dnl(worst)))) * 1e12,
         "wrap_ps": float(dnl(worst)[-1]) * 1e12,
-        "lsb_ps": lsb * 1e12,
         "dither_lsb": int(np.max(fine[index:]) - np.min(fine[index:])),
         "span_err_ps": float(np.mean(errors)) * 1e12,
-        "settle_ns": (settled - release) * 1e9,
+        "search_ns": (start - begin) * 1e9,
+        "settle_ns": (settled - start) * 1e9,
         "span_settle_ns": settle_ns,
         "sweeps": rows.shape[0],
         "inl": worst,
-        "code": (int(coarse[-1]), int(fine[-1])),
+        "codes": sorted(set(zip(coarse[index:].tolist(), fine[index:].tolist()))),
     }
 
 
@@ -456,20 +375,11 @@ def main():
         raise decks.BenchError(f"{LOGIC} is missing: make taps-model builds it")
     vddl = float(os.environ["SIGNOFF_VDDL"])
     decks.kit_cells(env, ["sg13g2_inv_1", "sg13g2_buf_1"])
-    tables, cpu = span_table(env, CLOCKS)
-    codes, lsbs = [], []
-    for clock, name in zip(CLOCKS, NAMES):
-        coarse, fine, lsb, exact = preset(tables[clock], clock)
-        codes.append((coarse, fine))
-        lsbs.append(lsb)
-        print(f"# {name}: spans (ps) {np.round(tables[clock] * 1e12, 1).tolist()}; preset {coarse}, {fine}"
-              + ("" if exact else f"; no range holds {2e12 / clock:.1f} ps, the nearest span's code stands in"))
-    plan, columns, searched, seconds = servo_run(env, CLOCKS, codes)
-    cpu += seconds
+    plan, columns, cpu = servo_run(env, CLOCKS)
     settings = []
-    for segment, name, lsb, code, found_code in zip(plan, NAMES, lsbs, codes, searched):
-        found = segment_figures(columns, segment, lsb, vddl)
-        print(f"# {name}: search from {code[1]} to {found_code}; servo ends at {found['code']};"
+    for segment, name in zip(plan, NAMES):
+        found = segment_figures(columns, segment, vddl)
+        print(f"# {name}: servo from {found['search_ns']:.1f} ns into the part, settled codes {found['codes']};"
               f" {found['sweeps']} sweeps after settling; worst tap INL (ps) {np.round(found['inl'] * 1e12, 2).tolist()}")
         for key, figure, unit, digits in FIGURES:
             if np.isfinite(found[key]):

@@ -151,28 +151,48 @@ class Span(unittest.TestCase):
         self.assertAlmostEqual(taps.settle_time(errors, times), 4e-9)
 
 
-class Table(unittest.TestCase):
-    def test_preset_in_the_range_with_margin(self):
-        # two ranges hold the period; the second leaves the code further from its rails
-        period = 2 / CLOCK
-        table = np.array([[500, 600, 690], [640, 700, 760], [760, 900, 1040], [1000, 1200, 1400]]) * 1e-12
-        coarse, fine, lsb, exact = taps.preset(table, CLOCK)
-        self.assertTrue(exact)
-        self.assertEqual(coarse, 1)
-        self.assertAlmostEqual(fine, round(np.interp(period, table[1], [0, 512, 1023])))
-        self.assertAlmostEqual(lsb * 1e12, 60 / 512, places=6)
+class Schedule(unittest.TestCase):
+    def test_parts_back_to_back_on_logic_edges(self):
+        plan = taps.servo_schedule(taps.CLOCKS, taps.START)
+        self.assertEqual([part[3] for part in plan], list(taps.CLOCKS))
+        for index, (edge, begin, end, clock) in enumerate(plan):
+            # the search starts on a logic edge (clock rising at half a period), the part just after
+            self.assertAlmostEqual((edge / taps.LOGIC_PERIOD - 0.5) % 1, 0.0, places=6)
+            self.assertAlmostEqual(begin - edge, 0.2e-9, places=15)
+            self.assertGreaterEqual(edge, plan[index - 1][2] if index else taps.START)
+            self.assertLess(edge - (plan[index - 1][2] if index else taps.START), taps.LOGIC_PERIOD)
+            # room for the search, the servo's decisions and a sweep of the walk after them
+            room = end - begin - (taps.SEARCH_CYCLES[index] + taps.SERVO_CYCLES) * taps.LOGIC_PERIOD
+            self.assertGreaterEqual(room, 9 * taps.STEP_PERIODS * 2 / clock)
 
-    def test_gap_takes_the_nearest_span(self):
-        table = np.array([[400, 500, 660], [690, 800, 900], [900, 1000, 1100], [np.nan] * 3]) * 1e-12
-        coarse, fine, lsb, exact = taps.preset(table, CLOCK)
-        self.assertFalse(exact)
-        self.assertEqual((coarse, fine), (0, 1023))
-        table[0, 2], table[1, 0] = 650e-12, 680e-12
-        coarse, fine, lsb, exact = taps.preset(table, CLOCK)
-        self.assertEqual((coarse, fine), (1, 0))
-        with self.assertRaises(Exception):
-            taps.preset(np.full((4, 3), np.nan), CLOCK)
 
+class Start(unittest.TestCase):
+    def columns(self, tracking_at=None, error_at=None):
+        time = np.arange(0, 100e-9, 0.1e-9)
+        columns = {"time": time, "tracking": np.zeros(time.size), "error": np.zeros(time.size)}
+        if tracking_at is not None:
+            columns["tracking"][time >= tracking_at] = 1.2
+        if error_at is not None:
+            columns["error"][time >= error_at] = 1.2
+        return columns
+
+    def test_first_rise_in_the_part(self):
+        start = taps.servo_start(self.columns(tracking_at=40.05e-9), 30e-9, 90e-9, 1.2)
+        self.assertAlmostEqual(start * 1e9, 40.0, delta=0.1)
+
+    def test_no_handover_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            taps.servo_start(self.columns(), 30e-9, 90e-9, 1.2)
+        # a rise before the part is not this part's
+        with self.assertRaises(measure.MeasureError):
+            taps.servo_start(self.columns(tracking_at=20e-9), 30e-9, 90e-9, 1.2)
+
+    def test_error_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            taps.servo_start(self.columns(tracking_at=40e-9, error_at=60e-9), 30e-9, 90e-9, 1.2)
+
+
+class Clock(unittest.TestCase):
     def test_clock_edges(self):
         points = taps.clock_points([(2e-9, 10e-9, CLOCK)], 2e-9)
         times = [float(point.split()[0]) for point in points[2:]]
