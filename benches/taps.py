@@ -50,7 +50,8 @@ FIRST_RANGES = (0, 1)
 
 LOGIC_PERIOD = 2e-9                # servo_cosim's waits are set for this clock
 SETTLE_CYCLES = 2                  # dl_servo SETTLE: cycles a decision waits after a code step
-STEP_PERIODS = 2                   # prescaler periods a mux target is held; the last one is read
+STEP_PERIODS = 3                   # prescaler periods a mux target is held; the last one is read:
+                                   # the mux takes a new position on its first or second edge after it
 START = 44e-9                      # the first search starts: the bias runs within 41 ns
 # Time of each clock's part: the search (range reads of 6 ns, as many as FIRST_RANGES leaves at
 # fast, and the fine search's 28 cycles), three servo decisions of 6 cycles, and one sweep of
