@@ -18,12 +18,15 @@ Each mux output edge read after the servo has settled (its first reversal) is a 
 INL is its distance from the line through t0 that rises Tpre/8 a tap, so the wrap step (t7 to the
 next t0) is in it. The spur model (model/spur.py) then runs on the worst sweep's tap errors.
 
-CPU goes as simulated time (about 5.6 CPU seconds a nanosecond at tt, probe deck of this chain),
-and that goes to the line's settling after each code move: a 64 LSB step moves the span 1.7 ns
-after the move and then settles with tau 1.1 ns. The search waits by the size of each move (see
-model/servo_cosim.v), not a fixed time. The logic clock is faster than the product's 100 MHz so
-the servo's decisions fit the run: dl_servo's SETTLE cycles must still outlast the line's settling
-after a one-LSB step, and the bench prints that settling (span_settle_ns) to show it.
+CPU goes as simulated time (about 5.6 CPU seconds a nanosecond at tt in a probe deck of this
+chain), and that goes to the line's settling after each code move: in the probe a 64 LSB step
+(22 ps at range 0) moved the span 1.7 ns after the move and then settled with tau 1.1 ns. The
+search waits by the size of each move (see model/servo_cosim.v), not a fixed time. The logic
+clock is faster than the product's 100 MHz so the servo's decisions fit the run; dl_servo's
+SETTLE of two 2 ns cycles outlasts that settling for a one-LSB move (under an LSB left after
+2 ns, 0.1 LSB after 4). The span's own settling is not read from this run: the walk moves the
+span with the mux position (1.6 ps peak to peak at 2.975 GHz and 3.5 ps at 1.5 GHz, tt sample
+1), more than an LSB.
 """
 
 import os
@@ -54,15 +57,16 @@ STEP_PERIODS = 3                   # prescaler periods a mux target is held; the
                                    # the mux takes a new position on its first or second edge after it
 START = 44e-9                      # the first search starts: the bias runs within 41 ns
 # Time of each clock's part: the search (range reads of 6 ns, as many as FIRST_RANGES leaves at
-# fast, and the fine search's 28 cycles), three servo decisions of 6 cycles, and one sweep of
-# nine mux steps with a spare step.
+# fast, and the fine search's 28 cycles), four servo decisions of 6 cycles, and one sweep of
+# nine mux steps with a spare step. At tt sample 1 the servo first reversed after 2 decisions
+# at 2.975 GHz and after 4 at 1.5 GHz, where three decisions left room for one sweep.
 SEARCH_CYCLES = (2 * 3 + 28, 3 * 3 + 28)
-SERVO_CYCLES = 3 * 6
+SERVO_CYCLES = 4 * 6
 
 # figures of each frequency: key in segment_figures, printed as FIGURE_NAME_UNIT
 FIGURES = [("inl_ps", "inl", "ps", 3), ("dnl_ps", "dnl", "ps", 3), ("wrap_ps", "wrap", "ps", 3),
            ("dither_lsb", "dither", "lsb", 0), ("span_err_ps", "span_err", "ps", 3),
-           ("search_ns", "search", "ns", 1), ("settle_ns", "settle", "ns", 1), ("span_settle_ns", "span_settle", "ns", 2)]
+           ("search_ns", "search", "ns", 1), ("settle_ns", "settle", "ns", 1)]
 
 # spur settings: Ndiv 14 every Npi on the 2.975 GHz taps, Ndiv 7 Npi 4..7 on the 1.5 GHz taps
 SPUR_SETTINGS = [(0, 14, npi) for npi in range(1, 8)] + [(1, 7, npi) for npi in range(4, 8)]
@@ -309,13 +313,6 @@ def span_errors(t0, t8, low, high, clock):
     return (ends - nearest) - period
 
 
-def settle_time(errors, times, tolerance=0.3e-12):
-    """Time of the last span error further than tolerance from the final one (the last value)."""
-    errors, times = np.asarray(errors, float), np.asarray(times, float)
-    far = np.nonzero(np.abs(errors - errors[-1]) > tolerance)[0]
-    return times[0] if far.size == 0 else times[far[-1] + 1] if far[-1] + 1 < times.size else times[-1]
-
-
 def servo_start(columns, begin, end, vddl):
     """Time the search hands over to dl_servo: tracking's first rise in the part; error fails."""
     time = columns["time"]
@@ -346,15 +343,6 @@ def segment_figures(columns, segment, vddl):
     t0 = measure.crossings(columns["time"], columns["t0"], 0.0)
     t8 = measure.crossings(columns["time"], columns["t8"], 0.0)
     errors = span_errors(t0, t8, settled, end, clock)
-    # the line's settling after the servo's last code step that leaves four cycles to read
-    moves = np.nonzero(np.diff(fine))[0]
-    moves = moves[cycles[moves + 1] < end - 4 * LOGIC_PERIOD]
-    settle_ns = float("nan")
-    if moves.size:
-        step_time = cycles[moves[-1] + 1] - 0.75 * LOGIC_PERIOD
-        after = span_errors(t0, t8, step_time, end, clock)
-        ends = t8[(t8 >= step_time) & (t8 < end)]
-        settle_ns = (settle_time(after, ends) - step_time) * 1e9
     return {
         "inl_ps": float(np.max(np.abs(rows))) * 1e12,
         "dnl_ps": float(np.max(np.abs(dnl(worst)))) * 1e12,
@@ -363,7 +351,6 @@ def segment_figures(columns, segment, vddl):
         "span_err_ps": float(np.mean(errors)) * 1e12,
         "search_ns": (start - begin) * 1e9,
         "settle_ns": (settled - start) * 1e9,
-        "span_settle_ns": settle_ns,
         "sweeps": rows.shape[0],
         "inl": worst,
         "codes": sorted(set(zip(coarse[index:].tolist(), fine[index:].tolist()))),

@@ -145,11 +145,6 @@ class Span(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             taps.span_errors([0.0, 1e-9], [], 0.0, 1e-9, CLOCK)
 
-    def test_settle_time(self):
-        times = np.arange(10) * 1e-9
-        errors = np.array([5, 3, 1, 0.5, 0.1, 0.05, 0.0, 0.0, 0.0, 0.0]) * 1e-12
-        self.assertAlmostEqual(taps.settle_time(errors, times), 4e-9)
-
 
 class Schedule(unittest.TestCase):
     def test_parts_back_to_back_on_logic_edges(self):
