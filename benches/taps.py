@@ -59,7 +59,8 @@ START = 44e-9                      # the first search starts: the bias runs with
 # Time of each clock's part: the search (range reads of 6 ns, as many as FIRST_RANGES leaves at
 # fast, and the fine search's 28 cycles), four servo decisions of 6 cycles, and one sweep of
 # nine mux steps with a spare step. At tt sample 1 the servo first reversed after 2 decisions
-# at 2.975 GHz and after 4 at 1.5 GHz, where three decisions left room for one sweep.
+# at 2.975 GHz and after 4 at 1.5 GHz, where three decisions left room for one sweep; at tt
+# without mismatch, after 3 and 2, with nine sweeps at each clock.
 SEARCH_CYCLES = (2 * 3 + 28, 3 * 3 + 28)
 SERVO_CYCLES = 4 * 6
 
