@@ -58,7 +58,7 @@ test: unit logic-tb signoff
 clean:
 	rm -rf $(BUILD)
 
-# dl_servo alone through d_cosim, for the taps bench (benches/taps.py)
+# dl_servo behind the taps bench's search for its start (model/servo_cosim.v), through d_cosim, for benches/taps.py
 .PHONY: taps-model
 all: taps-model
 taps-model: $(BUILD)/model/servo/servo_cosim.so

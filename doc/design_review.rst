@@ -48,7 +48,7 @@ First review
      - misses tap INL
      - Samplers at t8 (late) and t6 (guard); acquisition from the shortest span to
        (late, guard) = (1, 0), then tracking on late alone.
-     - Detector built with samplers at t8 and t6; the dl_servo testbench passes acquisition and tracking. Taps bench pending: not built yet.
+     - Detector built with samplers at t8 and t6; the dl_servo testbench passes acquisition and tracking. Taps bench, tt: without mismatch the servo holds the span within 0.6 ps of a period; on mismatch sample 1 it holds it 5.1 and 8.2 ps short (2.975, 1.5 GHz), pointing at the detector under mismatch, which has no mismatch run yet.
    * - R6
      - A 10-bit delay code can't span 500 to 1700 ps with an LSB under 1 ps.
      - misses tap INL at 1.5 GHz
@@ -58,7 +58,7 @@ First review
      - The INL budget does not close with synchroniser latency and per-instance HBT mismatch.
      - misses tap INL at 2.975 GHz
      - Budget split, delay-setting HBTs as separate instances, majority of 4 in tracking.
-     - Pending: the taps bench is not built yet. Delay-setting HBTs are separate instances; tracking votes a majority of 4.
+     - Delay-setting HBTs are separate instances; tracking votes a majority of 4. Taps bench, tt (about 30 CPU minutes a sample): INL 18.6 and 28.4 ps on sample 1, 12.0 and 11.6 ps without mismatch, spur -55.7 dBc; not met, the t5 to t6 stage long (the detector's load on t6).
    * - R8
      - The tracking bandwidth grows as detector jitter falls, and the 12.5 MHz spur loses its
        filtering.

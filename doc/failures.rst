@@ -574,8 +574,29 @@ Detector decisions read a cycle late
 Taps bench read the line unsettled
    With 1 to 3 ns of settling after a code step the taps bench found no code for 672 ps at
    2.975 GHz: the redesigned line's span keeps moving for over 4 ns and swings by 250 ps on a
-   coarse change. The bench waits 6 ns a step and clocks the servo at 8 ns, which brings a sample
-   to about 85 CPU minutes; it has not produced its figures yet.
+   coarse change. The bench then waited 6 ns a step and clocked the servo at 8 ns.
+
+Taps bench took about 85 CPU minutes a sample
+   Two decks (a span table, then a servo with fixed 6 ns waits on an 8 ns logic clock) came to
+   about 844 ns of transistor time at a 5 ps step. The bench is now one deck: a search in front of
+   dl_servo (model/servo_cosim.v) picks the coarse range as acquisition would and finds the fine
+   code by successive approximation on the transistor detector's late, waiting by the size of each
+   move; dl_servo then tracks on a 2 ns clock, and tap edges are read in one window per frequency:
+   345 ns, 29 to 32.5 CPU minutes (taps bench, tt). The search, 41% of the deck, waits on the
+   line's settling.
+
+Taps bench search read a long range as short
+   Before any figure: at 2.975 GHz range 1's fine 768 lies past 4/3 of the period at tt and reads
+   guard, which the first rule took as short. Guard after a short, unguarded read now means long,
+   since the ranges step by x1.37 in span.
+
+Tap INL 12 to 28 ps at tt: the line's t6 stage (open)
+   Through the mux the step from t5 to t6 is 10.2 and 11.4 ps long without mismatch and 19.4 and
+   33.2 ps on sample 1 (2.975 and 1.5 GHz), because t6 carries the detector's clock followers;
+   the servo holds the span, so t5 lies early by about 5/8 of the excess: INL 18.6 and 28.4 ps on
+   sample 1, 12.0 and 11.6 ps without mismatch (taps bench, tt, schematic). A first-order estimate
+   with the t6 stage evened leaves 3.9 to 9.6 ps, the rest on the t7 to t8 stage (t8 carries the
+   mux's ninth input and the detector) and on mismatch (a t1 to t2 step 18 ps short on sample 1).
 
 Model and transistor loop 146% apart after the phase step
    In the hold bench's first run the transistor DCO was still settling from the supply ramp
