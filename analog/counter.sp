@@ -1,14 +1,19 @@
 * TSPC flip-flop on the rising clock edge; its output is the complement of d
-* Two pmos in series in the first stage at 1 um against one 0.5 um nmos: near equal edges on x.
+* It is transparent while the clock is low, and a backward walk shortens that half: 184 to 203 ps
+* at the flops in the divider chain at slow, 2.975 GHz, against 320 ps in a plain period. With
+* 1 um pmos in the first stage and the precharge, a borrow flop missed its input there (count 4
+* to 7) and a count flop kept y low (6 to 7): both are 2 um.
+* Two pmos in series in the first stage at 2 um against one 0.5 um nmos: x rises within the
+* short low half.
 * The two nmos in series of each later stage are 1.5 to 2 um so that the stack pulls as fast as
 * the single pmos; the output pmos is 4 um (two fingers) because qb drives the next state's gates
 * and the wire, at 1.5 GHz and 250 ps pulses at slow.
 .subckt counter_ff vddl vss ck d qb
-xm1 u d vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm2 x ck u vddl sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm1 u d vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm2 x ck u vddl sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm3 x d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* precharge of y, 1 um: y has a whole half period to rise
-xm4 y ck vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* precharge of y, 2 um: y must rise within the low half that a backward walk shortens
+xm4 y ck vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm5 y x z vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm6 z ck vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm7 qb y vddl vddl sg13_lv_pmos w=4u l=0.13u ng=2 as=0.72p ad=0.58p ps=6.2u pd=3.4u
@@ -32,9 +37,11 @@ xm4 out s b vddl sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=
 
 .subckt counter vddl vss clk rst n0 n1 n2 n3 cin div adv
 
-* clock buffer: a small first stage on the c2c output, then an inv_4 for the ten flops' clock pins
-xck1 ckb clk vddl vss sg13g2_inv_1
-xck2 ck ckb vddl vss sg13g2_inv_4
+* clock buffer: an inv_2 on the c2c output, then an inv_8 for the ten flops' clock pins
+* An inv_1 into an inv_4 took 55 to 75 ps off the clock's low half at slow (c2c output 215 to
+* 228 ps low in a backward walk, 139 to 171 ps at the flops); inv_2 into inv_8 leaves 184 to 203.
+xck1 ckb clk vddl vss sg13g2_inv_2
+xck2 ck ckb vddl vss sg13g2_inv_8
 
 * count register, down from Ndiv to 1, or to 0 when cin asks for one more count (a backward walk)
 * Each flop takes the complement of its next state, so its output is the state itself.

@@ -1,12 +1,15 @@
-counter bench: 1.5 GHz clock, Ndiv 7 and 15 with and without the carry
+counter bench: 1.5 GHz clock, Ndiv 7 and 15 with and without the carry; Ndiv 7 with the carry on a walked clock
 .options rshunt=1e12
-.param nd=7 ci=0
+.param nd=7 ci=0 tper=667p thigh=293p
 vddl vddl 0 {vddl}
 * the CML supply is not used by this block; its source only carries the corner's value
 vcc vcc 0 {vdd}
 
 * clock from a kit buffer, the edges of the c2c output
-vck rck 0 pulse(0 {vddl} 0.2n 40p 40p 293p 667p)
+* A backward walk shortens the mux output's low half by a tap in each period it steps: at 3.0 GHz
+* out, 583 ps periods whose low half the c2c output brings to about 210 ps at slow (215 to 228 ps
+* in the divider chain's slow run). The last case runs every period so.
+vck rck 0 pulse(0 {vddl} 0.2n 40p 40p {thigh} {tper})
 xbck clk rck vddl 0 sg13g2_buf_4
 
 * codes and reset through kit buffers
@@ -81,5 +84,16 @@ let cycles = (t2 - t1)*1.5e9
 let lead = (t2 - ta)*1.5e9
 echo div_cycles_n15_c1 = $&cycles
 echo adv_lead_cycles_n15_c1 = $&lead
+* walked clock: every period 583 ps, low about 210 ps; Ndiv 7 with the carry counts 8 of them
+alterparam nd=7
+alterparam ci=1
+alterparam tper=583p
+alterparam thigh=333p
+reset
+tran 10p 40n uic
+meas tran t1 when v(div)=0.6 rise=2
+meas tran t2 when v(div)=0.6 rise=3
+let cycles = (t2 - t1)/583e-12
+echo div_cycles_n7_c1_walked = $&cycles
 .endc
 .end
