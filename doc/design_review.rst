@@ -160,15 +160,14 @@ kept with the run that now covers it.
        the loop lost about 55 ps at every such walk.
      - blocks lock
      - A ring of eight taps walked the short way (at most four steps), a count of Ndiv + bwd.
-     - Divider bench (make divider), 2.975 GHz end: tt, every count right and 1 of 17 edges over
-       a quarter tap (21.1 ps against 21.0 ps, at the t7/t0 step); slow, 11 wrong (backward walks
-       gain a prescaler period). 1.5 GHz end and fast not run. Not met. Branch wip-divider-walk:
-       a target a divider cycle ahead (two-register accumulator, registered bwd, adv through a
-       buf_4), a ninth mux input on t8, and tap buffers: the long forward t7/t0 steps and the
-       1.5 GHz edges up to 53 ps off (scratch divider runs, old line) came from mux pairs that
-       load a tap only while selected. In a chain deck at fast, 1.5 GHz, the buffered mux leaves
-       t0 within 0.3 ps and the output 0 to -9.1 ps off eight equal taps in every position
-       (+13 to -47 ps before). The divider bench has not been rerun at any corner, nor the loop.
+     - Divider bench (make divider) with the accumulator a cycle ahead and buffered taps: tt,
+       0 wrong, worst edge 10.8 ps (2.975 GHz, line 0/811) and 13.0 ps (1.5 GHz, 2/770) against
+       quarter taps of 21.0 and 41.7 ps, met (63.9 CPU minutes); slow, 10 wrong at 2.975 GHz from
+       the first backward walk on (counter flops on the walk's short low half), 0 wrong at
+       1.5 GHz. The counter's clock buffer and flops are mended (counter bench at slow, a walked
+       clock case: 8.0002 cycles); the divider bench has not been rerun with it, nor run at fast.
+       Loop bench, tt: the loop acquires from 797 ps, a start read off the divider's fractionless
+       first cycles (the bench now reads after them).
    * - L2
      - The DCO fell 1250 ppm between 70 and 200 ns after the supply ramp, so codes were read
        off an unsettled DCO.

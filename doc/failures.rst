@@ -313,6 +313,16 @@ adv pulsed twice at slow
    ``pre`` and an inverter settled after ``clk`` fell, so the accumulator stepped twice. The flop
    now gives ``preb`` directly.
 
+Counter miscounted in backward walks at slow
+   A backward walk shortens the mux output's low half by a tap in each period it steps: 215 to
+   228 ps at the c2c output at slow, 2.975 GHz. The counter's inv_1-into-inv_4 clock buffer cut
+   that to 139 to 171 ps, and its flops, transparent while the clock is low, failed there (6 to
+   7, then 4 to 7 through a missed borrow): divider bench at slow, 10 wrong edges from the first
+   backward walk on. The counter bench had only clocked even 667 ps periods. The clock buffer is
+   now an inv_2 into an inv_8 (184 to 203 ps low at the flops), the flops' first-stage and
+   precharge pmos 2 um, and the counter bench has a walked 583 ps clock case (8.0002 cycles at
+   slow). The divider bench has not been rerun with it.
+
 Accumulator clocked at the load edge missed at slow
    Clocked by NOR(clk, ldb) at the load edge, adv never pulsed at slow: ld settles about 380 ps
    after the clock edge (190 ps of clock buffer, 190 ps of TSPC flop) and ldb 120 ps later, past
