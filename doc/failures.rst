@@ -500,6 +500,21 @@ Random jitter of hundreds of ps: the DCO's noise against the tracking gear
    of the bang-bang loop gave 3 to 12% more jitter than the linearised estimate: the DCO must
    reach about -85 dBc/Hz at 1 MHz with its bias feed, a better ring rather than more current.
 
+DCO phase noise set by its band control lines (on a branch)
+   The band diodes (Nx=1 HBTs at 80 to 97 uA) and the 1.7 uA band DAC units put their noise on
+   the up and down lines, and the band pairs copy that ratio into all three stages at once, so it
+   modulates the frequency directly: -77.0 and -83.5 dBc/Hz at 1 MHz at tt, louder than the whole
+   ring core (-77.8); model/noise.py, which leaves the lines free and enters their noise through
+   stage 0 alone, counts it about 2.3 dB low. Branch wip-dconoise makes the diodes Nx=4, doubles
+   the DAC current and puts emitter resistors in diodes and pairs in the ratio of their currents
+   (714 and 582 ohm, so the copied ratio is unchanged): the lines give -83.1 and the DCO -77.3
+   dBc/Hz (was -73.8; scratch .noise study with per-device parts and d f / d I on each control
+   line, tt, band 46, fine 650), and the dco bench at tt still meets its rows (1.035 and
+   4.558 GHz, 37.30%, settle 33.73 ns). The ring core alone is -78.7 (main pairs -81.0, loads
+   -85.2), 6.6 dB above the -85.3 that rj needs; 7 dB more at the same swing would need about five
+   times its 2.44 mA, past the power row. Not merged: the loop and model benches have not run on
+   it.
+
 Model bench stopped at fast in its noise deck
    The ring noise deck holds the DCO's ring nodes and stage 0's tails at points of its cycle. At
    fast (-40 C) ngspice found no operating point for that held DCO from its default start (gmin
