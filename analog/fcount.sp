@@ -3,12 +3,18 @@
 * Sizes as the accumulator's flop: 1 um nmos, 2 um pmos for near equal edges, 0.5 um for the
 * precharge; only the first stage runs at the mux rate (1.5 GHz), the others at half the one before.
 .subckt fcount_bit vddl vss ck x o
+* first node x: not o while ck is high, held while ck is low; two 1 um nmos in series and one
+* 1 um pmos, since x only has to follow o within the high half
 xm1 u o vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm2 x ck u vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm3 x o vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* second node y: pulled low while ck is high (the 0.5 um precharge, the least load on ck), and
+* raised through two 2 um pmos in series when ck falls with x low
 xm4 y ck vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xm5 y x z vddl sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm6 z ck vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* output o: pulled low by y through one 1 um nmos, raised through two 2 um pmos in series when ck
+* falls with y low; the output turns over at ck's fall, which clocks the next stage
 xm7 o y vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm8 o ck v vddl sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm9 v y vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
