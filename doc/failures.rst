@@ -509,8 +509,9 @@ DCO phase noise set by its band control lines (on a branch)
    the DAC current and puts emitter resistors in diodes and pairs in the ratio of their currents
    (714 and 582 ohm, so the copied ratio is unchanged): the lines give -83.1 and the DCO -77.3
    dBc/Hz (was -73.8; scratch .noise study with per-device parts and d f / d I on each control
-   line, tt, band 46, fine 650), and the dco bench at tt still meets its rows (1.035 and
-   4.558 GHz, 37.30%, settle 33.73 ns). The ring core alone is -78.7 (main pairs -81.0, loads
+   line, tt, band 46, fine 650), and the dco bench still meets its rows (1.035 and 4.558 GHz,
+   37.30%, settle 33.73 ns at tt; 0.860 and 3.613 GHz, 36.03%, 40.50 ns at slow; 1.267 and
+   5.748 GHz, 37.69%, 22.60 ns at fast). The ring core alone is -78.7 (main pairs -81.0, loads
    -85.2), 6.6 dB above the -85.3 that rj needs; 7 dB more at the same swing would need about five
    times its 2.44 mA, past the power row. Not merged: the loop and model benches have not run on
    it.
