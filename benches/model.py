@@ -53,7 +53,10 @@ TRACK_RATIOS = (29.75,)                 # at the product clock, where the noise 
 SHAPE_BANDS = (18, 45)
 DRIFT_C = 30.0
 HOTTEST = 125.0
-WIDTH = 4.5e-9                          # a window that reads the DCO alone
+# A window that reads the DCO alone: after SETTLE it must hold at least four rising edges at the
+# slowest band (band 0, 0.86 to 0.89 GHz at slow, 1.16 ns a period); at 4.5 ns it held two at slow
+# in the clean-clone CI run, and the bench stopped.
+WIDTH = 8e-9
 SETTLE = 1.5e-9
 LINE_WIDTH = 14e-9                      # from a line code change to the end of its read: its codes settle slowly
 LINE_READ = 4e-9                        # two prescaler periods at slow, band 18: the window's last 4 ns

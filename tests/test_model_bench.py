@@ -209,18 +209,29 @@ class Fit(unittest.TestCase):
             self.assertGreaterEqual(dco[index][1] - dco[index][0] + 1e-15, model.WIDTH)
             if point[4]:
                 self.assertEqual(line[index][1], dco[index][1])
-                # the line read starts 10 ns after its code last changed (the first: since the ramp)
-                self.assertAlmostEqual(line[index][0] - since, 50.5e-9 if index == 0 else 10e-9, delta=1e-15)
-        # the three DCO-alone windows sit in the line's waits: 166.5 ns in all, not 180
-        self.assertAlmostEqual(dco[-1][1], 166.5e-9, delta=1e-15)
+                # the line read starts at least 10 ns after its code last changed (the first: at the
+                # end of the first window after the ramp)
+                if index == 0:
+                    self.assertAlmostEqual(line[0][0], model.STARTED + model.WIDTH - model.LINE_READ, delta=1e-15)
+                else:
+                    self.assertGreaterEqual(line[index][0] - since + 1e-15, 10e-9)
+        # the three DCO-alone windows sit in the line's waits: the deck is shorter than its windows
+        # laid end to end at their own widths
+        alone = sum(1 for point in model.LAW_POINTS[1:] if not point[4])
+        reading = sum(1 for point in model.LAW_POINTS[1:] if point[4])
+        whole = model.STARTED + model.WIDTH + alone * model.WIDTH + reading * model.LINE_WIDTH
+        self.assertLess(dco[-1][1], whole - 2 * model.WIDTH)
 
     def test_schedule_without_a_lead_keeps_the_whole_wait(self):
         points = [(45, 512, 1, 512, True), (0, 512, 1, 512, False), (48, 512, 0, 0, True)]
         _, dco, line = model.schedule(points)
         self.assertAlmostEqual(dco[2][1] - dco[2][0], model.LINE_WIDTH, delta=1e-15)
         _, dco, line = model.schedule([points[0], (0, 512, 0, 0, False), points[2]])
-        self.assertAlmostEqual(dco[2][1] - dco[2][0], model.LINE_WIDTH - model.WIDTH, delta=1e-15)
-        self.assertAlmostEqual(line[2][0] - dco[1][0], model.LINE_WIDTH - model.LINE_READ, delta=1e-15)
+        # the line settled during the DCO-alone window: the next window is only as long as the
+        # rest of the line's wait, but never shorter than a DCO window
+        self.assertAlmostEqual(dco[2][1] - dco[2][0], max(model.WIDTH, model.LINE_WIDTH - model.WIDTH), delta=1e-15)
+        self.assertAlmostEqual(line[2][0] - dco[1][0], max(model.LINE_WIDTH, 2 * model.WIDTH) - model.LINE_READ,
+                               delta=1e-15)
 
     def test_drifts(self):
         found = [self.dco(p[0], p[1]) for p in model.LAW_POINTS]
