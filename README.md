@@ -46,8 +46,8 @@ made while designing.
 | output duty cycle at 3.0 GHz | 47 to 53% | 49.46 to 49.94 (tt), 49.19 to 49.95 (slow), 49.58 to 49.96% (fast), 3 mismatch samples each (CI) | outbuf bench, schematic, CML source in place of the DCO |
 | lock error, last 16 cycles | at most 30 ps | 19.6 ps at tt, met (CI) | loop bench, whole IP on transistors, tt, schematic, 6 ps step, redesigned line and detector |
 | power at 2.975 GHz | at most 60 mW | 50.7 mW (tt, CI) | loop bench, tt, schematic, as above |
-| lock at every corner, hold count and sign, model agreement | 30 ps, 0, 0, 20% | not measured in CI: the hold bench takes 73.5 CPU minutes at tt and runs as make hold. At tt: model settling 0.47 ps, no count error and no sign error in ten transistor cycles, agreement 6.7% (2.0% for the refitted model replayed on that run's transistor waveforms); at slow and fast the bench stops in the line's span table (see Runs outside CI) | hold bench, model and schematic, tt, 5 ps step, first-cut line and detector |
-| divider ratio errors | 0 | not met: at 2.975 GHz every count right at tt, one edge 21.1 ps off against a quarter tap of 21.0 ps; 11 wrong at slow; 1.5 GHz end and fast not run | divider bench (make divider, outside CI), schematic |
+| lock at every corner, hold count and sign, model agreement | 30 ps, 0, 0, 20% | not measured in CI: the hold bench takes 73.5 CPU minutes at tt and runs as make hold. At tt: model settling 0.47 ps, no count error and no sign error in ten transistor cycles, agreement 6.7% (2.0% for the refitted model replayed on that run's transistor waveforms); slow and fast not yet run to their figures (see Runs outside CI) | hold bench, model and schematic, tt, 5 ps step, first-cut line and detector |
+| divider ratio errors | 0 | met at tt (0 wrong, worst edge 13.0 ps against a 41.7 ps quarter tap at 1.5 GHz, 10.8 against 21.0 ps at 2.975 GHz); slow 10 wrong at 2.975 GHz, mended in the counter since and not rerun; fast not run | divider bench (make divider, outside CI), schematic |
 | logic bench failures | 0 | 0 of 322 checks (seeds 1 to 6 alike), on the redesigned line's fitted law at every corner | logic bench, RTL in Icarus around the model's equations |
 | logic reset | 0 unknown bits | 0 of 62 output bits, in every reset case | logic bench, Icarus |
 | frequency counter at 1.75 GHz | 349 to 351 counts (the project's own row) | 350 at tt, slow and fast | fcount bench, schematic |
@@ -55,7 +55,9 @@ made while designing.
 | relock after 30 C, worst wake phase | at most 2 us (stretch 1) | 1.58 (tt), 1.77 us (slow), met (CI); fast 1.52 us in the log, as above; stretch missed | model bench, the DCO's and line's drift measured on transistors at the corner |
 | tracking bandwidth | at most 3 MHz | 1.02 (tt), 1.35 MHz (slow), met (CI), with the budget's detector jitter (1.92 and 1.49 ps) injected; fast: no figure, as above | model bench |
 | random jitter, 10 kHz to 50 MHz | at most 15 ps (stretch 12) | not met: estimate 741 (tt), 1318 ps (slow) (CI); 980 ps at fast in a run by hand | model/noise.py: .noise at 12 points of the DCO's cycle, 22 charge kicks for its impulse sensitivity, the linearised bang-bang loop; an estimate, not a periodic-noise analysis |
-| tap INL, spur, logic flow | | not measured or not built: see the pending list | |
+| tap INL at 2.975 / 1.5 GHz | at most 3 / 5 ps | not met: 18.6 / 28.4 ps at tt on mismatch sample 1, 12.0 / 11.6 ps without mismatch; the line's t5 to t6 stage is long (t6 carries the detector's load) | taps bench (make taps, outside CI), tt, schematic |
+| fractional spur | at most -30 dBc | -55.7 dBc at tt on sample 1 (-56.6 without mismatch); slow and fast not run | spur-only model on the taps bench's taps |
+| logic flow (setup, hold, routing) | | not built: see the pending list | |
 
 With the new DCO bias line the dco bench's band runs, which started from flat supplies, lost their
 operating point at fast (one of the eight runs: gmin and source stepping failed). Every run of the
@@ -86,9 +88,9 @@ from that run's `phase_noise.txt`.
 | outbuf | 3.70 to 3.98 mA into 100 fF a side | outbuf bench, tt, 3 samples, schematic |
 | dline | coarse steps x1.37, fine a share of the coarse width; every span 600 to 1470 ps reached 64 LSB from both rails at tt, slow and fast (uncovered 0 ps), overlap 54.4, 52.0, 56.7%; a coarse step settles to 2 ps in 10.1, 12.2, 8.5 ns; fine LSB at 672 ps 0.372, 0.459, 0.481 ps and at 1333 ps 0.767, 0.820, 1.169 ps; 9.05 to 10.25 mW | dline bench, schematic |
 | dldet | arbiter for late: flips at +0.65, +0.59, +0.43 ps (tt, slow, fast) and +0.58, +0.69, +0.62, +0.48 ps (slow_cold, fast_hot, slow_bcs, fast_wcs) at the taps, no wrong decision beyond 1 ps; 0.90 mA at tt (0.6 budgeted) | dldet bench, schematic (slow_cold through benches/crossings.toml) |
-| pmux | ring of eight taps, walked the short way; every tap drives one always-on buffer, so the line's taps do not move with the position (chain decks at fast and slow, 1.5 GHz: t0 within 0.6 ps); pmux bench 0 errors at tt, slow and fast; 5.77 to 5.88 mA (about 1.8 mA for the buffers) | pmux bench and scratch chain decks, schematic |
+| pmux | ring of eight taps, walked the short way; every tap drives one always-on buffer, so the line's taps barely move with the position (chain decks at fast and slow, 1.5 GHz: t0 within 0.6 ps; taps bench at tt: the t0 to t8 span moves 1.9 and 3.8 ps peak to peak at 2.975 and 1.5 GHz, servo dither included); pmux bench 0 errors at tt, slow and fast; 5.77 to 5.88 mA (about 1.8 mA for the buffers) | pmux bench, chain decks and taps bench, schematic |
 | c2c | narrowest pulse out 267.4, 252.3, 275.1, 241.4 ps for 250 ps in (tt, slow, fast, slow_cold); rise delay 181, 253, 141, 244 ps and fall delay 196, 261, 164, 237 ps | c2c bench, schematic, with the first bias block (slow_cold through benches/crossings.toml) |
-| counter | counts 7, 8, 15, 16 (Ndiv + bwd) at slow | counter bench, schematic |
+| counter | counts 7, 8, 15, 16 (Ndiv + bwd), and 8.0002 cycles on a walked clock (583 ps periods with about 210 ps low, as a backward walk gives) at slow; clock buffer inv_2 into inv_8 | counter bench, schematic |
 | accum | no error for Npi 3 and 5 at slow; bwd = Npi >= 5 | accum bench, schematic |
 | fcount | 350 counts at 1.75 GHz for 0.2 us at every corner | fcount bench, schematic |
 
@@ -118,10 +120,10 @@ The benches too long for CI run as make targets; their last results, failures to
 
 | target | what | last result |
 |---|---|---|
-| make hold | the specification's two-run form at every corner: the model fitted at the corner settles from preset codes with a phase error, then ten transistor cycles start in lock with a phase step, and the model repeats them | at tt (first-cut line and detector, 5 ps step): model 0.47 ps, 0 count errors, 0 sign errors, agreement 6.7%, 73.5 CPU minutes. At slow and fast (redesigned line and detector, 6 ps step) it stops in the line's span table: two halves of a window read 738 and 745 ps (slow, coarse 0 fine 512) and 984 and 983 ps (fast, coarse 2 fine 512) against its 1 ps settle check; cause not found |
-| make divider | prescaler to counter with the accumulator at 2.975 and 1.5 GHz, Npi stepped so that each shows a walk across t7/t0 and one not, every div edge to a quarter tap | 2.975 GHz end only: tt 1 edge of 17 over a quarter tap (21.1 against 21.0 ps), 59 CPU minutes; slow 11 wrong, 56 CPU minutes. Not run at fast or at 1.5 GHz. The divider of branch wip-divider-walk: see the design review, L1 |
+| make hold | the specification's two-run form at every corner: the model fitted at the corner settles from preset codes with a phase error, then ten transistor cycles start in lock with a phase step, and the model repeats them | at tt (first-cut line and detector, 5 ps step): model 0.47 ps, 0 count errors, 0 sign errors, agreement 6.7%, 73.5 CPU minutes. At slow and fast (redesigned line and detector, 6 ps step) it stopped in the line's span table, whose windows were read while the line still settled after a 512 LSB fine step (19 ps short at 8 ns at slow); the waits are now 16 ns, and the table alone passes at slow. Not rerun since, nor with the divider a cycle ahead (its phase is now read after the divider's two fractionless cycles) |
+| make divider | prescaler to counter with the accumulator at 2.975 and 1.5 GHz, Npi stepped so that each shows a walk across t7/t0 and one not, every div edge to a quarter tap | with the divider a cycle ahead and buffered taps: tt 0 wrong, worst edge 10.8 ps (2.975 GHz) and 13.0 ps (1.5 GHz) against quarter taps of 21.0 and 41.7 ps, 63.9 CPU minutes; slow 10 wrong at 2.975 GHz (counter flops on the backward walk's short low half; mended in the counter since, divider bench not rerun), 0 wrong at 1.5 GHz, 59.4 CPU minutes; fast not run |
 | make crossings | each block's own bench at four crossed corners (benches/crossings.toml): slow_cold (ss, -40 C) and fast_hot (ff, 125 C) at 2.375/1.14 V, slow_bcs (ss transistors, fast passives) and fast_wcs (the reverse) | run in part, see the table below |
-| make taps | the line servoed by dl_servo through d_cosim, tap INL through the mux, then the spur-only model | no run reached its figures; an estimate from an unsettled run with the first-cut mux walk gave 12.9 ps INL at 2.975 GHz, tt, and -57 dBc through the spur model. About 85 CPU minutes a sample |
+| make taps | the line's codes found by a search in front of dl_servo, then dl_servo tracking through d_cosim, tap INL read through the mux at 2.975 and 1.5 GHz, then the spur-only model | tt, mismatch sample 1: INL 18.6 ps (2.975 GHz) and 28.4 ps (1.5 GHz), spur -55.7 dBc; without mismatch 12.0 and 11.6 ps, -56.6 dBc; the t5 to t6 stage is long (the detector's load on t6). About 30 CPU minutes a sample. Slow, fast and samples 2 and 3 not run |
 | make loop-corners | the whole transistor loop at slow and fast | not run yet; the hold bench stands in at those corners, and runs outside CI too |
 
 Crossings run so far (signoff sim on benches/crossings.toml, schematic; outbuf 3 mismatch samples):
@@ -132,19 +134,19 @@ Crossings run so far (signoff sim on benches/crossings.toml, schematic; outbuf 3
 | prescaler | divides 0.5 to 5.6 GHz | divides (after its bench gained a supply ramp: it had no operating point) | divides | divides |
 | outbuf duty, % | 49.37 to 49.87 | 49.47 to 50.02 | 49.35 to 50.01 | 49.56 to 49.90 |
 | fcount at 1.75 GHz | 350 | 350 | 350 | 350 |
-| dldet late flip, ps | fails: late never flips | +0.69, 0 wrong | +0.62, 0 wrong | +0.48, 0 wrong |
+| dldet late flip, ps | +0.58, 0 wrong (output stage of one Vbe and I*R; it never flipped before) | +0.69, 0 wrong | +0.62, 0 wrong | +0.48, 0 wrong |
 | pd | 2 wrong decisions, offset -2.48 ps | 0 wrong, -0.25 ps | 0 wrong, +0.06 ps | 0 wrong, -0.42 ps |
-| c2c, narrowest pulse out for 250 ps in | fails: no pulse (rise 442 ps) | 269.6 ps | 257.8 ps | 243.2 ps |
+| c2c, narrowest pulse out for 250 ps in | 241.4 ps (one Vbe and I*R feed; no pulse before, rise 442 ps) | 269.6 ps | 257.8 ps | 243.2 ps |
 | counter | counts 7, 8, 15 and 16 | right | right | right |
 | accum | 0 errors (Npi 3, 5) | 0 | 0 | 0 |
-| pmux | 0 errors | 0 | 0 | fails: 8 errors |
+| pmux | 0 errors | 0 | 0 | fails: 4 errors with the tap buffers (8 before), all in the first walk after the hold release |
 
-The failures at slow_cold and pmux's at fast_wcs are not mended in the tree (pending list, row
-crossings): branch
-wip-slow-cold mends the detector (late flips at +0.58 ps at slow_cold, met at all seven corners)
-and c2c (a 241 ps pulse out) on their own benches, not yet in the loop, and traces pd's offset to
-its latch's data lead (14.6 ps at slow_cold against 11.0 at tt). The line and the DCO were not run
-at the crossed corners.
+The detector and c2c now hold at slow_cold (their output stages and feed drop one Vbe and an I*R
+instead of two Vbe); the dldet and c2c figures there are from their benches before the merge into
+the tree, not rerun in it. Still failing (pending list, row crossings): pd at slow_cold (two wrong
+decisions, offset -2.48 ps; its latch needs the data 14.6 ps ahead of the clock there against
+11.0 at tt, and a replica clock stage tried in its place did not hold both slow_cold and fast) and
+pmux at fast_wcs. The line and the DCO were not run at the crossed corners.
 
 ### CPU by bench and corner
 
