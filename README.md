@@ -51,10 +51,10 @@ made while designing.
 | logic bench failures | 0 | 0 of 322 checks (seeds 1 to 6 alike), on the redesigned line's fitted law at every corner | logic bench, RTL in Icarus around the model's equations |
 | logic reset | 0 unknown bits | 0 of 62 output bits, in every reset case | logic bench, Icarus |
 | frequency counter at 1.75 GHz | 349 to 351 counts (the project's own row) | 350 at tt, slow and fast | fcount bench, schematic |
-| cold lock (1.5 and 3.0 GHz, band search included) | at most 10 us | 8.41 (tt), 8.62 us (slow), met (CI); fast: 8.45 us in the bench's log, but the bench then stopped in its noise deck, so no figure | model bench: the RTL in Icarus around the DCO and line laws fitted to transistor runs at the corner |
-| relock after 30 C, worst wake phase | at most 2 us (stretch 1) | 1.58 (tt), 1.77 us (slow), met (CI); fast 1.52 us in the log, as above; stretch missed | model bench, the DCO's and line's drift measured on transistors at the corner |
-| tracking bandwidth | at most 3 MHz | 1.02 (tt), 1.35 MHz (slow), met (CI), with the budget's detector jitter (1.92 and 1.49 ps) injected; fast: no figure, as above | model bench |
-| random jitter, 10 kHz to 50 MHz | at most 15 ps (stretch 12) | not met: estimate 741 (tt), 1318 ps (slow) (CI); 980 ps at fast in a run by hand | model/noise.py: .noise at 12 points of the DCO's cycle, 22 charge kicks for its impulse sensitivity, the linearised bang-bang loop; an estimate, not a periodic-noise analysis |
+| cold lock (1.5 and 3.0 GHz, band search included) | at most 10 us | 8.59 (tt), 8.12 (slow), 8.39 us (fast), met (CI) | model bench: the RTL in Icarus around the DCO and line laws fitted to transistor runs at the corner |
+| relock after 30 C, worst wake phase | at most 2 us (stretch 1) | 1.48 (tt), 1.51 (slow), 1.40 us (fast), met (CI); stretch missed | model bench, the DCO's and line's drift measured on transistors at the corner |
+| tracking bandwidth | at most 3 MHz | 0.85 (tt), 1.00 (slow), 0.67 MHz (fast), met (CI), with the budget's detector jitter (1.98, 1.54 and 2.40 ps) injected | model bench |
+| random jitter, 10 kHz to 50 MHz | at most 15 ps (stretch 12) | not met: estimate 741 (tt), 1323 (slow), 956 ps (fast) (CI) | model/noise.py: .noise at 12 points of the DCO's cycle, 22 charge kicks for its impulse sensitivity, the linearised bang-bang loop; an estimate, not a periodic-noise analysis |
 | tap INL at 2.975 / 1.5 GHz | at most 3 / 5 ps | not met: 18.6 / 28.4 ps at tt on mismatch sample 1, 12.0 / 11.6 ps without mismatch; the line's t5 to t6 stage is long (t6 carries the detector's load) | taps bench (make taps, outside CI), tt, schematic |
 | fractional spur | at most -30 dBc | -55.7 dBc at tt on sample 1 (-56.6 without mismatch); slow and fast not run | spur-only model on the taps bench's taps |
 | logic flow (setup, hold, routing) | | not built: see the pending list | |
@@ -160,7 +160,7 @@ the planted faults, most of it a model-bench fault since taken out of CI; withou
 | bench | tt | slow | fast | in CI | run |
 |---|---|---|---|---|---|
 | loop | 92 (24.6 codes, 67.3 loop) | | | yes | loop bench in the clean-clone CI run, 6 ps step, redesigned line and detector; 105 and 115 in earlier runs with the first-cut line at 6 and 5 ps |
-| model | 17.7 | 16.0 | 16.9 for its transistor decks, then stopped in the noise deck | yes | model bench in the clean-clone CI run |
+| model | 14.2 | 12.8 | 16.3 | yes | model bench in the clean-clone CI run (before: 17.7, 16.0, and 16.9 at fast for its decks before it stopped) |
 | dco | about 25 | about 25 | | yes | dco bench with band runs from flat supplies; the ramp form adds about 10 |
 | outbuf, fcount, logic | under 10 each | under 10 each | under 10 each | yes | signoff sim |
 | hold | 73.5 (codes 35.1, transistors 37.3) | | | no (make hold) | hold bench, 5 ps step |
