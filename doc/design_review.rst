@@ -247,8 +247,8 @@ Review of the revised plan
        2.975 GHz; logic bench cold lock 5.96 to 8.05 us and relock up to 1.84 us over seeds (run
        before its loop equations moved into tb/loop_step.svh).
        Model bench (the RTL around the laws fitted to transistor runs at each corner, both ends,
-       worst wake phase): cold lock 7.91, 8.67 and 8.74 us, relock 1.60, 1.70 and 1.52 us (tt,
-       slow, fast); met.
+       worst wake phase): cold lock 8.59, 8.12 and 8.39 us, relock 1.48, 1.51 and 1.40 us (tt,
+       slow, fast; clean-clone CI run, the logic's coarse-step waits included); met.
    * - M2
      - The plan gave fcount 8 bits.
      - none
