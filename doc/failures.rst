@@ -208,8 +208,17 @@ Stage into t6 slowed by the detector's clock followers (open)
    fast, chain decks), dline bench at tt uncovered 0 and overlap 54.1%, dldet late flip
    -0.003 ps. It is not merged: the line then draws 13.82 mW (9.05 to 10.25 before) and the
    detector 1.70 mA (0.90), about 6 mW more, which would take the loop past the 60 mW power row
-   (55.49 mW at tt with the divider's tap buffers, loop bench, before the line's change). The
-   buffers need less current or a shared stage.
+   (55.49 mW at tt with the divider's tap buffers, loop bench, before the line's change).
+   Branch wip-line2 cuts it: 70 uA tap buffers (10 uA followers into a cascoded pair), copies of
+   their input followers alone with 3.5 fF for the pair on the other taps, 17 fF on t9 for the
+   next pair and the mux buffer, and a dummy of guard less its output stage on b8 (a master-only
+   dummy moved the late flip to +0.90 ps). Line plus detector 13.51 mW at tt (dline bench 10.29 mW,
+   dldet 1.289 mA), 2.2 mW over the tree; stages within 0.70, 1.26 and 1.41 ps (tt, slow, fast,
+   chain decks; the stage out of t0 long and the one into t7 short at every corner, cause not
+   found, the mux's clock selectors ruled out); late flips within 0.005 ps at tt, slow and fast.
+   But guard's flips moved inward to +-18 ps at tt and +-30 ps at slow (on the bench's 30 ps floor)
+   behind the 6 kohm buffer outputs. Not merged: no taps, loop or hold run on it. A bare pair with
+   35 fF on its collectors could not stand in for the ninth stage (-1.85 of -2.85 ps at slow).
 
 Hold bench stopped in the line's span table
    delay_table read each window 8 ns after a 512 LSB fine step (D x 1.3, as large as a coarse
