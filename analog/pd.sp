@@ -8,7 +8,9 @@ xnoff ib pd vss vss sg13_hv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.4u pd=2
 
 * reference to cml, then followers one vbe down for the clock pair
 * The followers' delay at 40 uA cancels the latch's aperture offset, about 12 ps, and tracks
-* it over the corners far better than an RC trim on the reference lines does.
+* it over the corners far better than an RC trim on the reference lines does. It does not track
+* it at ss and -40 C: the latch's data lead grows to 14.6 ps there, the followers stay at 11.7,
+* and the decision flips at -2.5 ps.
 * inv_2 for the gate load of a 20 um pair
 xir1 refb ref vddl vss sg13g2_inv_2
 xir2 reft refb vddl vss sg13g2_inv_2
