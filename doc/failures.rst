@@ -430,6 +430,16 @@ Loop bench started 800 ps off with the divider a cycle ahead
    cycles (lock 321 ps, loop bench, tt, schematic). The hold is now released at 35 ns and the
    phase read at 65 ns, after the first whole cycle.
 
+Loop bench judged the gears' last overshoot (open)
+   With the divider a cycle ahead the clean-clone CI run gave lock_tt 72.2 ps (tt, schematic;
+   19.6 ps with the first-cut divider). The run started -210 ps off, not the +60 ps the bench
+   means: it sets its reference source from the divider's edge, but the reference reaches the IP's
+   pin 151 ps later (half the source's 100 ps rise and 101 ps through the kit buf_2). From -210 ps
+   the acquisition gears slew at about 45 ps a cycle, and their last overshoot (-72.2, -39.7 ps)
+   falls in the first two of the 16 judged cycles; the 14 after stay within 22.8 ps. Not yet
+   mended: the reference to be placed from its pin's delay, and the gears' settling from 200 ps
+   to be checked against the 14 cycles the bench leaves before its judged window.
+
 Prescaler bench without an operating point at fast and hot
    At ff, 125 C and 2.375 V (the crossings' fast_hot corner) the prescaler bench's operating
    point failed in the bias block, as the whole IP's does everywhere. The bench now ramps its

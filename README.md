@@ -44,8 +44,8 @@ made while designing.
 | DCO highest frequency | at least 3.0 GHz | 4.528 (tt), 3.562 (slow), 5.768 GHz (fast) | dco bench, schematic, band runs from the supply ramp |
 | band overlap | at least 25% | 37.15 (tt), 39.12 (slow), 34.92% (fast) | dco bench, schematic, band runs from the supply ramp |
 | output duty cycle at 3.0 GHz | 47 to 53% | 49.46 to 49.94 (tt), 49.19 to 49.95 (slow), 49.58 to 49.96% (fast), 3 mismatch samples each (CI) | outbuf bench, schematic, CML source in place of the DCO |
-| lock error, last 16 cycles | at most 30 ps | 19.6 ps at tt, met (CI) | loop bench, whole IP on transistors, tt, schematic, 6 ps step, redesigned line and detector |
-| power at 2.975 GHz | at most 60 mW | 50.7 mW (tt, CI) | loop bench, tt, schematic, as above |
+| lock error, last 16 cycles | at most 30 ps | 72.2 ps at tt, not met (CI): the run starts -210 ps off and the gears' last overshoot falls in the judged cycles (19.6 ps with the first-cut divider, previous revision's CI run) | loop bench, whole IP on transistors, tt, schematic, 6 ps step, divider a cycle ahead with buffered taps |
+| power at 2.975 GHz | at most 60 mW | 55.6 mW (tt, CI) | loop bench, tt, schematic, as above |
 | lock at every corner, hold count and sign, model agreement | 30 ps, 0, 0, 20% | not measured in CI: the hold bench takes 73.5 CPU minutes at tt and runs as make hold. At tt: model settling 0.47 ps, no count error and no sign error in ten transistor cycles, agreement 6.7% (2.0% for the refitted model replayed on that run's transistor waveforms); slow and fast not yet run to their figures (see Runs outside CI) | hold bench, model and schematic, tt, 5 ps step, first-cut line and detector |
 | divider ratio errors | 0 | met at tt (0 wrong, worst edge 13.0 ps against a 41.7 ps quarter tap at 1.5 GHz, 10.8 against 21.0 ps at 2.975 GHz); slow 10 wrong at 2.975 GHz, mended in the counter since and not rerun; fast not run | divider bench (make divider, outside CI), schematic |
 | logic bench failures | 0 | 0 of 322 checks (seeds 1 to 6 alike), on the redesigned line's fitted law at every corner | logic bench, RTL in Icarus around the model's equations |
@@ -100,14 +100,18 @@ The loop bench joins all twelve blocks and the logic (through d_cosim, the produ
 detect) and runs them from preset codes with a reference phase error, for 30 reference cycles,
 judging the last 16. Every deck starts from its supplies ramping up in 2 ns with no initial
 condition on any node, and runs at a 6 ps largest step (56 steps a cycle at 2.975 GHz). The codes
-are read off the settled DCO and line at the product clock. In the clean-clone CI run (tt,
-schematic, the redesigned line and arbiter detector, the phase mux walking the short way) they
-were band 46 and fine 649 (37.4 ppm a fine LSB, read again 32 LSB either side of the interpolated
-code) and delay code 0/733 (0.352 ps a fine LSB, from a scan of the four ranges and one local
-read); the run started -118.9 ps from the reference, its largest error over the last 16 cycles
-was 19.6 ps, and the whole IP drew 50.7 mW, in 24.6 CPU minutes for the codes and 67.3 for the
-loop. Earlier runs with the first-cut line and detector gave 12.8 ps at a 6 ps step and 15.3 ps
-at 5 ps (49.5 mW both).
+are read off the settled DCO and line at the product clock (the line 16 ns after each code step).
+The divider's hold is released at 35 ns and its phase read at 65 ns, after the two cycles without
+fraction that follow release. In the clean-clone CI run of this revision (tt, schematic, the
+divider a cycle ahead with buffered taps, the redesigned line and arbiter detector) the codes were
+band 46 and fine 649 (37.0 ppm a fine LSB) and delay code 1/243 (0.478 ps a
+fine LSB); the run started -210.0 ps from the reference (the bench means +60 ps, but its reference
+reaches the IP's pin 151 ps after the source's edge), its largest error over the last 16 cycles was
+72.2 ps, not met: the acquisition gears' last overshoot (-72.2, -39.7 ps) falls in the first two
+judged cycles, and the 14 after stay within 22.8 ps. The whole IP drew 55.6 mW, in 26.1 CPU
+minutes for the codes and 64.0 for the loop. The previous revision's CI run (first-cut divider,
+-118.9 ps start) gave 19.6 ps and 50.7 mW; a run of this session before the release fix started
+797 ps off and did not settle in 30 cycles (321 ps).
 
 ![reference-to-divider error of the transistor loop at tt](doc/lock_transient.png)
 
