@@ -155,21 +155,21 @@ pmux at fast_wcs. The line and the DCO were not run at the crossed corners.
 ### CPU by bench and corner
 
 CPU minutes of one run, single-threaded ngspice, measured in this revision's runs on a loaded
-8-core machine (seven or eight runs at once). CI runs the benches of signoff/kilocoreclock.toml
-side by side, one core each; the loop bench is its long pole. The clean-clone CI run of this
-revision's main commit took 6696 s wall: 5121 s for the specification's benches and 1519 s for
-the planted faults, most of it a model-bench fault since taken out of CI; without it CI takes about
-90 to 95 minutes, over the 90 asked (pending list, row loop-cpu).
+8-core machine. CI runs the benches of signoff/kilocoreclock.toml side by side, one core each; the
+loop bench is its long pole. The clean-clone CI run of this revision (commit b886a7a, empty HOME)
+took 5228 s wall: 5078 s for the specification's benches and 58 s for the two planted faults; it
+ended SIGNOFF FAIL on lock_tt alone (72.2 ps), which is now on the pending list, so the same tree
+with that row is expected to end SIGNOFF OPEN (not rerun).
 
 | bench | tt | slow | fast | in CI | run |
 |---|---|---|---|---|---|
-| loop | 92 (24.6 codes, 67.3 loop) | | | yes | loop bench in the clean-clone CI run, 6 ps step, redesigned line and detector; 105 and 115 in earlier runs with the first-cut line at 6 and 5 ps |
+| loop | 90.1 (26.1 codes, 64.0 loop) | | | yes | loop bench in the clean-clone CI run, 6 ps step, divider a cycle ahead, line read 16 ns after each code step; 92 in the previous revision's CI run |
 | model | 14.2 | 12.8 | 16.3 | yes | model bench in the clean-clone CI run (before: 17.7, 16.0, and 16.9 at fast for its decks before it stopped) |
 | dco | about 25 | about 25 | | yes | dco bench with band runs from flat supplies; the ramp form adds about 10 |
 | outbuf, fcount, logic | under 10 each | under 10 each | under 10 each | yes | signoff sim |
 | hold | 73.5 (codes 35.1, transistors 37.3) | | | no (make hold) | hold bench, 5 ps step |
-| divider | 59 (2.975 GHz end only) | 56 (2.975 GHz end only) | | no (make divider) | divider bench |
-| taps | about 85 a sample (estimate) | | | no (make taps) | taps bench, 2.975 GHz part |
+| divider | 63.9 | 59.4 | | no (make divider) | divider bench, both ends, divider a cycle ahead |
+| taps | 29.0 to 32.5 a sample | | | no (make taps) | taps bench in one deck, 345 ns |
 | dline | 27.7 | 24.9 | 37.6 | no rows yet | dline bench |
 | dldet | about 3.5 | about 3.5 | about 3.5 | no rows yet | dldet bench |
 
