@@ -209,9 +209,10 @@ kept with the run that now covers it.
      - The divider bench (about 95 CPU minutes a corner), the taps bench (about 85 a sample) and
        the hold bench (73.5 at tt) run as make targets outside CI. Decks of the loop and hold
        benches run at a 6 ps largest step (the loop bench at tt: 105 CPU minutes against 115 at
-       5 ps, lock 12.81 ps; 92 in the clean-clone CI run with the new line). CI still takes about
-       100 minutes wall, the loop bench its long pole: not met. CPU by bench is in the project
-       overview.
+       5 ps, lock 12.81 ps; 92 in the clean-clone CI run with the new line, 90.1 in this
+       revision's). CI took 5228 s wall in this revision's clean-clone run, under the 90 minutes,
+       with the model-row fault out of CI; the loop bench is still over its 60 CPU minutes. CPU by
+       bench is in the project overview.
    * - L7
      - Eight blocks gave too few reasons for their sizes.
      - style
