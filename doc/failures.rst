@@ -330,7 +330,8 @@ Counter miscounted in backward walks at slow
    backward walk on. The counter bench had only clocked even 667 ps periods. The clock buffer is
    now an inv_2 into an inv_8 (184 to 203 ps low at the flops), the flops' first-stage and
    precharge pmos 2 um, and the counter bench has a walked 583 ps clock case (8.0002 cycles at
-   slow). The divider bench has not been rerun with it.
+   slow). Divider bench at slow with it: 0 wrong, worst edge 12.3 ps at 2.975 GHz and 15.1 ps
+   at 1.5 GHz.
 
 Accumulator clocked at the load edge missed at slow
    Clocked by NOR(clk, ldb) at the load edge, adv never pulsed at slow: ld settles about 380 ps
