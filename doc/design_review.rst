@@ -166,7 +166,7 @@ kept with the run that now covers it.
        the first backward walk on (counter flops on the walk's short low half), 0 wrong at
        1.5 GHz. The counter's clock buffer and flops are mended (counter bench at slow, a walked
        clock case: 8.0002 cycles); divider bench at slow with it: 0 wrong, 12.3 and 15.1 ps; fast
-       not run to its end.
+       0 wrong, 11.7 ps. Met on the schematic at every corner (outside CI).
        Loop bench, tt: the loop acquires from 797 ps, a start read off the divider's fractionless
        first cycles (the bench now reads after them).
    * - L2

@@ -47,7 +47,7 @@ made while designing.
 | lock error, last 16 cycles | at most 30 ps | 72.2 ps at tt, not met (CI): the run starts -210 ps off and the gears' last overshoot falls in the judged cycles (19.6 ps with the first-cut divider, previous revision's CI run) | loop bench, whole IP on transistors, tt, schematic, 6 ps step, divider a cycle ahead with buffered taps |
 | power at 2.975 GHz | at most 60 mW | 55.6 mW (tt, CI) | loop bench, tt, schematic, as above |
 | lock at every corner, hold count and sign, model agreement | 30 ps, 0, 0, 20% | not measured in CI: the hold bench takes 73.5 CPU minutes at tt and runs as make hold. At tt: model settling 0.47 ps, no count error and no sign error in ten transistor cycles, agreement 6.7% (2.0% for the refitted model replayed on that run's transistor waveforms); slow and fast not yet run to their figures (see Runs outside CI) | hold bench, model and schematic, tt, 5 ps step, first-cut line and detector |
-| divider ratio errors | 0 | met at tt (0 wrong, worst edge 13.0 ps against a 41.7 ps quarter tap at 1.5 GHz, 10.8 against 21.0 ps at 2.975 GHz) and slow (0 wrong, 15.1 and 12.3 ps, after the counter's clock buffer was mended); fast not run to its end | divider bench (make divider, outside CI), schematic |
+| divider ratio errors | 0 | met at tt (0 wrong, worst edge 13.0 ps against a 41.7 ps quarter tap at 1.5 GHz, 10.8 against 21.0 ps at 2.975 GHz) slow (0 wrong, 15.1 and 12.3 ps, after the counter's clock buffer was mended) and fast (0 wrong, 11.7 ps); the bench runs outside CI | divider bench (make divider, outside CI), schematic |
 | logic bench failures | 0 | 0 of 322 checks (seeds 1 to 6 alike), on the redesigned line's fitted law at every corner | logic bench, RTL in Icarus around the model's equations |
 | logic reset | 0 unknown bits | 0 of 62 output bits, in every reset case | logic bench, Icarus |
 | frequency counter at 1.75 GHz | 349 to 351 counts (the project's own row) | 350 at tt, slow and fast | fcount bench, schematic |
@@ -125,7 +125,7 @@ The benches too long for CI run as make targets; their last results, failures to
 | target | what | last result |
 |---|---|---|
 | make hold | the specification's two-run form at every corner: the model fitted at the corner settles from preset codes with a phase error, then ten transistor cycles start in lock with a phase step, and the model repeats them | at tt (first-cut line and detector, 5 ps step): model 0.47 ps, 0 count errors, 0 sign errors, agreement 6.7%, 73.5 CPU minutes. At slow and fast (redesigned line and detector, 6 ps step) it stopped in the line's span table, whose windows were read while the line still settled after a 512 LSB fine step (19 ps short at 8 ns at slow); the waits are now 16 ns, and the table alone passes at slow. Not rerun since, nor with the divider a cycle ahead (its phase is now read after the divider's two fractionless cycles) |
-| make divider | prescaler to counter with the accumulator at 2.975 and 1.5 GHz, Npi stepped so that each shows a walk across t7/t0 and one not, every div edge to a quarter tap | with the divider a cycle ahead and buffered taps: tt 0 wrong, worst edge 10.8 ps (2.975 GHz) and 13.0 ps (1.5 GHz) against quarter taps of 21.0 and 41.7 ps, 63.9 CPU minutes; slow 10 wrong at 2.975 GHz (counter flops on the backward walk's short low half), 59.4 CPU minutes; with the counter mended, slow 0 wrong, worst edge 12.3 ps (2.975 GHz) and 15.1 ps (1.5 GHz), 44.2 CPU minutes; fast not run to its end |
+| make divider | prescaler to counter with the accumulator at 2.975 and 1.5 GHz, Npi stepped so that each shows a walk across t7/t0 and one not, every div edge to a quarter tap | with the divider a cycle ahead and buffered taps: tt 0 wrong, worst edge 10.8 ps (2.975 GHz) and 13.0 ps (1.5 GHz) against quarter taps of 21.0 and 41.7 ps, 63.9 CPU minutes; slow 10 wrong at 2.975 GHz (counter flops on the backward walk's short low half), 59.4 CPU minutes; with the counter mended, slow 0 wrong, worst edge 12.3 ps (2.975 GHz) and 15.1 ps (1.5 GHz), 44.2 CPU minutes; fast 0 wrong, worst edge 11.7 ps, 59 CPU minutes |
 | make crossings | each block's own bench at four crossed corners (benches/crossings.toml): slow_cold (ss, -40 C) and fast_hot (ff, 125 C) at 2.375/1.14 V, slow_bcs (ss transistors, fast passives) and fast_wcs (the reverse) | run in part, see the table below |
 | make taps | the line's codes found by a search in front of dl_servo, then dl_servo tracking through d_cosim, tap INL read through the mux at 2.975 and 1.5 GHz, then the spur-only model | tt, mismatch sample 1: INL 18.6 ps (2.975 GHz) and 28.4 ps (1.5 GHz), spur -55.7 dBc; without mismatch 12.0 and 11.6 ps, -56.6 dBc; the t5 to t6 stage is long (the detector's load on t6). About 30 CPU minutes a sample. Slow, fast and samples 2 and 3 not run |
 | make loop-corners | the whole transistor loop at slow and fast | not run yet; the hold bench stands in at those corners, and runs outside CI too |
