@@ -328,6 +328,21 @@ def whole_loop(env, title, inputs, codes, logic):
     return lines
 
 
+def reference_pin_replica():
+    """A copy of the reference's path to the IP's pin, toggled before the pause: the kit buffer,
+    the deck's 10 fF and the pin's own load in pd (its 5 fF of wire, the inv_2 that starts the
+    CML conversion with its output's load, and the retiming clock's inv_1)."""
+    return [
+        f"vreplica replica_refs 0 pulse(0 {{vddl}} 5n 100p 100p {0.5 / FREF - 100e-12:.6e} {1 / FREF:.6e})",
+        "xbreplica replica_ref replica_refs vddl 0 sg13g2_buf_2",
+        "xcwreplica replica_ref 0 cparasitic c=15f",
+        "xireplica1 replica_refb replica_ref vddl 0 sg13g2_inv_2",
+        "xireplica2 replica_reft replica_refb vddl 0 sg13g2_inv_2",
+        "xireplica3 replica_ck replica_ref vddl 0 sg13g2_inv_1",
+        "xcwreplicab replica_refb 0 cparasitic c=2f",
+    ]
+
+
 def chain_spans(taps, reads, settle):
     """Span from the first tap to the last in each read window, as the sum of the stage delays.
 

@@ -20,7 +20,7 @@ import fitted  # noqa: E402
 import loop_post  # noqa: E402
 import measure  # noqa: E402
 from decks import (DELAY_FINES, FREF, ROOT, BenchError, dco_code, delay_code, delay_table,  # noqa: E402
-                   environment, kit_cells, levels, pwl, run, tran, whole_loop)
+                   environment, kit_cells, levels, pwl, reference_pin_replica, run, tran, whole_loop)
 
 LOGIC_SETTLE = ROOT / "build/model/pll_cosim.so"
 # started in gear 1 (make hold-model), as where the codes and phase are known to be close
@@ -36,7 +36,8 @@ PERIOD = 1 / FREF
 # release, and the run ends just after the last judged read.
 RELEASE = 35e-9         # counter, accumulator and mux hold released
 PAUSE = 65e-9           # divider phase read here, the reference started after it
-STEP = 60e-12           # first reference edges this much after the divider's
+STEP = 60e-12           # first reference edges this much after the divider's, at the IP's pin
+START_TOLERANCE = 50e-12  # a transistor start further than this from -STEP fails the bench
 SETTLE_CYCLES = 250
 HOLD_CYCLES = 10
 TAIL = 0.3              # reference periods run after the last judged edge
@@ -321,14 +322,19 @@ def hold_run(env, codes):
     lines = whole_loop(env, "whole transistor loop held in lock, 2.975 GHz, Ndiv 14, Npi 7", inputs, codes,
                        LOGIC_HOLD) + [
         f"vrefs refs 0 pulse(0 {{vddl}} 1 100p 100p {0.5 / FREF - 100e-12:.6e} {PERIOD:.6e})",
+        *reference_pin_replica(),
     ]
     vddl = float(os.environ["SIGNOFF_VDDL"])
+    # the source crosses half vddl 50 ps into its rise, and reaches the pin pin_delay later
     control = [
         f"stop when time = {PAUSE:.6e}",
         tran(stop),
         f"meas tran divlast when v(div)={vddl / 2:g} rise=last",
+        f"meas tran pin_delay trig v(replica_refs) val={vddl / 2:g} rise=1 targ v(replica_ref) val={vddl / 2:g} rise=1",
         f"let period = {PERIOD:.6e}",
-        f"let first = divlast + period * ceil(({PAUSE + 1e-9:.6e} - divlast) / period) + {STEP:.6e}",
+        f"let first = divlast + period * ceil(({PAUSE + 1e-9:.6e} - divlast) / period) + {STEP - 50e-12:.6e} - pin_delay",
+        "echo pin_delay = $&pin_delay",
+        "echo divider_last = $&divlast",
         "echo reference_start = $&first",
         f"alter @vrefs[pulse] = [ 0 {vddl:g} $&first 100p 100p {0.5 / FREF - 100e-12:.6e} {PERIOD:.6e} ]",
         f"let last = first + {(HOLD_CYCLES + TAIL) * PERIOD:.6e}",
@@ -495,6 +501,7 @@ def main():
     np.savetxt(env["folder"] / "hold_errors.txt", np.column_stack([np.arange(HOLD_CYCLES + 1), held["errors"] * 1e12]),
                header="reference edge, divider minus reference (ps), transistors", fmt="%.3f")
     print(f"hold_start_err_ps = {held['errors'][0] * 1e12:.2f}")
+    measure.start_offset(held["errors"], -STEP, START_TOLERANCE)
     print(f"count_errors = {held['count_errors']}")
     print(f"sign_errors = {held['sign_errors']}")
 

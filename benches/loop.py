@@ -15,7 +15,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 from decks import (FREF, ROOT, BenchError, dco_code, delay_code, environment, kit_cells,  # noqa: E402
-                   levels, pwl, run, tran, whole_loop)
+                   levels, pwl, reference_pin_replica, run, tran, whole_loop)
 
 LOGIC = ROOT / "build/model/loop/pll_cosim.so"
 
@@ -30,7 +30,11 @@ PAUSE = 65e-9           # divider phase read here, and the reference started aft
 # The accumulator works a divider cycle ahead through two registers, so the divider's first two
 # cycles after release carry no fraction (14 prescaler periods, 9.41 ns at tt): its phase is read
 # at the end of the first whole cycle, about 29 ns after release.
-START_ERROR = 60e-12    # the first reference edges come this much after the divider's
+# The first reference edge reaches the IP's pin this much after the divider's edge. The source's
+# delay to the pin (half its rise and the kit buffer, about 150 ps at tt) is read off a replica of
+# the pin's driver and load in the same run, before the pause, and taken off where the source starts.
+START_ERROR = 80e-12
+START_RANGE = (50e-12, 150e-12)     # a start outside this fails the bench
 CYCLES = 30             # reference cycles from the first
 LAST = 16               # cycles judged
 
@@ -49,14 +53,17 @@ def loop_run(env, codes):
     stop = PAUSE + (CYCLES + 1) / FREF
     lines = whole_loop(env, "whole transistor loop, 2.975 GHz, Ndiv 14, Npi 7", inputs, codes, LOGIC) + [
         f"vrefs refs 0 pulse(0 {{vddl}} 1 100p 100p {0.5 / FREF - 100e-12:.6e} {1 / FREF:.6e})",
+        *reference_pin_replica(),
     ]
     vddl = float(os.environ["SIGNOFF_VDDL"])
     control = [
         f"stop when time = {PAUSE:.6e}",
         tran(stop),
         f"meas tran divlast when v(div)={vddl / 2:g} rise=last",
+        f"meas tran pin_delay trig v(replica_refs) val={vddl / 2:g} rise=1 targ v(replica_ref) val={vddl / 2:g} rise=1",
         f"let period = {1 / FREF:.6e}",
-        f"let first = divlast + period * ceil(({PAUSE + 1e-9:.6e} - divlast) / period) + {START_ERROR:.6e}",
+        f"let first = divlast + period * ceil(({PAUSE + 1e-9:.6e} - divlast) / period) + {START_ERROR - 50e-12:.6e} - pin_delay",
+        "echo pin_delay = $&pin_delay",
         "echo reference_start = $&first",
         f"alter @vrefs[pulse] = [ 0 {vddl:g} $&first 100p 100p {0.5 / FREF - 100e-12:.6e} {1 / FREF:.6e} ]",
         "resume",
@@ -106,6 +113,7 @@ def main():
     np.savetxt(env["folder"] / "lock_errors.txt", np.column_stack([figures["reference"], figures["errors"]]),
                header="reference edge (s), divider minus reference (s)")
     print(f"start_err_ps = {figures['start_err_ps']:.2f}")
+    measure.start_error(figures["errors"], *START_RANGE)
     print(f"lock_err_ps = {figures['lock_err_ps']:.2f}")
     print(f"power_mw = {figures['power_mw']:.2f}")
     print(f"cpu_codes_min = {(cpu_dco + cpu_delay) / 60:.1f}")

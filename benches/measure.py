@@ -113,6 +113,28 @@ def lock_error(reference, divider, cycles=16):
     return float(np.max(np.abs(errors)))
 
 
+def start_error(errors, low, high):
+    """The first reference-to-divider error of a run, which must lie from low to high in size."""
+    errors = np.asarray(errors, float)
+    if errors.size == 0 or not np.isfinite(errors[0]):
+        raise MeasureError("no first reference-to-divider error")
+    if not low <= abs(errors[0]) <= high:
+        raise MeasureError(f"the run started {errors[0] * 1e12:.1f} ps from the reference, outside "
+                           f"{low * 1e12:g} to {high * 1e12:g} ps")
+    return float(errors[0])
+
+
+def start_offset(errors, intended, tolerance):
+    """The first reference-to-divider error of a run, which must lie within tolerance of intended."""
+    errors = np.asarray(errors, float)
+    if errors.size == 0 or not np.isfinite(errors[0]):
+        raise MeasureError("no first reference-to-divider error")
+    if not abs(errors[0] - intended) <= tolerance:
+        raise MeasureError(f"the run started {errors[0] * 1e12:.1f} ps from the reference, more than "
+                           f"{tolerance * 1e12:g} ps from the intended {intended * 1e12:g} ps")
+    return float(errors[0])
+
+
 def phase_at(edges, times):
     """Cycles of an edge train at given times: j at edge j, linear in between."""
     edges, times = np.asarray(edges, float), np.asarray(times, float)

@@ -144,5 +144,45 @@ class Files(TextFileCase):
             measure.average(time, time, 0.5e-6, 2e-6)
 
 
+class StartError(unittest.TestCase):
+    def test_errors_from_edges(self):
+        # reference 80 ps after the divider: divider minus reference is -80 ps
+        reference = np.array([10e-9, 20e-9, 30e-9])
+        divider = reference - 80e-12
+        errors = measure.time_errors(reference, divider)
+        self.assertAlmostEqual(measure.start_error(errors, 50e-12, 150e-12) * 1e12, -80.0, places=6)
+
+    def test_either_sign_inside(self):
+        self.assertAlmostEqual(measure.start_error([120e-12, 5e-12], 50e-12, 150e-12), 120e-12)
+        self.assertAlmostEqual(measure.start_error([-60e-12], 50e-12, 150e-12), -60e-12)
+
+    def test_outside_fails(self):
+        for first in (40e-12, -40e-12, 160e-12, -210e-12, 5.133e-9):
+            with self.assertRaises(measure.MeasureError):
+                measure.start_error([first, 0.0], 50e-12, 150e-12)
+
+    def test_missing_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.start_error([], 50e-12, 150e-12)
+        with self.assertRaises(measure.MeasureError):
+            measure.start_error([float("nan")], 50e-12, 150e-12)
+
+
+class StartOffset(unittest.TestCase):
+    def test_inside(self):
+        self.assertAlmostEqual(measure.start_offset([-70e-12, 1e-12], -60e-12, 50e-12), -70e-12)
+        self.assertAlmostEqual(measure.start_offset([-15e-12], -60e-12, 50e-12), -15e-12)
+
+    def test_sign_and_distance(self):
+        # the right size with the wrong sign, and the half-period start seen at slow
+        for first in (60e-12, -120e-12, 5.133e-9, -187e-12):
+            with self.assertRaises(measure.MeasureError):
+                measure.start_offset([first], -60e-12, 50e-12)
+
+    def test_missing_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.start_offset([], -60e-12, 50e-12)
+
+
 if __name__ == "__main__":
     unittest.main()
