@@ -1,9 +1,11 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by readers who had no part in it and were given
-only the requirements and the plan. They worked concrete cases by hand; nothing was simulated in
-the reviews. Each fault is kept here with the run that now covers it and that run's result.
+The plan was read for faults twice before design work, with only the requirements and the plan
+to hand, and again after each revision. Those readings worked concrete cases by hand and simulated
+nothing. The first transistor loop and the second landing were read on the tree, and the runs named
+in their sections were made on it. Each fault is kept here with the run that covers it and that
+run's result, or with the work that builds its fix.
 
 First review
 ------------
@@ -277,3 +279,134 @@ Review of the revised plan
        Model bench: the line's measured 30 C drift (+1.2% tt, -2.1% slow, +0.25% fast) and the
        DCO's in every relock case; relock met at every corner.
 
+
+Review of the second landing
+----------------------------
+
+The second landing was read on its tree, and these runs were made on it: the main job from a fresh
+clone, .ci/run on a clean clone, the hold bench at slow and fast, the model on ratios and reference
+errors that no bench names, a seeded transient-noise run of the DCO alone, and a discrete-time
+bang-bang loop with the noise budget's DCO spectrum. P2 is a fault of the fix for R8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, result
+   * - P1
+     - Row lock_tt, met at 15.3 and 19.6 ps, read 72.2 ps in the last CI run. The bench placed
+       its reference source from the divider's edge, but the reference reaches the IP's pin
+       151 ps later, so the run started at -210 ps and the gears' last overshoot fell in the
+       judged window. The row went back to the pending list.
+     - a met row lost
+     - A row once met fails CI when it is missed and never returns to the pending list. The loop
+       bench places its reference from the IP's pin through a replica of the pin's path, prints
+       start_err_ps, and fails when the start is outside 50 to 150 ps.
+     - Loop bench, row lock_tt. Built in this revision, and its run at tt is in progress: run
+       pending.
+   * - P2
+     - Random jitter of 741 ps at tt (1323 ps at slow). The tracking gear's step of 0.25 LSB
+       (0.09 ps a cycle, from R8) is about 65 times smaller than the ring's own wander in a
+       reference cycle (about 6 ps rms), so the loop follows nothing above 30 kHz. Row track_bw
+       (0.85 MHz) was measured with the detector's 2 ps alone injected, which makes any useful
+       gear look five times wider than it is with the DCO's noise present. The discrete-time
+       loop with the budget's DCO spectrum (-75 dBc/Hz at 1 MHz, flicker corner 0.6 MHz) gives
+       15.0 ps with kp 3 ps, ki kp/32 and one cycle of latency, and 18.2 ps with two, at a
+       bandwidth just under 3 MHz. With the ring 3.5 dB quieter it gives 10.1 ps at tt and
+       11.4 ps at slow.
+     - misses rj by 50 times
+     - A tracking gear sized from the DCO's noise (see N1), rj and track_bw read from one model
+       run with the DCO's seeded noise in the loop, the decision reaching the code in one
+       cycle, and the quieter band lines.
+     - Rows rj and track_bw. Pending with the tracking gear, which is not built. The track_bw
+       figures of the project overview come from the detector's jitter alone.
+   * - P3
+     - Eight rows (div_ratio, lock_all, hold_count, hold_sign, model_agree, tap_inl_2g975,
+       tap_inl_1g5 and spur) have their benches only in benches/long.toml, so CI cannot meet
+       them. The divider bench takes 44 to 64 CPU minutes, hold 73.5, taps about 30 a sample and
+       loop 90. The codes alone cost 26 (loop) and 35 (hold) minutes, because they are searched
+       on the whole IP.
+     - eight rows unsigned
+     - Every row's bench runs in CI. The codes are read off the DCO and the line alone in one
+       stepped transient, each bench keeps to its CPU budget (see N3), and CI stays within
+       80 minutes wall.
+     - CI wall time printed by .ci/run and the CPU table of the project overview. In progress in
+       this revision.
+   * - P4
+     - Tap INL of 18.6 ps at 2.975 GHz against 3 ps, and 12.0 ps without mismatch. Tap t6
+       carries the detector's clock followers while every other tap carries a 1.2 fF stand-in,
+       so the t5 to t6 stage is 19.4 ps long. On mismatch sample 1 the servo holds the span
+       5.1 ps short, and that error lands whole in the wrap step.
+     - misses tap INL by 6 times
+     - The same load on every tap (a copy of the detector's input on each). Tails are sized for
+       matching, because the stage runs near its latch point, where current mismatch is
+       multiplied into delay. The detector's offset under mismatch stays within 1 ps.
+     - Rows tap_inl_2g975 and tap_inl_1g5, taps bench on 3 samples at every corner. Pending
+       with the even taps (pending list, t6-load).
+   * - P5
+     - The DCO's noise estimate of -75 dBc/Hz at 1 MHz at tt carries two errors that nearly
+       cancel. Its .noise run holds the main pair's tail node, which removes the tail's
+       degeneration and counts the switched pair's noise about three times (core -78.7 where
+       about -81 is right). The band lines' noise, common to all three stages, is summed as
+       three independent sources and comes out about 3.9 dB low. Corrected, the tree's DCO is
+       near -72.4 dBc/Hz and the quieter band lines of branch wip-dconoise near -77. The seeded
+       transient-noise run of the DCO alone, with 4kT/R sources on its six loads, gives -85.3 to
+       -86.0 dBc/Hz, within 0.5 dB of the budget's loads term, so the method holds. The swing
+       at 2.975 GHz is 41% of I R, and the latch pair's 29% of the current adds noise without
+       adding slew.
+     - rj margin
+     - The estimate frees the tail node and sums common noise coherently. Band and fine lines
+       are filtered at least 6 dB under the core, and current moves from the latch pair to the
+       switching pair where the band law allows. The DCO is at most -80 dBc/Hz at 1 MHz at
+       slow, and the budget is checked once against a seeded transient-noise run.
+     - Row rj and the noise budget's unit tests. Pending with the quieter DCO.
+   * - P6
+     - After lock a reference that moves by more than about 0.2% is never flagged. The phase
+       slips through half a reference period in under 255 cycles, the decisions alternate in
+       short runs and the integral stays off its rails, so neither tracking-loss rule of
+       lock_det (255 decisions of one sign, an integral at a rail) fires. The lock flag stays
+       asserted for 50 us with the output 4% off.
+     - false lock
+     - While locked, a slip counter of div edges against reference edges over about 256 cycles
+       declares loss of lock (see N5).
+     - Logic bench cases with reference steps of 0.5 to 4% up and down after lock. Pending with
+       loss of lock on a moved reference.
+   * - P7
+     - Reset is released asynchronously into every flop of the logic with no synchroniser, and a
+       release near a clock edge leaves flops in different states.
+     - start-up race
+     - Asynchronous assertion and synchronous release through two flops.
+     - Reset test in Icarus and the flow's timing. Pending with the synchronous reset release.
+   * - P8
+     - The circuit fault that moves a model row (the DCO's loads drawn in rsil) is kept out of
+       CI for time, so the sign-off configuration plants only the logic fault and the frequency
+       counter's fault.
+     - a fault unchecked
+     - The fault is aimed at the model bench's shortest run that shows it and stays in CI.
+     - Sign-off faults. In progress in this revision. The model bench catches it at tt (relock
+       10.00 us, no relock in any of 8 cases, 15.0 CPU minutes) outside CI.
+   * - P9
+     - At fast_wcs the phase mux makes 4 errors, all in the first walk after the hold release.
+       At slow_cold the phase detector's static offset is -2.5 ps. A bang-bang loop absorbs a
+       static detector offset as a phase offset, so the offset is a figure and not a failure,
+       while the mux errors are a failure.
+     - mux at one corner
+     - The mux's cause is found and mended. The detector's offset is kept as a figure of its
+       bench at each crossed corner.
+     - make crossings. In progress in this revision.
+   * - P10
+     - The hold bench at slow and fast on the landed tree, its phase read after the divider's
+       fractionless cycles (that form had not been run). The model settles to 0.39 and 0.62 ps.
+       At slow the ten transistor cycles start 5133 ps from the reference, half a reference
+       period, and show 4 count errors, 1 sign error and 183% disagreement, with the fitted
+       detector delay reading 5312 ps. At fast they start -187 ps off and pass (0, 0 and 2.3%).
+       The runs took 52.5 and 71.6 CPU minutes.
+     - hold rows at slow
+     - The transistor half places its reference from the IP's pin as in P1, prints
+       hold_start_err_ps, and fails when the start is further than 50 ps from the intended step.
+     - Rows hold_count, hold_sign and model_agree at every corner, hold bench. Built in this
+       revision, and its runs are in progress: run pending.
