@@ -408,5 +408,74 @@ bang-bang loop with the noise budget's DCO spectrum. P2 is a fault of the fix fo
      - hold rows at slow
      - The transistor half places its reference from the IP's pin as in P1, prints
        hold_start_err_ps, and fails when the start is further than 50 ps from the intended step.
-     - Rows hold_count, hold_sign and model_agree at every corner, hold bench. Built in this
-       revision, and its runs are in progress: run pending.
+     - Rows hold_count, hold_sign and model_agree at every corner, hold bench. In progress in
+       this revision: run pending.
+
+Review of the plan revised for P1 to P9
+---------------------------------------
+
+The plan as revised for P1 to P9 was worked by hand against the specification and its locked
+limits, and nothing was simulated. Its five faults are taken into the plan. The same reading found
+the jitter sum (10.7 ps), the lock rows against the limit cycle (4.5 ps peak) and the power with
+follower copies on seven taps (54 to 56 mW at tt) holding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, result
+   * - N1
+     - The bandwidth goes as kp/sigma. With the ring quieter, sigma falls to about 10.7 ps at
+       slow and 9.5 ps at tt, so kp 3 ps gives 4.1 and 4.6 MHz, and kp 2 ps gives 2.7 and
+       3.05 MHz.
+     - misses track_bw
+     - The tracking kp is set at the quietest corner so that sqrt(2/pi) kp/sigma is at most 0.15
+       (about 1.5 to 2 ps), stated in ps through the measured gain per LSB, and rj is read at
+       the noisiest corner.
+     - Rows track_bw and rj at every corner. Pending with the tracking gear.
+   * - N2
+     - A spur run on a silent loop shows the limit cycle as a tone. With one cycle of latency
+       its fundamental, about 1.22 kp at 16.7 MHz, is -29.3 dBc at kp 3 ps. The spur model
+       (model/spur.py) already injects detector noise sized for a 3 MHz loop, which with the new
+       kp means a sigma near 10 ps and breaks the tone up, so the fault appears only if that
+       noise stays sized for the old gear.
+     - misses spur if the noise does not follow the gear
+     - The spur run's noise follows the gear (sized for the widest loop that track_bw allows,
+       or the budget's own), the run lasts at least 10 us, and the worst tone is reported apart
+       from the limit cycle.
+     - Row spur. Pending with the tracking gear.
+   * - N3
+     - The loop bench needs about 5 cycles of start, at least 17 to settle from 50 ps and 16
+       judged, which is 57 to 62 CPU minutes at 1.5 a cycle. The hold bench needs about 15
+       transistor cycles, about 35 minutes. The CI sum is then about 580 CPU minutes, 72 minutes
+       on 8 busy cores before the build, and near the 120-minute cut on a loaded machine.
+     - CI time
+     - Loop and hold are budgeted from their cycle counts (60 and 35 CPU minutes) with time-outs
+       to match. The sum with the build stays under 550 CPU minutes, and CI within 80 minutes
+       wall.
+     - CI wall time printed by .ci/run and the CPU table of the project overview. In progress in
+       this revision.
+   * - N4
+     - Relock at 1.5 GHz at slow with 25% overlap (256 LSB). A 0.2 us count is 150 edges, so one
+       count is 181 LSB. The held code 480 needs 700 after the drift, and the count predicts
+       842, within one count of the rail, so the band steps. The new band predicts 75 where the
+       code is really -67, the first gear drives the integral to its rail, and with its one step
+       spent the relock ends lost.
+     - misses relock
+     - Below 2.1 GHz the check counts for 0.4 us (90 LSB a count), and the step goes to the
+       band whose predicted code lies furthest from both rails. Relock then takes about 1.9 us.
+     - Model bench relock case at 1.5 GHz at slow with the drift toward a rail. Pending with the
+       relock band step near a rail.
+   * - N5
+     - The locked frequency check first planned for P6 has no right target. The frequency
+       counter counts the mux output, which gives Ndiv or Ndiv + 1 edges a cycle as the mux
+       walks (300 against 297.5 in 0.2 us at Ndiv 14, Npi 7), so it flags a false loss at every
+       check, and one count (0.33 to 0.7%) cannot resolve a 0.2% error.
+     - false loss of lock
+     - A slip counter of div edges against reference edges over about 256 cycles, exactly
+       equal while locked.
+     - Logic bench reference-step cases, as P6. Pending with loss of lock on a moved reference.
