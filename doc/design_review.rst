@@ -469,7 +469,9 @@ follower copies on seven taps (54 to 56 mW at tt) holding.
      - Below 2.1 GHz the check counts for 0.4 us (90 LSB a count), and the step goes to the
        band whose predicted code lies furthest from both rails. Relock then takes about 1.9 us.
      - Model bench relock case at 1.5 GHz at slow with the drift toward a rail. Pending with the
-       relock band step near a rail.
+       relock band step near a rail. The tree's check already sums two 0.2 us windows
+       (band_search, CHECKS 2), but its rail margin is one count of a single window, and it
+       steps one band by a fixed shift. The case has not been run on the model bench.
    * - N5
      - The locked frequency check first planned for P6 has no right target. The frequency
        counter counts the mux output, which gives Ndiv or Ndiv + 1 edges a cycle as the mux
