@@ -1,9 +1,11 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by readers who had no part in it and were given
-only the requirements and the plan. They worked concrete cases by hand; nothing was simulated in
-the reviews. Each fault is kept here with the run that now covers it and that run's result.
+The plan was read for faults twice before design work, with only the requirements and the plan
+to hand, and again after each revision. Those readings worked concrete cases by hand and simulated
+nothing. The first transistor loop and the second landing were read on the tree, and the runs named
+in their sections were made on it. Each fault is kept here with the run that covers it and that
+run's result, or with the work that builds its fix.
 
 First review
 ------------
@@ -277,3 +279,205 @@ Review of the revised plan
        Model bench: the line's measured 30 C drift (+1.2% tt, -2.1% slow, +0.25% fast) and the
        DCO's in every relock case; relock met at every corner.
 
+
+Review of the second landing
+----------------------------
+
+The second landing was read on its tree, and these runs were made on it: the main job from a fresh
+clone, .ci/run on a clean clone, the hold bench at slow and fast, the model on ratios and reference
+errors that no bench names, a seeded transient-noise run of the DCO alone, and a discrete-time
+bang-bang loop with the noise budget's DCO spectrum. P2 is a fault of the fix for R8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, result
+   * - P1
+     - Row lock_tt, met at 15.3 and 19.6 ps, read 72.2 ps in the last CI run. The bench placed
+       its reference source from the divider's edge, but the reference reaches the IP's pin
+       151 ps later, so the run started at -210 ps and the gears' last overshoot fell in the
+       judged window. The row went back to the pending list.
+     - a met row lost
+     - A row once met fails CI when it is missed and never returns to the pending list. The loop
+       bench places its reference from the IP's pin through a replica of the pin's path, prints
+       start_err_ps, and fails when the start is outside 50 to 150 ps.
+     - Loop bench, row lock_tt. Built in this revision, and its run at tt is in progress: run
+       pending.
+   * - P2
+     - Random jitter of 741 ps at tt (1323 ps at slow). The tracking gear's step of 0.25 LSB
+       (0.09 ps a cycle, from R8) is about 65 times smaller than the ring's own wander in a
+       reference cycle (about 6 ps rms), so the loop follows nothing above 30 kHz. Row track_bw
+       (0.85 MHz) was measured with the detector's 2 ps alone injected, which makes any useful
+       gear look five times wider than it is with the DCO's noise present. The discrete-time
+       loop with the budget's DCO spectrum (-75 dBc/Hz at 1 MHz, flicker corner 0.6 MHz) gives
+       15.0 ps with kp 3 ps, ki kp/32 and one cycle of latency, and 18.2 ps with two, at a
+       bandwidth just under 3 MHz. With the ring 3.5 dB quieter it gives 10.1 ps at tt and
+       11.4 ps at slow.
+     - misses rj by 50 times
+     - A tracking gear sized from the DCO's noise (see N1), rj and track_bw read from one model
+       run with the DCO's seeded noise in the loop, the decision reaching the code in one
+       cycle, and the quieter band lines.
+     - Rows rj and track_bw. Pending with the tracking gear, which is not built. The track_bw
+       figures of the project overview come from the detector's jitter alone.
+   * - P3
+     - Eight rows (div_ratio, lock_all, hold_count, hold_sign, model_agree, tap_inl_2g975,
+       tap_inl_1g5 and spur) have their benches only in benches/long.toml, so CI cannot meet
+       them. The divider bench takes 44 to 64 CPU minutes, hold 73.5, taps about 30 a sample and
+       loop 90. The codes alone cost 26 (loop) and 35 (hold) minutes, because they are searched
+       on the whole IP.
+     - eight rows unsigned
+     - Every row's bench runs in CI. The codes are read off the DCO and the line alone in one
+       stepped transient, each bench keeps to its CPU budget (see N3), and CI stays within
+       80 minutes wall.
+     - CI wall time printed by .ci/run and the CPU table of the project overview. In progress in
+       this revision.
+   * - P4
+     - Tap INL of 18.6 ps at 2.975 GHz against 3 ps, and 12.0 ps without mismatch. Tap t6
+       carries the detector's clock followers while every other tap carries a 1.2 fF stand-in,
+       so the t5 to t6 stage is 19.4 ps long. On mismatch sample 1 the servo holds the span
+       5.1 ps short, and that error lands whole in the wrap step.
+     - misses tap INL by 6 times
+     - The same load on every tap (a copy of the detector's input on each). Tails are sized for
+       matching, because the stage runs near its latch point, where current mismatch is
+       multiplied into delay. The detector's offset under mismatch stays within 1 ps.
+     - Rows tap_inl_2g975 and tap_inl_1g5, taps bench on 3 samples at every corner. Pending
+       with the even taps (pending list, t6-load).
+   * - P5
+     - The DCO's noise estimate of -75 dBc/Hz at 1 MHz at tt carries two errors that nearly
+       cancel. Its .noise run holds the main pair's tail node, which removes the tail's
+       degeneration and counts the switched pair's noise about three times (core -78.7 where
+       about -81 is right). The band lines' noise, common to all three stages, is summed as
+       three independent sources and comes out about 3.9 dB low. Corrected, the tree's DCO is
+       near -72.4 dBc/Hz and the quieter band lines of branch wip-dconoise near -77. The seeded
+       transient-noise run of the DCO alone, with 4kT/R sources on its six loads, gives -85.3 to
+       -86.0 dBc/Hz, within 0.5 dB of the budget's loads term, so the method holds. The swing
+       at 2.975 GHz is 41% of I R, and the latch pair's 29% of the current adds noise without
+       adding slew.
+     - rj margin
+     - The estimate frees the tail node and sums common noise coherently. Band and fine lines
+       are filtered at least 6 dB under the core, and current moves from the latch pair to the
+       switching pair where the band law allows. The DCO is at most -80 dBc/Hz at 1 MHz at
+       slow, and the budget is checked once against a seeded transient-noise run.
+     - Row rj and the noise budget's unit tests. Pending with the quieter DCO.
+   * - P6
+     - After lock a reference that moves by more than about 0.2% is never flagged. The phase
+       slips through half a reference period in under 255 cycles, the decisions alternate in
+       short runs and the integral stays off its rails, so neither tracking-loss rule of
+       lock_det (255 decisions of one sign, an integral at a rail) fires. The lock flag stays
+       asserted for 50 us with the output 4% off.
+     - false lock
+     - While locked, a slip counter of div edges against reference edges over about 256 cycles
+       declares loss of lock (see N5).
+     - Logic bench cases with reference steps of 0.5 to 4% up and down after lock. Pending with
+       loss of lock on a moved reference.
+   * - P7
+     - Reset is released asynchronously into every flop of the logic with no synchroniser, and a
+       release near a clock edge leaves flops in different states.
+     - start-up race
+     - Asynchronous assertion and synchronous release through two flops.
+     - Reset test in Icarus and the flow's timing. Pending with the synchronous reset release.
+   * - P8
+     - The circuit fault that moves a model row (the DCO's loads drawn in rsil) is kept out of
+       CI for time, so the sign-off configuration plants only the logic fault and the frequency
+       counter's fault.
+     - a fault unchecked
+     - The fault is aimed at the model bench's shortest run that shows it and stays in CI.
+     - Sign-off faults. In progress in this revision. The model bench catches it at tt (relock
+       10.00 us, no relock in any of 8 cases, 15.0 CPU minutes) outside CI.
+   * - P9
+     - At fast_wcs the phase mux makes 4 errors, all in the first walk after the hold release.
+       At slow_cold the phase detector's static offset is -2.5 ps. A bang-bang loop absorbs a
+       static detector offset as a phase offset, so the offset is a figure and not a failure,
+       while the mux errors are a failure.
+     - mux at one corner
+     - The mux's cause is found and mended. The detector's offset is kept as a figure of its
+       bench at each crossed corner.
+     - make crossings. In progress in this revision.
+   * - P10
+     - The hold bench at slow and fast on the landed tree, its phase read after the divider's
+       fractionless cycles (that form had not been run). The model settles to 0.39 and 0.62 ps.
+       At slow the ten transistor cycles start 5133 ps from the reference, half a reference
+       period, and show 4 count errors, 1 sign error and 183% disagreement, with the fitted
+       detector delay reading 5312 ps. At fast they start -187 ps off and pass (0, 0 and 2.3%).
+       The runs took 52.5 and 71.6 CPU minutes.
+     - hold rows at slow
+     - The transistor half places its reference from the IP's pin as in P1, prints
+       hold_start_err_ps, and fails when the start is further than 50 ps from the intended step.
+     - Rows hold_count, hold_sign and model_agree at every corner, hold bench. In progress in
+       this revision: run pending.
+
+Review of the plan revised for P1 to P9
+---------------------------------------
+
+The plan as revised for P1 to P9 was worked by hand against the specification and its locked
+limits, and nothing was simulated. Its five faults are taken into the plan. The same reading found
+the jitter sum (10.7 ps), the lock rows against the limit cycle (4.5 ps peak) and the power with
+follower copies on seven taps (54 to 56 mW at tt) holding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, result
+   * - N1
+     - The bandwidth goes as kp/sigma. With the ring quieter, sigma falls to about 10.7 ps at
+       slow and 9.5 ps at tt, so kp 3 ps gives 4.1 and 4.6 MHz, and kp 2 ps gives 2.7 and
+       3.05 MHz.
+     - misses track_bw
+     - The tracking kp is set at the quietest corner so that sqrt(2/pi) kp/sigma is at most 0.15
+       (about 1.5 to 2 ps), stated in ps through the measured gain per LSB, and rj is read at
+       the noisiest corner.
+     - Rows track_bw and rj at every corner. Pending with the tracking gear.
+   * - N2
+     - A spur run on a silent loop shows the limit cycle as a tone. With one cycle of latency
+       its fundamental, about 1.22 kp at 16.7 MHz, is -29.3 dBc at kp 3 ps. The spur model
+       (model/spur.py) already injects detector noise sized for a 3 MHz loop, which with the new
+       kp means a sigma near 10 ps and breaks the tone up, so the fault appears only if that
+       noise stays sized for the old gear.
+     - misses spur if the noise does not follow the gear
+     - The spur run's noise follows the gear (sized for the widest loop that track_bw allows,
+       or the budget's own), the run lasts at least 10 us, and the worst tone is reported apart
+       from the limit cycle.
+     - Row spur. Pending with the tracking gear.
+   * - N3
+     - The loop bench needs about 5 cycles of start, at least 17 to settle from 50 ps and 16
+       judged, which is 57 to 62 CPU minutes at 1.5 a cycle. The hold bench needs about 15
+       transistor cycles, about 35 minutes. The CI sum is then about 580 CPU minutes, 72 minutes
+       on 8 busy cores before the build, and near the 120-minute cut on a loaded machine.
+     - CI time
+     - Loop and hold are budgeted from their cycle counts (60 and 35 CPU minutes) with time-outs
+       to match. The sum with the build stays under 550 CPU minutes, and CI within 80 minutes
+       wall.
+     - CI wall time printed by .ci/run and the CPU table of the project overview. In progress in
+       this revision.
+   * - N4
+     - Relock at 1.5 GHz at slow with 25% overlap (256 LSB). A 0.2 us count is 150 edges, so one
+       count is 181 LSB. The held code 480 needs 700 after the drift, and the count predicts
+       842, within one count of the rail, so the band steps. The new band predicts 75 where the
+       code is really -67, the first gear drives the integral to its rail, and with its one step
+       spent the relock ends lost.
+     - misses relock
+     - Below 2.1 GHz the check counts for 0.4 us (90 LSB a count), and the step goes to the
+       band whose predicted code lies furthest from both rails. Relock then takes about 1.9 us.
+     - Model bench relock case at 1.5 GHz at slow with the drift toward a rail. Pending with the
+       relock band step near a rail. The tree's check already sums two 0.2 us windows
+       (band_search, CHECKS 2), but its rail margin is one count of a single window, and it
+       steps one band by a fixed shift. The case has not been run on the model bench.
+   * - N5
+     - The locked frequency check first planned for P6 has no right target. The frequency
+       counter counts the mux output, which gives Ndiv or Ndiv + 1 edges a cycle as the mux
+       walks (300 against 297.5 in 0.2 us at Ndiv 14, Npi 7), so it flags a false loss at every
+       check, and one count (0.33 to 0.7%) cannot resolve a 0.2% error.
+     - false loss of lock
+     - A slip counter of div edges against reference edges over about 256 cycles, exactly
+       equal while locked.
+     - Logic bench reference-step cases, as P6. Pending with loss of lock on a moved reference.
