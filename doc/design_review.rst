@@ -26,7 +26,9 @@ First review
      - blocks lock
      - The select walks one tap per prescaler cycle numerically toward the target, forward Npi
        or backward 8 - Npi with the carry adding one count.
-     - Divider bench at every corner, Ndiv 14 and 7 with Npi 7, figures in the Results section of the project overview. The other 14 settings are not run yet.
+     - Divider bench (make divider, outside CI) at 2.975 and 1.5 GHz, Ndiv 7 at both ends, Npi
+       stepped so that each of 1 to 7 walks across t7/t0 once and once not: 0 wrong at tt, slow
+       and fast (L1). Ndiv 14 is not in that bench; the counter bench counts 7, 8, 15 and 16.
    * - R2
      - A select landing a fixed delay after the counted edge misses the agree window for some
        Ndiv (Npi 3, Ndiv 8 to 14).
@@ -38,53 +40,69 @@ First review
        2.925 GHz), which the converter and counter lose.
      - misses ratio row
      - Single-tap steps: narrowest pulse 3/8 of a period, 250 ps at 3.0 GHz.
-     - c2c bench: 251.5, 253.5 and 245.1 ps out for a 250 ps pulse in (tt, slow, fast, schematic); divider bench as R1.
+     - c2c bench (schematic): 267.4, 252.3, 275.1 and 241.4 ps out for a 250 ps pulse in (tt, slow,
+       fast, slow_cold through make crossings); divider bench as R1. Rise and fall delays differ by
+       up to 23 ps (fast), so a 250 ps low pulse would come out near 227 ps there; open.
    * - R4
      - 32 bands of 4.7% with 25% overlap cover 3.06:1 where 3.125:1 is needed; at slow 3.0 GHz
        sits on the last band and fine code.
      - misses DCO rows
      - rppd loads, typical range 1.05 to 4.1 GHz, up to 64 bands, 33% overlap at typical.
-     - DCO bench: 1.027 to 4.593 GHz (tt), 0.883 to 3.618 (slow), 1.224 to 5.857 (fast), least overlap 35.0% (fast); all three rows met.
+     - DCO bench (schematic, band runs from the supply ramp): 1.039 to 4.528 GHz (tt), 0.889 to
+       3.562 (slow), 1.245 to 5.768 (fast), least overlap 34.92% (fast); all three rows met.
    * - R5
      - With samplers at t8 and t4, a 2 ps tap-4 error locks the span 4 ps short.
      - misses tap INL
-     - Samplers at t8 (late) and t6 (guard); acquisition from the shortest span to
+     - Late from t0 against t8 and guard from t6; acquisition from the shortest span to
        (late, guard) = (1, 0), then tracking on late alone.
-     - Detector built with samplers at t8 and t6; the dl_servo testbench passes acquisition and tracking. Taps bench, tt: without mismatch the servo holds the span within 0.6 ps of a period; on mismatch sample 1 it holds it 5.1 and 8.2 ps short (2.975, 1.5 GHz), pointing at the detector under mismatch, which has no mismatch run yet.
+     - Detector built with late from an arbiter of t0 and t8 (L5) and guard sampling t0 at t6's
+       rising edge; the dl_servo testbench passes acquisition and tracking. Taps bench, tt:
+       without mismatch the servo holds the span within 0.6 ps of a period; on mismatch sample 1
+       it holds it 5.1 and 8.2 ps short (2.975, 1.5 GHz), pointing at the detector under
+       mismatch, which has no mismatch run yet (pending list, dldet-mismatch).
    * - R6
      - A 10-bit delay code can't span 500 to 1700 ps with an LSB under 1 ps.
      - misses tap INL at 1.5 GHz
      - 2-bit coarse plus 10-bit fine code.
-     - Delay line with 2-bit coarse and 10-bit fine code: 277 to about 1800 ps over corners; LSB 0.54 ps at 672 ps (tt), over the 0.5 ps aim.
+     - Dline bench (schematic): every span from 600 to 1470 ps reached 64 LSB from both rails;
+       fine LSB at 672 ps 0.372, 0.459 and 0.481 ps (tt, slow, fast), under the 0.5 ps aim; at
+       1333 ps 1.169 ps at fast against the plan's 1 ps (pending list, dline-lsb).
    * - R7
      - The INL budget does not close with synchroniser latency and per-instance HBT mismatch.
      - misses tap INL at 2.975 GHz
      - Budget split, delay-setting HBTs as separate instances, majority of 4 in tracking.
-     - Delay-setting HBTs are separate instances; tracking votes a majority of 4. Taps bench, tt (about 30 CPU minutes a sample): INL 18.6 and 28.4 ps on sample 1, 12.0 and 11.6 ps without mismatch, spur -55.7 dBc; not met, the t5 to t6 stage long (the detector's load on t6).
+     - Delay-setting HBTs are separate instances; tracking votes a majority of 4. Taps bench, tt
+       (about 30 CPU minutes a sample): INL 18.6 and 28.4 ps on sample 1, 12.0 and 11.6 ps without
+       mismatch, spur -55.7 dBc; not met, the t5 to t6 stage long (the detector's load on t6).
    * - R8
      - The tracking bandwidth grows as detector jitter falls, and the 12.5 MHz spur loses its
        filtering.
      - misses tracking bandwidth
      - Tracking Kp of 0.25 LSB through the dithered bits.
      - The pi_filter testbench passes with a tracking Kp of 4/16 LSB through the delta-sigma.
-       Model bench (the RTL around the laws fitted at each corner, the budget's detector jitter
-       injected): track_bw met at every corner (1.0 to 1.4 MHz). A study on the model bench's
-       loop model and model/noise.py found no tracking gear that meets rj and track_bw together:
-       rj falls under 15 ps only from about 6 to 8 LSB, where the bandwidth is 17 to 19 MHz, and
-       the bandwidth stays under 3 MHz only up to about 0.5 LSB, where rj is 177 to 318 ps. At
-       0.4 ps of detector jitter the present gear gives 4.36 MHz at fast. The DCO must be about
-       11.5 dB quieter (about -85 dBc/Hz at 1 MHz), see the pending list, row rj.
+       Model bench (clean-clone CI run): track_bw 0.85, 1.00 and 0.67 MHz (tt, slow, fast) with
+       the budget's detector jitter alone injected. P2 shows that this leaves out the DCO's noise,
+       which the row's limit puts in the loop, so the row is open until it is read that way. A
+       study on the model bench's loop model found no gear meeting rj and track_bw together (rj
+       under 15 ps only from 6 to 8 LSB, at 17 to 19 MHz; pending list, row rj); P2's
+       discrete-time loop with one cycle of latency gives 15.0 ps just under 3 MHz. Open with the
+       tracking gear of N1 and the quieter DCO of P5.
    * - R9
      - A relock whose needed fine code lies just past a rail reads as in range, and loss of
        lock then starts a full band search.
      - misses relock
      - Bias keeper in standby, fine preset from the count, one band step near a rail.
-     - Pending: standby is not built yet.
+     - The logic's standby entry and exit are built: the logic bench's standby cases pass (S2),
+       and the model bench meets relock at every corner (1.48, 1.51 and 1.40 us at tt, slow and
+       fast, CI). N4 works by hand a relock at 1.5 GHz at slow that the one band step near a rail
+       loses; not run. The standby circuits on transistors are not built (pending list,
+       standby-circuits).
    * - R10
      - The transistor loop overruns the default time-out.
      - CI time
      - Spur on its own bench, loop time-out of 45 minutes, two-run form past 30 minutes.
-     - Loop bench time-out 120 minutes; its CPU time a corner is in the Results section of the project overview, and on the pending list where it is over 30 minutes.
+     - Loop bench time-out 120 minutes. Its budget is 60 CPU minutes (N3), and it took 90.1 at tt
+       in this revision's clean-clone CI run, 5228 s wall (pending list, loop-cpu).
 
 Second review
 -------------
@@ -122,18 +140,18 @@ Second review
      - Overlapping coarse ranges, acquisition that chooses one with margin at both ends.
      - Logic: the line cases of the logic bench pass (fine code at least 64 LSB from both rails
        after acquisition, a +-30 C drift with no servo error, one coarse step at standby exit).
-       Circuit: still open, see L4. On the redesigned line's fitted law (S0 412, 549, 314 ps,
-       x1.43, 1.39, 1.47 a coarse step, a coarse step settling in 10.1, 12.2, 8.5 ns) the line
-       cases and line-rail re-servo cases run at tt, slow and fast: logic bench, 322 checks,
-       0 failed.
+       Circuit: met on the schematic (L4). On the redesigned line's fitted law (S0 412, 549, 314 ps,
+       x1.43, 1.39, 1.47 a coarse step, a coarse step settling in 10.1, 12.2, 8.5 ns) the line cases
+       and line-rail re-servo cases run at tt, slow and fast: logic bench, 322 checks, 0 failed.
    * - S4
      - At Ndiv 7, Npi 7 the walk has no spare cycle; a step one cycle late makes a 12.5 MHz
        spur that a whole-cycle count misses.
      - misses spur
      - Next target computed a cycle ahead, walk started from a predecoded terminal count;
        every divider edge checked to half a tap.
-     - Still open, see L1: the short walk leaves at least three spare prescaler cycles, but the
-       target does not yet arrive a whole divider cycle ahead.
+     - Built and merged: the accumulator works a divider cycle ahead, and the walk takes at most
+       four steps (L1). Divider bench, every edge held to a quarter tap: 0 wrong at tt, slow and
+       fast. It runs outside CI, so row div_ratio stays on the pending list.
    * - S5
      - An 8-bit frequency count wraps at the fast corner (280 to 348 counts) and band search
        goes the wrong way.
@@ -169,15 +187,17 @@ kept with the run that now covers it.
        1.5 GHz. The counter's clock buffer and flops are mended (counter bench at slow, a walked
        clock case: 8.0002 cycles); divider bench at slow with it: 0 wrong, 12.3 and 15.1 ps; fast
        0 wrong, 11.7 ps. Met on the schematic at every corner (outside CI).
-       Loop bench, tt: the loop acquires from 797 ps, a start read off the divider's fractionless
-       first cycles (the bench now reads after them).
+       Loop bench, tt: a run whose start was read off the divider's fractionless first cycles
+       started 797 ps off and did not settle (321 ps); the bench now reads after them, and the last
+       CI run started at -210 ps (P1).
    * - L2
      - The DCO fell 1250 ppm between 70 and 200 ns after the supply ramp, so codes were read
        off an unsettled DCO.
      - blocks lock
      - A follower drives the DCO's 20 pF mirror line; faster bias mirrors.
-     - DCO bench, settle_ns: 33.45 ns at tt, no initial condition on any node (schematic). Slow
-       and fast: see the Results of the project overview.
+     - DCO bench, settle_ns (schematic, no initial condition on any node): within 100 ppm 33.50,
+       40.40 and 21.15 ns after the supply ramp (tt, slow, fast); the first run with the follower
+       gave 33.45 ns at tt.
    * - L3
      - A 4 ps acquisition step could not pull 25 ps a cycle of drift.
      - blocks lock
@@ -185,17 +205,19 @@ kept with the run that now covers it.
        detect.
      - model/gears.py: the loop bench's start settles to 18.2 ps (22.9 ps over gain and delay
        spreads); pi_filter, lock_det and gears testbenches pass. Loop bench, tt, schematic: from
-       -109 ps the whole transistor loop settles to 15.28 ps over the last 16 of 30 cycles; met.
-       With the redesigned line and detector (clean-clone CI run, 6 ps step): from -119 ps to
-       19.6 ps, 50.7 mW; met.
+       -109 ps the whole transistor loop settled to 15.28 ps over the last 16 of 30 cycles, and
+       the previous revision's CI run (first-cut divider) to 19.6 ps from -118.9 ps. With the
+       divider a cycle ahead the last CI run started at -210 ps and read 72.2 ps: not met (P1).
+       The loop bench now places its reference from the IP's pin; its run at tt is in progress,
+       not rerun.
    * - L4
      - Coarse ranges overlapping by 11% left no code for 672 ps at fast and 1270 ps at tt and slow.
      - blocks lock at fast
-     - Coarse steps of x1.4 and fine units scaled with the coarse width.
+     - Coarse steps of x1.37 and fine units scaled with the coarse width.
      - Dline bench (schematic): uncovered_ps 0 at tt, slow and fast, overlap 54.4, 52.0 and
        56.7%; a coarse step settles to 2 ps in 8.5 to 12.2 ns after switch pull-ups were added.
        Met on the schematic; the line is in the loop bench of the CI run. The fine LSB at 1333 ps
-       is 1.169 ps at fast (plan 1 ps), listed.
+       is 1.169 ps at fast (plan 1 ps; pending list, dline-lsb).
    * - L5
      - Late flips at +0.5, -3.5 and +2.5 ps (tt, slow, fast), 5 wrong decisions at slow.
      - misses tap INL
@@ -204,26 +226,28 @@ kept with the run that now covers it.
      - Dldet bench (schematic): late flips at +0.65, +0.59 and +0.43 ps (tt, slow, fast), no
        wrong decision beyond 1 ps; a whole-loop deck at tt passes the supply ramp to 60 ns with
        it and reads late right at +13 ps of span (the first cut read 0 there). Met on the
-       schematic; mismatch and extraction not run. It draws 0.88 mA against 0.6 budgeted.
+       schematic; mismatch and extraction not run. It draws 0.90 mA at tt against 0.6 budgeted
+       (dldet bench, the present output stage); the 0.88 mA of the pending list's row
+       dldet-current is the first arbiter's, before the output stage changed for slow_cold.
    * - L6
      - The loop bench took 53 to 87 CPU minutes, CI 66 minutes wall with two divider settings.
      - CI time
      - Loop at tt only, two-run form at every corner, long benches outside CI.
-     - The divider bench (about 95 CPU minutes a corner), the taps bench (about 85 a sample) and
-       the hold bench (73.5 at tt) run as make targets outside CI. Decks of the loop and hold
-       benches run at a 6 ps largest step (the loop bench at tt: 105 CPU minutes against 115 at
-       5 ps, lock 12.81 ps; 92 in the clean-clone CI run with the new line, 90.1 in this
-       revision's). CI took 5228 s wall in this revision's clean-clone run, under the 90 minutes,
-       with the model-row fault out of CI; the loop bench is still over its 60 CPU minutes. CPU by
-       bench is in the project overview.
+     - The divider bench (44 to 64 CPU minutes a corner), the taps bench (about 30 a sample) and the
+       hold bench (73.5 at tt) run as make targets outside CI (pending list, divider-cpu, taps-cpu,
+       hold-cpu). Decks of the loop and hold benches run at a 6 ps largest step (the loop bench at
+       tt: 105 CPU minutes against 115 at 5 ps, lock 12.81 ps; 92 in the clean-clone CI run with the
+       new line, 90.1 in this revision's). CI took 5228 s wall in this revision's clean-clone run,
+       under the 90 minutes, with the model-row fault out of CI; the loop bench is still over its 60
+       CPU minutes. CPU by bench is in the project overview.
    * - L7
      - Eight blocks gave too few reasons for their sizes.
      - style
      - Reasons beside the devices.
-     - Reasons beside every size in dline and dldet, and added in dco, fcount and pd (reading;
-       no run). Accum, counter and pmux carry theirs on branch wip-divider-walk with the new
-       divider (from the one-period path budget, gate loads and the chain decks named there;
-       the counter's nor3_2 is an estimate, not swept). Open until the branch is merged.
+     - Reasons beside the sizes in every block but dco and pmux (reading; no run); accum and
+       counter gained theirs with the merged divider (the counter's nor3_2 is an estimate, not
+       swept). Open for dco and pmux, whose repeated stages and DAC bits give their reasons once
+       in a block comment (pending list, size-comments).
    * - L8
      - Decks started the DCO's bias input from an initial condition.
      - hides L2
@@ -262,15 +286,17 @@ Review of the revised plan
      - With gears, the judged window must follow the shifts: over 60 CPU minutes a corner.
      - CI time
      - Whole loop at tt only; the two-run form (bench hold) at every corner.
-     - Bench hold built; at 73.5 CPU minutes a corner it runs outside CI (make hold). At tt:
+     - Bench hold built; at 73.5 CPU minutes at tt it runs outside CI (make hold). At tt:
        model settling 0.47 ps, no count or sign error in ten transistor cycles, model agreement
-       6.7% (2.0% for the refitted model on that run's waveforms). Slow and fast not run.
+       6.7% (2.0% for the refitted model on that run's waveforms). At slow and fast it stopped in
+       the line's span table (pending list, lock_all); their later runs and fix are in P10.
    * - M4
      - One line code cannot serve both ends, and every Npi from every start needs 40 cycles.
      - CI time, coverage
      - One transient an end with its own code, Npi stepped so that each shows a walk across
        t7/t0 and one not.
-     - Built; about 95 CPU minutes a corner, so it runs as make divider outside CI.
+     - Built (the divider bench, as R1); 44 to 64 CPU minutes a corner against the plan's 40, so
+       it runs as make divider outside CI (pending list, div_ratio).
    * - M5
      - After standby the line's span has drifted on its held code.
      - spurs after wake
