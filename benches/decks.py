@@ -1,4 +1,4 @@
-"""Deck pieces that the bench scripts share: supplies, drivers, kit cells, the divider chain, code searches.
+"""Deck pieces that the bench scripts share: supplies, drivers, kit cells, the divider chain, code decks.
 
 Every piece here is transistors from analog/ or a kit cell; the scripts that import it run the decks
 under signoff, which sets SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR at each corner.
@@ -146,80 +146,257 @@ def dco_with_loads():
     ]
 
 
-def dco_frequencies(env, name, points, width=4.5e-9, settle=1.5e-9):
-    """DCO frequency at each (band, fine), one window each in one transient.
-
-    The oscillator drives its loads in the loop: the output buffer into 100 fF a side, and the
-    prescaler into the delay line.
-    """
-    start = STARTED
-    changes, reads = windows(len(points), start, width)
-    inputs = {"pd": 0} | levels("dlc", 1) | levels("dlf", 512)
-    for index, name_ in ((0, "band"), (1, "fine")):
-        for bit in range(WIDTHS[name_]):
-            inputs[f"{name_}{bit}"] = pwl(changes, [(point[index] >> bit) & 1 for point in points])
-    lines = preamble(env, "DCO at band and fine codes") + drivers(inputs) + dco_with_loads()
-    stop = reads[-1][1]
-    log, seconds = run(env, name, lines, [tran(stop), f"wrdata {name}.txt v(dcop)-v(dcon)"])
-    columns = measure.read_wrdata(env["folder"] / f"{name}.txt", ["dco"])
-    edges = measure.crossings(columns["time"], columns["dco"], 0.0)
-    return window_frequencies(edges, reads, settle), seconds
-
-
 def window_frequencies(edges, reads, settle):
     """Frequency from the rising edges inside each read window, after its settling time."""
     return [measure.frequency(edges[(edges > low + settle) & (edges < high - 0.1e-9)]) for low, high in reads]
 
 
-def dco_code(env, target):
-    """Band and fine code for the target frequency: the band from a scan at mid fine, then fine by interpolation."""
-    cpu = 0.0
-    bands = list(range(4, 64, 8))
-    found, seconds = dco_frequencies(env, "dco_bands", [(band, 512) for band in bands])
-    cpu += seconds
-    band = band_for(target, bands, found)
-    fines = [0, 256, 512, 768, 1023]
-    for attempt in range(3):
-        found, seconds = dco_frequencies(env, f"dco_fine_{band}", [(band, fine) for fine in fines])
-        cpu += seconds
-        if found[0] > target and band > 0:
-            band -= 1
-        elif found[-1] < target and band < 63:
-            band += 1
-        else:
+# ---------------------------------------------------------------- stepped transients
+#
+# A code deck is one transient from the supply ramp: the control script stops it at the end of
+# each window, reads the window with meas, works out the next code, steps the code sources with
+# alter and resumes. The script echoes each window's code; the bench then reads every window
+# again from the waveform, and the code sources' own levels, in Python.
+
+def vddl_level():
+    try:
+        return float(os.environ["SIGNOFF_VDDL"])
+    except (KeyError, ValueError):
+        raise BenchError("SIGNOFF_VDDL is not set: code decks run under signoff") from None
+
+
+def stepped_sources(codes, vddl):
+    """Driver sources for codes {name: value} that the script can step: a held pulse a bit."""
+    sources = {}
+    for name, value in codes.items():
+        for port, bit in levels(name, value).items():
+            level = (1 - bit) * vddl
+            sources[port] = f"pulse({level:g} {level:g} 1 50p 50p 1 2)"
+    return sources
+
+
+def stepped_start(codes, vddl):
+    """Script lines that record each code bit's source level as the deck starts."""
+    return [f"let lv_{port} = {(1 - bit) * vddl:g}" for name, value in codes.items()
+            for port, bit in levels(name, value).items()]
+
+
+def step_code(name, variable, when, vddl):
+    """Script lines that set code name to the script's variable at time when, a bit at a time.
+
+    Each bit's source, the inverse of the bit, ramps from its level to the new one in 50 ps.
+    """
+    lines = []
+    for bit in range(WIDTHS[name]):
+        port = f"{name}{bit}"
+        lines += [f"let nl = (1 - floor({variable} / {2 ** bit}) + 2 * floor({variable} / {2 ** (bit + 1)})) * {vddl:g}",
+                  f"alter @v_{port}[pulse] = [ $&lv_{port} $&nl {when if isinstance(when, str) else f'{when:.9e}'} 50p 50p 1 2 ]",
+                  f"let lv_{port} = nl"]
+    return lines
+
+
+def script_round(variable, expression, low, high):
+    """Script lines that set variable to expression rounded to an integer and held to [low, high]."""
+    return [f"let {variable} = floor({expression} + 0.5)",
+            f"if {variable} < {low}", f"let {variable} = {low}", "end",
+            f"if {variable} > {high}", f"let {variable} = {high}", "end"]
+
+
+def script_frequency(index, low, high):
+    """Script lines that read the frequency of v(dcod) from low to high into f{index} and lf{index}.
+
+    The count of whole cycles comes from the first period, with half a period to spare, so a
+    meas that finds no edge stops the deck (ngspice prints an error) rather than keep an old value.
+    """
+    j = index
+    return [f"meas tran fa{j} when v(dcod)=0 rise=1 td={low:.9e}",
+            f"meas tran fb{j} when v(dcod)=0 rise=2 td={low:.9e}",
+            f"let fn{j} = floor(({high:.9e} - fa{j}) / (fb{j} - fa{j}) - 0.5)",
+            f"if fn{j} < 2", f"echo Error: window {j} holds under three edges", f"let fn{j} = 2", "end",
+            f"let fk{j} = fn{j} + 1",
+            f"meas tran fc{j} when v(dcod)=0 rise=$&fk{j} td={low:.9e}",
+            f"let f{j} = fn{j} / (fc{j} - fa{j})",
+            f"let lf{j} = ln(f{j})"]
+
+
+def code_windows(log, prefix, names, times=()):
+    """Codes echoed by a stepped deck, one line 'prefix index code... time...' a window, in order:
+    dicts of the names (integers) and times (seconds)."""
+    found = {}
+    fields = list(names) + list(times)
+    for match in re.finditer(rf"(?m)^{prefix} (\S+)((?: \S+)*)\s*$", log):
+        try:
+            index = int(match.group(1))
+            values = [float(value) for value in match.group(2).split()]
+        except ValueError:
+            raise BenchError(f"garbled window line: {match.group(0).strip()}") from None
+        if len(values) != len(fields) or index in found or not all(np.isfinite(values)) or any(
+                value != int(value) for value in values[:len(names)]):
+            raise BenchError(f"garbled window line: {match.group(0).strip()}")
+        found[index] = {field: (int(value) if field in names else value) for field, value in zip(fields, values)}
+    if sorted(found) != list(range(len(found))) or not found:
+        raise BenchError(f"windows echoed: {sorted(found)}, expected 0 to {len(found) - 1}")
+    return [found[index] for index in range(len(found))]
+
+
+def read_codes(columns, name, times, vddl):
+    """Code name as the deck's sources held it at each time, from its bit nodes' levels."""
+    codes = []
+    for time in times:
+        value = 0
+        for bit in range(WIDTHS[name]):
+            level = float(np.interp(time, columns["time"], columns[f"{name}{bit}"]))
+            if 0.2 * vddl < level < 0.8 * vddl:
+                raise BenchError(f"{name}{bit} sits at {level:.3f} V at {time:g} s, neither level")
+            value |= int(level > vddl / 2) << bit
+        codes.append(value)
+    return codes
+
+
+# DCO code deck: four band windows at fine 512, then fine windows in the chosen band, the last
+# one at the code. The first two bands give the band law's slope; the band for the target is
+# interpolated or extrapolated in log frequency from them, then by secant. After a step from
+# band 30 to band 46 fine 649 the DCO was within 100 ppm in 1 ns and 17 ppm in 2 ns (scratch
+# deck, tt): the settle times below, then the read.
+DCO_BANDS = (16, 48)
+DCO_BAND_WINDOW = (1.0e-9, 3.0e-9)      # settle, read: 2.7 cycles at 0.9 GHz
+DCO_FINE_WINDOW = (1.5e-9, 3.0e-9)
+DCO_LAST_WINDOW = (2.0e-9, 6.0e-9)
+# the fine code's whole swing spans about 1.6 band steps (analog/dco.sp): the first fine step's gain
+DCO_FINE_BANDS = 1.6
+DCO_AIM = 200e-6
+
+
+def dco_plan():
+    """Windows of the DCO code deck as (code step, read from, read to), and their kinds."""
+    kinds = ["band"] * 4 + ["fine"] * 2 + ["last"]
+    shapes = {"band": DCO_BAND_WINDOW, "fine": DCO_FINE_WINDOW, "last": DCO_LAST_WINDOW}
+    return stepped_plan([shapes[kind] for kind in kinds]), kinds
+
+
+def stepped_plan(shapes):
+    """Windows (code step, read from, read to) for (settle, read) shapes, the first read at STARTED."""
+    plan, end = [], 0.0
+    for index, (settle, width) in enumerate(shapes):
+        low = STARTED if index == 0 else end + settle
+        plan.append((0.0 if index == 0 else end, low, low + width))
+        end = low + width
+    return plan
+
+
+def dco_script(target, plan, vddl):
+    """Control lines that step band and fine through the plan's windows towards the target."""
+    lines = [f"let lnt = {np.log(target):.12g}", *stepped_start({"band": DCO_BANDS[0], "fine": 512}, vddl),
+             "let wb0 = " + str(DCO_BANDS[0]), "let wf0 = 512"]
+    for index, (begin, low, high) in enumerate(plan):
+        j = index
+        if index:
+            lines += [f"stop when time = {high:.9e}", "resume"]
+        lines += script_frequency(j, low, high)
+        lines += [f"echo dco_window {j} $&wb{j} $&wf{j}"]
+        if index + 1 == len(plan):
             break
-    fine, lsb = fine_for(target, fines, found)
+        n = j + 1
+        if j == 0:
+            lines += [f"let wb1 = {DCO_BANDS[1]}", "let wf1 = 512"]
+        elif j == 1:
+            lines += [f"let sb = (lf1 - lf0) / {DCO_BANDS[1] - DCO_BANDS[0]}",
+                      "if sb <= 0", "echo Error: the DCO does not rise with the band", "let sb = 0.02", "end",
+                      *script_round("wb2", "wb1 + (lnt - lf1) / sb", 0, 63), "let wf2 = 512"]
+        elif j == 2:
+            # secant to the first-window band farther from this one, at least 16 bands away
+            lines += [f"if abs(wb2 - {DCO_BANDS[0]}) >= abs(wb2 - {DCO_BANDS[1]})",
+                      f"let sb = (lf2 - lf0) / (wb2 - {DCO_BANDS[0]})", "else",
+                      f"let sb = (lf2 - lf1) / (wb2 - {DCO_BANDS[1]})", "end",
+                      "if sb <= 0", "echo Error: the DCO does not rise with the band", "let sb = 0.02", "end",
+                      *script_round("wb3", "wb2 + (lnt - lf2) / sb", 0, 63), "let wf3 = 512"]
+        elif j == 3:
+            lines += ["if wb3 <> wb2", "let sb = (lf3 - lf2) / (wb3 - wb2)", "end",
+                      "if sb <= 0", "echo Error: the DCO does not rise with the band", "let sb = 0.02", "end",
+                      *script_round("wb4", "wb3 + (lnt - lf3) / sb", 0, 63),
+                      f"let sf = sb * {DCO_FINE_BANDS} / 1023",
+                      *script_round("wf4", "512 + (lnt - lf3 - (wb4 - wb3) * sb) / sf", 0, 1023)]
+        else:
+            # Newton steps in the band, the gain from the last two reads once they lie 8 LSB apart
+            lines += [f"if abs(wf{j} - wf{j - 1}) >= 8", f"if wb{j} = wb{j - 1}",
+                      f"let sl = (lf{j} - lf{j - 1}) / (wf{j} - wf{j - 1})", "if sl > 0", "let sf = sl", "end",
+                      "end", "end",
+                      f"let wb{n} = wb{j}",
+                      *script_round(f"wf{n}", f"wf{j} + (lnt - lf{j}) / sf", 0, 1023)]
+        lines += [f"let code = wb{n}", *step_code("band", "code", high + 10e-12, vddl),
+                  f"let code = wf{n}", *step_code("fine", "code", high + 10e-12, vddl)]
+    return lines
 
-    # local read round the code: the fine law bends over the band, and the loop bench needs its
-    # preset within a few hundred ppm
-    local = [min(max(fine, 32), 991) + offset for offset in (-32, 0, 32)]
-    found, seconds = dco_frequencies(env, f"dco_local_{band}", [(band, code) for code in local])
-    cpu += seconds
-    fine, lsb = fine_for(target, local, found) if found[0] < target < found[-1] else (fine, lsb)
-    return band, fine, lsb, cpu
+
+class Codes(tuple):
+    """A code function's return tuple, with what its last window read as attributes."""
 
 
-def band_for(target, bands, found):
-    """Band whose mid-fine frequency lies nearest the target, interpolating log f between bands."""
-    found = np.asarray(found, float)
-    if len(bands) != found.size or found.size < 2 or np.any(np.diff(found) <= 0):
-        raise BenchError(f"band frequencies do not rise with the band: {found.tolist()}")
-    if not (found[0] <= target <= found[-1]):
-        raise BenchError(f"{target:g} Hz lies outside the bands scanned: {found[0]:g} to {found[-1]:g} Hz")
-    return int(round(np.interp(np.log(target), np.log(found), bands)))
+def dco_code(env, target, name="dco_code"):
+    """Band and fine code for the target frequency, from one stepped transient of the DCO.
+
+    Returns (band, fine, Hz a fine LSB there, CPU seconds); .error is the last window's
+    frequency at the code over the target, less one, and .windows the codes and frequencies
+    read. The band comes from windows at fine 512 (log frequency interpolated between bands),
+    the fine code from Newton steps in that band, and a last window reads the code itself.
+    """
+    vddl = vddl_level()
+    plan, kinds = dco_plan()
+    start = {"band": DCO_BANDS[0], "fine": 512}
+    inputs = {"pd": 0} | levels("dlc", 1) | levels("dlf", 512) | stepped_sources(start, vddl)
+    lines = preamble(env, f"DCO code for {target / 1e9:.4f} GHz") + drivers(inputs) + dco_with_loads() + [
+        "edco dcod 0 dcop dcon 1"]
+    stop = plan[-1][2]
+    bits = " ".join(f"v({name_}{bit})" for name_ in ("band", "fine") for bit in range(WIDTHS[name_]))
+    control = [f"stop when time = {plan[0][2]:.9e}", tran(stop), *dco_script(target, plan, vddl),
+               f"wrdata {name}.txt v(dcod) {bits}"]
+    log, seconds = run(env, name, lines, control)
+    names = ["dco"] + [f"{name_}{bit}" for name_ in ("band", "fine") for bit in range(WIDTHS[name_])]
+    columns = measure.read_wrdata(env["folder"] / f"{name}.txt", names)
+    if columns["time"][-1] < stop * 0.999:
+        raise BenchError(f"{name} ended at {columns['time'][-1]:g} s of {stop:g} s")
+    echoed = code_windows(log, "dco_window", ["band", "fine"])
+    if len(echoed) != len(plan):
+        raise BenchError(f"{name}: {len(echoed)} windows echoed of {len(plan)}")
+    middles = [(low + high) / 2 for _, low, high in plan]
+    for key in ("band", "fine"):
+        held = read_codes(columns, key, middles, vddl)
+        if held != [window[key] for window in echoed]:
+            raise BenchError(f"{name}: the {key} sources held {held}, the script set {[w[key] for w in echoed]}")
+    edges = measure.crossings(columns["time"], columns["dco"], 0.0)
+    found = window_frequencies(edges, [(low, high) for _, low, high in plan], 0.0)
+    windows = [(window["band"], window["fine"], frequency) for window, frequency in zip(echoed, found)]
+    band, fine, lsb = gain_at_last(windows)
+    result = Codes((band, fine, lsb, seconds))
+    result.error = windows[-1][2] / target - 1
+    result.windows = windows
+    if abs(result.error) > DCO_AIM:
+        raise BenchError(f"{name}: band {band} fine {fine} reads {windows[-1][2] / 1e9:.6f} GHz, "
+                         f"{result.error * 1e6:.0f} ppm from {target / 1e9:.6f} GHz")
+    return result
 
 
-def fine_for(target, fines, found):
-    """Fine code for the target by interpolation in one band, and the gain per LSB there."""
-    found = np.asarray(found, float)
-    if len(fines) != found.size or found.size < 2:
-        raise BenchError(f"{found.size} frequencies for {len(fines)} fine codes")
-    if np.any(np.diff(found) <= 0) or not (found[0] < target < found[-1]):
-        raise BenchError(f"the band does not bracket {target:g} Hz monotonically: {found.tolist()}")
-    fine = int(round(np.interp(target, found, fines)))
-    slopes = np.diff(found) / np.diff(fines)
-    segment = min(int(np.searchsorted(fines, fine, side="right")) - 1, slopes.size - 1)
-    return fine, float(slopes[max(segment, 0)])
+def gain_at_last(windows):
+    """Code of the last window and the gain a fine LSB there, from the windows of its range.
+
+    windows holds (band or coarse code, fine code, value) in order. The gain is the slope between
+    the two windows of the last one's range whose fine codes lie furthest apart, at least 8 LSB.
+    """
+    group, fine, _ = windows[-1]
+    same = [(code, value) for group_, code, value in windows if group_ == group]
+    best = None
+    for first in range(len(same)):
+        for second in range(first + 1, len(same)):
+            spread = abs(same[second][0] - same[first][0])
+            if spread >= 8 and (best is None or spread > best[0]):
+                best = (spread, same[first], same[second])
+    if best is None:
+        raise BenchError(f"no two windows in range {group} lie 8 fine LSB apart: {windows}")
+    (code0, value0), (code1, value1) = best[1], best[2]
+    gain = (value1 - value0) / (code1 - code0)
+    if not gain > 0:
+        raise BenchError(f"the figure does not rise with the fine code in range {group}: {windows}")
+    return group, fine, gain
 
 
 def spans(env, name, points, clock, settle=2e-9, periods=5, check=True):
@@ -370,99 +547,260 @@ DELAY_FINES = [0, 512, 1023]
 LINE_SETTLE = 16e-9
 
 
+# Line code deck: the code first, then (for delay_table) the table, in one transient whose
+# windows the script places as it goes. The deck starts LINE_OFFSET LSB below a code guessed off
+# the line's law, held since the supply ramp, so that the first Newton step also gives the gain;
+# it steps until the code stays, then reads on at it for LINE_LAST_READ periods in two halves.
+# The wait after a step of d ps is LINE_DEAD + LINE_TAU ln(d / LINE_TOL), held to [LINE_TOL, 50 d]:
+# after a fine step of 512 LSB (about 250 ps) the span at slow was still 19 ps off at 8 ns, 2.9
+# at 11.2 ns and 0.54 at 13.9 ns (see LINE_SETTLE), about 250 ps exp(-(t - 3.7 ns) / 1.65 ns);
+# at tt it settles faster (233 ps down: 12.8 ps at 6 ns, 2.9 at 8, 0.4 at 10; scratch deck). A
+# range change counts as a step of a whole period.
+LINE_READ = 3           # prescaler periods, one wavefront read by the script
+LINE_LAST_READ = 6
+LINE_TABLE_READ = 4
+LINE_DEAD = 3.7e-9
+LINE_TAU = 1.65e-9
+LINE_TOL = 0.3e-12
+LINE_STEPS = 5
+LINE_OFFSET = 32
+# The line's law for the start guess: D = Dc (1 + fine/1700) (analog/dline.sp) and a span of
+# LINE_SPAN_D D^1.3, fitted to the tt code for 2.975 GHz (coarse 1, fine 243: 672.4 ps) and to
+# 905.7 ps at fine 755 in the same range (scratch deck, tt).
+LINE_DC = (1.30, 1.78, 2.44, 3.34)
+LINE_SPAN_D = 267e-12
+LINE_POWER = 1.3
+LINE_AIM = 1e-12
+
+
+def line_guess(span, coarse, fine, period):
+    """Range whose fine code for the period, scaled by the line's law from a span read at
+    (coarse, fine), lies furthest from both rails, and that code held to the rails."""
+    wanted = LINE_DC[coarse] * (1 + fine / 1700) * (period / span) ** (1 / LINE_POWER)
+    best = None
+    for range_, dc in enumerate(LINE_DC):
+        guess = 1700 * (wanted / dc - 1)
+        margin = min(guess, 1023 - guess)
+        if best is None or margin > best[2]:
+            best = (range_, guess, margin)
+    return best[0], int(min(max(np.floor(best[1] + 0.5), 0), 1023))
+
+
+def line_start(clock):
+    """The deck's first code: LINE_OFFSET LSB below the law's guess for the clock (above, near 0)."""
+    coarse, fine = line_guess(LINE_SPAN_D * LINE_DC[0] ** LINE_POWER, 0, 0, 2 / clock)
+    return coarse, fine - LINE_OFFSET if fine >= LINE_OFFSET else fine + LINE_OFFSET
+
+
+def line_wait(step):
+    """Wait after a step of the span by step seconds before a read (the script's rule, in Python)."""
+    return LINE_DEAD + LINE_TAU * np.log(min(max(step / LINE_TOL, 1.0), 50.0))
+
+
+def table_points():
+    """(coarse, fine) of the table's windows: the fine codes run up and down in turn."""
+    return [(coarse, fine) for coarse in range(4) for fine in (DELAY_FINES if coarse % 2 == 0 else DELAY_FINES[::-1])]
+
+
+def script_span(index, low, waves=1):
+    """Script lines that read the span t0 to t8 of waves wavefronts from low into sp{index}.
+
+    Each tap's edge is the first after the tap before it, so the span may pass a period. A meas
+    that finds no edge (the line too slow to carry the clock) keeps its -1 and stops the deck.
+    """
+    j = index
+    lines = [f"let sp{j} = 0"]
+    for wave in range(1, waves + 1):
+        for k in range(9):
+            since = low if k == 0 else f"$&q{k - 1}"
+            rise = wave if k == 0 else 1
+            lines += [f"let q{k} = -1", f"meas tran q{k} when v(t{k}d)=0 rise={rise} td={since}",
+                      f"if q{k} < 0", f"echo Error: tap {k} carries no edge in window {j}", "end"]
+        lines.append(f"let sp{j} = sp{j} + (q8 - q0) / {waves}")
+    return lines
+
+
+def step_at(index, clock, vddl):
+    """Script lines that step the line to (wc{index}, wf{index}) midway between clock edges after
+    the last window's end th{index - 1}, into ts{index}."""
+    half = 0.5 / clock
+    j = index
+    return [f"let ts{j} = (floor(th{j - 1} / {half:.12g} - 0.5) + 1.5) * {half:.12g}",
+            "let code = wc" + str(j), *step_code("dlc", "code", f"$&ts{j}", vddl),
+            "let code = wf" + str(j), *step_code("dlf", "code", f"$&ts{j}", vddl)]
+
+
+def line_script(clock, start, table, vddl):
+    """Control lines of the line deck: the code's windows, placed and stepped as the reads come,
+    then the table's. Each window echoes 'line_window index coarse fine from to'.
+
+    After the start window the range and fine code come from the line's law scaled to the read
+    (line_guess in the script); then Newton steps in that range, the gain from the last two reads
+    once they lie 8 LSB apart, else from the law (the span grows as (1700 + fine)^1.3). A code
+    that stays is read on at once, and ends the code's windows.
+    """
+    period = 2 / clock
+    lines = [f"let per = {period:.12g}", *stepped_start({"dlc": start[0], "dlf": start[1]}, vddl),
+             f"let wc0 = {start[0]}", f"let wf0 = {start[1]}", "let done = 0",
+             f"let tl0 = {STARTED:.9e}", f"let th0 = {STARTED + LINE_READ * period:.9e}",
+             *script_span(0, "$&tl0"), "echo line_window 0 $&wc0 $&wf0 $&tl0 $&th0", *guess_lines(start)]
+    for j in range(1, LINE_STEPS + 1):
+        read = LINE_LAST_READ if j == LINE_STEPS else LINE_READ
+        lines += ["if done = 0",
+                  f"let dw = abs(wf{j} - wf{j - 1}) * gain", "let same = 0",
+                  f"if wc{j} <> wc{j - 1}", "let dw = per", "end",
+                  f"if wc{j} = wc{j - 1}", f"if wf{j} = wf{j - 1}", "let same = 1", "end", "end",
+                  "if same = 1",
+                  f"let tl{j} = th{j - 1}", f"let th{j} = tl{j} + {LINE_LAST_READ} * per", "let done = 1",
+                  "else",
+                  *step_at(j, clock, vddl),
+                  f"let ratio = dw / {LINE_TOL:g}", "if ratio < 1", "let ratio = 1", "end",
+                  "if ratio > 50", "let ratio = 50", "end",
+                  f"let tl{j} = ts{j} + {LINE_DEAD:g} + {LINE_TAU:g} * ln(ratio)",
+                  f"let th{j} = tl{j} + {read} * per",
+                  "end",
+                  f"stop when time = $&th{j}", "resume",
+                  *script_span(j, f"$&tl{j}"),
+                  f"echo line_window {j} $&wc{j} $&wf{j} $&tl{j} $&th{j}",
+                  f"let last = {j}",
+                  f"let wc{j + 1} = wc{j}", f"let gain = {LINE_POWER} * sp{j} / (1700 + wf{j})",
+                  f"if abs(wf{j} - wf{j - 1}) >= 8", f"if wc{j} = wc{j - 1}",
+                  f"let gs = (sp{j} - sp{j - 1}) / (wf{j} - wf{j - 1})", "if gs > 0", "let gain = gs", "end",
+                  "end", "end",
+                  *script_round(f"wf{j + 1}", f"wf{j} + (per - sp{j}) / gain", 0, 1023),
+                  "end"]
+    if table:
+        lines += ["let tq = th$&last"]
+        for index, (coarse, fine) in enumerate(table_points()):
+            k = LINE_STEPS + 1 + index
+            lines += [f"let th{k - 1} = tq", f"let wc{k} = {coarse}", f"let wf{k} = {fine}", *step_at(k, clock, vddl),
+                      f"let tl{k} = ts{k} + {LINE_SETTLE:g}", f"let th{k} = tl{k} + {LINE_TABLE_READ} * per",
+                      f"stop when time = $&th{k}", "resume",
+                      f"let wi = last + {index + 1}", f"echo line_window $&wi $&wc{k} $&wf{k} $&tl{k} $&th{k}",
+                      f"let tq = th{k}"]
+    return lines
+
+
+def line_stop(clock, table):
+    """The longest the line deck can run: every code step a full wait, then the table."""
+    period = 2 / clock
+    stop = STARTED + LINE_READ * period + LINE_STEPS * (line_wait(1.0) + LINE_LAST_READ * period + period)
+    if table:
+        stop += len(table_points()) * (LINE_SETTLE + (LINE_TABLE_READ + 1) * period)
+    return stop
+
+
+def guess_lines(start):
+    """Script lines of line_guess from the start window's span sp0 into wc1 and wf1, and the
+    law's gain at the start code."""
+    coarse, fine = start
+    lines = ["let best = -1e9", f"let wanted = {LINE_DC[coarse] * (1 + fine / 1700):.12g} * exp(ln(per / sp0) / {LINE_POWER})",
+             f"let gain = {LINE_POWER} * sp0 / {1700 + fine}"]
+    for range_, dc in enumerate(LINE_DC):
+        lines += [f"let guess = 1700 * (wanted / {dc} - 1)",
+                  "let margin = guess", "if 1023 - guess < margin", "let margin = 1023 - guess", "end",
+                  "if margin > best", "let best = margin", f"let wc1 = {range_}", "let pick = guess", "end"]
+    return lines + script_round("wf1", "pick", 0, 1023)
+
+
+class LineTable(np.ndarray):
+    """delay_table's spans, a row a coarse code; .code holds the code read in the same transient."""
+
+
+def line_deck(env, clock, table, name):
+    """One stepped transient of the line: the code, then the table if asked for. Returns the table
+    (or None) and the code as Codes, whose .error is the span at the code less the period."""
+    vddl = vddl_level()
+    period = 2 / clock
+    start = line_start(clock)
+    inputs = {"pd": 0, "hold": 1, "tsel0": 0, "tsel1": 0, "tsel2": 0} | stepped_sources(
+        {"dlc": start[0], "dlf": start[1]}, vddl)
+    half = 0.5 / clock
+    plus = f"pulse(-0.3 0 0 30p 30p {half - 30e-12:.6e} {2 * half:.6e})"
+    minus = f"pulse(0 -0.3 0 30p 30p {half - 30e-12:.6e} {2 * half:.6e})"
+    lines = preamble(env, f"delay-line code for {clock / 1e9:.4f} GHz") + drivers(inputs) + cml_clock(plus, minus) + \
+        bias_block(("ibdco", "ibbuf", "ibpd")) + divider_chain(counter=False) + \
+        [f"et{k} t{k}d 0 t{k}p t{k}n 1" for k in range(9)]
+    bits = " ".join(f"v({code}{bit})" for code in ("dlc", "dlf") for bit in range(WIDTHS[code]))
+    control = [f"stop when time = {STARTED + LINE_READ * period:.9e}", tran(line_stop(clock, table)),
+               *line_script(clock, start, table, vddl),
+               f"wrdata {name}.txt {' '.join(f'v(t{k}d)' for k in range(9))} {bits}"]
+    log, seconds = run(env, name, lines, control)
+    names = [f"t{k}" for k in range(9)] + [f"{code}{bit}" for code in ("dlc", "dlf") for bit in range(WIDTHS[code])]
+    columns = measure.read_wrdata(env["folder"] / f"{name}.txt", names)
+    echoed = code_windows(log, "line_window", ["dlc", "dlf"], ["low", "high"])
+    last = len(echoed) - (len(table_points()) if table else 0) - 1
+    if last < 1:
+        raise BenchError(f"{name}: {len(echoed)} windows echoed")
+    reads = [(window["low"], window["high"]) for window in echoed]
+    if columns["time"][-1] < reads[-1][1] * 0.999 or any(high <= low for low, high in reads) or any(
+            low < high for (_, high), (low, _) in zip(reads, reads[1:])):
+        raise BenchError(f"{name}: windows out of order or past the run's end: {reads}")
+    middles = [(low + high) / 2 for low, high in reads]
+    for key in ("dlc", "dlf"):
+        held = read_codes(columns, key, middles, vddl)
+        if held != [window[key] for window in echoed]:
+            raise BenchError(f"{name}: the {key} sources held {held}, the script set {[w[key] for w in echoed]}")
+    edges = [measure.crossings(columns["time"], columns[f"t{k}"], 0.0) for k in range(9)]
+    found = chain_spans(edges, reads, 0.0)
+    windows = [(window["dlc"], window["dlf"], span) for window, span in zip(echoed, found)]
+    low, high = reads[last]
+    halves = chain_spans(edges, [(low, (low + high) / 2), ((low + high) / 2, high)], 0.0)
+    coarse, fine, lsb = gain_at_last(windows[:last + 1])
+    result = Codes((coarse, fine, lsb, seconds))
+    result.error = windows[last][2] - period
+    result.windows = windows[:last + 1]
+    result.drift = halves[1] - halves[0]
+    if not abs(result.drift) <= LINE_AIM:
+        raise BenchError(f"{name}: the span at coarse {coarse} fine {fine} moves from {halves[0] * 1e12:.2f} to "
+                         f"{halves[1] * 1e12:.2f} ps across its window: the line had not settled")
+    if not abs(result.error) <= LINE_AIM:
+        raise BenchError(f"{name}: coarse {coarse} fine {fine} gives {windows[last][2] * 1e12:.2f} ps, "
+                         f"{result.error * 1e12:.2f} ps from the period")
+    if not table:
+        return None, result
+    read = {(window["dlc"], window["dlf"]): span for window, span in zip(echoed[last + 1:], found[last + 1:])}
+    if sorted(read) != sorted(table_points()):
+        raise BenchError(f"{name}: the table windows held {sorted(read)}")
+    for (low, high), window in zip(reads[last + 1:], echoed[last + 1:]):
+        first, second = chain_spans(edges, [(low, (low + high) / 2), ((low + high) / 2, high)], 0.0)
+        if np.isfinite(first) and np.isfinite(second) and abs(first - second) > LINE_AIM:
+            raise BenchError(f"{name}: the span at coarse {window['dlc']} fine {window['dlf']} moves from "
+                             f"{first * 1e12:.2f} to {second * 1e12:.2f} ps across its window: the line had not settled")
+    rows = np.array([[read[(coarse_, fine_)] for fine_ in DELAY_FINES] for coarse_ in range(4)]).view(LineTable)
+    rows.code = result
+    return rows, result
+
+
 def delay_table(env, clock):
-    """Span at each coarse code and at fine codes DELAY_FINES, a row a coarse code.
+    """Span at each coarse code and at fine codes DELAY_FINES, a row a coarse code, and CPU seconds.
 
     Spans are read at the clock they serve: at long spans a fast clock no longer passes, and
     those points read nan. The fine codes run up and down in turn (three coarse steps), each
-    window read LINE_SETTLE after its step, coarse or fine, and checked to have settled to 1 ps.
+    window read LINE_SETTLE after its step, coarse or fine. The same transient goes on to the
+    code (delay_code), which the table carries as .code.
     """
-    points = [(coarse, fine) for coarse in range(4) for fine in (DELAY_FINES if coarse % 2 == 0 else DELAY_FINES[::-1])]
-    waits = [0.0] + [LINE_SETTLE] * (len(points) - 1)
-    found, seconds = spans(env, f"spans_{clock / 1e9:.3f}", points, clock, waits)
-    table = dict(zip(points, found))
-    return np.array([[table[(coarse, fine)] for fine in DELAY_FINES] for coarse in range(4)]), seconds
+    table, _ = line_deck(env, clock, True, f"line_table_{clock / 1e9:.3f}")
+    return table, table.code[3]
 
 
 def delay_code(env, clock, table=None):
-    """Coarse and fine delay code whose span is one prescaler period, away from both fine rails.
+    """Coarse and fine delay code whose span is one prescaler period, Codes (coarse, fine, s a
+    fine LSB, CPU seconds), from one stepped transient of the line with its loads.
 
-    Without a table, each coarse range is read at fine 512 alone, 2 periods after a 5 ns wait
-    (a few per cent is enough to pick the range); the line's law (analog/dline.sp: D = Dc (1 +
-    fine/1700), Dc = 1.30, 1.78, 2.44, 3.34 and a span a + b D) fitted to those spans gives the
-    range and a first fine code. With a table from delay_table() at the same clock, the range
-    and first code come from it. The fine code is then read at 64 and 128 LSB either side in one
-    transient (LINE_SETTLE after each step), settled windows checked to 1 ps, and interpolated
-    there: the servo, one LSB at a time, would take hundreds of cycles to remove what a first
-    estimate leaves.
+    With a table from delay_table() at the same clock, the code it carries is returned, at no
+    further CPU. Without, the deck reads LINE_START from the supply ramp, takes the range whose
+    span scaled by Dc lies nearest the period, and steps the fine code by Newton's rule; a last
+    window at the code gives the span's error (.error), which must lie within LINE_AIM.
     """
-    period = 2 / clock
-    seconds = 0.0
-    row = None
-    if table is None:
-        bottoms, divisor = np.array([1.30, 1.78, 2.44, 3.34]), 1700
-        points = [(coarse, 512) for coarse in range(4)]
-        found, seconds = spans(env, f"spans_{clock / 1e9:.3f}_scan", points, clock, [0.0] + [5e-9] * 3, periods=2,
-                               check=False)
-        found = np.array(found)
-        ratios = bottoms * (1 + 512 / divisor)
-        live = np.isfinite(found)
-        if np.count_nonzero(live) < 2:
-            raise BenchError(f"{np.count_nonzero(live)} coarse ranges carry {clock / 1e9:.3f} GHz at fine 512: "
-                             f"{np.round(found * 1e12, 1).tolist()} ps")
-        slope, offset = np.polyfit(ratios[live], found[live], 1)
-        if not slope > 0:
-            raise BenchError(f"the spans at fine 512 do not rise with the coarse code: {np.round(found * 1e12, 1).tolist()} ps")
-        law = offset + slope * bottoms[:, None] * (1 + np.array(DELAY_FINES) / divisor)[None, :]
-        coarse, fine = delay_range(law, DELAY_FINES, period)
-    else:
-        coarse, _ = delay_range(table, DELAY_FINES, period)
-        fine, _ = fine_for(period, DELAY_FINES, table[coarse])
-        row = table[coarse]
-    wide = refine_points(coarse, fine, 128)
-    near = refine_points(coarse, wide[1][1], 64)
-    # centre first, then down and up: steps of 64 and one of 192
-    ordered = [near[1], near[0], wide[0], near[2], wide[2]]
-    found, more = spans(env, f"spans_{clock / 1e9:.3f}_{coarse}_local", ordered, clock, [0.0] + [LINE_SETTLE] * 4)
-    seconds += more
-    read = sorted(zip(ordered, found), key=lambda item: item[0][1])
-    points, found = [point for point, _ in read], [span for _, span in read]
-    fine = refined_fine(points, found, period, row)
-    index = int(np.clip(np.searchsorted([point[1] for point in points], fine), 1, len(points) - 1))
-    lsb = (found[index] - found[index - 1]) / (points[index][1] - points[index - 1][1])
-    return coarse, fine, lsb, seconds
-
-
-def refine_points(coarse, fine, step=64):
-    """Three fine codes round the given one, inside the rails, for a local read of the span."""
-    centre = min(max(fine, step), 1023 - step)
-    return [(coarse, centre - step), (coarse, centre), (coarse, centre + step)]
-
-
-def refined_fine(points, found, period, row=None):
-    """Fine code whose span is the period, from the local read and the range's table row.
-
-    The local read and the row's points, merged in order of fine code, are interpolated
-    piecewise; outside them the nearer pair is extrapolated, and the code is held to the rails.
-    """
-    fines = [fine for _, fine in points]
-    found = np.asarray(found, float)
-    if found.size != len(fines) or np.any(np.isnan(found)) or np.any(np.diff(found) <= 0):
-        raise BenchError(f"the local spans do not rise with the fine code: {np.round(found * 1e12, 1).tolist()}")
-    merged = dict(zip(fines, found))
-    if row is not None:
-        for fine, span in zip(DELAY_FINES, np.asarray(row, float)):
-            if np.isfinite(span) and fine not in merged:
-                merged[fine] = span
-    fines = np.array(sorted(merged), float)
-    spans_ = np.array([merged[fine] for fine in sorted(merged)])
-    if np.any(np.diff(spans_) <= 0):
-        fines, spans_ = np.array([fine for _, fine in points], float), found
-    index = int(np.clip(np.searchsorted(spans_, period), 1, spans_.size - 1))
-    pair = slice(index - 1, index + 1)
-    slope = (spans_[pair][1] - spans_[pair][0]) / (fines[pair][1] - fines[pair][0])
-    fine = fines[pair][0] + (period - spans_[pair][0]) / slope
-    return int(round(min(max(fine, 0), 1023)))
+    if table is not None:
+        code = getattr(table, "code", None)
+        if code is None:
+            raise BenchError("the table carries no code: delay_table() reads both in one transient")
+        result = Codes(tuple(code[:3]) + (0.0,))
+        result.error, result.windows, result.drift = code.error, code.windows, code.drift
+        return result
+    return line_deck(env, clock, False, f"line_code_{clock / 1e9:.3f}")[1]
 
 
 def delay_range(table, fines, target):

@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 import unittest
@@ -5,8 +6,10 @@ import unittest
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+sys.path.insert(0, os.path.dirname(__file__))
 import decks  # noqa: E402
 import measure  # noqa: E402
+import nutmeg  # noqa: E402
 
 
 class WindowFrequencies(unittest.TestCase):
@@ -28,54 +31,6 @@ class WindowFrequencies(unittest.TestCase):
         edges = np.arange(0, 5e-9, 1 / 3.0e9)
         with self.assertRaises(measure.MeasureError):
             decks.window_frequencies(edges, [(0, 5e-9), (5e-9, 10e-9)], 1e-9)
-
-
-class FineFor(unittest.TestCase):
-    fines = [0, 256, 512, 768, 1023]
-
-    def test_linear_band(self):
-        found = [2.9e9 + 1e5 * fine for fine in self.fines]
-        fine, lsb = decks.fine_for(2.9e9 + 1e5 * 421, self.fines, found)
-        self.assertEqual(fine, 421)
-        self.assertAlmostEqual(lsb / 1e5, 1, places=9)
-
-    def test_slope_of_the_segment_that_holds_the_code(self):
-        found = [1.0, 2.0, 4.0]
-        fine, lsb = decks.fine_for(3.0, [0, 10, 20], found)
-        self.assertEqual(fine, 15)
-        self.assertAlmostEqual(lsb, 0.2)
-        fine, lsb = decks.fine_for(1.5, [0, 10, 20], found)
-        self.assertEqual(fine, 5)
-        self.assertAlmostEqual(lsb, 0.1)
-
-    def test_target_outside_fails(self):
-        found = [2.9e9 + 1e5 * fine for fine in self.fines]
-        with self.assertRaises(decks.BenchError):
-            decks.fine_for(2.8e9, self.fines, found)
-        with self.assertRaises(decks.BenchError):
-            decks.fine_for(3.1e9, self.fines, found)
-
-    def test_falling_or_short_fails(self):
-        with self.assertRaises(decks.BenchError):
-            decks.fine_for(2.95e9, [0, 512, 1023], [3.0e9, 2.95e9, 2.9e9])
-        with self.assertRaises(decks.BenchError):
-            decks.fine_for(2.95e9, [0, 512, 1023], [2.9e9, 3.0e9])
-
-
-class BandFor(unittest.TestCase):
-    bands = [4, 12, 20, 28]
-
-    def test_geometric_bands(self):
-        found = [1e9 * 1.02 ** band for band in self.bands]
-        self.assertEqual(decks.band_for(1e9 * 1.02 ** 17, self.bands, found), 17)
-        self.assertEqual(decks.band_for(1e9 * 1.02 ** 4.4, self.bands, found), 4)
-
-    def test_outside_or_falling_fails(self):
-        found = [1e9 * 1.02 ** band for band in self.bands]
-        with self.assertRaises(decks.BenchError):
-            decks.band_for(1e9, self.bands, found)
-        with self.assertRaises(decks.BenchError):
-            decks.band_for(1.3e9, self.bands, found[::-1])
 
 
 class WindowSpans(unittest.TestCase):
@@ -158,41 +113,221 @@ class Stimulus(unittest.TestCase):
         self.assertEqual(decks.levels("npi", 6), {"npi0": 0, "npi1": 1, "npi2": 1})
 
 
-class Refine(unittest.TestCase):
-    def test_points_inside_the_rails(self):
-        self.assertEqual(decks.refine_points(0, 1016), [(0, 895), (0, 959), (0, 1023)])
-        self.assertEqual(decks.refine_points(2, 10), [(2, 0), (2, 64), (2, 128)])
-        self.assertEqual(decks.refine_points(1, 500), [(1, 436), (1, 500), (1, 564)])
+class SteppedDecks(unittest.TestCase):
+    def test_plan_reads_after_each_settle(self):
+        plan = decks.stepped_plan([(1e-9, 2e-9), (1.5e-9, 3e-9)])
+        self.assertEqual(plan[0], (0.0, decks.STARTED, decks.STARTED + 2e-9))
+        step, low, high = plan[1]
+        self.assertAlmostEqual(step, decks.STARTED + 2e-9, delta=1e-18)
+        self.assertAlmostEqual(low, decks.STARTED + 3.5e-9, delta=1e-18)
+        self.assertAlmostEqual(high, decks.STARTED + 6.5e-9, delta=1e-18)
 
-    def test_interpolates_either_half(self):
-        points = [(0, 100), (0, 164), (0, 228)]
-        found = np.array([600.0, 640.0, 700.0]) * 1e-12
-        self.assertEqual(decks.refined_fine(points, found, 620e-12), 132)
-        self.assertEqual(decks.refined_fine(points, found, 670e-12), 196)
+    def test_step_code_sets_each_bit(self):
+        # evaluate the script's bit expression for a code whose bits are neither all set nor all clear
+        lines = decks.step_code("band", "code", 60e-9, 1.2)
+        levels = [line for line in lines if line.startswith("let nl")]
+        self.assertEqual(len(levels), 6)
+        code = 0b101101
+        for bit, line in enumerate(levels):
+            expression = line.split("=", 1)[1].replace("floor", "np.floor").replace("code", str(code))
+            self.assertAlmostEqual(eval(expression), (1 - ((code >> bit) & 1)) * 1.2)
+        self.assertIn("alter @v_band5[pulse] = [ $&lv_band5 $&nl 6.000000000e-08 50p 50p 1 2 ]", lines)
 
-    def test_extrapolates_and_holds_to_the_rails(self):
-        points = [(0, 895), (0, 959), (0, 1023)]
-        found = np.array([630.0, 650.0, 660.0]) * 1e-12
-        self.assertEqual(decks.refined_fine(points, found, 620e-12), 863)
-        self.assertEqual(decks.refined_fine(points, found, 700e-12), 1023)
+    def test_sources_drive_the_inverse(self):
+        sources = decks.stepped_sources({"dlc": 2}, 1.2)
+        self.assertEqual(sources, {"dlc0": "pulse(1.2 1.2 1 50p 50p 1 2)", "dlc1": "pulse(0 0 1 50p 50p 1 2)"})
+        self.assertEqual(decks.stepped_start({"dlc": 2}, 1.2), ["let lv_dlc0 = 1.2", "let lv_dlc1 = 0"])
 
-    def test_merges_the_table_row(self):
-        # the tt case: the period below the local read is interpolated against the row's 512 point
-        points = [(0, 704), (0, 768), (0, 832)]
-        found = np.array([719.7, 775.0, 793.4]) * 1e-12
-        row = np.array([319.1, 486.3, 857.2]) * 1e-12
-        self.assertEqual(decks.refined_fine(points, found, 672e-12, row), 665)
-        self.assertEqual(decks.refined_fine(points, found, 672e-12), 649)
-        self.assertEqual(decks.refined_fine(points, found, 800e-12, row), 832 + round(6.6 / 63.8 * 191))
-        # a row that does not rise with the read is left out
-        self.assertEqual(decks.refined_fine(points, found, 672e-12, row[::-1]), 649)
+    def test_windows_echoed(self):
+        log = "x\ndco_window 0 16 512\nother\ndco_window 1 48 512\n"
+        self.assertEqual(decks.code_windows(log, "dco_window", ["band", "fine"]),
+                         [{"band": 16, "fine": 512}, {"band": 48, "fine": 512}])
 
-    def test_falling_or_dead_read_fails(self):
-        points = [(0, 100), (0, 164), (0, 228)]
-        with self.assertRaises(Exception):
-            decks.refined_fine(points, np.array([650.0, 640.0, 700.0]) * 1e-12, 660e-12)
-        with self.assertRaises(Exception):
-            decks.refined_fine(points, np.array([650.0, np.nan, 700.0]) * 1e-12, 660e-12)
+    def test_missing_or_garbled_window_fails(self):
+        for log in ("dco_window 0 16 512\ndco_window 2 48 512\n", "dco_window 0 16\n", "dco_window 0 16 x\n",
+                    "nothing\n", "dco_window 0 16 512\ndco_window 0 16 512\n"):
+            with self.assertRaises(decks.BenchError):
+                decks.code_windows(log, "dco_window", ["band", "fine"])
+
+    def test_codes_read_off_the_bit_nodes(self):
+        time = np.array([0.0, 1e-9, 1.05e-9, 2e-9])
+        columns = {"time": time, "dlc0": np.array([1.2, 1.2, 0.0, 0.0]), "dlc1": np.array([0.0, 0.0, 1.2, 1.2])}
+        self.assertEqual(decks.read_codes(columns, "dlc", [0.5e-9, 1.5e-9], 1.2), [1, 2])
+        with self.assertRaises(decks.BenchError):
+            decks.read_codes(columns, "dlc", [1.025e-9], 1.2)
+
+
+class GainAtLast(unittest.TestCase):
+    def test_gain_from_the_widest_pair_in_the_last_band(self):
+        windows = [(16, 512, 2.0e9), (48, 512, 3.2e9), (46, 600, 2.970e9), (46, 700, 2.980e9), (46, 650, 2.9751e9)]
+        band, fine, lsb = decks.gain_at_last(windows)
+        self.assertEqual((band, fine), (46, 650))
+        self.assertAlmostEqual(lsb / 1e5, 1, places=9)
+        # the same pair whichever comes first
+        windows = [(46, 700, 2.980e9), (46, 600, 2.970e9), (46, 650, 2.9751e9)]
+        self.assertAlmostEqual(decks.gain_at_last(windows)[2] / 1e5, 1, places=9)
+
+    def test_close_or_falling_pairs_fail(self):
+        with self.assertRaises(decks.BenchError):
+            decks.gain_at_last([(45, 600, 2.97e9), (46, 603, 2.9703e9), (46, 600, 2.9700e9)])
+        with self.assertRaises(decks.BenchError):
+            decks.gain_at_last([(46, 600, 2.98e9), (46, 700, 2.97e9)])
+
+
+def dco_law(ratio, bend=0.0):
+    """A made-up DCO: geometric bands, each fine range 1.6 bands wide, bent by bend over it."""
+    def frequency(band, fine):
+        x = fine / 1023
+        return 1.0e9 * ratio ** band * (1 + 1.6 * (ratio - 1) * (x + bend * x * (1 - x)))
+    return frequency
+
+
+def line_law(scale, tilt=0.0):
+    """A made-up line: span = scale 267 ps D^1.3 with D = Dc (1 + fine/1700), each range tilt longer."""
+    def span(coarse, fine):
+        return scale * 267e-12 * (decks.LINE_DC[coarse] * (1 + fine / 1700)) ** 1.3 * (1 + tilt * coarse)
+    return span
+
+
+def run_dco_script(law, target):
+    plan, _ = decks.dco_plan()
+
+    def edges(node, rise, after, values):
+        frequency = law(nutmeg.code(values, "band", 6, 1.2), nutmeg.code(values, "fine", 10, 1.2))
+        return (math.floor(after * frequency) + rise) / frequency
+
+    return nutmeg.Script(edges).run(decks.dco_script(target, plan, 1.2))
+
+
+def run_line_script(law, clock, table=False):
+    period = 2 / clock
+    start = decks.line_start(clock)
+
+    def edges(node, rise, after, values):
+        tap = int(node[1])
+        span = law(nutmeg.code(values, "dlc", 2, 1.2), nutmeg.code(values, "dlf", 10, 1.2))
+        offset = tap * span / 8
+        return (math.floor((after - offset) / period) + rise) * period + offset
+
+    return nutmeg.Script(edges).run(decks.line_script(clock, start, table, 1.2))
+
+
+class DcoScript(unittest.TestCase):
+    """The DCO deck's script run against made-up DCOs: its last window must hold the code nearest the target."""
+
+    def check(self, law, target):
+        script = run_dco_script(law, target)
+        self.assertFalse([line for line in script.echoed if "Error" in line], script.echoed)
+        windows = decks.code_windows("\n".join(script.echoed), "dco_window", ["band", "fine"])
+        band, fine = windows[-1]["band"], windows[-1]["fine"]
+        best = min(abs(law(band, code) / target - 1) for code in range(1024))
+        self.assertLessEqual(abs(law(band, fine) / target - 1), best + 1e-9, windows)
+        self.assertGreater(fine, 100)
+        self.assertLess(fine, 923)
+        return windows
+
+    def test_typical_law(self):
+        windows = self.check(dco_law(1.0228), 2.975e9)
+        self.assertEqual(len(windows), len(decks.dco_plan()[0]))
+
+    def test_slow_and_fast_laws_and_ends_of_the_range(self):
+        for ratio in (1.020, 1.0228, 1.025):
+            for target in (1.5e9, 2.975e9, 3.0e9):
+                with self.subTest(ratio=ratio, target=target):
+                    self.check(dco_law(ratio), target)
+
+    def test_bent_fine_law(self):
+        self.check(dco_law(1.0228, bend=0.6), 2.975e9)
+        self.check(dco_law(1.0228, bend=-0.6), 2.975e9)
+
+    def test_a_falling_band_law_is_an_error(self):
+        script = run_dco_script(lambda band, fine: 3e9 * 0.98 ** band * (1 + 1e-4 * fine), 2.975e9)
+        self.assertTrue([line for line in script.echoed if "Error" in line])
+
+
+class LineScript(unittest.TestCase):
+    """The line deck's script against made-up lines: the last code window's span within one LSB of
+    the period, its windows in order with steps midway between clock edges."""
+
+    def check(self, law, clock, table=False):
+        script = run_line_script(law, clock, table)
+        self.assertFalse([line for line in script.echoed if "Error" in line], script.echoed)
+        windows = decks.code_windows("\n".join(script.echoed), "line_window", ["dlc", "dlf"], ["low", "high"])
+        code = windows[:len(windows) - 12] if table else windows
+        coarse, fine = code[-1]["dlc"], code[-1]["dlf"]
+        lsb = law(coarse, min(fine + 1, 1023)) - law(coarse, min(fine, 1022))
+        self.assertLessEqual(abs(law(coarse, fine) - 2 / clock), lsb, windows)
+        # the code stayed: the last window reads on at the code before it
+        self.assertEqual((code[-1]["dlc"], code[-1]["dlf"]), (code[-2]["dlc"], code[-2]["dlf"]))
+        self.assertAlmostEqual(code[-1]["low"], code[-2]["high"], delta=1e-15)
+        for before, after in zip(windows, windows[1:]):
+            self.assertGreaterEqual(after["low"], before["high"])
+        for j in range(1, len(code) - 1):
+            step = script.values[f"ts{j}"]
+            self.assertGreater(step, code[j - 1]["high"])
+            self.assertAlmostEqual((step * 2 * clock) % 1, 0.5, places=6)
+            self.assertGreaterEqual(code[j]["low"] - step, decks.LINE_DEAD - 1e-15)
+            self.assertLessEqual(code[j]["low"] - step, decks.line_wait(1.0) + 1e-15)
+        return windows
+
+    def test_law_as_assumed(self):
+        windows = self.check(line_law(1.0), 2.975e9)
+        self.assertEqual((windows[0]["dlc"], windows[0]["dlf"]), (1, 243 - decks.LINE_OFFSET))
+        self.assertEqual((windows[-1]["dlc"], windows[-1]["dlf"]), (1, 243))
+        self.assertAlmostEqual(windows[0]["low"], decks.STARTED, delta=1e-15)
+
+    def test_slow_fast_and_tilted_lines(self):
+        for scale in (0.8, 1.0, 1.2):
+            for tilt in (-0.05, 0.0, 0.08):
+                for clock in (2.975e9, 3.0e9, 1.5e9):
+                    with self.subTest(scale=scale, tilt=tilt, clock=clock):
+                        self.check(line_law(scale, tilt), clock)
+
+    def test_table_follows_the_code(self):
+        windows = self.check(line_law(1.1, 0.05), 2.975e9, table=True)
+        self.assertEqual([(w["dlc"], w["dlf"]) for w in windows[-12:]], decks.table_points())
+        for before, after in zip(windows[-13:], windows[-12:]):
+            self.assertGreater(after["low"] - before["high"], decks.LINE_SETTLE)
+
+    def test_a_dead_line_is_an_error(self):
+        script = nutmeg.Script(lambda node, rise, after, values: None if node == "t8d" else after + 1e-12)
+        try:
+            script.run(decks.line_script(2.975e9, (1, 243), False, 1.2))
+        except ValueError:
+            pass        # the script goes on with a span of -1 s; ngspice fails the deck on the echo
+        self.assertTrue([line for line in script.echoed if line.startswith("Error: tap 8")])
+
+
+class LineWait(unittest.TestCase):
+    def test_wait_grows_with_the_step_and_is_held(self):
+        self.assertAlmostEqual(decks.line_wait(0.0), decks.LINE_DEAD)
+        self.assertAlmostEqual(decks.line_wait(decks.LINE_TOL * 10), decks.LINE_DEAD + decks.LINE_TAU * math.log(10))
+        self.assertAlmostEqual(decks.line_wait(1e-9), decks.LINE_DEAD + decks.LINE_TAU * math.log(50))
+        self.assertLess(decks.line_wait(2e-12), decks.line_wait(20e-12))
+
+    def test_start_below_the_guess(self):
+        self.assertEqual(decks.line_start(2.975e9), (1, 243 - decks.LINE_OFFSET))
+
+
+class LineGuess(unittest.TestCase):
+    def test_on_the_law(self):
+        period = 2 / 2.975e9
+        span = decks.LINE_SPAN_D * (1.78 * (1 + 243 / 1700)) ** 1.3
+        self.assertEqual(decks.line_guess(span, 1, 243, span), (1, 243))
+
+    def test_twice_the_period_moves_up_a_range(self):
+        span = 672e-12
+        wanted = 1.78 * (1 + 243 / 1700) * 2 ** (1 / 1.3)
+        self.assertEqual(decks.line_guess(span, 1, 243, 2 * span), (2, round(1700 * (wanted / 2.44 - 1))))
+
+    def test_long_read_lowers_the_code(self):
+        coarse, fine = decks.line_guess(700e-12, 1, 243, 672e-12)
+        self.assertEqual(coarse, 1)
+        self.assertLess(fine, 243)
+        coarse, fine = decks.line_guess(650e-12, 1, 243, 672e-12)
+        self.assertGreater(fine, 243)
+
+
 
 
 if __name__ == "__main__":
