@@ -12,20 +12,26 @@ under a CPU minute. Both forms run the same RTL with its reset gains.
 
 Two transistor decks, one after the other, with the DCO, its loads and the delay line clocked by
 the prescaler as in the loop, at the transistor decks' 6 ps largest step (decks.tran), saving only
-the vectors read. The first, at the corner's temperature, reads the DCO at mid fine across the
-bands and at fine 0, 512 and 1023 in bands 18 and 45, and the line's span at each coarse range's
-fine rails, each span in a window whose DCO clock the span can follow. The line's codes settle
-slowly (a coarse step to 2 ps in 8.5 to 12.2 ns, dline bench), so the line is read 10 to 14 ns
-after its code changed. The DCO alone settles within 1.5 ns of a band step, so the three bands
-read for the DCO alone are read in the first 4.5 ns of a line's wait, the line already at its
-next code: 14 ns a line window in all. The waits stay: on the law fitted at fast, spans 1 % long
-moved the model's worst cold lock from 8.45 to 9.54 us. The second deck repeats the first window, whose line has
-settled since the supply ramp, and the DCO at band 18, 30 C away (hotter at tt and fast, cooler at slow,
-whose 125 C is the range's top), in a copy of the corner's header with only its temperature
-changed: the DCO's and the line's drift. The DCO law is piecewise linear in ln f over fine between
-those knots, its mid-fine frequency interpolated between the scanned bands and its shape across
-fine between bands 18 and 45 (held beyond them for the drift, extrapolated for the law). The line
-law is piecewise linear in fine through the spans read, and one drift serves every code.
+the vectors read. Each starts from the supply ramp and reads its first window from 44 ns, where the
+bias and the DCO have settled (start_settled() fails the bench if the first window still moves);
+charge kicks that started the ring 7 ns sooner left the DCO's settling as it was (scratch deck,
+tt): the bias sets it. The first deck, at the corner's temperature, reads the DCO at mid fine across the bands and at
+fine 0, 512 and 1023 in bands 18 and 45, and the line's span at each coarse range's fine rails,
+each span in a window whose DCO clock the span can follow. The line's codes settle slowly (a
+coarse step to 2 ps in 8.5 to 12.2 ns, dline bench), so the line is read 10 to 14 ns after its
+code changed. The DCO alone settles within 1.5 ns of a band step, so the three bands read for the
+DCO alone are read in the first 6 or 8 ns of a line's wait, the line already at its next code:
+14 ns a line window in all. The waits stay: on the law fitted at fast, spans 1 % long moved the
+model's worst cold lock from 8.45 to 9.54 us. The same deck gives the line's settling after each
+coarse step (coarse_settle(), to 2 ps of the span read), and the worst of them is the model's
+line_settle_ns: the RTL sees a coarse step's codes that late, as dl_servo and seq wait for. The
+second deck repeats the first window, whose line has settled since the supply ramp, and the DCO
+at band 18, 30 C away (hotter at tt and fast, cooler at slow, whose 125 C is the range's top), in
+a copy of the corner's header with only its temperature changed: the DCO's and the line's drift.
+The DCO law is piecewise linear in ln f over fine between those knots, its mid-fine frequency
+interpolated between the scanned bands and its shape across fine between bands 18 and 45 (held
+beyond them for the drift, extrapolated for the law). The line law is piecewise linear in fine
+through the spans read, and one drift serves every code.
 
 Not measured here: the delay from a code to the divider edge (0.2 of a reference cycle, the logic
 bench's figure), and the detector jitter of the lock runs (0.5 ps rms, the plan's detector share,
@@ -45,7 +51,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
 import measure  # noqa: E402
-from decks import (FREF, ROOT, STARTED, WIDTHS, BenchError, chain_spans, dco_with_loads, drivers,  # noqa: E402
+from decks import (FREF, ROOT, WIDTHS, BenchError, chain_spans, dco_with_loads, drivers,  # noqa: E402
                    environment, kit_cells, preamble, pwl, run, tran, window_frequencies)
 
 ENDS = {"lo": 15.0, "hi": 30.0}         # ratios of the range's ends, 1.5 and 3.0 GHz
@@ -53,13 +59,22 @@ TRACK_RATIOS = (29.75,)                 # at the product clock, where the noise 
 SHAPE_BANDS = (18, 45)
 DRIFT_C = 30.0
 HOTTEST = 125.0
-# A window that reads the DCO alone: after SETTLE it must hold at least four rising edges at the
-# slowest band (band 0, 0.86 to 0.89 GHz at slow, 1.16 ns a period); at 4.5 ns it held two at slow
-# in the clean-clone CI run, and the bench stopped.
+# Both decks read their first window from START: after the 2 ns supply ramp the DCO was within
+# 13 ppm at 44 ns and the line's span within 0.1 ps from 38 ns (model bench, law decks at tt and
+# slow, both temperatures); start_settled() fails the bench where the first window still moves.
+START = 44e-9
+START_PPM = 20.0                        # DCO frequency, first half of the first window against the second
+START_PS = 0.5                          # line span, likewise
+# A window must hold, after SETTLE, at least four rising edges of the DCO at its band: 8 ns below
+# band 12 (band 0 runs at 0.86 to 0.89 GHz at slow, 1.16 ns a period; at 4.5 ns it held two there in
+# the clean-clone CI run, and the bench stopped), 6 ns from band 12 up (1.15 GHz or more at slow).
 WIDTH = 8e-9
+FAST_WIDTH = 6e-9
+FAST_BANDS = 12
 SETTLE = 1.5e-9
 LINE_WIDTH = 14e-9                      # from a line code change to the end of its read: its codes settle slowly
 LINE_READ = 4e-9                        # two prescaler periods at slow, band 18: the window's last 4 ns
+LINE_SETTLED = 2e-12                    # a span within 2 ps of its read is settled, as in the dline bench
 
 # Windows of the law deck: (band, fine, coarse, line fine, span read). Spans are read only where the
 # DCO runs at 1.1 to 3.9 GHz at every corner, and in order of length, the longest at the slowest
@@ -126,29 +141,112 @@ def drift_environment(env, temp):
     return env | {"header": str(path)}
 
 
+def dco_width(band):
+    """Shortest window that reads the DCO at band."""
+    return FAST_WIDTH if band >= FAST_BANDS else WIDTH
+
+
 def schedule(points):
     """Change times, DCO read windows and line read windows (None where not read) of a law deck.
 
-    The first window starts at time zero and is read from STARTED on. A window lasts WIDTH, or,
-    where it reads the line, until LINE_WIDTH after the line's code last changed (so a window before
-    it that carries its line code shortens it), and reads the line over its last LINE_READ."""
+    The first window starts at time zero and is read from START on. A window lasts dco_width of its
+    band, or, where it reads the line, until LINE_WIDTH after the line's code last changed (so a
+    window before it that carries its line code shortens it), and reads the line over its last
+    LINE_READ; the first window's line has settled since the ramp."""
     changes, dco, line = [0.0], [], []
-    end, since = STARTED, 0.0
+    end, since = START, 0.0
     for index, point in enumerate(points):
         start = end
         if index > 0:
             changes.append(start)
             if tuple(point[2:4]) != tuple(points[index - 1][2:4]):
                 since = start
-        width = max(WIDTH, since + LINE_WIDTH - start) if point[4] and index > 0 else WIDTH
+        width = max(dco_width(point[0]), LINE_READ)
+        if point[4] and index > 0:
+            width = max(width, since + LINE_WIDTH - start)
         end = start + width
         dco.append((start, end))
         line.append((end - LINE_READ, end) if point[4] else None)
     return changes, dco, line
 
 
+def start_settled(dco_edges, taps, window, read, ppm=START_PPM, ps=START_PS):
+    """The first window's DCO frequency (after SETTLE) and line span (in its read), each half
+    against the other: (ppm, ps) apart. Fails past ppm or ps, or with too few edges in a half:
+    the circuit was still settling from the ramp."""
+    low, high = window[0] + SETTLE, window[1] - 0.1e-9
+    middle = (low + high) / 2
+    edges = np.asarray(dco_edges, float)
+    halves = [edges[(edges > a) & (edges < b)] for a, b in ((low, middle), (middle, high))]
+    if min(half.size for half in halves) < 3:
+        raise BenchError("the first window holds too few DCO edges to see whether the ramp has settled")
+    first, second = (measure.frequency(half) for half in halves)
+    moved_ppm = (second / first - 1) * 1e6
+    times, spans = edge_spans(taps)
+    middle = (read[0] + read[1]) / 2
+    parts = [spans[(times > a) & (times < b)] for a, b in ((read[0], middle), (middle, read[1]))]
+    if min(part.size for part in parts) < 1:
+        raise BenchError("the first window's line read holds too few edges to see whether the ramp has settled")
+    moved_ps = (np.mean(parts[1]) - np.mean(parts[0])) * 1e12
+    if abs(moved_ppm) > ppm or abs(moved_ps) > ps:
+        raise BenchError(f"the first window still moved from the ramp: DCO {moved_ppm:+.1f} ppm, line {moved_ps:+.2f} ps"
+                         f" from its first half to its second (at most {ppm:g} ppm and {ps:g} ps)")
+    return moved_ppm, moved_ps
+
+
+def edge_spans(taps):
+    """Each t8 edge followed back stage by stage to the t0 edge that launched it: (t8 times, spans).
+
+    A stage's delay is under a clock period, so each edge pairs with the latest edge of the tap
+    before it; a t8 edge with no edge behind it at some tap is left out."""
+    ends = np.asarray(taps[-1], float)
+    start = ends.copy()
+    keep = np.ones(ends.size, bool)
+    for tap in reversed(taps[:-1]):
+        tap = np.asarray(tap, float)
+        index = np.searchsorted(tap, start) - 1
+        keep &= index >= 0
+        start = np.where(index >= 0, tap[np.maximum(index, 0)], start)
+    return ends[keep], (ends - start)[keep]
+
+
+def coarse_settle(taps, points, changes, line_reads, settled=LINE_SETTLED):
+    """Settling of the line after each coarse step: from the step (at the start of the window that
+    reads the line, or of a DCO-alone window before it that carries its code) to the first t8 edge
+    from which every edge's span stays within settled of the span read at the window's end. A list
+    of (window index, seconds); fails where a step has under two edges in its read, or where the
+    read itself strays past settled (the line had not settled)."""
+    times, spans = edge_spans(taps)
+    found = []
+    for index, point in enumerate(points):
+        if not point[4]:
+            continue
+        first = index
+        while first > 0 and points[first - 1][2:4] == point[2:4]:
+            first -= 1
+        if first == 0 or points[first - 1][2] == point[2]:
+            continue
+        low, high = line_reads[index]
+        step = changes[first]
+        inside = (times > step) & (times < high)
+        read = (times > low) & (times < high)
+        if np.count_nonzero(read) < 2:
+            raise BenchError(f"the line's settling after the coarse step at {step * 1e9:.1f} ns has under two edges to read")
+        final = np.mean(spans[read])
+        away = inside & (np.abs(spans - final) > settled)
+        if np.any(away & read):
+            raise BenchError(f"the line had not settled to {settled * 1e12:g} ps in its read after the coarse step at"
+                             f" {step * 1e9:.1f} ns")
+        later = times[inside & ~away & (times > (times[away].max() if np.any(away) else step))]
+        found.append((index, float(later.min() - step)))
+    if not found:
+        raise BenchError("no window reads the line after a coarse step: its settling is not measured")
+    return found
+
+
 def law_deck(env, name, points):
-    """DCO frequency in every window, and the line's span where the point asks for it."""
+    """DCO frequency in every window, the line's span where the point asks for it, and the line's
+    settling after each coarse step at a line window's start (coarse_settle)."""
     changes, reads, line_reads = schedule(points)
     inputs = {"pd": 0}
     for index, code in enumerate(("band", "fine", "dlc", "dlf")):
@@ -160,13 +258,16 @@ def law_deck(env, name, points):
     log, seconds = run(env, name, lines, [f"save {saved}", tran(reads[-1][1]),
                                           f"wrdata {name}.txt v(dcop)-v(dcon) {taps}"])
     columns = measure.read_wrdata(env["folder"] / f"{name}.txt", ["dco"] + [f"t{k}" for k in range(9)])
-    dco = window_frequencies(measure.crossings(columns["time"], columns["dco"], 0.0), reads, SETTLE)
+    dco_edges = measure.crossings(columns["time"], columns["dco"], 0.0)
+    dco = window_frequencies(dco_edges, reads, SETTLE)
     edges = [measure.crossings(columns["time"], columns[f"t{k}"], 0.0) for k in range(9)]
     read = [index for index, window in enumerate(line_reads) if window is not None]
     spans = np.full(len(points), np.nan)
     if read:
         spans[read] = chain_spans(edges, [line_reads[index] for index in read], 0.0)
-    return np.array(dco), spans, seconds
+    settles = coarse_settle(edges, points, changes, line_reads) if len({point[2] for point in points}) > 1 else []
+    started = start_settled(dco_edges, edges, reads[0], line_reads[0]) if points[0][4] else None
+    return np.array(dco), spans, settles, started, seconds
 
 
 # ---------------------------------------------------------------- fit
@@ -294,13 +395,15 @@ def build(folder):
     return image
 
 
-def run_case(folder, image, name, mode, ratio, cycles, wake=0.0, sign=1, sigma_fs=DETECTOR_FS, seed=1):
-    """One model case; its trace as columns, and the CPU seconds it took."""
+def run_case(folder, image, name, mode, ratio, cycles, settle_ns, wake=0.0, sign=1, sigma_fs=DETECTOR_FS, seed=1):
+    """One model case, the line's codes shown settle_ns after a coarse step; its trace as
+    columns, and the CPU seconds it took."""
     trace = folder / f"{name}.txt"
     if trace.exists():
         trace.unlink()
     arguments = [f"+mode={mode}", f"+ratio4={int(round(ratio * 4))}", f"+cycles={cycles}", f"+trace={trace}",
-                 f"+wake={wake:g}", f"+drift_sign={sign}", f"+sigma_fs={sigma_fs}", f"+seed={seed}"]
+                 f"+line_settle_ns={settle_ns:.3f}", f"+wake={wake:g}", f"+drift_sign={sign}",
+                 f"+sigma_fs={sigma_fs}", f"+seed={seed}"]
     with open(folder / f"{name}.log", "w") as output:
         process = subprocess.Popen(["vvp", "-n", str(image)] + arguments, cwd=folder, stdout=output,
                                    stderr=subprocess.STDOUT)
@@ -440,10 +543,11 @@ def measure_corner(env):
     """The fitted laws and drifts, and the transistor CPU seconds."""
     temp = header_temperature(Path(env["header"]).read_text())
     other = other_temperature(temp)
-    found, spans, cpu = law_deck(env, "law", LAW_POINTS)
+    found, spans, settles, started, cpu = law_deck(env, "law", LAW_POINTS)
     dco = dco_law(LAW_POINTS, found)
     line = line_law(LAW_POINTS, spans)
-    found_there, spans_there, seconds = law_deck(drift_environment(env, other), "law_drift", DRIFT_POINTS)
+    found_there, spans_there, _, started_there, seconds = law_deck(drift_environment(env, other), "law_drift",
+                                                                    DRIFT_POINTS)
     cpu += seconds
     dco_drift, line_drift = drifts(dco, LAW_POINTS, found, found_there, spans, spans_there)
     for point, f, span in zip(LAW_POINTS, found, spans):
@@ -452,8 +556,15 @@ def measure_corner(env):
     for point, f, span in zip(DRIFT_POINTS, found_there, spans_there):
         print(f"# {other:g} C band {point[0]} fine {point[1]}: {f / 1e9:.4f} GHz; line {point[2]}/{point[3]}: "
               + (f"{span * 1e12:.1f} ps" if point[4] else "not read"))
+    for at, moved in ((temp, started), (other, started_there)):
+        print(f"# {at:g} C first window, from {START * 1e9:g} ns: DCO {moved[0]:+.1f} ppm and line {moved[1]:+.2f} ps"
+              " from its first half to its second")
+    for index, seconds_ in settles:
+        after = LAW_POINTS[index][2:4]
+        print(f"# line to {after[0]}/{after[1]} (coarse step): within {LINE_SETTLED * 1e12:g} ps of its read"
+              f" {seconds_ * 1e9:.2f} ns after the step")
     return {"temp": temp, "other": other, "dco": dco, "line": line, "dco_drift": dco_drift,
-            "line_drift": line_drift}, cpu
+            "line_drift": line_drift, "settle_ns": max(s for _, s in settles) * 1e9}, cpu
 
 
 def main():
@@ -467,6 +578,8 @@ def main():
         print(f"{end}_dco_drift_pct = {(fitted['dco_drift'][end] - 1) * 100:+.3f}")
         print(f"{end}_line_drift_pct = {(fitted['line_drift'][end] - 1) * 100:+.3f}")
     print(f"drift_temp_c = {fitted['other']:g}")
+    settle_ns = fitted["settle_ns"]
+    print(f"line_settle_ns = {settle_ns:.2f}")
     (folder / "law.svh").write_text(law_text(fitted["dco"], fitted["line"], fitted["dco_drift"], fitted["line_drift"]))
     image = build(folder)
     cpu_model = 0.0
@@ -474,7 +587,8 @@ def main():
     cold = []
     for end, ratio in ENDS.items():
         for index, wake in enumerate(WAKES):
-            trace, seconds = run_case(folder, image, f"cold_{end}_{index}", "cold", ratio, COLD_CYCLES, wake, seed=1 + index)
+            trace, seconds = run_case(folder, image, f"cold_{end}_{index}", "cold", ratio, COLD_CYCLES, settle_ns, wake,
+                                      seed=1 + index)
             cpu_model += seconds
             found = lock_time_us(trace)
             print(f"# cold {ratio / 10:g} GHz, wake {wake:+g} Tpre: " + (f"locked at {found:.2f} us" if found else "no lock"))
@@ -487,7 +601,8 @@ def main():
                 case = (f"relock {ratio / 10:g} GHz, {fitted['temp'] if sign < 0 else fitted['other']:g} C after standby,"
                         f" wake {wake:+g} Tpre")
                 try:
-                    trace, seconds = run_case(folder, image, name, "relock", ratio, RELOCK_CYCLES, wake, sign, seed=1 + index)
+                    trace, seconds = run_case(folder, image, name, "relock", ratio, RELOCK_CYCLES, settle_ns, wake, sign,
+                                              seed=1 + index)
                 except NoLock as error:
                     print(f"# {case}: not run, {error}")
                     unrun.append(name)
@@ -525,7 +640,7 @@ def main():
     widths, unrun = [], []
     for ratio in TRACK_RATIOS:
         try:
-            trace, seconds = run_case(folder, image, f"track_{ratio:g}", "track", ratio, TRACK_CYCLES,
+            trace, seconds = run_case(folder, image, f"track_{ratio:g}", "track", ratio, TRACK_CYCLES, settle_ns,
                                       sigma_fs=int(round(sigma * 1000)), seed=7)
         except NoLock as error:
             print(f"# tracking bandwidth at {ratio / 10:g} GHz: not run, {error}")

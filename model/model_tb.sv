@@ -10,11 +10,14 @@
 //   mux       the select walks Npi taps a divider cycle; tap k lies k (span - Tpre)/8 off
 //   pd        early = wrap(e + tap error + jitter) < 0, seen one cycle later; jitter seeded
 //   fcount    prescaler edges (f/2) counted while fcount_en, from a random phase after clear
-//   line      span piecewise linear in fine between SPAN[coarse][0, 512, 1023], x drift;
+//   line      span piecewise linear in fine between SPAN[coarse][0, 512, 1023], x drift, of
+//             the codes shown line_settle_ns after a coarse step (a fine step alone at once);
 //             late = frac(span/Tpre) < 1/2, guard = frac(0.75 span/Tpre) < 1/2
 // One case a run, chosen by +mode=cold|relock|track with +ratio4 (the ratio in quarters),
 // +wake (wake phase in prescaler periods), +drift_sign (relock: 1 to the other temperature,
-// -1 back from it), +sigma_fs, +seed, +cycles, +trace (file of one line a cycle).
+// -1 back from it), +sigma_fs, +seed, +cycles, +trace (file of one line a cycle), and
+// +line_settle_ns, the line's settling after a coarse step as the bench measured it at the
+// corner (tb/loop_step.svh): required, since 0 would show a coarse step's codes at once.
 module model_tb;
 
     localparam real A = 0.2;
@@ -124,8 +127,11 @@ module model_tb;
         real wake;
         `include "law.svh"
         if (!$value$plusargs("mode=%s", mode) || !$value$plusargs("ratio4=%d", ratio4)
-            || !$value$plusargs("cycles=%d", cycles) || !$value$plusargs("trace=%s", name))
-            $fatal(1, "model_tb: +mode, +ratio4, +cycles and +trace are needed");
+            || !$value$plusargs("cycles=%d", cycles) || !$value$plusargs("trace=%s", name)
+            || !$value$plusargs("line_settle_ns=%f", line_settle_ns))
+            $fatal(1, "model_tb: +mode, +ratio4, +cycles, +trace and +line_settle_ns are needed");
+        if (line_settle_ns <= 0.0)
+            $fatal(1, "model_tb: +line_settle_ns must be positive, not %0.3f", line_settle_ns);
         if (!$value$plusargs("wake=%f", wake)) wake = 0.0;
         if (!$value$plusargs("drift_sign=%d", sign)) sign = 1;
         void'($value$plusargs("sigma_fs=%d", sigma_fs));

@@ -197,7 +197,7 @@ class Fit(unittest.TestCase):
         changes, dco, line = model.schedule(model.LAW_POINTS)
         self.assertEqual(len(changes), len(model.LAW_POINTS))
         self.assertEqual(changes[0], 0.0)
-        self.assertEqual(dco[0][0], model.STARTED)
+        self.assertEqual(dco[0][0], model.START)
         since = 0.0
         for index, point in enumerate(model.LAW_POINTS):
             self.assertEqual(line[index] is not None, point[4])
@@ -206,21 +206,27 @@ class Fit(unittest.TestCase):
                 self.assertEqual(dco[index][0], dco[index - 1][1])
                 if point[2:4] != model.LAW_POINTS[index - 1][2:4]:
                     since = changes[index]
-            self.assertGreaterEqual(dco[index][1] - dco[index][0] + 1e-15, model.WIDTH)
+            self.assertGreaterEqual(dco[index][1] - dco[index][0] + 1e-15, model.dco_width(point[0]))
             if point[4]:
                 self.assertEqual(line[index][1], dco[index][1])
                 # the line read starts at least 10 ns after its code last changed (the first: at the
                 # end of the first window after the ramp)
                 if index == 0:
-                    self.assertAlmostEqual(line[0][0], model.STARTED + model.WIDTH - model.LINE_READ, delta=1e-15)
+                    self.assertAlmostEqual(line[0][0], model.START + model.FAST_WIDTH - model.LINE_READ, delta=1e-15)
                 else:
                     self.assertGreaterEqual(line[index][0] - since + 1e-15, 10e-9)
         # the three DCO-alone windows sit in the line's waits: the deck is shorter than its windows
         # laid end to end at their own widths
-        alone = sum(1 for point in model.LAW_POINTS[1:] if not point[4])
+        alone = sum(model.dco_width(point[0]) for point in model.LAW_POINTS[1:] if not point[4])
         reading = sum(1 for point in model.LAW_POINTS[1:] if point[4])
-        whole = model.STARTED + model.WIDTH + alone * model.WIDTH + reading * model.LINE_WIDTH
+        whole = model.START + model.FAST_WIDTH + alone + reading * model.LINE_WIDTH
         self.assertLess(dco[-1][1], whole - 2 * model.WIDTH)
+
+    def test_dco_width_by_band(self):
+        self.assertEqual(model.dco_width(0), model.WIDTH)
+        self.assertEqual(model.dco_width(11), model.WIDTH)
+        self.assertEqual(model.dco_width(12), model.FAST_WIDTH)
+        self.assertLess(model.FAST_WIDTH, model.WIDTH)
 
     def test_schedule_without_a_lead_keeps_the_whole_wait(self):
         points = [(45, 512, 1, 512, True), (0, 512, 1, 512, False), (48, 512, 0, 0, True)]
@@ -228,10 +234,10 @@ class Fit(unittest.TestCase):
         self.assertAlmostEqual(dco[2][1] - dco[2][0], model.LINE_WIDTH, delta=1e-15)
         _, dco, line = model.schedule([points[0], (0, 512, 0, 0, False), points[2]])
         # the line settled during the DCO-alone window: the next window is only as long as the
-        # rest of the line's wait, but never shorter than a DCO window
-        self.assertAlmostEqual(dco[2][1] - dco[2][0], max(model.WIDTH, model.LINE_WIDTH - model.WIDTH), delta=1e-15)
-        self.assertAlmostEqual(line[2][0] - dco[1][0], max(model.LINE_WIDTH, 2 * model.WIDTH) - model.LINE_READ,
-                               delta=1e-15)
+        # rest of the line's wait, but never shorter than a DCO window at its band
+        self.assertAlmostEqual(dco[2][1] - dco[2][0], max(model.FAST_WIDTH, model.LINE_WIDTH - model.WIDTH), delta=1e-15)
+        self.assertAlmostEqual(line[2][0] - dco[1][0], max(model.LINE_WIDTH, model.WIDTH + model.FAST_WIDTH)
+                               - model.LINE_READ, delta=1e-15)
 
     def test_drifts(self):
         found = [self.dco(p[0], p[1]) for p in model.LAW_POINTS]
@@ -250,6 +256,118 @@ class Fit(unittest.TestCase):
             model.drifts(law, model.LAW_POINTS, found, [np.nan, 1e9], spans, spans_after)
         with self.assertRaises(model.BenchError):
             model.drifts(law, model.LAW_POINTS, found, after, spans, [np.nan, np.nan])
+
+
+def line_taps(points, changes, spans_ps, tau, period=1.0e-9, stop=None):
+    """Nine taps of a line clocked at period whose span moves to spans_ps[k] at changes[k] with time
+    constant tau, the span shared equally by its eight stages (seconds)."""
+    stop = stop or changes[-1] + 20e-9
+    starts = np.arange(0.3e-9, stop, period)
+    span = np.empty(starts.size)
+    for k, start in enumerate(starts):
+        value = spans_ps[0]
+        for change, before, after in zip(changes[1:], spans_ps, spans_ps[1:]):
+            if start >= change:
+                value = after + (value - after) * np.exp(-(start - change) / tau)
+        span[k] = value * 1e-12
+    return [starts + span * stage / 8 for stage in range(9)]
+
+
+class LineSettle(unittest.TestCase):
+    points = [(45, 512, 1, 512, True), (48, 512, 0, 0, True), (45, 0, 1, 0, True)]
+
+    def settle(self, spans_ps, tau, period=1.0e-9):
+        changes, _, line = model.schedule(self.points)
+        return model.coarse_settle(line_taps(self.points, changes, spans_ps, tau, period), self.points, changes, line)
+
+    def expected(self, step_ps, tau, final_ps):
+        # the last edge launched off by more than 2 ps, then the span's own latency to t8; the read's
+        # mean still holds a fraction of a ps of the step, so the answer comes up to 0.3 ns earlier
+        return tau * np.log(abs(step_ps) / 2.0) + final_ps * 1e-12
+
+    def test_known_settle_either_sign(self):
+        # 300 ps down then 300 ps up, 1 ns time constant: 5.01 ns, then the span to t8; t0 every 0.1 ns
+        found = self.settle([1300.0, 1000.0, 1300.0], 1e-9, period=0.1e-9)
+        self.assertEqual([index for index, _ in found], [1, 2])
+        for (_, seconds), final in zip(found, (1000.0, 1300.0)):
+            self.assertAlmostEqual(seconds, self.expected(300.0, 1e-9, final), delta=0.3e-9)
+
+    def test_unequal_steps_in_both_orders(self):
+        for spans in ([1300.0, 1000.0, 1600.0], [1300.0, 1600.0, 1000.0]):
+            found = self.settle(spans, 1.2e-9, period=0.1e-9)
+            for (_, seconds), before, after in zip(found, spans, spans[1:]):
+                self.assertAlmostEqual(seconds, self.expected(after - before, 1.2e-9, after), delta=0.3e-9)
+
+    def test_fast_line_settles_at_its_first_edge(self):
+        found = self.settle([1300.0, 1000.0, 1300.0], 0.01e-9)
+        for (_, seconds), final in zip(found, (1000.0, 1300.0)):
+            self.assertLess(seconds, 1.0e-9 + final * 1e-12)
+
+    def test_step_made_in_a_dco_alone_window_counts_from_there(self):
+        points = [(45, 512, 1, 512, True), (0, 512, 0, 0, False), (48, 512, 0, 0, True), (45, 0, 0, 1023, True)]
+        changes, _, line = model.schedule(points)
+        taps = line_taps(points, changes, [1300.0, 1000.0, 1000.0, 1600.0], 1e-9, period=0.1e-9)
+        found = model.coarse_settle(taps, points, changes, line)
+        self.assertEqual([index for index, _ in found], [2])                 # a fine step alone is not counted
+        self.assertAlmostEqual(found[0][1], self.expected(300.0, 1e-9, 1000.0), delta=0.3e-9)
+
+    def test_not_settled_in_its_read_fails(self):
+        with self.assertRaises(model.BenchError):
+            self.settle([1300.0, 1000.0, 1300.0], 8e-9)
+
+    def test_no_edges_or_no_coarse_step_fails(self):
+        changes, _, line = model.schedule(self.points)
+        taps = line_taps(self.points, changes, [1300.0, 1000.0, 1300.0], 1e-9, stop=60e-9)
+        with self.assertRaises(model.BenchError):
+            model.coarse_settle(taps, self.points, changes, line)
+        same = [(45, 512, 1, 512, True), (48, 512, 1, 0, True)]
+        changes, _, line = model.schedule(same)
+        with self.assertRaises(model.BenchError):
+            model.coarse_settle(line_taps(same, changes, [1300.0, 1000.0], 1e-9), same, changes, line)
+
+    def test_edge_spans_follow_the_chain(self):
+        taps = [np.array([0.0, 1.0, 2.0]) + 0.1 * k for k in range(9)]
+        times, spans = model.edge_spans(taps)
+        np.testing.assert_allclose(spans, [0.8, 0.8, 0.8])
+        taps[8] = taps[8] + 0.5                                  # t8 late by half a period
+        _, spans = model.edge_spans(taps)
+        np.testing.assert_allclose(spans, [1.3, 1.3, 1.3])
+
+
+class StartSettled(unittest.TestCase):
+    window = (model.START, model.START + model.FAST_WIDTH)
+    read = (model.START + model.FAST_WIDTH - model.LINE_READ, model.START + model.FAST_WIDTH)
+
+    def case(self, ppm_per_ns=0.0, ps_per_ns=0.0, period=0.43e-9):
+        """DCO edges whose frequency moves ppm_per_ns, and taps whose span moves ps_per_ns."""
+        edges, t = [], 1e-9
+        while t < 60e-9:
+            edges.append(t)
+            t += period / (1 + ppm_per_ns * 1e-6 * (t - model.START) * 1e9)
+        starts = np.arange(0.1e-9, 60e-9, 0.86e-9)
+        spans = 700e-12 + ps_per_ns * 1e-12 * (starts - model.START) * 1e9
+        taps = [starts + spans * stage / 8 for stage in range(9)]
+        return np.array(edges), taps
+
+    def test_settled_passes_with_known_figures(self):
+        ppm, ps = model.start_settled(*self.case(2.0, 0.05), self.window, self.read)
+        # halves 2.25 ns apart in the DCO, 2 ns in the line
+        self.assertAlmostEqual(ppm, 2.0 * 2.25, delta=1.5)
+        self.assertAlmostEqual(ps, 0.05 * 2, delta=0.05)
+
+    def test_moving_dco_or_line_fails_either_sign(self):
+        for sign in (1, -1):
+            with self.assertRaises(model.BenchError):
+                model.start_settled(*self.case(sign * 12.0, 0.0), self.window, self.read)
+            with self.assertRaises(model.BenchError):
+                model.start_settled(*self.case(0.0, sign * 0.5), self.window, self.read)
+
+    def test_too_few_edges_fails(self):
+        edges, taps = self.case()
+        with self.assertRaises(model.BenchError):
+            model.start_settled(edges[:10], taps, self.window, self.read)
+        with self.assertRaises(model.BenchError):
+            model.start_settled(edges, [tap[:5] for tap in taps], self.window, self.read)
 
 
 class Temperature(unittest.TestCase):
