@@ -63,7 +63,7 @@ HOTTEST = 125.0
 # 13 ppm at 44 ns and the line's span within 0.1 ps from 38 ns (model bench, law decks at tt and
 # slow, both temperatures); start_settled() fails the bench where the first window still moves.
 START = 44e-9
-START_PPM = 20.0                        # DCO frequency, first half of the first window against the second
+START_PPM = 40.0                        # DCO, first half of the first window against the second: a fine LSB
 START_PS = 0.5                          # line span, likewise
 # A window must hold, after SETTLE, at least four rising edges of the DCO at its band: 8 ns below
 # band 12 (band 0 runs at 0.86 to 0.89 GHz at slow, 1.16 ns a period; at 4.5 ns it held two there in

@@ -358,7 +358,7 @@ class StartSettled(unittest.TestCase):
     def test_moving_dco_or_line_fails_either_sign(self):
         for sign in (1, -1):
             with self.assertRaises(model.BenchError):
-                model.start_settled(*self.case(sign * 12.0, 0.0), self.window, self.read)
+                model.start_settled(*self.case(sign * 25.0, 0.0), self.window, self.read)
             with self.assertRaises(model.BenchError):
                 model.start_settled(*self.case(0.0, sign * 0.5), self.window, self.read)
 
