@@ -1,6 +1,7 @@
 import os
 import sys
 import unittest
+from pathlib import Path
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from textfile import TextFileCase  # noqa: E402
@@ -368,6 +369,37 @@ class StartSettled(unittest.TestCase):
             model.start_settled(edges[:10], taps, self.window, self.read)
         with self.assertRaises(model.BenchError):
             model.start_settled(edges, [tap[:5] for tap in taps], self.window, self.read)
+
+
+class ModelTb(unittest.TestCase):
+    """model_tb.sv on a synthetic law: it runs only with the line's settling given."""
+
+    def setUp(self):
+        import tempfile
+        self.folder = Path(tempfile.mkdtemp())
+        fit = Fit()
+        dco = model.dco_law(model.LAW_POINTS, [fit.dco(p[0], p[1]) for p in model.LAW_POINTS])
+        line = model.line_law(model.LAW_POINTS, fit.spans())
+        (self.folder / "law.svh").write_text(model.law_text(dco, line, {"lo": 1.0, "hi": 1.0}, {"lo": 1.0, "hi": 1.0}))
+        self.image = model.build(self.folder)
+
+    def tearDown(self):
+        import shutil
+        shutil.rmtree(self.folder)
+
+    def vvp(self, *extra):
+        import subprocess
+        arguments = ["+mode=cold", "+ratio4=60", "+cycles=40", f"+trace={self.folder / 'trace.txt'}", *extra]
+        return subprocess.run(["vvp", "-n", str(self.image), *arguments], capture_output=True, text=True).stdout
+
+    def test_runs_with_the_settling(self):
+        trace, _ = model.run_case(self.folder, self.image, "cold", "cold", 15.0, 40, 10.0)
+        self.assertGreaterEqual(trace["n"].size, 40)
+
+    def test_missing_or_zero_settling_fails(self):
+        self.assertIn("+line_settle_ns are needed", self.vvp())
+        self.assertIn("must be positive", self.vvp("+line_settle_ns=0"))
+        self.assertNotIn("model_tb done", self.vvp())
 
 
 class Temperature(unittest.TestCase):
