@@ -10,7 +10,7 @@ seconds for 4 us at 2.975 GHz, and this bench needs about 100 us of loop time fo
 cases and 0.66 ms for the jitter transfer, which would be over an hour a corner; here they take
 under a CPU minute. Both forms run the same RTL with its reset gains.
 
-Two transistor decks, side by side, with the DCO, its loads and the delay line clocked by
+Two transistor decks, one after the other, with the DCO, its loads and the delay line clocked by
 the prescaler as in the loop, at the transistor decks' 6 ps largest step (decks.tran), saving only
 the vectors read. Each starts from the supply ramp and reads its first window from 44 ns, where the
 bias and the DCO have settled (start_settled() fails the bench if the first window still moves);
@@ -44,8 +44,6 @@ import os
 import re
 import subprocess
 import sys
-import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -545,14 +543,12 @@ def measure_corner(env):
     """The fitted laws and drifts, and the transistor CPU seconds."""
     temp = header_temperature(Path(env["header"]).read_text())
     other = other_temperature(temp)
-    # the two decks are independent: side by side, the drift deck takes no wall time of its own
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        there = pool.submit(law_deck, drift_environment(env, other), "law_drift", DRIFT_POINTS)
-        found, spans, settles, started, cpu = law_deck(env, "law", LAW_POINTS)
-        found_there, spans_there, _, started_there, seconds = there.result()
-    cpu += seconds
+    found, spans, settles, started, cpu = law_deck(env, "law", LAW_POINTS)
     dco = dco_law(LAW_POINTS, found)
     line = line_law(LAW_POINTS, spans)
+    found_there, spans_there, _, started_there, seconds = law_deck(drift_environment(env, other), "law_drift",
+                                                                    DRIFT_POINTS)
+    cpu += seconds
     dco_drift, line_drift = drifts(dco, LAW_POINTS, found, found_there, spans, spans_there)
     for point, f, span in zip(LAW_POINTS, found, spans):
         print(f"# {temp:g} C band {point[0]} fine {point[1]}: {f / 1e9:.4f} GHz; line {point[2]}/{point[3]}: "
@@ -572,7 +568,6 @@ def measure_corner(env):
 
 
 def main():
-    began = time.monotonic()
     env = environment()
     kit_cells(env, ["sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_buf_2"])
     folder = env["folder"]
@@ -667,7 +662,6 @@ def main():
     print(f"cpu_model_min = {cpu_model / 60:.2f}")
     used = os.times()
     print(f"cpu_min = {(used.user + used.system + used.children_user + used.children_system) / 60:.2f}")
-    print(f"wall_min = {(time.monotonic() - began) / 60:.2f}")
 
 
 if __name__ == "__main__":
