@@ -20,7 +20,7 @@ fine 0, 512 and 1023 in bands 18 and 45, and the line's span at each coarse rang
 each span in a window whose DCO clock the span can follow. The line's codes settle slowly (a
 coarse step to 2 ps in 8.5 to 12.2 ns, dline bench), so the line is read 10 to 14 ns after its
 code changed. The DCO alone settles within 1.5 ns of a band step, so the three bands read for the
-DCO alone are read in the first 6 or 8 ns of a line's wait, the line already at its next code:
+DCO alone are read in the first 8 ns of a line's wait, the line already at its next code:
 14 ns a line window in all. The waits stay: on the law fitted at fast, spans 1 % long moved the
 model's worst cold lock from 8.45 to 9.54 us. The same deck gives the line's settling after each
 coarse step (coarse_settle(), to 2 ps of the span read), and the worst of them is the model's
@@ -44,6 +44,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -68,6 +69,9 @@ START_PS = 0.5                          # line span, likewise
 # A window must hold, after SETTLE, at least four rising edges of the DCO at its band: 8 ns below
 # band 12 (band 0 runs at 0.86 to 0.89 GHz at slow, 1.16 ns a period; at 4.5 ns it held two there in
 # the clean-clone CI run, and the bench stopped), 6 ns from band 12 up (1.15 GHz or more at slow).
+# While the line settles a window lasts 8 ns: its span still moves up to 4.4 ns after the DCO's
+# clock changes (slow), and with 6 ns windows before its read the line window after band 63 read
+# a span 5.6 ps apart from 10 to 14 ns after its step (model bench, slow), and the bench stopped.
 WIDTH = 8e-9
 FAST_WIDTH = 6e-9
 FAST_BANDS = 12
@@ -150,11 +154,12 @@ def schedule(points):
     """Change times, DCO read windows and line read windows (None where not read) of a law deck.
 
     The first window starts at time zero and is read from START on. A window lasts dco_width of its
-    band, or, where it reads the line, until LINE_WIDTH after the line's code last changed (so a
-    window before it that carries its line code shortens it), and reads the line over its last
-    LINE_READ; the first window's line has settled since the ramp."""
+    band, WIDTH within LINE_WIDTH of a change of the line's code, or, where it reads the line,
+    until LINE_WIDTH after the line's code last changed (so a window before it that carries its
+    line code shortens it), and reads the line over its last LINE_READ; the first window's line
+    has settled since the ramp."""
     changes, dco, line = [0.0], [], []
-    end, since = START, 0.0
+    end, since = START, None
     for index, point in enumerate(points):
         start = end
         if index > 0:
@@ -162,7 +167,9 @@ def schedule(points):
             if tuple(point[2:4]) != tuple(points[index - 1][2:4]):
                 since = start
         width = max(dco_width(point[0]), LINE_READ)
-        if point[4] and index > 0:
+        if since is not None and start - since < LINE_WIDTH:
+            width = max(width, WIDTH)
+        if point[4] and since is not None:
             width = max(width, since + LINE_WIDTH - start)
         end = start + width
         dco.append((start, end))
@@ -568,6 +575,7 @@ def measure_corner(env):
 
 
 def main():
+    began = time.monotonic()
     env = environment()
     kit_cells(env, ["sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_buf_2"])
     folder = env["folder"]
@@ -662,6 +670,7 @@ def main():
     print(f"cpu_model_min = {cpu_model / 60:.2f}")
     used = os.times()
     print(f"cpu_min = {(used.user + used.system + used.children_user + used.children_system) / 60:.2f}")
+    print(f"wall_min = {(time.monotonic() - began) / 60:.2f}")
 
 
 if __name__ == "__main__":

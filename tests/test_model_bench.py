@@ -218,7 +218,7 @@ class Fit(unittest.TestCase):
                     self.assertGreaterEqual(line[index][0] - since + 1e-15, 10e-9)
         # the three DCO-alone windows sit in the line's waits: the deck is shorter than its windows
         # laid end to end at their own widths
-        alone = sum(model.dco_width(point[0]) for point in model.LAW_POINTS[1:] if not point[4])
+        alone = sum(model.WIDTH for point in model.LAW_POINTS[1:] if not point[4])
         reading = sum(1 for point in model.LAW_POINTS[1:] if point[4])
         whole = model.START + model.FAST_WIDTH + alone + reading * model.LINE_WIDTH
         self.assertLess(dco[-1][1], whole - 2 * model.WIDTH)
@@ -235,10 +235,18 @@ class Fit(unittest.TestCase):
         self.assertAlmostEqual(dco[2][1] - dco[2][0], model.LINE_WIDTH, delta=1e-15)
         _, dco, line = model.schedule([points[0], (0, 512, 0, 0, False), points[2]])
         # the line settled during the DCO-alone window: the next window is only as long as the
-        # rest of the line's wait, but never shorter than a DCO window at its band
-        self.assertAlmostEqual(dco[2][1] - dco[2][0], max(model.FAST_WIDTH, model.LINE_WIDTH - model.WIDTH), delta=1e-15)
-        self.assertAlmostEqual(line[2][0] - dco[1][0], max(model.LINE_WIDTH, model.WIDTH + model.FAST_WIDTH)
-                               - model.LINE_READ, delta=1e-15)
+        # rest of the line's wait, but never shorter than WIDTH while the line settles
+        self.assertAlmostEqual(dco[2][1] - dco[2][0], max(model.WIDTH, model.LINE_WIDTH - model.WIDTH), delta=1e-15)
+        self.assertAlmostEqual(line[2][0] - dco[1][0], max(model.LINE_WIDTH, 2 * model.WIDTH) - model.LINE_READ,
+                               delta=1e-15)
+
+    def test_windows_away_from_a_line_step_are_short(self):
+        _, dco, line = model.schedule(model.DRIFT_POINTS)
+        self.assertAlmostEqual(dco[0][1] - dco[0][0], model.FAST_WIDTH, delta=1e-15)
+        self.assertAlmostEqual(dco[1][1] - dco[1][0], model.FAST_WIDTH, delta=1e-15)
+        _, dco, _ = model.schedule([(45, 512, 1, 512, True), (12, 512, 2, 0, False), (0, 512, 2, 0, False)])
+        self.assertAlmostEqual(dco[1][1] - dco[1][0], model.WIDTH, delta=1e-15)          # carries a line step
+        self.assertAlmostEqual(dco[2][1] - dco[2][0], model.WIDTH, delta=1e-15)          # band 0
 
     def test_drifts(self):
         found = [self.dco(p[0], p[1]) for p in model.LAW_POINTS]
