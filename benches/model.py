@@ -251,6 +251,23 @@ def coarse_settle(taps, points, changes, line_reads, settled=LINE_SETTLED):
     return found
 
 
+def widened_reads(t0, windows, line_reads):
+    """Each line read, lengthened back into its window to two periods of the line's clock and
+    0.1 ns, so that every tap holds two edges in it: a slower DCO (the planted fault at slow) gives
+    a longer read. Reads already that long, and windows that can't hold it, are left as they are."""
+    t0 = np.asarray(t0, float)
+    found = []
+    for window, read in zip(windows, line_reads):
+        if read is None:
+            found.append(None)
+            continue
+        inside = t0[(t0 > window[0]) & (t0 < read[1])]
+        need = 2 * float(np.median(np.diff(inside))) + 0.1e-9 if inside.size > 1 else 0.0
+        low = read[1] - need if read[1] - read[0] < need <= read[1] - window[0] else read[0]
+        found.append((low, read[1]))
+    return found
+
+
 def law_deck(env, name, points):
     """DCO frequency in every window, the line's span where the point asks for it, and the line's
     settling after each coarse step at a line window's start (coarse_settle)."""
@@ -268,6 +285,7 @@ def law_deck(env, name, points):
     dco_edges = measure.crossings(columns["time"], columns["dco"], 0.0)
     dco = window_frequencies(dco_edges, reads, SETTLE)
     edges = [measure.crossings(columns["time"], columns[f"t{k}"], 0.0) for k in range(9)]
+    line_reads = widened_reads(edges[0], reads, line_reads)
     read = [index for index, window in enumerate(line_reads) if window is not None]
     spans = np.full(len(points), np.nan)
     if read:
@@ -524,6 +542,12 @@ def detector_jitter_ps(budget):
     return float(np.sqrt(np.sum(np.square(terms))))
 
 
+def reaches(dco, ratio):
+    """Whether the band nearest the ratio's frequency reaches it within its fine range."""
+    band = end_band(dco, ratio)
+    return bool(dco[band, 0] <= np.log(ratio * FREF / 1e9) <= dco[band, 2])
+
+
 def codes_for(dco, line, ratio):
     """Band and fine code of the fitted DCO law, and coarse and fine code of the line law, for the ratio."""
     band = end_band(dco, ratio)
@@ -630,6 +654,14 @@ def main():
         print(f"relock_us = {worst(relock, RELOCK_CYCLES / FREF * 1e6):.2f}")
     print(f"cpu_decks_min = {cpu_decks / 60:.2f}")
     sys.stdout.flush()
+
+    if not reaches(fitted["dco"], TRACK_RATIOS[-1]):
+        # the circuit misses the product clock: its rows go unmeasured, and the bench ends without error
+        print(f"# rj_ps and track_bw_mhz not given: no band of the fitted DCO reaches {TRACK_RATIOS[-1] / 10:g} GHz")
+        used = os.times()
+        print(f"cpu_min = {(used.user + used.system + used.children_user + used.children_system) / 60:.2f}")
+        print(f"wall_min = {(time.monotonic() - began) / 60:.2f}")
+        return
 
     import noise  # model/noise.py
     fout = TRACK_RATIOS[-1] * FREF

@@ -410,6 +410,36 @@ class ModelTb(unittest.TestCase):
         self.assertNotIn("model_tb done", self.vvp())
 
 
+class WidenedReads(unittest.TestCase):
+    windows = [(50e-9, 64e-9), (64e-9, 72e-9)]
+    reads = [(60e-9, 64e-9), None]
+
+    def test_fast_clock_keeps_the_read(self):
+        t0 = np.arange(40e-9, 80e-9, 1.5e-9)
+        self.assertEqual(model.widened_reads(t0, self.windows, self.reads), self.reads)
+
+    def test_slow_clock_lengthens_it_to_two_periods(self):
+        t0 = np.arange(40e-9, 80e-9, 2.2e-9)
+        found = model.widened_reads(t0, self.windows, self.reads)
+        self.assertAlmostEqual(found[0][0], 64e-9 - 4.5e-9, delta=1e-12)
+        self.assertEqual(found[0][1], 64e-9)
+        self.assertIsNone(found[1])
+
+    def test_window_too_short_keeps_the_read(self):
+        t0 = np.arange(40e-9, 80e-9, 8e-9)                 # two periods are past the window's start
+        self.assertEqual(model.widened_reads(t0, self.windows, self.reads), self.reads)
+
+
+class Reaches(unittest.TestCase):
+    def test_reaches_and_misses(self):
+        fit = Fit()
+        law = model.dco_law(model.LAW_POINTS, [fit.dco(p[0], p[1]) for p in model.LAW_POINTS])
+        self.assertTrue(model.reaches(law, 29.75))
+        self.assertTrue(model.reaches(law, 15.0))
+        self.assertFalse(model.reaches(law - 0.5, 29.75))     # 40% slower: band 63 tops out below 2.975 GHz
+        self.assertFalse(model.reaches(law + 0.5, 15.0))
+
+
 class Temperature(unittest.TestCase):
     def test_other_temperature_stays_in_range(self):
         self.assertEqual(model.other_temperature(27.0), 57.0)
