@@ -89,7 +89,7 @@ divider: all
 	$(SIGNOFF) sim benches/long.toml divider --corner tt,slow,fast -j 3 --out $(BUILD)/long/divider
 
 hold: all
-	$(SIGNOFF) sim benches/long.toml hold --corner tt,slow,fast -j 3 --out $(BUILD)/long/hold
+	$(SIGNOFF) sim signoff/kilocoreclock.toml hold --corner tt,slow,fast -j 3 --out $(BUILD)/long/hold
 
 taps: all
 	$(SIGNOFF) sim benches/long.toml taps --corner tt,slow,fast -j 3 --out $(BUILD)/long/taps
