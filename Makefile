@@ -83,11 +83,12 @@ $(BUILD)/model/hold/pll_cosim.so: model/pll_cosim.v $(RTL)
 		$(abspath model/pll_cosim.v $(RTL)) > vlnggen.log 2>&1
 	test -f $@ || { tail -20 $(BUILD)/model/hold/vlnggen.log; exit 1; }
 
-# Long runs outside CI, one core a corner; README keeps their last results, failures too
+# The divider bench alone at every corner, one core a corner (CI runs it in signoff run)
 .PHONY: divider hold taps loop-corners crossings
 divider: all
-	$(SIGNOFF) sim benches/long.toml divider --corner tt,slow,fast -j 3 --out $(BUILD)/long/divider
+	$(SIGNOFF) sim signoff/kilocoreclock.toml divider --corner tt,slow,fast -j 3 --out $(BUILD)/long/divider
 
+# Long runs outside CI, one core a corner; README keeps their last results, failures too
 hold: all
 	$(SIGNOFF) sim benches/long.toml hold --corner tt,slow,fast -j 3 --out $(BUILD)/long/hold
 

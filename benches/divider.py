@@ -7,10 +7,11 @@ The line's span moves for several ns after a code step (at slow, 2.975 GHz, 656 
 still rising 7 ns after a step of 512 fine LSB; after a coarse step it swings by hundreds of ps
 first), so its code is found as the servo would leave it, in two runs of a few long windows, each
 read t0 to t8 stage by stage over two prescaler periods. The scan reads each coarse range at fine
-512, first with the clock at the top of the range, then at its bottom; the range whose span there
-is nearest the prescaler period is taken (ranges overlap by a third, so that range holds the
-period well inside its fine codes). The local run reads fine 256, 512 and 768 of that range at
-each end, each read settled to 3 ps, and a quadratic through them gives the fine code.
+512 with the clock at the bottom of the range, which every range carries; for each end the range
+whose span there is nearest its prescaler period is taken (ranges overlap by a third, so that
+range holds the period well inside its fine codes). The local run reads fine 256, 512 and 768 of
+that range at each end, with the end's own clock, each read settled to 3 ps, and a quadratic
+through them gives the fine code.
 
 The divider run then holds both ends in one transient, each a segment with its own clock, Ndiv and
 line code, started by a release of the reset (which also holds the mux at t0): the second segment
@@ -20,15 +21,20 @@ Npi walk across t7/t0 once and not once. The accumulator registers Npi at each l
 mux walks it in the cycle after, so each Npi is set halfway through the cycle two before the one
 that walks it. The clock stays put, so a cycle is 2 (Ndiv + Npi/8) clock cycles but not 10 ns,
 which the chain does not care about. benches/divider_post.py holds every div edge to a quarter
-tap of where the codes put it.
+tap of where the codes put it, and coverage() fails the run unless each end checked every case
+that WALKS schedules.
 
-Cut for run time, not for checks: one supply ramp for both ends, release 35 ns after it (the bias
+Cut for run time, not for checks: one supply ramp for both ends, release 32 ns after it (the bias
 block is within 0.1% of final by 31 ns at every corner), Ndiv 7 at both ends (the fewest spare
-prescaler periods for the walk; the counter's larger moduli have the counter bench), one cycle left
-out after a release, and the frequency counter replaced by the load of its clock pin.
+prescaler periods for the walk; the counter's larger moduli have the counter bench), each case one
+divider cycle, one cycle left out after a release, each end stopped 1.5 ns after its last div edge,
+the second end's first checked edge 16.7 ns after its code step (decks.LINE_SETTLE), the frequency
+counter replaced by the load of its clock pin, ideal sources on the code nets, a clock without
+breakpoints, and only the written nodes saved. The largest step stays decks.STEP.
 """
 
 import os
+import re
 import sys
 
 import numpy as np
@@ -44,8 +50,13 @@ ENDS = [("2g975", 7, 2.975e9), ("1g5", 7, 1.5e9)]
 # not (Npi 0 never walks)
 WALKS = [0, 4, 4, 5, 5, 3, 3, 6, 6, 2, 2, 7, 7, 1, 1]
 FINES = [256, 512, 768]     # the local run's fine codes
-START = 35e-9       # the first release, and the code runs' first window
-SWITCH = 12e-9      # reset held between the ends: the line settles on the second end's code
+START = 32e-9       # the first release, and the local run's first read
+SCAN_START = 28e-9  # the scan's first read: ranges are picked to a few per cent
+LOCAL_START = 36e-9  # the local run's first read, about when the divider run's first checked edge comes
+# reset held between the ends after the first end's tail: with the second end's release and its
+# cycle 0, its first checked edge comes 16.7 ns after the code step (decks.LINE_SETTLE)
+SWITCH = 6e-9
+TAIL = 1.5e-9       # run past an end's last scheduled div edge (the chain's edges come 0.1 ns early at tt)
 # waits before a code window's reads: a scan window (coarse steps, read to a few per cent), a
 # local window after a fine step of 256, and the first local window of the second end, which
 # follows a step of range
@@ -53,7 +64,7 @@ SCAN_SETTLE = 6e-9
 SETTLE = 9e-9
 SETTLE_COARSE = 12e-9
 READS = 2           # prescaler periods read in a code window; a local window's reads agree to 3 ps
-EDGE = 25e-12
+SHARPNESS = 3.0     # the clock is tanh(3 sin): 20 to 80% of its swing in 25 ps at 2.975 GHz, 49 ps at 1.5
 # the walk's own nets, written beside the checked waves to read a failure by: mux output, counter
 # clock, accumulator clock, target and direction, the target's Johnson code and the position bits
 PROBES = ["v(muxp)-v(muxn)", "v(mck)", "v(adv)", "v(tsel0)", "v(tsel1)", "v(tsel2)", "v(bwd)",
@@ -75,8 +86,9 @@ def crossings(walks=WALKS):
     return found
 
 
-def schedule(ndiv, clock, release, walks=WALKS, settle=divider_post.SETTLE):
-    """Npi levels of one end, as (time, npi) from its release on, and the time to stop.
+def schedule(ndiv, clock, release, walks=WALKS, settle=divider_post.SETTLE, tail=TAIL):
+    """Npi levels of one end, as (time, npi) from its release on, and the time to stop: tail after
+    the last scheduled div edge.
 
     The first load edge (edge 0) comes about a prescaler period after the release. The
     accumulator registers Npi a clock period before each later edge k and the mux walks it in the
@@ -95,36 +107,83 @@ def schedule(ndiv, clock, release, walks=WALKS, settle=divider_post.SETTLE):
     for index in range(1, len(registered)):
         if registered[index] != registered[index - 1]:
             levels.append((float((edges[index - 1] + edges[index]) / 2), registered[index]))
-    return levels, float(edges[len(walked)] + ratios[-1] * period / 2)
+    return levels, float(edges[len(walked)] + tail)
 
 
-def clock_points(segments, stop, ramp, plus=True):
-    """PWL points of one side of the clock, a swing under vcc, in segments of (start, frequency)."""
-    low, high = ("-0.3", "0") if plus else ("0", "-0.3")
-    points, state = ["0 0", f"{ramp:.6e} {low}"], False
-    edge = 2 * ramp
-    for index, (start, frequency) in enumerate(segments):
-        end = segments[index + 1][0] if index + 1 < len(segments) else stop
-        edge = max(edge, start)
-        while edge < end:
-            before, after = (high, low) if state else (low, high)
-            points += [f"{edge - EDGE / 2:.9e} {before}", f"{edge + EDGE / 2:.9e} {after}"]
-            state = not state
-            edge += 0.5 / frequency
-    return points
+def phase_terms(segments):
+    """(start, change of frequency) of each clock segment (start, frequency): the clock's phase in
+    cycles is the sum of change * max(time - start, 0), continuous where the frequency changes."""
+    terms, before = [], 0.0
+    for start, frequency in segments:
+        terms.append((start, frequency - before))
+        before = frequency
+    return terms
+
+
+def clock_phase(segments, time):
+    """The clock's phase in cycles at time (s), as the sources of clock_sources() give it."""
+    return sum(change * np.maximum(np.asarray(time, float) - start, 0.0) for start, change in phase_terms(segments))
+
+
+def clock_sources(segments, ramp, sharpness=SHARPNESS):
+    """The CML clock into ckp/ckn: tanh(sharpness sin) of the phase, 300 mV a side under vcc, as
+    decks.cml_clock's sources, held low on ckp while the supplies ramp and starting over the next
+    ramp time. Behavioural sources of time set no breakpoints, where a PWL clock's corners cut the
+    step at every edge (203 time points a ns at 2.975 GHz against 167 at decks.STEP)."""
+    phase = " + ".join(f"{change:.9e}*max(time-{start:.9e},0)" for start, change in phase_terms(segments))
+    shape = f"tanh({sharpness:g}*sin(6.283185307179586*({phase})))/tanh({sharpness:g})"
+    supply = f"min(time/{ramp:g},1)"
+    swing = f"min(max((time-{ramp:g})/{ramp:g},0),1)"
+    mix = f"({swing}*{shape}+{swing}-1)"
+    resistors = [line for line in decks.cml_clock("0", "0") if line.startswith("xr")]
+    if len(resistors) != 2:
+        raise decks.BenchError("decks.cml_clock no longer has its two series resistors")
+    return [f"bckp ckps vcc v=-0.15*{supply}+0.15*{supply}*{mix}",
+            f"bckn ckns vcc v=-0.15*{supply}-0.15*{supply}*{mix}", *resistors]
+
+
+def code_sources(codes, ramp=decks.RAMP, edge=50e-12):
+    """An ideal source on each code net, {port: (times, bits)}: the level bit * vddl from each
+    time on, rising with vddl over the supply ramp. The code nets are gate inputs, so a kit
+    inverter in front of each (decks.drivers) only adds devices to every time point (19 inverters
+    here, 4% of the deck's transistors)."""
+    lines = []
+    for port, (times, bits) in codes.items():
+        if len(times) != len(bits) or times[0] != 0.0 or any(time <= ramp for time in times[1:]):
+            raise decks.BenchError(f"code {port}: levels {bits} at {times} do not start at 0 and change after the ramp")
+        points = ["0 0", f"{ramp:.6e} {{{bits[0]}*vddl}}"]
+        for time, before, after in zip(times[1:], bits, bits[1:]):
+            if before != after:
+                points += [f"{time:.6e} {{{before}*vddl}}", f"{time + edge:.6e} {{{after}*vddl}}"]
+        lines.append(f"v_{port} {port} 0 pwl({' '.join(points)})")
+    return lines
+
+
+def saved(expressions):
+    """A save line for the nodes that the written expressions read: the run keeps no other vectors."""
+    nodes = []
+    for expression in expressions:
+        for node in re.findall(r"v\(([^)]+)\)", expression):
+            if node not in nodes:
+                nodes.append(node)
+    if not nodes:
+        raise decks.BenchError("nothing to save")
+    return "save " + " ".join(f"v({node})" for node in nodes)
 
 
 def scan_windows(clock):
-    """[(coarse, fine, settle, width)] of one end's scan: each range at fine 512."""
-    return [(coarse, 512, SCAN_SETTLE, SCAN_SETTLE + READS * 2 / clock) for coarse in range(4)]
+    """[(coarse, fine, settle, width)] of the scan: each range at fine 512, the first from the
+    supply ramp on."""
+    return [(coarse, 512, SCAN_SETTLE if coarse else 0.0, (SCAN_SETTLE if coarse else 0.0) + READS * 2 / clock)
+            for coarse in range(4)]
 
 
 def local_windows(clock, coarse, first):
-    """[(coarse, fine, settle, width)] of one end's local read in its range; the first window of
-    the second end follows a step of range."""
+    """[(coarse, fine, settle, width)] of one end's local read in its range: the first end's first
+    window is read from the supply ramp on, the second end's first follows a step of range."""
     found = []
     for index, fine in enumerate(FINES):
-        settle = SETTLE_COARSE if index == 0 and not first else SETTLE
+        settle = (0.0 if first else SETTLE_COARSE) if index == 0 else SETTLE
         found.append((coarse, fine, settle, settle + READS * 2 / clock))
     return found
 
@@ -161,31 +220,30 @@ def window_span(taps, low, settle, width, check=True):
     return float(np.mean(found))
 
 
-def spans_run(env, name, plans, check):
-    """One transient from the supply ramp that reads the line at each end's windows in turn, the
-    clock at that end's frequency: [[span of each window] for each end], CPU seconds."""
+def spans_run(env, name, plans, clocks, first, check):
+    """One transient from the supply ramp that reads the line at each plan's windows in turn, the
+    first from time first, the clock at that plan's frequency: [[span of each window] for each
+    plan], CPU seconds."""
     times, points, windows = [0.0], [], []
-    segments, start = [], START
-    for (_, _, clock), plan in zip(ENDS, plans):
-        segments.append((0.0 if start == START else start, clock))
+    segments, start = [], first
+    for clock, plan in zip(clocks, plans):
+        segments.append((0.0 if start == first else start, clock))
         for coarse, fine, settle, width in plan:
-            if start > START:
+            if start > first:
                 times.append(start)
             points.append((coarse, fine))
             windows.append((start, settle, width))
             start += width
     stop = start
-    inputs = {"pd": 0, "hold": 1, "tsel0": 0, "tsel1": 0, "tsel2": 0}
+    codes = {f"tsel{bit}": ([0.0], [0]) for bit in range(3)}
     for index, code in ((0, "dlc"), (1, "dlf")):
         for bit in range(decks.WIDTHS[code]):
-            inputs[f"{code}{bit}"] = decks.pwl(times, [(point[index] >> bit) & 1 for point in points])
-    plus = clock_points(segments, stop, decks.RAMP)
-    minus = clock_points(segments, stop, decks.RAMP, plus=False)
+            codes[f"{code}{bit}"] = (times, [(point[index] >> bit) & 1 for point in points])
     lines = decks.preamble(env, f"divider bench: delay-line span, {name}") + \
-        decks.drivers(inputs) + decks.cml_clock(f"pwl({' '.join(plus)})", f"pwl({' '.join(minus)})") + \
+        decks.drivers({"pd": 0, "hold": 1}) + code_sources(codes) + clock_sources(segments, decks.RAMP) + \
         decks.bias_block(("ibdco", "ibbuf", "ibpd")) + decks.divider_chain(counter=False)
-    taps = " ".join(f"v(t{k}p)-v(t{k}n)" for k in range(9))
-    _, seconds = decks.run(env, name, lines, [decks.tran(stop), f"wrdata {name}.txt {taps}"])
+    taps = [f"v(t{k}p)-v(t{k}n)" for k in range(9)]
+    _, seconds = decks.run(env, name, lines, [saved(taps), decks.tran(stop), f"wrdata {name}.txt {' '.join(taps)}"])
     columns = measure.read_wrdata(env["folder"] / f"{name}.txt", [f"t{k}" for k in range(9)])
     if columns["time"][-1] < stop * 0.999:
         raise decks.BenchError(f"{name} ended at {columns['time'][-1]:g} s of {stop:g} s")
@@ -224,14 +282,16 @@ def local_fine(spans, period, fines=FINES, margin=64):
 
 
 def line_codes(env):
-    """Each end's line code (coarse, fine), the spans read, and the CPU seconds of both runs."""
-    scans, seconds = spans_run(env, "line_scan", [scan_windows(clock) for _, _, clock in ENDS], check=False)
-    ranges = [scan_range(found, 2 / clock) for found, (_, _, clock) in zip(scans, ENDS)]
+    """Each end's line code (coarse, fine), the scan's spans, the local spans, and the CPU seconds
+    of both runs. The scan runs at the slowest end's clock, which every range carries."""
+    slowest = min(clock for _, _, clock in ENDS)
+    (scan,), seconds = spans_run(env, "line_scan", [scan_windows(slowest)], [slowest], SCAN_START, check=False)
+    ranges = [scan_range(scan, 2 / clock) for _, _, clock in ENDS]
     plans = [local_windows(clock, coarse, number == 0)
              for number, ((_, _, clock), coarse) in enumerate(zip(ENDS, ranges))]
-    found, more = spans_run(env, "line_local", plans, check=True)
+    found, more = spans_run(env, "line_local", plans, [clock for _, _, clock in ENDS], LOCAL_START, check=True)
     codes = [(coarse, local_fine(spans, 2 / clock)) for coarse, spans, (_, _, clock) in zip(ranges, found, ENDS)]
-    return codes, scans, found, seconds + more
+    return codes, scan, found, seconds + more
 
 
 def span_errors(probes, stop):
@@ -273,22 +333,19 @@ def deck_lines(env, codes):
         release = stop + SWITCH
     stop = release - SWITCH
     inputs = {"pd": 0, "rst": decks.pwl(rst_times, rst_bits), "hold": decks.pwl(rst_times, rst_bits)}
-    for bit in range(decks.WIDTHS["n"]):
-        inputs[f"n{bit}"] = decks.pwl(code_times, [(ndiv >> bit) & 1 for _, ndiv, _ in ENDS])
+    sources = {f"n{bit}": (code_times, [(ndiv >> bit) & 1 for _, ndiv, _ in ENDS]) for bit in range(decks.WIDTHS["n"])}
     for index, name in ((0, "dlc"), (1, "dlf")):
         for bit in range(decks.WIDTHS[name]):
-            inputs[f"{name}{bit}"] = decks.pwl(code_times, [(code[index] >> bit) & 1 for code in codes])
+            sources[f"{name}{bit}"] = (code_times, [(code[index] >> bit) & 1 for code in codes])
     for bit in range(3):
-        inputs[f"npi{bit}"] = decks.pwl(npi_times, [(value >> bit) & 1 for value in npi_values])
-    plus = clock_points(segments, stop, decks.RAMP)
-    minus = clock_points(segments, stop, decks.RAMP, plus=False)
+        sources[f"npi{bit}"] = (npi_times, [(value >> bit) & 1 for value in npi_values])
     chain = [line for line in decks.divider_chain() if not line.startswith("xfcount")]
     if len(chain) != len(decks.divider_chain()) - 1:
         raise decks.BenchError("the divider chain has no frequency counter to replace")
     title = "divider chain, " + "; ".join(f"{clock / 1e9:.3f} GHz, Ndiv {ndiv}, line {code[0]}/{code[1]}"
                                           for (_, ndiv, clock), code in zip(ENDS, codes))
-    return decks.preamble(env, title) + decks.drivers(inputs) + [
-        *decks.cml_clock(f"pwl({' '.join(plus)})", f"pwl({' '.join(minus)})"),
+    return decks.preamble(env, title) + decks.drivers(inputs) + code_sources(sources) + [
+        *clock_sources(segments, decks.RAMP),
         *decks.bias_block(("ibdco", "ibbuf", "ibpd")),
         *chain,
         "* the frequency counter, disabled in this bench, as the load of its clock pin: a nand2_1",
@@ -297,24 +354,42 @@ def deck_lines(env, codes):
     ], stop
 
 
+def coverage(report, ends=ENDS, walks=WALKS):
+    """Each end's checked cycles by the Npi they walk, from divider_post's report, against the
+    schedule's (cycle 1 walks 0, then each Npi in walks): a case missing, short or extra fails, so a
+    run cut short can't pass on fewer edges."""
+    wanted = {npi: walks.count(npi) for npi in sorted(set(walks))}
+    for _, ndiv, clock in ends:
+        found = {}
+        for row_ndiv, npi, frequency, cycles, _, _ in report:
+            if row_ndiv == ndiv and abs(frequency / clock - 1) < 0.01:
+                found[npi] = found.get(npi, 0) + cycles
+        if dict(sorted(found.items())) != wanted:
+            raise decks.BenchError(f"at {clock / 1e9:.3f} GHz, Ndiv {ndiv} the run checked cycles by Npi {found}, "
+                                   f"where the schedule walks {wanted}")
+
+
 def main():
     env = decks.environment()
     decks.kit_cells(env, ["sg13g2_inv_1", "sg13g2_buf_1"])
-    codes, scans, found, cpu = line_codes(env)
-    for (_, ndiv, clock), code, scan, local in zip(ENDS, codes, scans, found):
-        print(f"# {clock / 1e9:.3f} GHz, Ndiv {ndiv}: line code {code[0]}/{code[1]}; spans (ps) at fine 512 of each range "
-              f"{np.round(np.array(scan) * 1e12, 1).tolist()}, at fine {FINES} of range {code[0]} "
+    codes, scan, found, cpu = line_codes(env)
+    print(f"# spans (ps) at fine 512 of each range, {min(clock for _, _, clock in ENDS) / 1e9:.3f} GHz clock: "
+          f"{np.round(np.array(scan) * 1e12, 1).tolist()}")
+    for (_, ndiv, clock), code, local in zip(ENDS, codes, found):
+        print(f"# {clock / 1e9:.3f} GHz, Ndiv {ndiv}: line code {code[0]}/{code[1]}; spans (ps) at fine {FINES} of range {code[0]} "
               f"{np.round(np.array(local) * 1e12, 1).tolist()}")
     lines, stop = deck_lines(env, codes)
-    names = " ".join(["v(ckp)-v(ckn)", "v(div)"] + [f"v({name})" for name in divider_post.NAMES[2:]])
-    _, seconds = decks.run(env, "divider_ends", lines, [decks.tran(stop), f"wrdata divider_ends.txt {names}",
+    names = ["v(ckp)-v(ckn)", "v(div)"] + [f"v({name})" for name in divider_post.NAMES[2:]]
+    _, seconds = decks.run(env, "divider_ends", lines, [saved(names + PROBES), decks.tran(stop),
+                                                         f"wrdata divider_ends.txt {' '.join(names)}",
                                                          f"wrdata walk_probes.txt {' '.join(PROBES)}"])
+    print(f"# CPU minutes: line codes {cpu / 60:.1f}, divider run {seconds / 60:.1f} ({stop * 1e9:.1f} ns)")
     cpu += seconds
     probes = measure.read_wrdata(env["folder"] / "walk_probes.txt", [f"p{k}" for k in range(len(PROBES))])
     for (_, _, clock), error in zip(ENDS, span_errors(probes, stop)):
         print(f"# {clock / 1e9:.3f} GHz: the line's span in the divider run is {error * 1e12:+.1f} ps off a prescaler period "
               f"(a uniform error e moves the edge at tap p by p e / 8)")
-    divider_post.main(str(env["folder"]))
+    coverage(divider_post.main(str(env["folder"])))
     print(f"cpu_min = {cpu / 60:.1f}")
 
 

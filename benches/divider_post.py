@@ -141,16 +141,18 @@ def main(folder):
     paths = sorted(glob.glob(os.path.join(folder, "divider_*.txt")))
     if not paths:
         raise measure.MeasureError(f"no divider waves in {folder}")
-    errors, worst = 0, 0.0
+    errors, worst, reports = 0, 0.0, []
     for path in paths:
         columns = measure.read_wrdata(path, NAMES)
         count, error, report = evaluate(columns)
         errors += count
         worst = max(worst, error)
+        reports += report
         for ndiv, npi, frequency, cycles, missed, edge in report:
             print(f"# {frequency / 1e9:.3f} GHz Ndiv {ndiv} Npi {npi}: {cycles} cycles, {missed} wrong, worst edge {edge * 1e12:.1f} ps")
     print(f"ratio_errors = {errors}")
     print(f"edge_error_ps = {worst * 1e12:.2f}")
+    return reports
 
 
 if __name__ == "__main__":

@@ -308,13 +308,76 @@ class Schedule(unittest.TestCase):
         with self.assertRaises(ValueError):
             self.divider.schedule(7, 3.0e9, 10e-9, walks=[4, 4], settle=1)
 
-    def test_clock_segments(self):
-        points = self.divider.clock_points([(0.0, 3.0e9), (10e-9, 1.5e9)], 20e-9, 2e-9)
-        times = np.array([float(point.split()[0]) for point in points[2:]])
-        middles = (times[0::2] + times[1::2]) / 2
-        gaps = np.diff(middles)
-        self.assertAlmostEqual(gaps[0] * 1e12, 1e12 / 6e9, places=2)
-        self.assertAlmostEqual(gaps[-1] * 1e12, 1e12 / 3e9, places=2)
+    def test_clock_phase_across_segments(self):
+        # 3 GHz for 10 ns (30 cycles), then 1.5 GHz: 15 cycles more by 20 ns, with no jump
+        segments = [(0.0, 3.0e9), (10e-9, 1.5e9)]
+        self.assertAlmostEqual(float(self.divider.clock_phase(segments, 5e-9)), 15.0, places=9)
+        self.assertAlmostEqual(float(self.divider.clock_phase(segments, 10e-9)), 30.0, places=9)
+        self.assertAlmostEqual(float(self.divider.clock_phase(segments, 20e-9)), 45.0, places=9)
+        # the other way round, slow then fast
+        segments = [(0.0, 1.5e9), (10e-9, 3.0e9)]
+        self.assertAlmostEqual(float(self.divider.clock_phase(segments, 20e-9)), 45.0, places=9)
+
+    def test_clock_source_expression(self):
+        # the written expression, evaluated as ngspice would, gives the phase's sign of sin: 0.3 V
+        # apart, ckp above ckn in the first half of each cycle, held apart while the supplies ramp
+        segments = [(0.0, 3.0e9), (10e-9, 1.5e9)]
+        lines = self.divider.clock_sources(segments, 2e-9)
+        self.assertEqual([line.split()[0] for line in lines], ["bckp", "bckn", "xrckp", "xrckn"])
+
+        def value(line, time):
+            expression = line.split("v=", 1)[1]
+            return eval(expression, {"time": time, "min": min, "max": max, "tanh": np.tanh, "sin": np.sin})
+
+        for time in (4.01e-9 + 0.25 / 3.0e9, 12.03e-9 + 0.25 / 1.5e9, 12.03e-9 + 0.75 / 1.5e9):
+            phase = float(self.divider.clock_phase(segments, time)) % 1.0
+            difference = value(lines[0], time) - value(lines[1], time)
+            self.assertAlmostEqual(abs(difference), 0.3, delta=0.01)
+            self.assertEqual(difference > 0, phase < 0.5)
+        self.assertAlmostEqual(value(lines[0], 1.5e-9) - value(lines[1], 1.5e-9), -0.3 * 0.75, places=6)
+
+    def test_code_sources_hold_the_bit(self):
+        # bit 1 then 0: the source is vddl, then 0 after the step
+        (line,) = self.divider.code_sources({"n0": ([0.0, 5e-9], [1, 0])}, ramp=2e-9)
+        self.assertEqual(line, "v_n0 n0 0 pwl(0 0 2.000000e-09 {1*vddl} 5.000000e-09 {1*vddl} 5.050000e-09 {0*vddl})")
+        (line,) = self.divider.code_sources({"n1": ([0.0, 5e-9], [0, 0])}, ramp=2e-9)
+        self.assertEqual(line, "v_n1 n1 0 pwl(0 0 2.000000e-09 {0*vddl})")
+        # levels and times that disagree, or a change inside the ramp, fail
+        for times, bits in (([0.0, 5e-9], [1]), ([0.0, 1e-9], [1, 0])):
+            with self.assertRaises(self.divider.decks.BenchError):
+                self.divider.code_sources({"n0": (times, bits)}, ramp=2e-9)
+
+    def test_saved_nodes(self):
+        self.assertEqual(self.divider.saved(["v(ckp)-v(ckn)", "v(div)", "v(xpmux.tj0)", "v(div)"]),
+                         "save v(ckp) v(ckn) v(div) v(xpmux.tj0)")
+        with self.assertRaises(Exception):
+            self.divider.saved(["i(vcc)"])
+
+    def test_first_windows_read_from_the_start(self):
+        scan = self.divider.scan_windows(1.5e9)
+        self.assertEqual([coarse for coarse, *_ in scan], [0, 1, 2, 3])
+        self.assertEqual(scan[0][2], 0.0)
+        self.assertAlmostEqual(scan[1][3] - scan[1][2], 2 * 2 / 1.5e9, places=15)
+        first = self.divider.local_windows(2.975e9, 1, True)
+        second = self.divider.local_windows(1.5e9, 2, False)
+        self.assertEqual([window[2] for window in first], [0.0, self.divider.SETTLE, self.divider.SETTLE])
+        self.assertEqual([window[2] for window in second], [self.divider.SETTLE_COARSE, self.divider.SETTLE, self.divider.SETTLE])
+
+    def test_coverage(self):
+        ends = [("a", 7, 2.975e9), ("b", 7, 1.5e9)]
+        walks = [0, 4, 4, 5, 5]
+        rows = [(7, 0, 2.975e9, 1, 0, 1e-12), (7, 4, 2.975e9, 2, 0, 1e-12), (7, 5, 2.975e9, 2, 0, 1e-12),
+                (7, 0, 1.5e9, 1, 0, 1e-12), (7, 4, 1.5e9, 2, 0, 1e-12), (7, 5, 1.5e9, 2, 0, 1e-12)]
+        self.divider.coverage(rows, ends, walks)
+        # the second end cut short by a cycle, in either order of the rows
+        for short in (rows[:5] + [(7, 5, 1.5e9, 1, 0, 1e-12)], rows[3:][:2] + [(7, 5, 1.5e9, 1, 0, 1e-12)] + rows[:3]):
+            with self.assertRaises(self.divider.decks.BenchError):
+                self.divider.coverage(short, ends, walks)
+        # an end missing, or an extra case
+        with self.assertRaises(self.divider.decks.BenchError):
+            self.divider.coverage(rows[:3], ends, walks)
+        with self.assertRaises(self.divider.decks.BenchError):
+            self.divider.coverage(rows + [(7, 7, 1.5e9, 1, 1, 30e-12)], ends, walks)
 
 
 if __name__ == "__main__":
