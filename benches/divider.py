@@ -4,8 +4,7 @@
 Signoff runs it at each corner, in three ngspice runs: a line code at each end, then the divider.
 
 Each end's line code comes from decks.delay_code at the end's clock: one stepped transient of the
-line with its loads, the two ends' decks side by side, each code's span within 1 ps of a prescaler
-period.
+line with its loads, one end after the other, each code's span within 1 ps of a prescaler period.
 
 The divider run then holds both ends in one transient, each a segment with its own clock, Ndiv and
 line code, started by a release of the reset (which also holds the mux at t0): the second segment
@@ -30,7 +29,6 @@ breakpoints, and only the written nodes saved. The largest step stays decks.STEP
 import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -157,10 +155,9 @@ def saved(expressions):
 
 
 def line_codes(env):
-    """Each end's line code (decks.delay_code at the end's clock, both decks side by side) and
-    the CPU seconds of both."""
-    with ThreadPoolExecutor(max_workers=len(ENDS)) as pool:
-        found = list(pool.map(lambda end: decks.delay_code(env, end[2]), ENDS))
+    """Each end's line code (decks.delay_code at the end's clock, one deck after the other) and the
+    CPU seconds of both."""
+    found = [decks.delay_code(env, clock) for _, _, clock in ENDS]
     return found, sum(code[3] for code in found)
 
 
