@@ -1,10 +1,17 @@
 #!/usr/bin/env python3
 """Divider bench: prescaler, delay line, detector, phase mux, CML-to-CMOS, counter and accumulator.
 
-Signoff runs it at each corner, in three ngspice runs: a line code at each end, then the divider.
+Signoff runs it at each corner, in three ngspice runs.
 
-Each end's line code comes from decks.delay_code at the end's clock: one stepped transient of the
-line with its loads, one end after the other, each code's span within 1 ps of a prescaler period.
+The line's span moves for several ns after a code step (at slow, 2.975 GHz, 656 to 846 ps and
+still rising 7 ns after a step of 512 fine LSB; after a coarse step it swings by hundreds of ps
+first), so its code is found as the servo would leave it, in two runs of a few long windows, each
+read t0 to t8 stage by stage over two prescaler periods. The scan reads each coarse range at fine
+512 with the clock at the bottom of the range, which every range carries; for each end the range
+whose span there is nearest its prescaler period is taken (ranges overlap by a third, so that
+range holds the period well inside its fine codes). The local run reads fine 256, 512 and 768 of
+that range at each end, with the end's own clock, each read settled to 3 ps, and a quadratic
+through them gives the fine code.
 
 The divider run then holds both ends in one transient, each a segment with its own clock, Ndiv and
 line code, started by a release of the reset (which also holds the mux at t0): the second segment
@@ -42,11 +49,21 @@ ENDS = [("2g975", 7, 2.975e9), ("1g5", 7, 1.5e9)]
 # Npi walked in each checked cycle: from tsel = 0 each Npi but 0 walks once across t7/t0 and once
 # not (Npi 0 never walks)
 WALKS = [0, 4, 4, 5, 5, 3, 3, 6, 6, 2, 2, 7, 7, 1, 1]
-START = 32e-9       # the first release
+FINES = [256, 512, 768]     # the local run's fine codes
+START = 32e-9       # the first release, and the local run's first read
+SCAN_START = 28e-9  # the scan's first read: ranges are picked to a few per cent
+LOCAL_START = 36e-9  # the local run's first read, about when the divider run's first checked edge comes
 # reset held between the ends after the first end's tail: with the second end's release and its
 # cycle 0, its first checked edge comes 16.7 ns after the code step (decks.LINE_SETTLE)
 SWITCH = 6e-9
 TAIL = 1.5e-9       # run past an end's last scheduled div edge (the chain's edges come 0.1 ns early at tt)
+# waits before a code window's reads: a scan window (coarse steps, read to a few per cent), a
+# local window after a fine step of 256, and the first local window of the second end, which
+# follows a step of range
+SCAN_SETTLE = 6e-9
+SETTLE = 9e-9
+SETTLE_COARSE = 12e-9
+READS = 2           # prescaler periods read in a code window; a local window's reads agree to 3 ps
 SHARPNESS = 3.0     # the clock is tanh(3 sin): 20 to 80% of its swing in 25 ps at 2.975 GHz, 49 ps at 1.5
 # the walk's own nets, written beside the checked waves to read a failure by: mux output, counter
 # clock, accumulator clock, target and direction, the target's Johnson code and the position bits
@@ -154,11 +171,127 @@ def saved(expressions):
     return "save " + " ".join(f"v({node})" for node in nodes)
 
 
+def scan_windows(clock):
+    """[(coarse, fine, settle, width)] of the scan: each range at fine 512, the first from the
+    supply ramp on."""
+    return [(coarse, 512, SCAN_SETTLE if coarse else 0.0, (SCAN_SETTLE if coarse else 0.0) + READS * 2 / clock)
+            for coarse in range(4)]
+
+
+def local_windows(clock, coarse, first):
+    """[(coarse, fine, settle, width)] of one end's local read in its range: the first end's first
+    window is read from the supply ramp on, the second end's first follows a step of range."""
+    found = []
+    for index, fine in enumerate(FINES):
+        settle = (0.0 if first else SETTLE_COARSE) if index == 0 else SETTLE
+        found.append((coarse, fine, settle, settle + READS * 2 / clock))
+    return found
+
+
+def wavefront_spans(taps, low, high):
+    """Span t0 to t8 of each t8 rising edge in (low, high), stage by stage back from t8.
+
+    Each stage's delay is under a period even where the span is over one, so each tap's edge is
+    the latest edge of the tap before it that precedes the later tap's.
+    """
+    found = []
+    for end in taps[8][(taps[8] > low) & (taps[8] < high)]:
+        edge = end
+        for tap in taps[7::-1]:
+            before = tap[tap < edge]
+            if before.size == 0:
+                raise decks.BenchError(f"a t8 edge at {end:g} s has no wavefront behind it")
+            edge = before[-1]
+        found.append(end - edge)
+    return found
+
+
+def window_span(taps, low, settle, width, check=True):
+    """The line's span in one code window: the mean over the reads after the settle, or with check
+    off the last read; nan where the line carries fewer than READS edges (too slow for the clock)
+    or, with check, the reads differ by over 3 ps (not settled)."""
+    found = wavefront_spans(taps, low + settle, low + width)
+    if len(found) < READS:
+        return float("nan")
+    if not check:
+        return float(found[-1])
+    if max(found) - min(found) > 3e-12:
+        return float("nan")
+    return float(np.mean(found))
+
+
+def spans_run(env, name, plans, clocks, first, check):
+    """One transient from the supply ramp that reads the line at each plan's windows in turn, the
+    first from time first, the clock at that plan's frequency: [[span of each window] for each
+    plan], CPU seconds."""
+    times, points, windows = [0.0], [], []
+    segments, start = [], first
+    for clock, plan in zip(clocks, plans):
+        segments.append((0.0 if start == first else start, clock))
+        for coarse, fine, settle, width in plan:
+            if start > first:
+                times.append(start)
+            points.append((coarse, fine))
+            windows.append((start, settle, width))
+            start += width
+    stop = start
+    codes = {f"tsel{bit}": ([0.0], [0]) for bit in range(3)}
+    for index, code in ((0, "dlc"), (1, "dlf")):
+        for bit in range(decks.WIDTHS[code]):
+            codes[f"{code}{bit}"] = (times, [(point[index] >> bit) & 1 for point in points])
+    lines = decks.preamble(env, f"divider bench: delay-line span, {name}") + \
+        decks.drivers({"pd": 0, "hold": 1}) + code_sources(codes) + clock_sources(segments, decks.RAMP) + \
+        decks.bias_block(("ibdco", "ibbuf", "ibpd")) + decks.divider_chain(counter=False)
+    taps = [f"v(t{k}p)-v(t{k}n)" for k in range(9)]
+    _, seconds = decks.run(env, name, lines, [saved(taps), decks.tran(stop), f"wrdata {name}.txt {' '.join(taps)}"])
+    columns = measure.read_wrdata(env["folder"] / f"{name}.txt", [f"t{k}" for k in range(9)])
+    if columns["time"][-1] < stop * 0.999:
+        raise decks.BenchError(f"{name} ended at {columns['time'][-1]:g} s of {stop:g} s")
+    edges = [measure.crossings(columns["time"], columns[f"t{k}"], 0.0) for k in range(9)]
+    spans = [window_span(edges, low, settle, width, check) for low, settle, width in windows]
+    found, index = [], 0
+    for plan in plans:
+        found.append(spans[index:index + len(plan)])
+        index += len(plan)
+    return found, seconds
+
+
+def scan_range(spans, period):
+    """The range whose span at fine 512 lies nearest the period; none read fails."""
+    spans = np.asarray(spans, float)
+    if not np.any(np.isfinite(spans)):
+        raise decks.BenchError(f"no range carries the clock at fine 512: {np.round(spans * 1e12, 1).tolist()} ps")
+    return int(np.nanargmin(np.abs(spans - period)))
+
+
+def local_fine(spans, period, fines=FINES, margin=64):
+    """Fine code whose span is the period: the quadratic through the local reads, on its rising
+    branch, between margin and 1023 - margin; a read missing, or no such code, fails."""
+    spans, codes = np.asarray(spans, float), np.asarray(fines, float)
+    if spans.size != codes.size or not np.all(np.isfinite(spans)) or np.any(np.diff(spans) <= 0):
+        raise decks.BenchError(f"the local spans are not read or do not rise with the fine code: "
+                               f"{np.round(spans * 1e12, 1).tolist()} ps")
+    a, b, c = np.polyfit(codes, spans, 2)
+    roots = np.roots([a, b, c - period])
+    roots = np.real(roots[np.abs(np.imag(roots)) < 1e-9])
+    roots = roots[(roots >= margin) & (roots <= 1023 - margin) & (2 * a * roots + b > 0)]
+    if roots.size != 1:
+        raise decks.BenchError(f"no fine code {margin} LSB inside the rails gives {period * 1e12:.1f} ps: "
+                               f"{np.round(spans * 1e12, 1).tolist()} ps at {list(fines)}")
+    return int(round(roots[0]))
+
+
 def line_codes(env):
-    """Each end's line code (decks.delay_code at the end's clock, one deck after the other) and the
-    CPU seconds of both."""
-    found = [decks.delay_code(env, clock) for _, _, clock in ENDS]
-    return found, sum(code[3] for code in found)
+    """Each end's line code (coarse, fine), the scan's spans, the local spans, and the CPU seconds
+    of both runs. The scan runs at the slowest end's clock, which every range carries."""
+    slowest = min(clock for _, _, clock in ENDS)
+    (scan,), seconds = spans_run(env, "line_scan", [scan_windows(slowest)], [slowest], SCAN_START, check=False)
+    ranges = [scan_range(scan, 2 / clock) for _, _, clock in ENDS]
+    plans = [local_windows(clock, coarse, number == 0)
+             for number, ((_, _, clock), coarse) in enumerate(zip(ENDS, ranges))]
+    found, more = spans_run(env, "line_local", plans, [clock for _, _, clock in ENDS], LOCAL_START, check=True)
+    codes = [(coarse, local_fine(spans, 2 / clock)) for coarse, spans, (_, _, clock) in zip(ranges, found, ENDS)]
+    return codes, scan, found, seconds + more
 
 
 def span_errors(probes, stop):
@@ -239,11 +372,12 @@ def coverage(report, ends=ENDS, walks=WALKS):
 def main():
     env = decks.environment()
     decks.kit_cells(env, ["sg13g2_inv_1", "sg13g2_buf_1"])
-    found, cpu = line_codes(env)
-    for (_, ndiv, clock), code in zip(ENDS, found):
-        print(f"# {clock / 1e9:.3f} GHz, Ndiv {ndiv}: line code {code[0]}/{code[1]}, {code.error * 1e12:+.2f} ps from a "
-              f"prescaler period, {code[2] * 1e12:.3f} ps a fine LSB (decks.delay_code)")
-    codes = [(int(code[0]), int(code[1])) for code in found]
+    codes, scan, found, cpu = line_codes(env)
+    print(f"# spans (ps) at fine 512 of each range, {min(clock for _, _, clock in ENDS) / 1e9:.3f} GHz clock: "
+          f"{np.round(np.array(scan) * 1e12, 1).tolist()}")
+    for (_, ndiv, clock), code, local in zip(ENDS, codes, found):
+        print(f"# {clock / 1e9:.3f} GHz, Ndiv {ndiv}: line code {code[0]}/{code[1]}; spans (ps) at fine {FINES} of range {code[0]} "
+              f"{np.round(np.array(local) * 1e12, 1).tolist()}")
     lines, stop = deck_lines(env, codes)
     names = ["v(ckp)-v(ckn)", "v(div)"] + [f"v({name})" for name in divider_post.NAMES[2:]]
     _, seconds = decks.run(env, "divider_ends", lines, [saved(names + PROBES), decks.tran(stop),

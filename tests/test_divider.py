@@ -207,6 +207,72 @@ class Files(unittest.TestCase):
 
 
 
+class DelayCode(unittest.TestCase):
+    def setUp(self):
+        sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+        import divider
+        self.divider = divider
+
+    def test_scan_takes_the_nearest_range(self):
+        spans = np.array([560.0, 760.0, 1040.0, 1420.0]) * 1e-12
+        self.assertEqual(self.divider.scan_range(spans, 672e-12), 1)
+        self.assertEqual(self.divider.scan_range(spans, 640e-12), 0)
+        self.assertEqual(self.divider.scan_range(spans, 1333e-12), 3)
+        # a range the clock does not pass is never taken, in either order
+        self.assertEqual(self.divider.scan_range(np.array([np.nan, 760.0, np.nan, 1420.0]) * 1e-12, 672e-12), 1)
+        self.assertEqual(self.divider.scan_range(np.array([1420.0, np.nan, 760.0, np.nan]) * 1e-12, 672e-12), 2)
+
+    def test_scan_of_a_dead_line_fails(self):
+        with self.assertRaises(Exception):
+            self.divider.scan_range(np.full(4, np.nan), 672e-12)
+
+    def test_local_quadratic(self):
+        # spans 400 + 0.5 f - 1e-4 f^2 at fine 256, 512, 768: 672 ps at f = 621.2
+        fines = np.array(self.divider.FINES, float)
+        spans = (400 + 0.5 * fines - 1e-4 * fines ** 2) * 1e-12
+        self.assertEqual(self.divider.local_fine(spans, 672e-12), 621)
+        # straight: 0.5 ps an LSB from 500 ps at 256
+        spans = (500 + 0.5 * (fines - 256)) * 1e-12
+        self.assertEqual(self.divider.local_fine(spans, 672e-12), 600)
+
+    def test_local_read_missing_or_outside_fails(self):
+        fines = np.array(self.divider.FINES, float)
+        spans = (500 + 0.5 * (fines - 256)) * 1e-12
+        with self.assertRaises(Exception):
+            self.divider.local_fine(spans, 1000e-12)       # fine 1256
+        self.assertEqual(self.divider.local_fine(spans, 420e-12), 96)   # inside the 64 LSB margin
+        with self.assertRaises(Exception):
+            self.divider.local_fine(spans, 400e-12)        # fine 56, past the margin
+        spans_missing = spans.copy()
+        spans_missing[1] = np.nan
+        with self.assertRaises(Exception):
+            self.divider.local_fine(spans_missing, 672e-12)
+        with self.assertRaises(Exception):
+            self.divider.local_fine(spans[::-1], 672e-12)
+
+    def test_wavefront_span_longer_than_a_period(self):
+        # taps 100 ps apart at a 500 ps period: 800 ps from t0 to t8
+        period = 500e-12
+        base = np.arange(0, 20) * period
+        taps = [base + k * 100e-12 for k in range(9)]
+        found = self.divider.wavefront_spans(taps, 3e-9, 4.1e-9)
+        self.assertEqual(len(found), 2)
+        for span in found:
+            self.assertAlmostEqual(span * 1e12, 800.0, places=6)
+
+    def test_unsettled_window_is_not_read(self):
+        period = 500e-12
+        base = np.arange(0, 20) * period
+        taps = [base + k * 100e-12 for k in range(9)]
+        taps[8] = taps[8] + np.arange(20) * 5e-12   # the span grows 5 ps a period
+        self.assertTrue(np.isnan(self.divider.window_span(taps, 2e-9, 1e-9, 1e-9 + 2 * period)))
+        # without the check (the scan) the last read stands
+        self.assertAlmostEqual(self.divider.window_span(taps, 2e-9, 1e-9, 1e-9 + 2 * period, check=False) * 1e12,
+                               800 + 5 * 6, places=6)
+        taps[8] = base + 800e-12
+        self.assertAlmostEqual(self.divider.window_span(taps, 2e-9, 1e-9, 1e-9 + 2 * period) * 1e12, 800.0, places=6)
+
+
 class Schedule(unittest.TestCase):
     def setUp(self):
         sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
@@ -286,6 +352,16 @@ class Schedule(unittest.TestCase):
                          "save v(ckp) v(ckn) v(div) v(xpmux.tj0)")
         with self.assertRaises(Exception):
             self.divider.saved(["i(vcc)"])
+
+    def test_first_windows_read_from_the_start(self):
+        scan = self.divider.scan_windows(1.5e9)
+        self.assertEqual([coarse for coarse, *_ in scan], [0, 1, 2, 3])
+        self.assertEqual(scan[0][2], 0.0)
+        self.assertAlmostEqual(scan[1][3] - scan[1][2], 2 * 2 / 1.5e9, places=15)
+        first = self.divider.local_windows(2.975e9, 1, True)
+        second = self.divider.local_windows(1.5e9, 2, False)
+        self.assertEqual([window[2] for window in first], [0.0, self.divider.SETTLE, self.divider.SETTLE])
+        self.assertEqual([window[2] for window in second], [self.divider.SETTLE_COARSE, self.divider.SETTLE, self.divider.SETTLE])
 
     def test_coverage(self):
         ends = [("a", 7, 2.975e9), ("b", 7, 1.5e9)]
