@@ -331,6 +331,13 @@ def dco_script(target, plan, vddl):
 class Codes(tuple):
     """A code function's return tuple, with what its last window read as attributes."""
 
+    def carrying(self, other):
+        """This tuple with the other's error, windows and drift."""
+        for key in ("error", "windows", "drift"):
+            if hasattr(other, key):
+                setattr(self, key, getattr(other, key))
+        return self
+
 
 def dco_code(env, target, name="dco_code"):
     """Band and fine code for the target frequency, from one stepped transient of the DCO.
@@ -551,23 +558,27 @@ LINE_SETTLE = 16e-9
 # windows the script places as it goes. The deck starts LINE_OFFSET LSB below a code guessed off
 # the line's law, held since the supply ramp, so that the first Newton step also gives the gain;
 # it steps until the code stays, then reads on at it for LINE_LAST_READ periods in two halves.
-# The wait after a step of d ps is LINE_DEAD + LINE_TAU ln(d / LINE_TOL), held to [LINE_TOL, 50 d]:
-# after a fine step of 512 LSB (about 250 ps) the span at slow was still 19 ps off at 8 ns, 2.9
-# at 11.2 ns and 0.54 at 13.9 ns (see LINE_SETTLE), about 250 ps exp(-(t - 3.7 ns) / 1.65 ns);
-# at tt it settles faster (233 ps down: 12.8 ps at 6 ns, 2.9 at 8, 0.4 at 10; scratch deck). A
-# range change counts as a step of a whole period.
+# The wait after a step of d ps is LINE_DEAD + LINE_TAU ln(d / LINE_TOL), held to [LINE_TOL,
+# LINE_SHARE d] (a read after a large step only steers the next, smaller one): after a fine step
+# of 512 LSB (about 250 ps) the span at slow was still 19 ps off at 8 ns, 2.9 at 11.2 ns and 0.54
+# at 13.9 ns (see LINE_SETTLE), about 250 ps exp(-(t - 3.7 ns) / 1.65 ns); at tt it settles
+# faster (233 ps down: 12.8 ps at 6 ns, 2.9 at 8, 0.4 at 10; scratch deck). A range change
+# counts as a step of a whole period.
 LINE_READ = 3           # prescaler periods, one wavefront read by the script
 LINE_LAST_READ = 6
 LINE_TABLE_READ = 4
 LINE_DEAD = 3.7e-9
 LINE_TAU = 1.65e-9
 LINE_TOL = 0.3e-12
+LINE_SHARE = 0.05
 LINE_STEPS = 5
 LINE_OFFSET = 32
-# The line's law for the start guess: D = Dc (1 + fine/1700) (analog/dline.sp) and a span of
+# The line's law for the guesses: D = Dc (1 + fine/1700) (analog/dline.sp) and a span of
 # LINE_SPAN_D D^1.3, fitted to the tt code for 2.975 GHz (coarse 1, fine 243: 672.4 ps) and to
-# 905.7 ps at fine 755 in the same range (scratch deck, tt).
-LINE_DC = (1.30, 1.78, 2.44, 3.34)
+# 905.7 ps at fine 755 in the same range (scratch deck, tt). Coarse 0 fine 1023 read 743.8 ps
+# there, as from Dc 1.373 where the design has 1.30: the first Newton step into range 0 at slow
+# landed 172 LSB off its code with 1.30.
+LINE_DC = (1.373, 1.78, 2.44, 3.34)
 LINE_SPAN_D = 267e-12
 LINE_POWER = 1.3
 LINE_AIM = 1e-12
@@ -594,12 +605,13 @@ def line_start(clock):
 
 def line_wait(step):
     """Wait after a step of the span by step seconds before a read (the script's rule, in Python)."""
-    return LINE_DEAD + LINE_TAU * np.log(min(max(step / LINE_TOL, 1.0), 50.0))
+    return LINE_DEAD + LINE_TAU * np.log(min(max(step / LINE_TOL, 1.0), 1 / LINE_SHARE))
 
 
-def table_points():
+def table_points(fines=DELAY_FINES):
     """(coarse, fine) of the table's windows: the fine codes run up and down in turn."""
-    return [(coarse, fine) for coarse in range(4) for fine in (DELAY_FINES if coarse % 2 == 0 else DELAY_FINES[::-1])]
+    fines = list(fines)
+    return [(coarse, fine) for coarse in range(4) for fine in (fines if coarse % 2 == 0 else fines[::-1])]
 
 
 def script_span(index, low, waves=1):
@@ -632,7 +644,7 @@ def step_at(index, clock, vddl):
 
 def line_script(clock, start, table, vddl):
     """Control lines of the line deck: the code's windows, placed and stepped as the reads come,
-    then the table's. Each window echoes 'line_window index coarse fine from to'.
+    then the table's at each coarse code and at the fine codes table (none if empty). Each window echoes 'line_window index coarse fine from to'.
 
     After the start window the range and fine code come from the line's law scaled to the read
     (line_guess in the script); then Newton steps in that range, the gain from the last two reads
@@ -655,7 +667,7 @@ def line_script(clock, start, table, vddl):
                   "else",
                   *step_at(j, clock, vddl),
                   f"let ratio = dw / {LINE_TOL:g}", "if ratio < 1", "let ratio = 1", "end",
-                  "if ratio > 50", "let ratio = 50", "end",
+                  f"if ratio > {1 / LINE_SHARE:g}", f"let ratio = {1 / LINE_SHARE:g}", "end",
                   f"let tl{j} = ts{j} + {LINE_DEAD:g} + {LINE_TAU:g} * ln(ratio)",
                   f"let th{j} = tl{j} + {read} * per",
                   "end",
@@ -671,7 +683,7 @@ def line_script(clock, start, table, vddl):
                   "end"]
     if table:
         lines += ["let tq = th$&last"]
-        for index, (coarse, fine) in enumerate(table_points()):
+        for index, (coarse, fine) in enumerate(table_points(table)):
             k = LINE_STEPS + 1 + index
             lines += [f"let th{k - 1} = tq", f"let wc{k} = {coarse}", f"let wf{k} = {fine}", *step_at(k, clock, vddl),
                       f"let tl{k} = ts{k} + {LINE_SETTLE:g}", f"let th{k} = tl{k} + {LINE_TABLE_READ} * per",
@@ -681,12 +693,12 @@ def line_script(clock, start, table, vddl):
     return lines
 
 
-def line_stop(clock, table):
+def line_stop(clock, table=()):
     """The longest the line deck can run: every code step a full wait, then the table."""
     period = 2 / clock
     stop = STARTED + LINE_READ * period + LINE_STEPS * (line_wait(1.0) + LINE_LAST_READ * period + period)
     if table:
-        stop += len(table_points()) * (LINE_SETTLE + (LINE_TABLE_READ + 1) * period)
+        stop += len(table_points(table)) * (LINE_SETTLE + (LINE_TABLE_READ + 1) * period)
     return stop
 
 
@@ -708,8 +720,9 @@ class LineTable(np.ndarray):
 
 
 def line_deck(env, clock, table, name):
-    """One stepped transient of the line: the code, then the table if asked for. Returns the table
-    (or None) and the code as Codes, whose .error is the span at the code less the period."""
+    """One stepped transient of the line: the code, then the table at the fine codes table (if
+    any). Returns the table (or None) and the code as Codes, whose .error is the span at the code
+    less the period."""
     vddl = vddl_level()
     period = 2 / clock
     start = line_start(clock)
@@ -729,9 +742,6 @@ def line_deck(env, clock, table, name):
     names = [f"t{k}" for k in range(9)] + [f"{code}{bit}" for code in ("dlc", "dlf") for bit in range(WIDTHS[code])]
     columns = measure.read_wrdata(env["folder"] / f"{name}.txt", names)
     echoed = code_windows(log, "line_window", ["dlc", "dlf"], ["low", "high"])
-    last = len(echoed) - (len(table_points()) if table else 0) - 1
-    if last < 1:
-        raise BenchError(f"{name}: {len(echoed)} windows echoed")
     reads = [(window["low"], window["high"]) for window in echoed]
     if columns["time"][-1] < reads[-1][1] * 0.999 or any(high <= low for low, high in reads) or any(
             low < high for (_, high), (low, _) in zip(reads, reads[1:])):
@@ -742,12 +752,31 @@ def line_deck(env, clock, table, name):
         if held != [window[key] for window in echoed]:
             raise BenchError(f"{name}: the {key} sources held {held}, the script set {[w[key] for w in echoed]}")
     edges = [measure.crossings(columns["time"], columns[f"t{k}"], 0.0) for k in range(9)]
+    rows, code = line_reads(echoed, edges, period, table, name)
+    result = Codes(tuple(code[:3]) + (seconds,)).carrying(code)
+    if rows is not None:
+        rows.code = result
+    return rows, result
+
+
+def line_reads(echoed, edges, period, table, name="line"):
+    """The line deck's figures from its echoed windows and tap edges: the table at the fine codes
+    table, a row a coarse code (None if table is empty), and the code as Codes (coarse, fine,
+    s a fine LSB, 0), with .error, .drift and .windows.
+
+    The code's last window is the one before the table's twelve, read in two halves that must
+    agree within LINE_AIM, as must its span and the period; each table window's halves too.
+    """
+    last = len(echoed) - (len(table_points(table)) if table else 0) - 1
+    if last < 1:
+        raise BenchError(f"{name}: {len(echoed)} windows echoed")
+    reads = [(window["low"], window["high"]) for window in echoed]
     found = chain_spans(edges, reads, 0.0)
     windows = [(window["dlc"], window["dlf"], span) for window, span in zip(echoed, found)]
     low, high = reads[last]
     halves = chain_spans(edges, [(low, (low + high) / 2), ((low + high) / 2, high)], 0.0)
     coarse, fine, lsb = gain_at_last(windows[:last + 1])
-    result = Codes((coarse, fine, lsb, seconds))
+    result = Codes((coarse, fine, lsb, 0.0))
     result.error = windows[last][2] - period
     result.windows = windows[:last + 1]
     result.drift = halves[1] - halves[0]
@@ -760,27 +789,28 @@ def line_deck(env, clock, table, name):
     if not table:
         return None, result
     read = {(window["dlc"], window["dlf"]): span for window, span in zip(echoed[last + 1:], found[last + 1:])}
-    if sorted(read) != sorted(table_points()):
+    if sorted(read) != sorted(table_points(table)):
         raise BenchError(f"{name}: the table windows held {sorted(read)}")
     for (low, high), window in zip(reads[last + 1:], echoed[last + 1:]):
         first, second = chain_spans(edges, [(low, (low + high) / 2), ((low + high) / 2, high)], 0.0)
         if np.isfinite(first) and np.isfinite(second) and abs(first - second) > LINE_AIM:
             raise BenchError(f"{name}: the span at coarse {window['dlc']} fine {window['dlf']} moves from "
                              f"{first * 1e12:.2f} to {second * 1e12:.2f} ps across its window: the line had not settled")
-    rows = np.array([[read[(coarse_, fine_)] for fine_ in DELAY_FINES] for coarse_ in range(4)]).view(LineTable)
-    rows.code = result
+    rows = np.array([[read[(coarse_, fine_)] for fine_ in table] for coarse_ in range(4)]).view(LineTable)
     return rows, result
 
 
-def delay_table(env, clock):
-    """Span at each coarse code and at fine codes DELAY_FINES, a row a coarse code, and CPU seconds.
+def delay_table(env, clock, fines=DELAY_FINES):
+    """Span at each coarse code and at the fine codes given, a row a coarse code, and CPU seconds.
 
     Spans are read at the clock they serve: at long spans a fast clock no longer passes, and
     those points read nan. The fine codes run up and down in turn (three coarse steps), each
-    window read LINE_SETTLE after its step, coarse or fine. The same transient goes on to the
-    code (delay_code), which the table carries as .code.
+    window read LINE_SETTLE after its step, coarse or fine, and checked to have settled to
+    LINE_AIM. The transient finds the code first (as delay_code), and the table carries it as .code.
     """
-    table, _ = line_deck(env, clock, True, f"line_table_{clock / 1e9:.3f}")
+    if not fines:
+        raise BenchError("a span table needs a fine code")
+    table, _ = line_deck(env, clock, tuple(fines), f"line_table_{clock / 1e9:.3f}")
     return table, table.code[3]
 
 
@@ -789,18 +819,17 @@ def delay_code(env, clock, table=None):
     fine LSB, CPU seconds), from one stepped transient of the line with its loads.
 
     With a table from delay_table() at the same clock, the code it carries is returned, at no
-    further CPU. Without, the deck reads LINE_START from the supply ramp, takes the range whose
-    span scaled by Dc lies nearest the period, and steps the fine code by Newton's rule; a last
-    window at the code gives the span's error (.error), which must lie within LINE_AIM.
+    further CPU. Without, the deck reads line_start() settled from the supply ramp, takes the
+    range and code from the line's law scaled to that read, and steps the fine code by Newton's
+    rule until it stays; the window read on at the code gives the span's error (.error), which
+    must lie within LINE_AIM, as must the drift between its halves (.drift).
     """
     if table is not None:
         code = getattr(table, "code", None)
         if code is None:
             raise BenchError("the table carries no code: delay_table() reads both in one transient")
-        result = Codes(tuple(code[:3]) + (0.0,))
-        result.error, result.windows, result.drift = code.error, code.windows, code.drift
-        return result
-    return line_deck(env, clock, False, f"line_code_{clock / 1e9:.3f}")[1]
+        return Codes(tuple(code[:3]) + (0.0,)).carrying(code)
+    return line_deck(env, clock, (), f"line_code_{clock / 1e9:.3f}")[1]
 
 
 def delay_range(table, fines, target):

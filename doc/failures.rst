@@ -661,3 +661,21 @@ Model one walk step out of line
    Per-tap step errors of up to 12 ps landed one cycle off when the model's first judged cycle
    held a different walk step from the transistors'; agreement was 13%. The model's first judged
    cycle now holds the transistors' walk step.
+
+Code searches took 26 to 35 CPU minutes a bench
+   The DCO's code came from three decks in turn (band scan, fine scan, local read) and the line's
+   from two or three more, each from its own supply ramp and 50 ns start. Each code is now one
+   transient from the ramp whose control script reads each window with meas, works out the next
+   code and steps it with alter: DCO 3.4 to 5.0 CPU minutes at tt, slow and fast; line 5.4 at tt
+   (scratch bench on decks.dco_code and decks.delay_code, 2.975 GHz).
+
+Code script read a node for its variable
+   Before any figure: the DCO script kept its band and fine codes in variables band1, fine1, the
+   names of the DCO's code nodes, and echoed the node's waveform for the code. In the same
+   language a let with a < is a redirection and c is the speed of light. The scripts' variables
+   are now named apart from every node (wb, wf, wc), and comparisons sit only in if.
+
+Line code read no gain at tt
+   Started at the code guessed off the line's law, which is the tt code for 2.975 GHz, the line
+   deck stayed at coarse 1 fine 243 in every window and had no second code to give the LSB. It
+   now starts 32 LSB below the guess, so the first step also gives the gain.

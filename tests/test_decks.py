@@ -199,7 +199,7 @@ def run_dco_script(law, target):
     return nutmeg.Script(edges).run(decks.dco_script(target, plan, 1.2))
 
 
-def run_line_script(law, clock, table=False):
+def run_line_script(law, clock, table=()):
     period = 2 / clock
     start = decks.line_start(clock)
 
@@ -249,11 +249,11 @@ class LineScript(unittest.TestCase):
     """The line deck's script against made-up lines: the last code window's span within one LSB of
     the period, its windows in order with steps midway between clock edges."""
 
-    def check(self, law, clock, table=False):
+    def check(self, law, clock, table=()):
         script = run_line_script(law, clock, table)
         self.assertFalse([line for line in script.echoed if "Error" in line], script.echoed)
         windows = decks.code_windows("\n".join(script.echoed), "line_window", ["dlc", "dlf"], ["low", "high"])
-        code = windows[:len(windows) - 12] if table else windows
+        code = windows[:len(windows) - 4 * len(table)]
         coarse, fine = code[-1]["dlc"], code[-1]["dlf"]
         lsb = law(coarse, min(fine + 1, 1023)) - law(coarse, min(fine, 1022))
         self.assertLessEqual(abs(law(coarse, fine) - 2 / clock), lsb, windows)
@@ -284,15 +284,18 @@ class LineScript(unittest.TestCase):
                         self.check(line_law(scale, tilt), clock)
 
     def test_table_follows_the_code(self):
-        windows = self.check(line_law(1.1, 0.05), 2.975e9, table=True)
-        self.assertEqual([(w["dlc"], w["dlf"]) for w in windows[-12:]], decks.table_points())
-        for before, after in zip(windows[-13:], windows[-12:]):
-            self.assertGreater(after["low"] - before["high"], decks.LINE_SETTLE)
+        for fines in (decks.DELAY_FINES, [512]):
+            windows = self.check(line_law(1.1, 0.05), 2.975e9, table=fines)
+            count = 4 * len(fines)
+            self.assertEqual([(w["dlc"], w["dlf"]) for w in windows[-count:]], decks.table_points(fines))
+            for before, after in zip(windows[-count - 1:], windows[-count:]):
+                self.assertGreater(after["low"] - before["high"], decks.LINE_SETTLE)
+        self.assertEqual(decks.table_points([512]), [(0, 512), (1, 512), (2, 512), (3, 512)])
 
     def test_a_dead_line_is_an_error(self):
         script = nutmeg.Script(lambda node, rise, after, values: None if node == "t8d" else after + 1e-12)
         try:
-            script.run(decks.line_script(2.975e9, (1, 243), False, 1.2))
+            script.run(decks.line_script(2.975e9, (1, 243), (), 1.2))
         except ValueError:
             pass        # the script goes on with a span of -1 s; ngspice fails the deck on the echo
         self.assertTrue([line for line in script.echoed if line.startswith("Error: tap 8")])
@@ -321,13 +324,75 @@ class LineGuess(unittest.TestCase):
         self.assertEqual(decks.line_guess(span, 1, 243, 2 * span), (2, round(1700 * (wanted / 2.44 - 1))))
 
     def test_long_read_lowers_the_code(self):
-        coarse, fine = decks.line_guess(700e-12, 1, 243, 672e-12)
+        coarse, fine = decks.line_guess(676e-12, 1, 243, 672e-12)
         self.assertEqual(coarse, 1)
         self.assertLess(fine, 243)
-        coarse, fine = decks.line_guess(650e-12, 1, 243, 672e-12)
+        coarse, fine = decks.line_guess(668e-12, 1, 243, 672e-12)
         self.assertGreater(fine, 243)
 
 
+
+
+class LineReads(unittest.TestCase):
+    """The line deck's figures from its windows and tap edges, on taps with known spans."""
+
+    period = 2 / 2.975e9
+
+    def taps(self, pieces):
+        """Tap edges for pieces (start, stop, span), and the echoed windows reading each piece
+        from 1 ns after its start (the codes stand in as the span in 0.1 ps)."""
+        edges = [[] for _ in range(9)]
+        for begin, end, span in pieces:
+            for time in np.arange(begin, end, self.period):
+                for tap in range(9):
+                    edges[tap].append(time + tap * span / 8)
+        return [np.array(sorted(tap)) for tap in edges]
+
+    def windows(self, pieces, codes):
+        return [{"dlc": coarse, "dlf": fine, "low": begin + 1e-9, "high": end - 1e-9}
+                for (begin, end, _), (coarse, fine) in zip(pieces, codes)]
+
+    def test_code_span_gain_and_error(self):
+        spans = [650e-12, 671e-12, 672.4e-12, 672.4e-12]
+        pieces = [(k * 10e-9, (k + 1) * 10e-9, span) for k, span in enumerate(spans)]
+        codes = [(1, 200), (1, 240), (1, 243), (1, 243)]
+        table, code = decks.line_reads(self.windows(pieces, codes), self.taps(pieces), self.period, ())
+        self.assertIsNone(table)
+        self.assertEqual(code[:2], (1, 243))
+        self.assertAlmostEqual(code[2] * 1e12, (672.4 - 650) / 43, places=6)
+        self.assertAlmostEqual(code.error * 1e12, 672.4 - self.period * 1e12, places=6)
+        self.assertAlmostEqual(code.drift, 0.0, delta=1e-16)
+
+    def test_off_the_period_or_unsettled_fails(self):
+        pieces = [(0, 10e-9, 650e-12), (10e-9, 20e-9, 674e-12)]
+        with self.assertRaises(decks.BenchError):
+            decks.line_reads(self.windows(pieces, [(1, 200), (1, 250)]), self.taps(pieces), self.period, ())
+        # the last window's second half 2 ps longer than its first
+        pieces = [(0, 10e-9, 650e-12), (10e-9, 15e-9, 671.4e-12), (15e-9, 21e-9, 673.4e-12)]
+        windows = self.windows(pieces[:2], [(1, 200), (1, 243)])
+        windows[1]["high"] = 20e-9
+        with self.assertRaises(decks.BenchError):
+            decks.line_reads(windows, self.taps(pieces), self.period, ())
+
+    def test_table_rows_in_order(self):
+        points = decks.table_points()
+        spans = {point: (400 + 100 * point[0] + 0.3 * point[1]) * 1e-12 for point in points}
+        pieces = [(0, 10e-9, 650e-12), (10e-9, 20e-9, 672.4e-12), (20e-9, 30e-9, 672.4e-12)]
+        pieces += [(30e-9 + k * 10e-9, 40e-9 + k * 10e-9, spans[point]) for k, point in enumerate(points)]
+        codes = [(1, 200), (1, 243), (1, 243)] + points
+        table, code = decks.line_reads(self.windows(pieces, codes), self.taps(pieces), self.period, decks.DELAY_FINES)
+        self.assertEqual(code[:2], (1, 243))
+        for coarse in range(4):
+            for index, fine in enumerate(decks.DELAY_FINES):
+                self.assertAlmostEqual(table[coarse][index], spans[(coarse, fine)], delta=1e-16)
+
+    def test_table_missing_a_point_fails(self):
+        points = decks.table_points()
+        pieces = [(0, 10e-9, 650e-12), (10e-9, 20e-9, 672.4e-12), (20e-9, 30e-9, 672.4e-12)]
+        pieces += [(30e-9 + k * 10e-9, 40e-9 + k * 10e-9, 500e-12) for k in range(12)]
+        codes = [(1, 200), (1, 243), (1, 243)] + points[:11] + [points[0]]
+        with self.assertRaises(decks.BenchError):
+            decks.line_reads(self.windows(pieces, codes), self.taps(pieces), self.period, decks.DELAY_FINES)
 
 
 if __name__ == "__main__":
