@@ -264,6 +264,7 @@ DCO_FINE_WINDOW = (1.5e-9, 3.0e-9)
 DCO_LAST_WINDOW = (2.0e-9, 6.0e-9)
 # the fine code's whole swing spans about 1.6 band steps (analog/dco.sp): the first fine step's gain
 DCO_FINE_BANDS = 1.6
+DCO_OFFSET = 32
 DCO_AIM = 200e-6
 
 
@@ -315,7 +316,10 @@ def dco_script(target, plan, vddl):
                       "if sb <= 0", "echo Error: the DCO does not rise with the band", "let sb = 0.02", "end",
                       *script_round("wb4", "wb3 + (lnt - lf3) / sb", 0, 63),
                       f"let sf = sb * {DCO_FINE_BANDS} / 1023",
-                      *script_round("wf4", "512 + (lnt - lf3 - (wb4 - wb3) * sb) / sf", 0, 1023)]
+                      *script_round("wf4", "512 + (lnt - lf3 - (wb4 - wb3) * sb) / sf", 0, 1023),
+                      # DCO_OFFSET off the guess, so that the next step also gives the gain
+                      f"if wf4 >= {DCO_OFFSET}", f"let wf4 = wf4 - {DCO_OFFSET}", "else",
+                      f"let wf4 = wf4 + {DCO_OFFSET}", "end"]
         else:
             # Newton steps in the band, the gain from the last two reads once they lie 8 LSB apart
             lines += [f"if abs(wf{j} - wf{j - 1}) >= 8", f"if wb{j} = wb{j - 1}",
@@ -345,7 +349,9 @@ def dco_code(env, target, name="dco_code"):
     Returns (band, fine, Hz a fine LSB there, CPU seconds); .error is the last window's
     frequency at the code over the target, less one, and .windows the codes and frequencies
     read. The band comes from windows at fine 512 (log frequency interpolated between bands),
-    the fine code from Newton steps in that band, and a last window reads the code itself.
+    the fine code from Newton steps in that band, and a last window reads the code itself,
+    which must lie within DCO_AIM of the target. The gain is read between the windows of the
+    band furthest apart in fine code.
     """
     vddl = vddl_level()
     plan, kinds = dco_plan()
@@ -377,7 +383,7 @@ def dco_code(env, target, name="dco_code"):
     result = Codes((band, fine, lsb, seconds))
     result.error = windows[-1][2] / target - 1
     result.windows = windows
-    if abs(result.error) > DCO_AIM:
+    if not abs(result.error) <= DCO_AIM:
         raise BenchError(f"{name}: band {band} fine {fine} reads {windows[-1][2] / 1e9:.6f} GHz, "
                          f"{result.error * 1e6:.0f} ppm from {target / 1e9:.6f} GHz")
     return result
@@ -712,7 +718,10 @@ def guess_lines(start):
         lines += [f"let guess = 1700 * (wanted / {dc} - 1)",
                   "let margin = guess", "if 1023 - guess < margin", "let margin = 1023 - guess", "end",
                   "if margin > best", "let best = margin", f"let wc1 = {range_}", "let pick = guess", "end"]
-    return lines + script_round("wf1", "pick", 0, 1023)
+    # into another range, LINE_OFFSET off the guess, so that the next step also gives the gain
+    return lines + [*script_round("wf1", "pick", 0, 1023), f"if wc1 <> {coarse}",
+                    f"if wf1 >= {LINE_OFFSET}", f"let wf1 = wf1 - {LINE_OFFSET}", "else",
+                    f"let wf1 = wf1 + {LINE_OFFSET}", "end", "end"]
 
 
 class LineTable(np.ndarray):

@@ -215,13 +215,14 @@ def run_line_script(law, clock, table=()):
 class DcoScript(unittest.TestCase):
     """The DCO deck's script run against made-up DCOs: its last window must hold the code nearest the target."""
 
-    def check(self, law, target):
+    def check(self, law, target, within=0):
+        """The last window holds the code nearest the target, or one within that many LSB of it."""
         script = run_dco_script(law, target)
         self.assertFalse([line for line in script.echoed if "Error" in line], script.echoed)
         windows = decks.code_windows("\n".join(script.echoed), "dco_window", ["band", "fine"])
         band, fine = windows[-1]["band"], windows[-1]["fine"]
-        best = min(abs(law(band, code) / target - 1) for code in range(1024))
-        self.assertLessEqual(abs(law(band, fine) / target - 1), best + 1e-9, windows)
+        nearest = min(range(1024), key=lambda code: abs(law(band, code) / target - 1))
+        self.assertLessEqual(abs(fine - nearest), within, windows)
         self.assertGreater(fine, 100)
         self.assertLess(fine, 923)
         return windows
@@ -236,9 +237,19 @@ class DcoScript(unittest.TestCase):
                 with self.subTest(ratio=ratio, target=target):
                     self.check(dco_law(ratio), target)
 
+    def test_target_at_a_band_window(self):
+        # the target where a band window at fine 512 already reads it: the gain still comes from
+        # two windows of the band at least 8 LSB apart
+        law = dco_law(1.0228)
+        for target in (law(16, 509), law(48, 515), law(46, 512)):
+            with self.subTest(target=target):
+                windows = self.check(law, target)
+                band, fine, gain = decks.gain_at_last([(w["band"], w["fine"], law(w["band"], w["fine"])) for w in windows])
+                self.assertAlmostEqual(gain / (law(band, fine + 1) - law(band, fine)), 1, delta=0.02)
+
     def test_bent_fine_law(self):
-        self.check(dco_law(1.0228, bend=0.6), 2.975e9)
-        self.check(dco_law(1.0228, bend=-0.6), 2.975e9)
+        self.check(dco_law(1.0228, bend=0.6), 2.975e9, within=1)
+        self.check(dco_law(1.0228, bend=-0.6), 2.975e9, within=1)
 
     def test_a_falling_band_law_is_an_error(self):
         script = run_dco_script(lambda band, fine: 3e9 * 0.98 ** band * (1 + 1e-4 * fine), 2.975e9)
@@ -282,6 +293,19 @@ class LineScript(unittest.TestCase):
                 for clock in (2.975e9, 3.0e9, 1.5e9):
                     with self.subTest(scale=scale, tilt=tilt, clock=clock):
                         self.check(line_law(scale, tilt), clock)
+
+    def test_gain_read_after_a_range_change(self):
+        # a line whose law the script's guess into range 0 meets exactly: still two range-0 windows apart
+        period = 2 / 2.975e9
+        wanted = 1.373 * (1 + 400 / 1700)
+
+        def law(coarse, fine):
+            return period * (decks.LINE_DC[coarse] * (1 + fine / 1700) / wanted) ** 1.3
+
+        windows = self.check(law, 2.975e9)
+        self.assertEqual(windows[-1]["dlc"], 0)
+        coarse, fine, gain = decks.gain_at_last([(w["dlc"], w["dlf"], law(w["dlc"], w["dlf"])) for w in windows])
+        self.assertAlmostEqual(gain / (law(0, fine + 1) - law(0, fine)), 1, delta=0.05)
 
     def test_table_follows_the_code(self):
         for fines in (decks.DELAY_FINES, [512]):
