@@ -638,12 +638,26 @@ def script_span(index, low, waves=1):
     return lines
 
 
+def midway(time, clock):
+    """The first time after the given one midway between two edges of the clock's pulse source
+    (its edges fall every half period): a code step or a stop on an edge stopped ngspice
+    (timestep too small at 1.5 GHz, where a window ended on one)."""
+    half = 0.5 / clock
+    return float(np.floor(time / half - 0.5 + 1e-6) + 1.5) * half
+
+
+def script_midway(variable, expression, clock):
+    """Script lines that set variable to midway() of expression."""
+    half = 0.5 / clock
+    return [f"let {variable} = (floor(({expression}) / {half:.12g} - 0.5 + 1e-6) + 1.5) * {half:.12g}"]
+
+
 def step_at(index, clock, vddl):
     """Script lines that step the line to (wc{index}, wf{index}) midway between clock edges after
     the last window's end th{index - 1}, into ts{index}."""
     half = 0.5 / clock
     j = index
-    return [f"let ts{j} = (floor(th{j - 1} / {half:.12g} - 0.5) + 1.5) * {half:.12g}",
+    return [*script_midway(f"ts{j}", f"th{j - 1}", clock),
             "let code = wc" + str(j), *step_code("dlc", "code", f"$&ts{j}", vddl),
             "let code = wf" + str(j), *step_code("dlf", "code", f"$&ts{j}", vddl)]
 
@@ -660,7 +674,7 @@ def line_script(clock, start, table, vddl):
     period = 2 / clock
     lines = [f"let per = {period:.12g}", *stepped_start({"dlc": start[0], "dlf": start[1]}, vddl),
              f"let wc0 = {start[0]}", f"let wf0 = {start[1]}", "let done = 0",
-             f"let tl0 = {STARTED:.9e}", f"let th0 = {STARTED + LINE_READ * period:.9e}",
+             f"let tl0 = {STARTED:.9e}", f"let th0 = {midway(STARTED + LINE_READ * period, clock):.12g}",
              *script_span(0, "$&tl0"), "echo line_window 0 $&wc0 $&wf0 $&tl0 $&th0", *guess_lines(start)]
     for j in range(1, LINE_STEPS + 1):
         read = LINE_LAST_READ if j == LINE_STEPS else LINE_READ
@@ -669,13 +683,14 @@ def line_script(clock, start, table, vddl):
                   f"if wc{j} <> wc{j - 1}", "let dw = per", "end",
                   f"if wc{j} = wc{j - 1}", f"if wf{j} = wf{j - 1}", "let same = 1", "end", "end",
                   "if same = 1",
-                  f"let tl{j} = th{j - 1}", f"let th{j} = tl{j} + {LINE_LAST_READ} * per", "let done = 1",
+                  f"let tl{j} = th{j - 1}", *script_midway(f"th{j}", f"tl{j} + {LINE_LAST_READ} * per", clock),
+                  "let done = 1",
                   "else",
                   *step_at(j, clock, vddl),
                   f"let ratio = dw / {LINE_TOL:g}", "if ratio < 1", "let ratio = 1", "end",
                   f"if ratio > {1 / LINE_SHARE:g}", f"let ratio = {1 / LINE_SHARE:g}", "end",
                   f"let tl{j} = ts{j} + {LINE_DEAD:g} + {LINE_TAU:g} * ln(ratio)",
-                  f"let th{j} = tl{j} + {read} * per",
+                  *script_midway(f"th{j}", f"tl{j} + {read} * per", clock),
                   "end",
                   f"stop when time = $&th{j}", "resume",
                   *script_span(j, f"$&tl{j}"),
@@ -692,7 +707,8 @@ def line_script(clock, start, table, vddl):
         for index, (coarse, fine) in enumerate(table_points(table)):
             k = LINE_STEPS + 1 + index
             lines += [f"let th{k - 1} = tq", f"let wc{k} = {coarse}", f"let wf{k} = {fine}", *step_at(k, clock, vddl),
-                      f"let tl{k} = ts{k} + {LINE_SETTLE:g}", f"let th{k} = tl{k} + {LINE_TABLE_READ} * per",
+                      f"let tl{k} = ts{k} + {LINE_SETTLE:g}",
+                      *script_midway(f"th{k}", f"tl{k} + {LINE_TABLE_READ} * per", clock),
                       f"stop when time = $&th{k}", "resume",
                       f"let wi = last + {index + 1}", f"echo line_window $&wi $&wc{k} $&wf{k} $&tl{k} $&th{k}",
                       f"let tq = th{k}"]
@@ -744,7 +760,7 @@ def line_deck(env, clock, table, name):
         bias_block(("ibdco", "ibbuf", "ibpd")) + divider_chain(counter=False) + \
         [f"et{k} t{k}d 0 t{k}p t{k}n 1" for k in range(9)]
     bits = " ".join(f"v({code}{bit})" for code in ("dlc", "dlf") for bit in range(WIDTHS[code]))
-    control = [f"stop when time = {STARTED + LINE_READ * period:.9e}", tran(line_stop(clock, table)),
+    control = [f"stop when time = {midway(STARTED + LINE_READ * period, clock):.12g}", tran(line_stop(clock, table)),
                *line_script(clock, start, table, vddl),
                f"wrdata {name}.txt {' '.join(f'v(t{k}d)' for k in range(9))} {bits}"]
     log, seconds = run(env, name, lines, control)

@@ -679,3 +679,10 @@ Line code read no gain at tt
    Started at the code guessed off the line's law, which is the tt code for 2.975 GHz, the line
    deck stayed at coarse 1 fine 243 in every window and had no second code to give the LSB. It
    now starts 32 LSB below the guess, so the first step also gives the gain.
+
+Code decks at 1.5 GHz
+   Before any figure at 1.5 GHz: band 16 at fine 512 already read the DCO's target, so every fine
+   window lay within 3 LSB of it and no gain could be read; the first fine window now lies 32 LSB
+   off the guess (and the line's first code in a new range likewise). The line deck's first
+   window ended on a clock edge (54 ns at 1.5 GHz) and ngspice stopped there with its time step
+   too small; every stop and code step now falls midway between the clock source's edges.

@@ -273,6 +273,8 @@ class LineScript(unittest.TestCase):
         self.assertAlmostEqual(code[-1]["low"], code[-2]["high"], delta=1e-15)
         for before, after in zip(windows, windows[1:]):
             self.assertGreaterEqual(after["low"], before["high"])
+        for window in windows:
+            self.assertAlmostEqual((window["high"] * 2 * clock) % 1, 0.5, places=5)
         for j in range(1, len(code) - 1):
             step = script.values[f"ts{j}"]
             self.assertGreater(step, code[j - 1]["high"])
@@ -323,6 +325,17 @@ class LineScript(unittest.TestCase):
         except ValueError:
             pass        # the script goes on with a span of -1 s; ngspice fails the deck on the echo
         self.assertTrue([line for line in script.echoed if line.startswith("Error: tap 8")])
+
+
+class Midway(unittest.TestCase):
+    def test_after_and_between_edges(self):
+        clock = 1.5e9
+        half = 0.5 / clock
+        for time in (50e-9, 54e-9, 54e-9 + 0.49 * half, 54e-9 + 0.51 * half, 54e-9 + half / 2):
+            found = decks.midway(time, clock)
+            self.assertGreater(found, time)
+            self.assertLessEqual(found - time, half + 1e-18)
+            self.assertAlmostEqual((found / half) % 1, 0.5, places=6)
 
 
 class LineWait(unittest.TestCase):
