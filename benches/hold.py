@@ -19,7 +19,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import fitted  # noqa: E402
 import loop_post  # noqa: E402
 import measure  # noqa: E402
-from decks import (DELAY_FINES, FREF, ROOT, BenchError, dco_code, delay_code, delay_table,  # noqa: E402
+from decks import (FREF, ROOT, BenchError, dco_code, delay_code, delay_table,  # noqa: E402
                    environment, kit_cells, levels, pwl, reference_pin_replica, run, tran, whole_loop)
 
 LOGIC_SETTLE = ROOT / "build/model/pll_cosim.so"
@@ -47,6 +47,9 @@ CODE_CYCLES = 64        # settled codes averaged over these
 # The model line's stages can't be shorter than their sections, so the model line runs in a code
 # frame moved to put the delay code at mid-range: its law has the span at this code.
 MODEL_DLF = 512
+# The model line's law takes its coarse step from the spans at mid fine alone, so the span table
+# reads that column only (4 windows, not 12: about 10 CPU minutes a corner less).
+TABLE_FINES = [512]
 
 # Judging the ten cycles. The detector resolves 1 ps with an offset up to 1.45 ps over the
 # corners on its bench. A fine move of one LSB against the decision is the delta-sigma's
@@ -247,7 +250,7 @@ def walk_stages(positions, span):
 # ---------------------------------------------------------------- model
 
 def model_parameters(fine, lsb_hz, table, coarse, dlf, lsb_s):
-    return {"dco": fitted.dco_law(fine, lsb_hz), "line": fitted.line_law(table, DELAY_FINES, coarse, MODEL_DLF, lsb_s, 2 / FOUT),
+    return {"dco": fitted.dco_law(fine, lsb_hz), "line": fitted.line_law(table, TABLE_FINES, coarse, MODEL_DLF, lsb_s, 2 / FOUT),
             "dlf_shift": dlf - MODEL_DLF}
 
 
@@ -421,7 +424,7 @@ def model_step(env, columns, held, parameters, codes, lsb_hz, lsb_s, table):
     print(f"held_walk_steps_ps = {' '.join(f'{stage * 1e12:.1f}' for stage in stages)}")
     moved = model_frame(codes, parameters["dlf_shift"])
     parameters["dco"] = fitted.dco_law(codes["fine"], lsb_hz, frequency)
-    parameters["line"] = fitted.line_law(table, DELAY_FINES, moved["dlc"], moved["dlf"], lsb_s, sum(stages)) | {
+    parameters["line"] = fitted.line_law(table, TABLE_FINES, moved["dlc"], moved["dlf"], lsb_s, sum(stages)) | {
         "skews": fitted.stage_skews(stages)}
     print(f"step_span_offset_ps = {fitted.line_offset(parameters['line']) * 1e12:.2f}")
     parameters["delays"] = chain_delays(columns, vddl)
@@ -462,7 +465,7 @@ def main():
 
     # blocks on transistors
     band, fine, lsb_hz, cpu["dco"] = dco_code(env, FOUT)
-    table, cpu["line"] = delay_table(env, FOUT)
+    table, cpu["line"] = delay_table(env, FOUT, TABLE_FINES)
     coarse, dlf, lsb_s, seconds = delay_code(env, FOUT, table)
     cpu["line"] += seconds
     print(f"band = {band}")
