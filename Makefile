@@ -97,12 +97,15 @@ taps: all
 loop-corners: all
 	$(SIGNOFF) sim signoff/kilocoreclock.toml loop --corner slow,fast -j 2 --out $(BUILD)/long/loop
 
-# Each block's own bench at the crossed corners of benches/crossings.toml (spec/table.md in the
-# output folder holds every figure)
+# Each block's own bench at the crossed corners of benches/crossings.toml, on the blocks of this
+# tree (spec/table.md in the output folder holds every figure); a subset and fewer cores with e.g.
+# make crossings CROSSED_BENCHES="pmux pd dldet c2c" CROSSED_JOBS=2
 CROSSED := slow_cold,fast_hot,slow_bcs,fast_wcs
+CROSSED_BENCHES ?= bias prescaler pd c2c counter accum fcount outbuf dldet pmux dco
+CROSSED_JOBS ?= 4
 crossings: all
-	$(SIGNOFF) sim benches/crossings.toml bias prescaler pd c2c counter accum fcount outbuf dldet pmux dco \
-		--corner $(CROSSED) -j 4 --out $(BUILD)/crossings
+	$(SIGNOFF) sim benches/crossings.toml $(CROSSED_BENCHES) \
+		--corner $(CROSSED) -j $(CROSSED_JOBS) --out $(BUILD)/crossings
 
 # Plots of doc/ from bench runs, e.g. make plots DCO_RUNS="tt=build/signoff/kilocoreclock/spec/dco/tt"
 # LOOP_RUN=build/signoff/kilocoreclock/spec/loop/tt (needs Debian's python3-matplotlib)

@@ -51,12 +51,19 @@ xmt tail ib vss vss sg13_hv_nmos w=30u l=1u ng=6 as=6.8p ad=5.1p ps=42.72u pd=32
 xrl1 vcc outp vss rppd w=2u l=8.5u b=0
 xrl2 vcc outn vss rppd w=2u l=8.5u b=0
 
-* output followers, 80 uA: clock of the next-position latches and of the boundary latches; on
-* drives 16 bases and op 12, with their wire. 80 uA was set by hand for that load, not swept.
+* output followers, 80 uA: clock of the next-position latches; op and on drive 12 bases each,
+* with their wire. 80 uA was set by hand for that load, not swept.
 xqop vcc outp op vss npn13G2 Nx=1 selft=0
 xqon vcc outn on vss npn13G2 Nx=1 selft=0
 xmop op ib vss vss sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 xmon on ib vss vss sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+* boundary-latch clock, 80 uA on 4 bases: the latches open on its falling edge, which a follower
+* slews at I/C; on the 16 bases of on it crossed ref 110 to 145 ps after the new tap rose (see
+* failures). olp is its twin on outp, driving nothing, so that both output nodes carry equal loads.
+xqol vcc outn ol vss npn13G2 Nx=1 selft=0
+xmol ol ib vss vss sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+xqolp vcc outp olp vss npn13G2 Nx=1 selft=0
+xmolp olp ib vss vss sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 
 * tap followers, 30 uA, on the n sides; every tap gets one so that the line sees equal loads
 xqt0 vcc t0n tf0 vss npn13G2 Nx=1 selft=0
@@ -96,6 +103,9 @@ xmt8 tf8 ib vss vss sg13_hv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.
 * so the two tap followers stay on and t0 and t4 keep loads like the other taps'
 xrr1 tf0 ref vss rppd w=0.5u l=38u b=0
 xrr2 tf4 ref vss rppd w=0.5u l=38u b=0
+* 100 fF holds ref while the four latches' data pairs turn on and draw their base charge through
+* the 10 kohm: without it ref sagged 60 to 80 mV at each opening and the latches opened late
+xcr ref vss cap_cmim w=8.165u l=8.165u
 
 * select lines: line j is the mean of boundary j set and boundary j+1 clear, a follower down
 * Each latch output carries two means' loads; 38 um of rppd (about 20 kohm) a side hardly
@@ -267,7 +277,7 @@ xqb0b bp0 mn0 bd0 vss npn13G2 Nx=1 selft=0
 xqb0c bn0 bp0 bh0 vss npn13G2 Nx=1 selft=0
 xqb0d bp0 bn0 bh0 vss npn13G2 Nx=1 selft=0
 xqb0e bd0 ref bk0 vss npn13G2 Nx=1 selft=0
-xqb0f bh0 on bk0 vss npn13G2 Nx=1 selft=0
+xqb0f bh0 ol bk0 vss npn13G2 Nx=1 selft=0
 xqb0g bh0 cf0 bk0 vss npn13G2 Nx=1 selft=0
 xmb0 bk0 ib vss vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
 xrb0p vcc bp0 vss rppd w=1u l=12.7u b=0
@@ -280,7 +290,7 @@ xqb1b bp1 mn1 bd1 vss npn13G2 Nx=1 selft=0
 xqb1c bn1 bp1 bh1 vss npn13G2 Nx=1 selft=0
 xqb1d bp1 bn1 bh1 vss npn13G2 Nx=1 selft=0
 xqb1e bd1 ref bk1 vss npn13G2 Nx=1 selft=0
-xqb1f bh1 on bk1 vss npn13G2 Nx=1 selft=0
+xqb1f bh1 ol bk1 vss npn13G2 Nx=1 selft=0
 xqb1g bh1 cf1 bk1 vss npn13G2 Nx=1 selft=0
 xmb1 bk1 ib vss vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
 xrb1p vcc bp1 vss rppd w=1u l=12.7u b=0
@@ -293,7 +303,7 @@ xqb2b bp2 mn2 bd2 vss npn13G2 Nx=1 selft=0
 xqb2c bn2 bp2 bh2 vss npn13G2 Nx=1 selft=0
 xqb2d bp2 bn2 bh2 vss npn13G2 Nx=1 selft=0
 xqb2e bd2 ref bk2 vss npn13G2 Nx=1 selft=0
-xqb2f bh2 on bk2 vss npn13G2 Nx=1 selft=0
+xqb2f bh2 ol bk2 vss npn13G2 Nx=1 selft=0
 xqb2g bh2 cf2 bk2 vss npn13G2 Nx=1 selft=0
 xmb2 bk2 ib vss vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
 xrb2p vcc bp2 vss rppd w=1u l=12.7u b=0
@@ -306,7 +316,7 @@ xqb3b bp3 mn3 bd3 vss npn13G2 Nx=1 selft=0
 xqb3c bn3 bp3 bh3 vss npn13G2 Nx=1 selft=0
 xqb3d bp3 bn3 bh3 vss npn13G2 Nx=1 selft=0
 xqb3e bd3 ref bk3 vss npn13G2 Nx=1 selft=0
-xqb3f bh3 on bk3 vss npn13G2 Nx=1 selft=0
+xqb3f bh3 ol bk3 vss npn13G2 Nx=1 selft=0
 xqb3g bh3 cf3 bk3 vss npn13G2 Nx=1 selft=0
 xmb3 bk3 ib vss vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
 xrb3p vcc bp3 vss rppd w=1u l=12.7u b=0
@@ -472,7 +482,9 @@ xcw27 tail vss cparasitic c=2f
 xcw28 outp vss cparasitic c=3f
 xcw29 outn vss cparasitic c=3f
 xcw30 op vss cparasitic c=4f
-xcw31 on vss cparasitic c=6f
+xcw31 on vss cparasitic c=4f
+xcw227 ol vss cparasitic c=3f
+xcw228 olp vss cparasitic c=1f
 xcw32 tf0 vss cparasitic c=2f
 xcw33 tf1 vss cparasitic c=2f
 xcw34 tf2 vss cparasitic c=2f

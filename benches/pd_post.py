@@ -1,4 +1,10 @@
-"""Phase detector figures from the pd bench: decisions against the time error at the pins."""
+"""Phase detector figures from the pd bench: decisions against the time error at the pins.
+
+A bang-bang loop absorbs a static detector offset as a phase offset, so the offset is a figure
+and no failure. What fails is a decision out of order about that offset: one whose sign
+disagrees with the error less the offset by more than RESOLUTION, the sweep's step near the
+flip. The post prints its figures and then exits non-zero when there is any.
+"""
 
 import math
 import os
@@ -10,6 +16,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import MeasureError, crossings, read_wrdata, time_errors  # noqa: E402
 
 NAMES = ["ref", "div", "early", "seen", "qp", "qn"]
+RESOLUTION = 1e-12      # the sweep's step near the flip (1 ps)
 
 
 def midlevel(value):
@@ -42,11 +49,11 @@ def decisions(time, ref, div, seen):
     return errors, early
 
 
-def wrong(errors, early, floor):
-    """Decisions against the sign of an error of at least floor."""
-    errors = np.asarray(errors)
-    right = np.asarray(early) == (errors < 0)
-    return int(np.count_nonzero(~right & (np.abs(errors) >= floor)))
+def wrong(errors, early, offset, floor=RESOLUTION):
+    """Decisions against the sign of the error less offset, where that exceeds floor."""
+    relative = np.asarray(errors, float) - offset
+    right = np.asarray(early, bool) == (relative < 0)
+    return int(np.count_nonzero(~right & (np.abs(relative) > floor)))
 
 
 def threshold(errors, early):
@@ -135,7 +142,7 @@ def main(argv):
         tau, resolve, closest = regeneration(time, columns["ref"], columns["qp"] - columns["qn"])
         figures = {
             "decisions": errors.size,
-            "wrong": wrong(errors, early, 1e-12),
+            "wrong": wrong(errors, early, offset),
             "smallest_error_ps": np.min(np.abs(errors)) * 1e12,
             "offset_ps": offset * 1e12,
             "band_ps": band * 1e12,
@@ -151,6 +158,10 @@ def main(argv):
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if figures["wrong"]:
+        print(f"pd_post: {figures['wrong']} decisions out of order by more than "
+              f"{RESOLUTION * 1e12:g} ps about the offset", file=sys.stderr)
+        return 1
     return 0
 
 

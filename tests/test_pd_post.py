@@ -45,18 +45,54 @@ class Decisions(unittest.TestCase):
         measured, early = pd_post.decisions(time, ref, div, seen)
         self.assertTrue(np.allclose(measured, errors, atol=STEP))
         self.assertEqual(list(early), [True, True, False, False, False, True])
-        self.assertEqual(pd_post.wrong(measured, early, 1e-12), 0)
+        self.assertEqual(pd_post.wrong(measured, early, 0.0), 0)
 
     def test_swapped_sign_is_all_wrong(self):
         errors = [-2e-9, -10e-12, 10e-12, 2e-9]
         calls = [e > 0 for e in errors]
         time, ref, div, seen, _ = bench(errors, decide=calls)
         measured, early = pd_post.decisions(time, ref, div, seen)
-        self.assertEqual(pd_post.wrong(measured, early, 1e-12), 4)
+        self.assertEqual(pd_post.wrong(measured, early, 0.0), 4)
 
     def test_floor_leaves_out_tiny_errors(self):
-        self.assertEqual(pd_post.wrong([0.5e-12, -3e-12], [True, True], 1e-12), 0)
-        self.assertEqual(pd_post.wrong([0.5e-12, -3e-12], [True, True], 0.1e-12), 1)
+        self.assertEqual(pd_post.wrong([0.5e-12, -3e-12], [True, True], 0.0, 1e-12), 0)
+        self.assertEqual(pd_post.wrong([0.5e-12, -3e-12], [True, True], 0.0, 0.1e-12), 1)
+
+
+# the bench's sweep near zero, down then up, as at slow_cold: a clean flip at -2.5 ps
+SWEEP = np.array([-5, -3, -2, -1, 0, 1, 2, 3, 5, 3, 2, 1, 0, -1, -2, -3, -5]) * 1e-12
+
+
+class Offset(unittest.TestCase):
+    def test_static_offset_is_no_wrong_decision(self):
+        early = SWEEP < -2.5e-12
+        offset, band = pd_post.threshold(SWEEP, early)
+        self.assertAlmostEqual(offset * 1e12, -2.5)
+        self.assertAlmostEqual(band * 1e12, 1.0)
+        self.assertEqual(pd_post.wrong(SWEEP, early, offset), 0)
+        self.assertEqual(pd_post.wrong(SWEEP[::-1], early[::-1], offset), 0)
+        # about zero the -2 ps decisions are against the sign: the offset, not disorder
+        self.assertEqual(pd_post.wrong(SWEEP, early, 0.0), 2)
+
+    def test_offset_of_wrong_sign_is_caught(self):
+        early = SWEEP < -2.5e-12
+        self.assertEqual(pd_post.wrong(SWEEP, early, +2.5e-12), 8)
+
+    def test_hysteresis_beyond_resolution(self):
+        # early below -2.5 ps on the way up and below +2.5 ps on the way down: 4 ps of overlap
+        half = SWEEP.size // 2
+        early = np.concatenate([SWEEP[:half] < -2.5e-12, SWEEP[half:] < 2.5e-12])
+        offset, band = pd_post.threshold(SWEEP, early)
+        self.assertAlmostEqual(offset, 0.0)
+        self.assertAlmostEqual(band * 1e12, 4.0)
+        self.assertEqual(pd_post.wrong(SWEEP, early, offset), 2)
+        backward = pd_post.threshold(SWEEP[::-1], early[::-1])
+        self.assertEqual(pd_post.wrong(SWEEP[::-1], early[::-1], backward[0]), 2)
+
+    def test_one_step_of_overlap_is_within_resolution(self):
+        early = np.concatenate([SWEEP[:8] < -0.5e-12, SWEEP[8:] < 0.5e-12])
+        offset, _ = pd_post.threshold(SWEEP, early)
+        self.assertEqual(pd_post.wrong(SWEEP, early, offset), 0)
 
     def test_run_too_short(self):
         time, ref, div, seen, _ = bench([-1e-9, 1e-9])
@@ -163,6 +199,29 @@ class Main(unittest.TestCase):
 
     def test_missing_file_fails(self):
         self.assertEqual(pd_post.main(["pd_post", "/nonexistent/pd.txt"]), 1)
+
+    def run_bench(self, errors, calls):
+        time, ref, div, seen, early = bench(errors, decide=calls)
+        # one decision near metastable after the second reference edge, tau 8 ps
+        differential = np.full_like(time, 0.3)
+        start = 1.5 * PERIOD + 100e-12
+        after = time > start
+        differential[after] = np.minimum(0.3, 1e-4 * np.exp(np.minimum((time[after] - start) / 8e-12, 50.0)))
+        differential[(time > 1.5 * PERIOD) & ~after] = 1e-4
+        path = self.write([time, ref, time, div, time, early, time, seen, time, differential,
+                           time, np.zeros_like(time)])
+        return pd_post.main(["pd_post", path])
+
+    # the sweep ten times wider, as the waveforms' 5 ps step cannot place 1 ps errors
+    def test_clean_offset_passes(self):
+        errors = list(10 * SWEEP) + [-2e-9, 2e-9]
+        self.assertEqual(self.run_bench(errors, [e < -25e-12 for e in errors]), 0)
+
+    def test_out_of_order_fails(self):
+        errors = list(10 * SWEEP) + [-2e-9, 2e-9]
+        calls = [e < -25e-12 for e in errors]
+        calls[4] = True     # 0 ps called early among lates, 25 ps past the offset
+        self.assertEqual(self.run_bench(errors, calls), 1)
 
 
 if __name__ == "__main__":
