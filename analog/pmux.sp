@@ -58,8 +58,9 @@ xqon vcc outn on vss npn13G2 Nx=1 selft=0
 xmop op ib vss vss sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 xmon on ib vss vss sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 * boundary-latch clock, 80 uA on 4 bases: the latches open on its falling edge, which a follower
-* slews at I/C; on the 16 bases of on it crossed ref 110 to 145 ps after the new tap rose (see
-* failures). olp is its twin on outp, driving nothing, so that both output nodes carry equal loads.
+* slews at I/C; from on, with 16 bases, they opened 110 to 145 ps after the new tap rose and steps
+* came too late at fast_wcs (doc/failures.rst). olp, its twin on outp, drives nothing but keeps
+* the two output nodes' loads equal.
 xqol vcc outn ol vss npn13G2 Nx=1 selft=0
 xmol ol ib vss vss sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 xqolp vcc outp olp vss npn13G2 Nx=1 selft=0
