@@ -601,8 +601,9 @@ Phase mux stepped late at fast_wcs
    output level is 133 mV (142 at tt), and the bench counts 0 errors at both (copies of the pmux
    bench that also write the waveforms, schematic); 5.94 mA at tt, 5.77 before. The pmux bench
    (make crossings) then counted 0 errors at slow_cold, fast_hot, slow_bcs and fast_wcs (4.79,
-   7.43, 7.32 and 5.00 mA), and at slow and fast (6.05 mA each, 5.77 to 5.88 before). The paths from tap to output are as equal as before: 1.5 ps longer
-   each, spread over the settled positions 3.4 ps (3.2 before) at tt.
+   7.43, 7.32 and 5.00 mA), and at tt, slow and fast (5.94, 6.05, 6.05 mA; 5.77 to 5.88 before).
+   The paths from tap to output are as equal as before: 1.5 ps longer each, spread over the
+   settled positions 3.4 ps (3.2 before) at tt.
 
 Model and benches
 -----------------
