@@ -441,6 +441,15 @@ Loop bench judged the gears' last overshoot (open)
    mended: the reference to be placed from its pin's delay, and the gears' settling from 200 ps
    to be checked against the 14 cycles the bench leaves before its judged window.
 
+Hold bench at slow started half a reference period off (open)
+   The transistor half of the hold bench places its reference a whole number of reference
+   periods after the divider's last edge before the pause, which holds only where the divider's
+   cycles are 10 ns each. At slow (2.975 GHz, Ndiv 14, Npi 7) the counter counts 19 mck edges in
+   four divider cycles of every eight and 15 in the other four (mck itself clean at 672 ps), so
+   the cycles run 12.69 and 10.00 ns and the start landed 5317 ps off; its start check now stops
+   the bench there. The divider bench at slow passes because it runs Ndiv 7 only. Cause in the
+   counter or the accumulator under study, not mended.
+
 Prescaler bench without an operating point at fast and hot
    At ff, 125 C and 2.375 V (the crossings' fast_hot corner) the prescaler bench's operating
    point failed in the bias block, as the whole IP's does everywhere. The bench now ramps its
