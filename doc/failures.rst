@@ -333,6 +333,27 @@ Counter miscounted in backward walks at slow
    slow). Divider bench at slow with it: 0 wrong, worst edge 12.3 ps at 2.975 GHz and 15.1 ps
    at 1.5 GHz.
 
+Counter misses the bit-2 borrow in the walked period at Ndiv 14, slow (open)
+   The mux walks in the second period after each load, which a backward walk shortens to 576 ps
+   with a 222 ps low half at the c2c output at slow, 2.975 GHz. At Ndiv 14 the count is 13
+   (1101) in that period, so the bit-2 borrow flop (xfr2) must take r2b at its end. r2b comes
+   through q0's flop, its inv_1, the nor2 xc2 and the a22oi xr2 and falls only 98 to 107 ps
+   before that edge, inside the 220 ps low half at the flops in which the flop's first stage
+   turns; its node x crossed mid-supply 15 ps before the edge in a cycle that counted and 9 ps
+   after it in one that did not (b2 peaked at 0.24 V): 12 went to 15, 19 periods a cycle against
+   15 (counter_walk bench, slow, schematic). In the hold bench at slow the walked
+   low half was 211 to 229 ps in the cycles that failed and 234 to 237 ps in those that passed,
+   so the failures came in fours with the tap step (tsel 7 to 4 against 3 to 0). Only Ndiv of
+   2 mod 4 (bit 3: 10) has a borrow to take in that period: the divider bench (Ndiv 7) and the
+   counter bench (7, 15) never had one. A first fix, a nand2 on the flop's own q0 and q1b with a
+   pass gate on the load (r2b = ld ? z2b : c2b), counted 15 on counter_walk at slow but broke
+   the counter bench's walked Ndiv 7 case at slow (div stayed high: no third div edge), and so
+   did the bit-2 change alone: in a deck of that case, eqb fell only briefly in count 5 and the
+   compare flop xfe's eq peaked at 0.17 V. The added gate load on q0 slows the compare path
+   (flop, pass gate, nand4) into a flop that has the same short low half; it was not kept. Not
+   mended yet. The hold bench's transistor half at slow places its reference after these
+   cycles, so it started 5317 ps off, and its start check stops it there.
+
 Accumulator clocked at the load edge missed at slow
    Clocked by NOR(clk, ldb) at the load edge, adv never pulsed at slow: ld settles about 380 ps
    after the clock edge (190 ps of clock buffer, 190 ps of TSPC flop) and ldb 120 ps later, past
@@ -440,15 +461,6 @@ Loop bench judged the gears' last overshoot (open)
    falls in the first two of the 16 judged cycles; the 14 after stay within 22.8 ps. Not yet
    mended: the reference to be placed from its pin's delay, and the gears' settling from 200 ps
    to be checked against the 14 cycles the bench leaves before its judged window.
-
-Hold bench at slow started half a reference period off (open)
-   The transistor half of the hold bench places its reference a whole number of reference
-   periods after the divider's last edge before the pause, which holds only where the divider's
-   cycles are 10 ns each. At slow (2.975 GHz, Ndiv 14, Npi 7) the counter counts 19 mck edges in
-   four divider cycles of every eight and 15 in the other four (mck itself clean at 672 ps), so
-   the cycles run 12.69 and 10.00 ns and the start landed 5317 ps off; its start check now stops
-   the bench there. The divider bench at slow passes because it runs Ndiv 7 only. Cause in the
-   counter or the accumulator under study, not mended.
 
 Prescaler bench without an operating point at fast and hot
    At ff, 125 C and 2.375 V (the crossings' fast_hot corner) the prescaler bench's operating
