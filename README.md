@@ -214,14 +214,13 @@ signoff sim signoff/kilocoreclock.toml dco --corner tt
 ## What stands unmet
 
 Every row and part not met or not built is on `signoff/pending`, which CI prints. In short: the
-random jitter (the estimate is hundreds of ps: the DCO's own noise outruns the 0.25 LSB tracking
-gear, and no gear meets jitter and tracking bandwidth together; the DCO must be about 11.5 dB
-quieter, see the design review, R8), the divider's edges at slow and its quarter-tap margin at
-tt (a divider a cycle ahead is on branch wip-divider-walk, not yet run at tt nor in the loop),
-the tap INL and spur figures, lock at slow and fast and the hold rows (make hold, outside CI),
-three blocks that fail at the crossed corner slow_cold, the logic's OpenROAD flow, the standby
-circuits, the layout of the line and the detector, the layout fault, and the model-row circuit
-fault, which is written but kept out of CI for time.
+random jitter (the 0.25 LSB tracking gear is far below the ring's own wander, and the noise
+budget's two errors are not mended yet; design review P2, P5, N1), the tap INL rows and the
+spur, whose taps bench is not in CI (its nine runs come ahead of the loop bench in signoff's
+order and would take CI past its cut), the hold rows at slow, where the counter misses a borrow
+in the walked period at Ndiv 14, loss of lock on a moved reference, the synchronous reset
+release, the relock band step near a rail, the logic's OpenROAD flow, the standby circuits, the
+layout of the line and the detector, and the layout fault.
 
 ## Layout of the project
 
