@@ -332,8 +332,8 @@ bang-bang loop with the noise budget's DCO spectrum. P2 is a fault of the fix fo
      - A row once met fails CI when it is missed and never returns to the pending list. The loop
        bench places its reference from the IP's pin through a replica of the pin's path, prints
        start_err_ps, and fails when the start is outside 50 to 150 ps.
-     - Loop bench, row lock_tt. Built in this revision, and its run at tt is in progress: run
-       pending.
+     - Loop bench, row lock_tt. Clean-clone run of this revision (tt, schematic): start -78.38 ps
+       at the pin (intended -80), lock error 11.88 ps over the last 16 cycles, met; 56.01 mW.
    * - P2
      - Random jitter of 741 ps at tt (1323 ps at slow). The tracking gear's step of 0.25 LSB
        (0.09 ps a cycle, from R8) is about 65 times smaller than the ring's own wander in a
@@ -360,8 +360,13 @@ bang-bang loop with the noise budget's DCO spectrum. P2 is a fault of the fix fo
      - Every row's bench runs in CI. The codes are read off the DCO and the line alone in one
        stepped transient, each bench keeps to its CPU budget (see N3), and CI stays within
        80 minutes wall.
-     - CI wall time printed by .ci/run and the CPU table of the project overview. In progress in
-       this revision.
+     - CI wall time printed by .ci/run and the CPU table of the project overview. Partly met in
+       this revision: codes are one stepped transient each (DCO about 3.5, line about 5 to 12 CPU
+       minutes), and the divider and hold benches run in CI. The taps bench does not (its nine
+       runs come before the loop bench's in signoff's order and would take CI past its cut), the
+       loop (89), hold (52.7 at slow, the 60-minute time-out at tt and fast), divider (41.9 at
+       slow) and dco benches stay over their budgets, and the clean-clone run's benches took
+       100 minutes wall, past the 80 asked.
    * - P4
      - Tap INL of 18.6 ps at 2.975 GHz against 3 ps, and 12.0 ps without mismatch. Tap t6
        carries the detector's clock followers while every other tap carries a 1.2 fF stand-in,
@@ -413,8 +418,10 @@ bang-bang loop with the noise budget's DCO spectrum. P2 is a fault of the fix fo
        counter's fault.
      - a fault unchecked
      - The fault is aimed at the model bench's shortest run that shows it and stays in CI.
-     - Sign-off faults. In progress in this revision. The model bench catches it at tt (relock
-       10.00 us, no relock in any of 8 cases, 15.0 CPU minutes) outside CI.
+     - Sign-off faults. Not met: the model bench catches it on a patched copy at tt (no relock in
+       8 cases), slow and fast (the ring misses 3.0 or 1.5 GHz, relock unmeasured), but it stays
+       out of CI, whose benches already take 100 minutes; its three model-bench runs would bring CI
+       to the 120-minute cut.
    * - P9
      - At fast_wcs the phase mux makes 4 errors, all in the first walk after the hold release.
        At slow_cold the phase detector's static offset is -2.5 ps. A bang-bang loop absorbs a
@@ -423,7 +430,10 @@ bang-bang loop with the noise budget's DCO spectrum. P2 is a fault of the fix fo
      - mux at one corner
      - The mux's cause is found and mended. The detector's offset is kept as a figure of its
        bench at each crossed corner.
-     - make crossings. In progress in this revision.
+     - make crossings. Met in this revision: the mux's boundary latches opened late because their
+       clock follower also drove the output's sixteen bases; with a follower of their own the mux
+       makes 0 errors at all seven corners. The detector's offsets (-2.48, -0.25, +0.06, -0.42 ps
+       at the crossed corners) are figures, with no decision out of order beyond 1 ps.
    * - P10
      - The hold bench at slow and fast on the landed tree, its phase read after the divider's
        fractionless cycles (that form had not been run). The model settles to 0.39 and 0.62 ps.
@@ -434,8 +444,11 @@ bang-bang loop with the noise budget's DCO spectrum. P2 is a fault of the fix fo
      - hold rows at slow
      - The transistor half places its reference from the IP's pin as in P1, prints
        hold_start_err_ps, and fails when the start is further than 50 ps from the intended step.
-     - Rows hold_count, hold_sign and model_agree at every corner, hold bench. In progress in
-       this revision: run pending.
+     - Rows hold_count, hold_sign and model_agree at every corner, hold bench. Clean-clone run of
+       this revision: at slow the start is -59.95 ps (intended -60) and the ten cycles show 2 count
+       errors, 0 sign errors and 100.7% disagreement: the counter misses its bit-2 borrow in the
+       walked period at Ndiv 14 (the 5133 ps start came from the same miscount); at tt and fast
+       the bench reached its 60-minute time-out. Fast outside CI: start -59.23 ps, 0, 0 and 4.9%.
 
 Review of the plan revised for P1 to P9
 ---------------------------------------
@@ -483,8 +496,13 @@ follower copies on seven taps (54 to 56 mW at tt) holding.
      - Loop and hold are budgeted from their cycle counts (60 and 35 CPU minutes) with time-outs
        to match. The sum with the build stays under 550 CPU minutes, and CI within 80 minutes
        wall.
-     - CI wall time printed by .ci/run and the CPU table of the project overview. In progress in
-       this revision.
+     - CI wall time printed by .ci/run and the CPU table of the project overview. Partly met in
+       this revision: codes are one stepped transient each (DCO about 3.5, line about 5 to 12 CPU
+       minutes), and the divider and hold benches run in CI. The taps bench does not (its nine
+       runs come before the loop bench's in signoff's order and would take CI past its cut), the
+       loop (89), hold (52.7 at slow, the 60-minute time-out at tt and fast), divider (41.9 at
+       slow) and dco benches stay over their budgets, and the clean-clone run's benches took
+       100 minutes wall, past the 80 asked.
    * - N4
      - Relock at 1.5 GHz at slow with 25% overlap (256 LSB). A 0.2 us count is 150 edges, so one
        count is 181 LSB. The held code 480 needs 700 after the drift, and the count predicts

@@ -351,8 +351,10 @@ Counter misses the bit-2 borrow in the walked period at Ndiv 14, slow (open)
    did the bit-2 change alone: in a deck of that case, eqb fell only briefly in count 5 and the
    compare flop xfe's eq peaked at 0.17 V. The added gate load on q0 slows the compare path
    (flop, pass gate, nand4) into a flop that has the same short low half; it was not kept. Not
-   mended yet. The hold bench's transistor half at slow places its reference after these
-   cycles, so it started 5317 ps off, and its start check stops it there.
+   mended yet. The hold bench's transistor half at slow places its reference after the
+   divider's last edge before its pause: with delay code 0/384 that edge ended a 19-period
+   cycle and the start landed 5317 ps off (a run of this session); with 0/383 (the clean-clone
+   run) it started -59.95 ps off and the ten cycles showed 2 count errors.
 
 Accumulator clocked at the load edge missed at slow
    Clocked by NOR(clk, ldb) at the load edge, adv never pulsed at slow: ld settles about 380 ps
@@ -452,15 +454,16 @@ Loop bench started 800 ps off with the divider a cycle ahead
    cycles (lock 321 ps, loop bench, tt, schematic). The hold is now released at 35 ns and the
    phase read at 65 ns, after the first whole cycle.
 
-Loop bench judged the gears' last overshoot (open)
+Loop bench judged the gears' last overshoot
    With the divider a cycle ahead the clean-clone CI run gave lock_tt 72.2 ps (tt, schematic;
    19.6 ps with the first-cut divider). The run started -210 ps off, not the +60 ps the bench
    means: it sets its reference source from the divider's edge, but the reference reaches the IP's
    pin 151 ps later (half the source's 100 ps rise and 101 ps through the kit buf_2). From -210 ps
    the acquisition gears slew at about 45 ps a cycle, and their last overshoot (-72.2, -39.7 ps)
-   falls in the first two of the 16 judged cycles; the 14 after stay within 22.8 ps. Not yet
-   mended: the reference to be placed from its pin's delay, and the gears' settling from 200 ps
-   to be checked against the 14 cycles the bench leaves before its judged window.
+   falls in the first two of the 16 judged cycles; the 14 after stay within 22.8 ps. The source
+   is now placed from a replica of the pin's path, toggled before the pause, and the bench fails
+   on a start outside 50 to 150 ps: this revision's clean-clone run started -78.38 ps off
+   (intended -80) and read 11.88 ps, the gears settled by the 13th cycle.
 
 Prescaler bench without an operating point at fast and hot
    At ff, 125 C and 2.375 V (the crossings' fast_hot corner) the prescaler bench's operating

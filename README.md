@@ -33,8 +33,9 @@ counter. The 2.5 V blocks are npn13G2 CML, the 1.2 V blocks and the logic are CM
 
 Every figure names its run: the bench, the corner, and whether it is the transistor schematic (with
 junction areas and estimated wire loads; no block is drawn yet), the behavioural loop model, or the
-logic's own bench. "CI" marks figures of the sign-off run in CI; the rest come from the named runs
-made while designing.
+logic's own bench. "CI" marks figures of this revision's clean-clone run of .ci/run (empty HOME,
+the whole of signoff run signoff/kilocoreclock.toml); the rest come from the named runs made while
+designing.
 
 ### Rows of the specification
 
@@ -44,19 +45,19 @@ made while designing.
 | DCO highest frequency | at least 3.0 GHz | 4.528 (tt), 3.562 (slow), 5.768 GHz (fast) | dco bench, schematic, band runs from the supply ramp |
 | band overlap | at least 25% | 37.15 (tt), 39.12 (slow), 34.92% (fast) | dco bench, schematic, band runs from the supply ramp |
 | output duty cycle at 3.0 GHz | 47 to 53% | 49.46 to 49.94 (tt), 49.19 to 49.95 (slow), 49.58 to 49.96% (fast), 3 mismatch samples each (CI) | outbuf bench, schematic, CML source in place of the DCO |
-| lock error, last 16 cycles | at most 30 ps | 72.2 ps at tt, not met (CI): the run starts -210 ps off and the gears' last overshoot falls in the judged cycles (19.6 ps with the first-cut divider, previous revision's CI run) | loop bench, whole IP on transistors, tt, schematic, 6 ps step, divider a cycle ahead with buffered taps |
-| power at 2.975 GHz | at most 60 mW | 55.6 mW (tt, CI) | loop bench, tt, schematic, as above |
-| lock at every corner, hold count and sign, model agreement | 30 ps, 0, 0, 20% | not measured in CI: the hold bench takes 73.5 CPU minutes at tt and runs as make hold. At tt: model settling 0.47 ps, no count error and no sign error in ten transistor cycles, agreement 6.7% (2.0% for the refitted model replayed on that run's transistor waveforms); slow and fast not yet run to their figures (see Runs outside CI) | hold bench, model and schematic, tt, 5 ps step, first-cut line and detector |
-| divider ratio errors | 0 | met at tt (0 wrong, worst edge 13.0 ps against a 41.7 ps quarter tap at 1.5 GHz, 10.8 against 21.0 ps at 2.975 GHz) slow (0 wrong, 15.1 and 12.3 ps, after the counter's clock buffer was mended) and fast (0 wrong, 11.7 ps); the bench runs outside CI | divider bench (make divider, outside CI), schematic |
+| lock error, last 16 cycles | at most 30 ps | 11.88 ps at tt, met (CI), from a start of -78.38 ps at the IP's reference pin (intended -80) | loop bench, whole IP on transistors, tt, schematic, 6 ps step |
+| power at 2.975 GHz | at most 60 mW | 56.01 mW (tt, CI) | loop bench, tt, schematic, as above |
+| lock at every corner, hold count and sign, model agreement | 30 ps, 0, 0, 20% | the hold bench runs in CI at every corner. Slow (CI): model settling 0.41 ps, transistor start -59.95 ps (intended -60), 2 count errors (the counter's missed bit-2 borrow at Ndiv 14), 0 sign errors, agreement 100.7%, not met; tt and fast (CI): stopped by the bench's 60-minute time-out after the model settled (0.45 and 0.50 ps). Fast outside CI (same bench, first form of its span table, 83.7 CPU minutes): start -59.23 ps, 0 count and 0 sign errors, agreement 4.9%, model 0.61 ps | hold bench, model and schematic, 6 ps step |
+| divider ratio errors | 0 | slow 0 wrong, worst edge 15.7 ps (CI, 41.9 CPU minutes); tt stopped in its line-code deck (time step too small in the mended phase mux at 13.3 ns, CI); fast stopped by its 55-minute time-out (CI); tt met on the divider's branch before the mux was mended (0 wrong, 10.8 / 12.9 ps against 21.0 / 41.7 ps quarter taps) | divider bench, schematic, smooth clock source |
 | logic bench failures | 0 | 0 of 322 checks (seeds 1 to 6 alike), on the redesigned line's fitted law at every corner | logic bench, RTL in Icarus around the model's equations |
 | logic reset | 0 unknown bits | 0 of 62 output bits, in every reset case | logic bench, Icarus |
 | frequency counter at 1.75 GHz | 349 to 351 counts (the project's own row) | 350 at tt, slow and fast | fcount bench, schematic |
-| cold lock (1.5 and 3.0 GHz, band search included) | at most 10 us | 8.59 (tt), 8.12 (slow), 8.39 us (fast), met (CI) | model bench: the RTL in Icarus around the DCO and line laws fitted to transistor runs at the corner |
-| relock after 30 C, worst wake phase | at most 2 us (stretch 1) | 1.48 (tt), 1.51 (slow), 1.40 us (fast), met (CI); stretch missed | model bench, the DCO's and line's drift measured on transistors at the corner |
-| tracking bandwidth | at most 3 MHz | 0.85 (tt), 1.00 (slow), 0.67 MHz (fast), met (CI), with the budget's detector jitter (1.98, 1.54 and 2.40 ps) injected | model bench |
-| random jitter, 10 kHz to 50 MHz | at most 15 ps (stretch 12) | not met: estimate 741 (tt), 1323 (slow), 956 ps (fast) (CI) | model/noise.py: .noise at 12 points of the DCO's cycle, 22 charge kicks for its impulse sensitivity, the linearised bang-bang loop; an estimate, not a periodic-noise analysis |
-| tap INL at 2.975 / 1.5 GHz | at most 3 / 5 ps | not met: 18.6 / 28.4 ps at tt on mismatch sample 1, 12.0 / 11.6 ps without mismatch; the line's t5 to t6 stage is long (t6 carries the detector's load) | taps bench (make taps, outside CI), tt, schematic |
-| fractional spur | at most -30 dBc | -55.7 dBc at tt on sample 1 (-56.6 without mismatch); slow and fast not run | spur-only model on the taps bench's taps |
+| cold lock (1.5 and 3.0 GHz, band search included) | at most 10 us | 8.74 (tt), 8.43 (slow), 8.45 us (fast), met (CI) | model bench: the RTL in Icarus around the DCO and line laws fitted to transistor runs at the corner |
+| relock after 30 C, worst wake phase | at most 2 us (stretch 1) | 1.78 (tt), 1.74 (slow), 1.40 us (fast), met (CI); stretch missed | model bench, the DCO's and line's drift measured on transistors at the corner |
+| tracking bandwidth | at most 3 MHz | 0.87 (tt), 1.29 (slow), 0.81 MHz (fast) (CI), read with the budget's detector jitter alone injected, while the row asks for the DCO's noise in the loop too (pending track-bw-method) | model bench |
+| random jitter, 10 kHz to 50 MHz | at most 15 ps (stretch 12) | not met: estimate 741 (tt), 1340 (slow), 958 ps (fast) (CI) | model/noise.py: .noise at 12 points of the DCO's cycle, 22 charge kicks for its impulse sensitivity, the linearised bang-bang loop; an estimate, not a periodic-noise analysis |
+| tap INL at 2.975 / 1.5 GHz | at most 3 / 5 ps | not met: 17.4 / 28.6 ps at tt on mismatch sample 1, 7.5 / 13.2 ps on sample 2; the line's t5 to t6 stage is long (t6 carries the detector's load); not in CI (pending tap_inl_2g975) | taps bench on branch wip-taps (not merged), tt, schematic |
+| fractional spur | at most -30 dBc | -55.7 dBc at tt on sample 1, -58.2 on sample 2; slow and fast not run; not in CI | spur-only model on the taps bench's taps (branch wip-taps) |
 | logic flow (setup, hold, routing) | | not built: see the pending list | |
 
 With the new DCO bias line the dco bench's band runs, which started from flat supplies, lost their
@@ -100,23 +101,23 @@ The loop bench joins all twelve blocks and the logic (through d_cosim, the produ
 detect) and runs them from preset codes with a reference phase error, for 30 reference cycles,
 judging the last 16. Every deck starts from its supplies ramping up in 2 ns with no initial
 condition on any node, and runs at a 6 ps largest step (56 steps a cycle at 2.975 GHz). The codes
-are read off the settled DCO and line at the product clock (the line 16 ns after each code step).
-The divider's hold is released at 35 ns and its phase read at 65 ns, after the two cycles without
-fraction that follow release. In the clean-clone CI run of this revision (tt, schematic, the
-divider a cycle ahead with buffered taps, the redesigned line and arbiter detector) the codes were
-band 46 and fine 649 (37.0 ppm a fine LSB) and delay code 1/243 (0.478 ps a
-fine LSB); the run started -210.0 ps from the reference (the bench means +60 ps, but its reference
-reaches the IP's pin 151 ps after the source's edge), its largest error over the last 16 cycles was
-72.2 ps, not met: the acquisition gears' last overshoot (-72.2, -39.7 ps) falls in the first two
-judged cycles, and the 14 after stay within 22.8 ps. The whole IP drew 55.6 mW, in 26.1 CPU
-minutes for the codes and 64.0 for the loop. The previous revision's CI run (first-cut divider,
--118.9 ps start) gave 19.6 ps and 50.7 mW; a run of this session before the release fix started
-797 ps off and did not settle in 30 cycles (321 ps).
+are read off the DCO and the line alone, each with the bias block and its loads, in one transient
+from the supply ramp whose control script reads each window, steps the code and reads on at it
+(benches/decks.py, dco_code and delay_code). The divider's hold is released at 35 ns and its phase
+read at 65 ns, after the two cycles without fraction that follow release. The reference is placed
+from the IP's pin: a replica of the pin's path (the kit buffer, the deck's wire and the pin's load
+in pd) toggles before the pause and gives the source's delay to the pin in the same run, and the
+bench fails on a start outside 50 to 150 ps. In this revision's clean-clone run (tt, schematic) the
+codes were band 46 and fine 649 (37.4 ppm a fine LSB) and delay code 1/243 (0.480 ps a fine LSB);
+the run started -78.38 ps from the reference at the pin (intended -80), its largest error over the
+last 16 cycles was 11.88 ps, met, and the whole IP drew 56.01 mW, in 10.7 CPU minutes for the codes
+and 78.4 for the loop. The previous revision's run started -210 ps off, its source placed from the
+divider's edge with the pin's 151 ps left out, and read 72.2 ps.
 
 ![reference-to-divider error of the transistor loop at tt](doc/lock_transient.png)
 
 The plot is made by `doc/plots/lock_transient.py` (make plots, which needs Debian's
-python3-matplotlib) from the loop bench's `lock_errors.txt` of the clean-clone CI run (tt, schematic).
+python3-matplotlib) from the loop bench's `lock_errors.txt` of this revision's clean-clone run (tt, schematic).
 
 ### Runs outside CI
 
@@ -154,24 +155,26 @@ divider benches only in this revision's CI run.
 
 ### CPU by bench and corner
 
-CPU minutes of one run, single-threaded ngspice, measured in this revision's runs on a loaded
-8-core machine. CI runs the benches of signoff/kilocoreclock.toml side by side, one core each; the
-loop bench is its long pole. The clean-clone CI run of this revision (commit b886a7a, empty HOME)
-took 5228 s wall: 5078 s for the specification's benches and 58 s for the two planted faults; it
-ended SIGNOFF FAIL on lock_tt alone (72.2 ps), which is now on the pending list, so the same tree
-with that row is expected to end SIGNOFF OPEN (not rerun).
+CPU minutes of one run, single-threaded ngspice, from this revision's clean-clone run of .ci/run
+(commit 60798e7, empty HOME), where signoff ran eight benches side by side on the 8-core machine;
+side by side a bench takes about a third more CPU than alone. signoff starts its runs in the order
+of the specification's rows: the dco bench's three runs, the divider's three and the outbuf's nine
+come first, then the loop, the hold bench's three and the model's three. In the clean-clone run
+the specification's benches took 6000 s (100 minutes, ended when the hold bench at fast reached
+its time-out), after about 2 minutes of build and unit tests; the planted faults followed, the
+model-row fault among them (three more model-bench runs), which the committed configuration
+leaves out so that CI ends well inside its 120-minute cut (pending fault-circuit-a). CI is past
+the 80 minutes asked.
 
-| bench | tt | slow | fast | in CI | run |
+| bench | tt | slow | fast | in CI | over the plan's budget, and why |
 |---|---|---|---|---|---|
-| loop | 90.1 (26.1 codes, 64.0 loop) | | | yes | loop bench in the clean-clone CI run, 6 ps step, divider a cycle ahead, line read 16 ns after each code step; 92 in the previous revision's CI run |
-| model | 14.2 | 12.8 | 16.3 | yes | model bench in the clean-clone CI run (before: 17.7, 16.0, and 16.9 at fast for its decks before it stopped) |
-| dco | about 25 | about 25 | | yes | dco bench with band runs from flat supplies; the ramp form adds about 10 |
-| outbuf, fcount, logic | under 10 each | under 10 each | under 10 each | yes | signoff sim |
-| hold | 73.5 (codes 35.1, transistors 37.3) | | | no (make hold) | hold bench, 5 ps step |
-| divider | 63.9 | 59.4 | | no (make divider) | divider bench, both ends, divider a cycle ahead |
-| taps | 29.0 to 32.5 a sample | | | no (make taps) | taps bench in one deck, 345 ns |
-| dline | 27.7 | 24.9 | 37.6 | no rows yet | dline bench |
-| dldet | about 3.5 | about 3.5 | about 3.5 | no rows yet | dldet bench |
+| loop | 89.1 (codes 10.7, 30 cycles 78.4), 89 minutes wall | | | yes | 60: 30 reference cycles at about 2.6 CPU minutes a cycle side by side (2.1 alone); the judged 16 need the 14 before them to settle from an 80 ps start |
+| hold | stopped by its 60-minute time-out | 52.7 (codes 15.7, model 0.9, ten transistor cycles 36.1) | stopped by its 60-minute time-out | yes | 35: the transistor run from the supply ramp, 65 ns of start and ten cycles, is 36 alone |
+| divider | stopped at 13.3 ns of its line-code deck (time step too small in the phase mux) | 41.9 | stopped by its 55-minute time-out | yes | 30: the walks, 16 cycles an end at Ndiv 7, are 242 ns at the 6 ps step |
+| model | 18.1 | 14.7 | 19.5 | yes | 15: its two transistor decks (12 to 15) |
+| dco | about 40 wall | about 40 wall | about 49 wall | yes | 15: eight band runs, each from its own supply ramp and 60 ns start, and a 300 ns settle run |
+| outbuf, fcount, logic | under 2 wall each | under 2 | under 2 | yes | |
+| taps | 17.4 and 18.2 a sample (branch wip-taps, samples 1 and 2) | | | no | 15: its 37 ns start and the servo's first reversal; its nine runs would come before the loop's in signoff's order |
 
 ## Registers
 
