@@ -9,6 +9,7 @@ counter bench, walked period at Ndiv 14: the hold run's failing case at slow (Nd
 .options rshunt=1e12
 vddl vddl 0 {vddl}
 vcc vcc 0 {vdd}
+* vck is generated: python3 benches/counter_walk_clock.py 222 writes it
 vck rck 0 pwl(
 + 0.0000e+00 0  2.0000e-10 0  2.4000e-10 {vddl}  5.4400e-10 {vddl}  5.8400e-10 0  8.7200e-10 0
 + 9.1200e-10 {vddl}  1.2160e-09 {vddl}  1.2560e-09 0  1.5440e-09 0  1.5840e-09 {vddl}  1.8880e-09 {vddl}
