@@ -91,7 +91,7 @@ from that run's `phase_noise.txt`.
 | dldet | arbiter for late: flips at +0.65, +0.59, +0.43 ps (tt, slow, fast) and +0.58, +0.69, +0.62, +0.48 ps (slow_cold, fast_hot, slow_bcs, fast_wcs) at the taps, no wrong decision beyond 1 ps; 0.90 mA at tt (0.6 budgeted) | dldet bench, schematic (slow_cold through benches/crossings.toml) |
 | pmux | ring of eight taps, walked the short way; every tap drives one always-on buffer, so the line's taps barely move with the position (chain decks at fast and slow, 1.5 GHz: t0 within 0.6 ps; taps bench at tt: the t0 to t8 span moves 1.9 and 3.8 ps peak to peak at 2.975 and 1.5 GHz, servo dither included); pmux bench 0 errors at tt, slow, fast and the four crossed corners since its boundary latches got their own clock follower; 5.94 to 6.05 mA at tt, slow and fast (about 1.8 mA for the buffers) | pmux bench, chain decks and taps bench, schematic |
 | c2c | narrowest pulse out 267.4, 252.3, 275.1, 241.4 ps for 250 ps in (tt, slow, fast, slow_cold); rise delay 181, 253, 141, 244 ps and fall delay 196, 261, 164, 237 ps | c2c bench, schematic, with the first bias block (slow_cold through benches/crossings.toml) |
-| counter | counts 7, 8, 15, 16 (Ndiv + bwd), and 8.0002 cycles on a walked clock (583 ps periods with about 210 ps low, as a backward walk gives) at slow; clock buffer inv_2 into inv_8 | counter bench, schematic |
+| counter | counts 7, 8, 15, 16 (Ndiv + bwd), and 8.0002 cycles on a walked clock (583 ps periods with about 210 ps low, as a backward walk gives) at slow; clock buffer inv_2 into inv_8. At Ndiv 14 it misses its bit-2 borrow in the period a backward walk shortens: 18.84 periods against 15 at slow, not mended (pending counter-walk-borrow) | counter and counter_walk benches, schematic |
 | accum | no error for Npi 3 and 5 at slow; bwd = Npi >= 5 | accum bench, schematic |
 | fcount | 350 counts at 1.75 GHz for 0.2 us at every corner | fcount bench, schematic |
 
