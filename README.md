@@ -163,8 +163,9 @@ come first, then the loop, the hold bench's three and the model's three. In the 
 the specification's benches took 6000 s (100 minutes, ended when the hold bench at fast reached
 its time-out), after about 2 minutes of build and unit tests; the planted faults followed, the
 model-row fault among them (three more model-bench runs), which the committed configuration
-leaves out so that CI ends well inside its 120-minute cut (pending fault-circuit-a). CI is past
-the 80 minutes asked.
+leaves out so that CI ends inside its 120-minute cut (pending fault-circuit-a): the three faults
+took 1685 s and were all caught, and the whole run took 7745 s, so the committed configuration is
+expected near 6200 s (not run whole). CI is past the 80 minutes asked.
 
 | bench | tt | slow | fast | in CI | over the plan's budget, and why |
 |---|---|---|---|---|---|
