@@ -46,6 +46,14 @@ class BenchError(RuntimeError):
     """A simulation failed or gave nothing to measure."""
 
 
+def bench_main(name, main):
+    """Run a bench script's main: a failed simulation or an unreadable figure ends it non-zero."""
+    try:
+        main()
+    except (BenchError, measure.MeasureError) as error:
+        sys.exit(f"{name} bench: {error}")
+
+
 def environment():
     try:
         return {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
@@ -132,14 +140,17 @@ def windows(count, start, width):
 
 # ---------------------------------------------------------------- codes
 
-def dco_with_loads():
+def dco_with_loads(buffer_sensor=False):
     """The DCO with its bias and its loads in the loop: the output buffer into 100 fF a side, and
-    the prescaler into the delay line. The bias outputs these decks leave unused go into diodes."""
+    the prescaler into the delay line. The bias outputs these decks leave unused go into diodes.
+    With buffer_sensor, the output buffer takes its supply through a 0 V source, vsoutbuf."""
+    supply = ["vsoutbuf vcc vccoutbuf 0"] if buffer_sensor else []
     return [
         "xbias vcc 0 pd ibdco ibbuf ibpre ibdl ibdet ibmux ibc2c ibpd bias",
         *[f"xmd{k} {port} {port} 0 0 sg13_hv_nmos w=10u l=1u ng=2" for k, port in enumerate(("ibdet", "ibmux", "ibc2c", "ibpd"))],
         f"xdco vcc vddl 0 pd ibdco {ports('band')} {ports('fine')} dcop dcon dco",
-        "xoutbuf vcc 0 pd ibbuf dcop dcon outp outn outbuf",
+        *supply,
+        f"xoutbuf {'vccoutbuf' if buffer_sensor else 'vcc'} 0 pd ibbuf dcop dcon outp outn outbuf",
         "xcoutp outp 0 cap_cmim w=8.165u l=8.165u", "xcoutn outn 0 cap_cmim w=8.165u l=8.165u",
         "xprescaler vcc 0 pd ibpre dcop dcon prep pren prescaler",
         f"xdline vcc vddl 0 pd ibdl prep pren {ports('dlc')} {ports('dlf')} {TAPS} dline",
@@ -353,16 +364,30 @@ def dco_code(env, target, name="dco_code"):
     which must lie within DCO_AIM of the target. The gain is read between the windows of the
     band furthest apart in fine code.
     """
+    return dco_deck(env, target, name)[0]
+
+
+def dco_deck(env, target, name, at_code=0.0, probes=(), buffer_sensor=False):
+    """dco_code's transient, run on at the code past its last window until at_code seconds after
+    that window's start (DCO_LAST_WINDOW's settle after the last code step).
+
+    Returns dco_code's result and the span at the code (from the last window's start to the run's
+    end). With probes (ngspice vectors), the deck also writes them over the whole run into
+    {name}_probes.txt; with buffer_sensor the output buffer's supply runs through vsoutbuf. The
+    code must hold through the read-on past the last window.
+    """
     vddl = vddl_level()
     plan, kinds = dco_plan()
     start = {"band": DCO_BANDS[0], "fine": 512}
     inputs = {"pd": 0} | levels("dlc", 1) | levels("dlf", 512) | stepped_sources(start, vddl)
-    lines = preamble(env, f"DCO code for {target / 1e9:.4f} GHz") + drivers(inputs) + dco_with_loads() + [
+    lines = preamble(env, f"DCO code for {target / 1e9:.4f} GHz") + drivers(inputs) + dco_with_loads(buffer_sensor) + [
         "edco dcod 0 dcop dcon 1"]
-    stop = plan[-1][2]
+    stop = max(plan[-1][2], plan[-1][1] + at_code)
+    read_on = stop - plan[-1][2]
     bits = " ".join(f"v({name_}{bit})" for name_ in ("band", "fine") for bit in range(WIDTHS[name_]))
     control = [f"stop when time = {plan[0][2]:.9e}", tran(stop), *dco_script(target, plan, vddl),
-               f"wrdata {name}.txt v(dcod) {bits}"]
+               *(["resume"] if read_on else []), f"wrdata {name}.txt v(dcod) {bits}",
+               *([f"wrdata {name}_probes.txt {' '.join(probes)}"] if probes else [])]
     log, seconds = run(env, name, lines, control)
     names = ["dco"] + [f"{name_}{bit}" for name_ in ("band", "fine") for bit in range(WIDTHS[name_])]
     columns = measure.read_wrdata(env["folder"] / f"{name}.txt", names)
@@ -371,11 +396,12 @@ def dco_code(env, target, name="dco_code"):
     echoed = code_windows(log, "dco_window", ["band", "fine"])
     if len(echoed) != len(plan):
         raise BenchError(f"{name}: {len(echoed)} windows echoed of {len(plan)}")
-    middles = [(low + high) / 2 for _, low, high in plan]
+    middles = [(low + high) / 2 for _, low, high in plan] + ([plan[-1][2] + read_on / 2] if read_on else [])
     for key in ("band", "fine"):
         held = read_codes(columns, key, middles, vddl)
-        if held != [window[key] for window in echoed]:
-            raise BenchError(f"{name}: the {key} sources held {held}, the script set {[w[key] for w in echoed]}")
+        if held != [window[key] for window in echoed] + ([echoed[-1][key]] if read_on else []):
+            raise BenchError(f"{name}: the {key} sources held {held}, the script set {[w[key] for w in echoed]}"
+                             + (" and kept the last through the read-on" if read_on else ""))
     edges = measure.crossings(columns["time"], columns["dco"], 0.0)
     found = window_frequencies(edges, [(low, high) for _, low, high in plan], 0.0)
     windows = [(window["band"], window["fine"], frequency) for window, frequency in zip(echoed, found)]
@@ -386,7 +412,7 @@ def dco_code(env, target, name="dco_code"):
     if not abs(result.error) <= DCO_AIM:
         raise BenchError(f"{name}: band {band} fine {fine} reads {windows[-1][2] / 1e9:.6f} GHz, "
                          f"{result.error * 1e6:.0f} ppm from {target / 1e9:.6f} GHz")
-    return result
+    return result, (plan[-1][1], stop)
 
 
 def gain_at_last(windows):

@@ -50,6 +50,31 @@ def differential_edges(time, plus, minus, rising=True):
     return crossings(time, np.asarray(plus) - np.asarray(minus), 0.0, rising)
 
 
+def duty_cycle(time, value, start, stop, cycles):
+    """Share of its whole cycles from start to stop that value spends above zero, in percent, and
+    the rising zero crossings that bound those cycles.
+
+    The cycles run from the first rising crossing after start to the last before stop, crossings
+    interpolated; there must be at least cycles of them, each within a quarter of their median
+    length, so a glitch through zero or a missed edge fails.
+    """
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.size < 2 or not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g}..{stop:g} lies outside the waveform")
+    rises = crossings(time, value, 0.0)
+    rises = rises[(rises > start) & (rises < stop)]
+    if rises.size < cycles + 1:
+        raise MeasureError(f"{max(rises.size - 1, 0)} whole cycles from {start:g} to {stop:g} s, need {cycles}")
+    periods = np.diff(rises)
+    if np.any(np.abs(periods / np.median(periods) - 1) > 0.25):
+        raise MeasureError(f"cycles from {periods.min():g} to {periods.max():g} s long: a glitch or a missed edge")
+    falls = crossings(time, value, 0.0, rising=False)
+    falls = falls[(falls > rises[0]) & (falls < rises[-1])]
+    if falls.size != rises.size - 1:
+        raise MeasureError(f"{falls.size} falling crossings in {rises.size - 1} cycles")
+    return float(100 * np.sum(falls - rises[:-1]) / (rises[-1] - rises[0])), rises
+
+
 def frequency(edges, skip=0):
     """Mean frequency of a train of same-direction edges, after dropping the first skip edges."""
     edges = np.asarray(edges, float)[skip:]

@@ -2,6 +2,7 @@ import math
 import os
 import sys
 import unittest
+from unittest import mock
 
 import numpy as np
 
@@ -155,6 +156,40 @@ class SteppedDecks(unittest.TestCase):
         self.assertEqual(decks.read_codes(columns, "dlc", [0.5e-9, 1.5e-9], 1.2), [1, 2])
         with self.assertRaises(decks.BenchError):
             decks.read_codes(columns, "dlc", [1.025e-9], 1.2)
+
+
+class DcoDeck(unittest.TestCase):
+    """The DCO deck as written, ngspice left out: the read-on adds no code step."""
+
+    def deck(self, **options):
+        class Written(Exception):
+            pass
+
+        def run(env, name, lines, control):
+            self.lines, self.control = lines, control
+            raise Written
+
+        env = {"header": "header.spice", "netlist": "cells.spice", "folder": None}
+        with mock.patch.object(decks, "run", run), mock.patch.dict(os.environ, {"SIGNOFF_VDDL": "1.2"}):
+            with self.assertRaises(Written):
+                decks.dco_deck(env, 3.0e9, "duty", **options)
+
+    def test_code_deck_ends_at_its_last_window(self):
+        self.deck()
+        plan, _ = decks.dco_plan()
+        self.assertIn(decks.tran(plan[-1][2]), self.control)
+        self.assertNotIn("resume", self.control[-3:])
+        self.assertEqual([line for line in self.control if line.startswith("wrdata")], [self.control[-1]])
+        self.assertIn("xoutbuf vcc 0 pd ibbuf dcop dcon outp outn outbuf", self.lines)
+
+    def test_read_on_holds_the_code(self):
+        self.deck(at_code=10e-9, probes=["v(outp)-v(outn)", "i(vsoutbuf)"], buffer_sensor=True)
+        plan, _ = decks.dco_plan()
+        self.assertIn(decks.tran(plan[-1][1] + 10e-9), self.control)
+        last = max(index for index, line in enumerate(self.control) if line.startswith("echo dco_window"))
+        self.assertEqual(self.control[last + 1:], ["resume", self.control[-2], "wrdata duty_probes.txt v(outp)-v(outn) i(vsoutbuf)"])
+        self.assertIn("vsoutbuf vcc vccoutbuf 0", self.lines)
+        self.assertIn("xoutbuf vccoutbuf 0 pd ibbuf dcop dcon outp outn outbuf", self.lines)
 
 
 class GainAtLast(unittest.TestCase):

@@ -184,5 +184,73 @@ class StartOffset(unittest.TestCase):
             measure.start_offset([], -60e-12, 50e-12)
 
 
+def sampled(stop, step=6e-12):
+    """Irregular time points up to stop, steps from a sixth of step to step, as a transient gives."""
+    steps = np.random.default_rng(1).uniform(step / 6, step, int(2 * stop / step))
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    return time[time <= stop]
+
+
+def offset_sine(time, frequency, duty, amplitude=0.2):
+    """A sine offset so that it lies above zero for duty of each cycle."""
+    return amplitude * (np.sin(2 * np.pi * frequency * time) - np.cos(np.pi * duty))
+
+
+def trapezoid(time, frequency, duty, edge=30e-12, amplitude=0.2):
+    """Rising through zero at whole periods and falling at duty periods, linear edges of edge."""
+    period = 1 / frequency
+    starts = np.arange(-1, time[-1] * frequency + 1) * period
+    corners = np.column_stack([starts - edge / 2, starts + edge / 2, starts + duty * period - edge / 2,
+                               starts + duty * period + edge / 2]).ravel()
+    levels = np.tile([-amplitude, amplitude, amplitude, -amplitude], starts.size)
+    return np.interp(time, corners, levels)
+
+
+class DutyCycle(unittest.TestCase):
+    def test_known_duty(self):
+        time = sampled(12e-9)
+        for wave in (offset_sine, trapezoid):
+            with self.subTest(wave=wave.__name__):
+                duty, rises = measure.duty_cycle(time, wave(time, 3.0e9, 0.4), 0.5e-9, 11e-9, 29)
+                self.assertAlmostEqual(duty, 40.0, delta=0.05)
+                self.assertAlmostEqual((rises.size - 1) / (rises[-1] - rises[0]) / 3.0e9, 1, places=4)
+                self.assertGreaterEqual(rises[0], 0.5e-9)
+                self.assertLessEqual(rises[-1], 11e-9)
+
+    def test_inverted_reads_the_rest(self):
+        time = sampled(12e-9)
+        duty, _ = measure.duty_cycle(time, -offset_sine(time, 3.0e9, 0.4), 0.5e-9, 11e-9, 29)
+        self.assertAlmostEqual(duty, 60.0, delta=0.05)
+
+    def test_whole_cycles_only(self):
+        # a window that ends inside a high phase must not count it
+        time = sampled(12e-9)
+        for stop in (10.1e-9, 10.2e-9, 10.3e-9):
+            duty, _ = measure.duty_cycle(time, trapezoid(time, 3.0e9, 0.4), 0.1e-9, stop, 29)
+            self.assertAlmostEqual(duty, 40.0, delta=0.05)
+
+    def test_fewer_cycles_than_asked_fail(self):
+        time = sampled(12e-9)
+        with self.assertRaises(measure.MeasureError):
+            measure.duty_cycle(time, trapezoid(time, 3.0e9, 0.4), 0.5e-9, 9.9e-9, 29)
+        with self.assertRaises(measure.MeasureError):
+            measure.duty_cycle(time, np.full(time.size, 0.1), 0.5e-9, 11e-9, 29)
+
+    def test_window_outside_the_wave_fails(self):
+        time = sampled(12e-9)
+        with self.assertRaises(measure.MeasureError):
+            measure.duty_cycle(time, trapezoid(time, 3.0e9, 0.4), 0.5e-9, 13e-9, 29)
+
+    def test_glitch_and_missed_edge_fail(self):
+        time = sampled(12e-9)
+        glitch = trapezoid(time, 3.0e9, 0.4)
+        glitch[(time > 5.1e-9) & (time < 5.12e-9)] = -0.1
+        missed = trapezoid(time, 3.0e9, 0.4)
+        missed[(time > 5.0e-9) & (time < 5.4e-9)] = 0.2
+        for value in (glitch, missed):
+            with self.assertRaises(measure.MeasureError):
+                measure.duty_cycle(time, value, 0.5e-9, 11e-9, 29)
+
+
 if __name__ == "__main__":
     unittest.main()
