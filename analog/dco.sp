@@ -244,6 +244,75 @@ xro1 vcc outp vss rppd w=2u l=1.808u b=0
 xro2 vcc outn vss rppd w=2u l=1.808u b=0
 xmo eo ig vss vss sg13_hv_nmos w=320u l=1u ng=80 as=62p ad=60.8p ps=359u pd=350.4u
 
+* duty servo
+* The ring's and the pre-stage's pairs are single HBTs, and the kit draws 10 % of area a sigma per
+* instance. At 3 GHz and slow the ring swings only 120 to 220 mV, so a mV of offset there moves
+* the crossing 0.3 to 0.5 point, and the pins alone read 44.6 to 52.4 % at slow (six samples).
+* A limiting copy of the pins reads their duty, and its low-passed, amplified mean steers the
+* pre-stage loads until the pins cross at 50 %. Continuous, with no code or calibration.
+* detector: fully switched by the pins, 150 uA into 3.33 kohm: 0.5 V, 10 mV of mean a point.
+* Four instances a side: the offset it adds is read against the pins' edge (0.07 to 0.12 point
+* a mV at slow); eight instances put so much junction charge on every edge that uneven pin
+* levels read as duty (0.5 point on a slow sample's pins, against 0.2 with four).
+xqdp0 dn outp ed vss npn13G2 Nx=1 selft=0
+xqdp1 dn outp ed vss npn13G2 Nx=1 selft=0
+xqdp2 dn outp ed vss npn13G2 Nx=1 selft=0
+xqdp3 dn outp ed vss npn13G2 Nx=1 selft=0
+xqdn0 dp outn ed vss npn13G2 Nx=1 selft=0
+xqdn1 dp outn ed vss npn13G2 Nx=1 selft=0
+xqdn2 dp outn ed vss npn13G2 Nx=1 selft=0
+xqdn3 dp outn ed vss npn13G2 Nx=1 selft=0
+xrdp vcc dp vss rppd w=2u l=25.37u b=0
+xrdn vcc dn vss rppd w=2u l=25.37u b=0
+* 12 units, 150 uA
+xmdt ed ig vss vss sg13_hv_nmos w=48u l=1u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u
+* low pass, 2 x 50 kohm x 0.9 pF = 90 ns: a six-band step settles to 0.1 point in about 7 ns at
+* slow; at 45 ns the loop rang for 15 ns after the ring started
+xrfp dp sp vss rppd w=0.5u l=96u b=0
+xrfn dn sn vss rppd w=0.5u l=96u b=0
+xcf sp sn cap_cmim w=24.49u l=24.49u
+* first pair, 25 uA into 16 kohm, a gain near 7; its offset is the servo's own, so eight
+* instances a side (1.7 mV sigma at 125 C, 0.17 point)
+xqa1p0 a1n sp ea1 vss npn13G2 Nx=1 selft=0
+xqa1p1 a1n sp ea1 vss npn13G2 Nx=1 selft=0
+xqa1p2 a1n sp ea1 vss npn13G2 Nx=1 selft=0
+xqa1p3 a1n sp ea1 vss npn13G2 Nx=1 selft=0
+xqa1p4 a1n sp ea1 vss npn13G2 Nx=1 selft=0
+xqa1p5 a1n sp ea1 vss npn13G2 Nx=1 selft=0
+xqa1p6 a1n sp ea1 vss npn13G2 Nx=1 selft=0
+xqa1p7 a1n sp ea1 vss npn13G2 Nx=1 selft=0
+xqa1n0 a1p sn ea1 vss npn13G2 Nx=1 selft=0
+xqa1n1 a1p sn ea1 vss npn13G2 Nx=1 selft=0
+xqa1n2 a1p sn ea1 vss npn13G2 Nx=1 selft=0
+xqa1n3 a1p sn ea1 vss npn13G2 Nx=1 selft=0
+xqa1n4 a1p sn ea1 vss npn13G2 Nx=1 selft=0
+xqa1n5 a1p sn ea1 vss npn13G2 Nx=1 selft=0
+xqa1n6 a1p sn ea1 vss npn13G2 Nx=1 selft=0
+xqa1n7 a1p sn ea1 vss npn13G2 Nx=1 selft=0
+xra1p vcc a1p vss rppd w=0.5u l=30.6u b=0
+xra1n vcc a1n vss rppd w=0.5u l=30.6u b=0
+xma1 ea1 ig vss vss sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* second pair, 25 uA into 8 kohm, a gain near 3; two instances a side, as its offset is divided
+* by the first pair's gain
+xqa2p0 a2n a1p ea2 vss npn13G2 Nx=1 selft=0
+xqa2p1 a2n a1p ea2 vss npn13G2 Nx=1 selft=0
+xqa2n0 a2p a1n ea2 vss npn13G2 Nx=1 selft=0
+xqa2n1 a2p a1n ea2 vss npn13G2 Nx=1 selft=0
+xra2p vcc a2p vss rppd w=1u l=30.5u b=0
+xra2n vcc a2n vss rppd w=1u l=30.5u b=0
+xma2 ea2 ig vss vss sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* correcting pair into the pre-stage loads, 150 uA: up to +-90 mV there, and the largest
+* correction read (slow, six samples) took under 40 % of it
+xqcp pp a2p ec vss npn13G2 Nx=1 selft=0
+xqcn pn a2n ec vss npn13G2 Nx=1 selft=0
+* Dummies from the other load onto each drive cancel the pre-stage swing that the pair's own
+* collector-base capacitance fed back into the 8 kohm drive: without them the drive rippled
+* 21 mV at 3 GHz, the pre-stage lost 16 % of its swing and the ring ran 450 ppm faster.
+xqcpd pn a2p a2p vss npn13G2 Nx=1 selft=0
+xqcnd pp a2n a2n vss npn13G2 Nx=1 selft=0
+* 12 units, 150 uA
+xmc ec ig vss vss sg13_hv_nmos w=48u l=1u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u
+
 * wire loads: 2 fF on a short net; 50 fF on ig, the gate line that runs under every tail
 xcw1 ib vss cparasitic c=2f
 xcw88 ig vss cparasitic c=50f
@@ -334,4 +403,16 @@ xcw84 ep vss cparasitic c=2f
 xcw85 outp vss cparasitic c=2f
 xcw86 outn vss cparasitic c=2f
 xcw87 eo vss cparasitic c=2f
+xcw90 dp vss cparasitic c=2f
+xcw91 dn vss cparasitic c=2f
+xcw92 ed vss cparasitic c=2f
+xcw93 sp vss cparasitic c=2f
+xcw94 sn vss cparasitic c=2f
+xcw95 a1p vss cparasitic c=2f
+xcw96 a1n vss cparasitic c=2f
+xcw97 ea1 vss cparasitic c=2f
+xcw98 a2p vss cparasitic c=2f
+xcw99 a2n vss cparasitic c=2f
+xcw100 ea2 vss cparasitic c=2f
+xcw101 ec vss cparasitic c=2f
 .ends dco

@@ -449,6 +449,11 @@ bang-bang loop with the noise budget's DCO spectrum. P2 is a fault of the fix fo
        errors, 0 sign errors and 100.7% disagreement: the counter misses its bit-2 borrow in the
        walked period at Ndiv 14 (the 5133 ps start came from the same miscount); at tt and fast
        the bench reached its 60-minute time-out. Fast outside CI: start -59.23 ps, 0, 0 and 4.9%.
+   * - P11
+     - The IP's own DCO driving the output buffer under mismatch: 44.93% duty at slow.
+     - misses duty_3g0
+     - A duty servo in the DCO steers its pre-stage loads from the low-passed pins.
+     - Row duty_3g0: 48.94 to 50.68% at tt, slow and fast.
 
 Review of the plan revised for P1 to P9
 ---------------------------------------

@@ -60,6 +60,35 @@ Fine sinks tracked poorly over corners
    Compact sinks tracked the long units only to 30%, and the overlap fell to 16% at fast. The sinks
    now use the unit geometry.
 
+Output duty off 50% under mismatch
+   With the IP's own DCO driving the output buffer at 3.0 GHz (code found again on each sample),
+   the buffer's pins read 44.93 to 52.86% at slow (six samples) and 48.14 to 50.90% at tt. The
+   offset is made in the DCO, and before its pins. Read stage by stage at slow, the ring's node r2
+   already sits -5.4 to +0.7 points off (44.58 to 50.70%, mean of r2p - r2n down to -17.6 mV), the
+   pre-stage moves the crossing a further -3.6 to +4.8 points and the 1 mA stage -0.7 to +1.6; the
+   buffer adds 0.0 to 0.5. Every pair there is a single HBT, the kit draws 10% of area a sigma per
+   instance, and at 3 GHz the ring swings only 120 to 220 mV at slow, so a mV of offset moves the
+   crossing 0.29 to 0.52 point at r2, 0.11 to 0.22 at the pre-stage's output and 0.06 to 0.12 at
+   the pins, against 0.03 at the buffer's pins. More instances in the ring would load it, and the
+   DCO reaches only 3.56 GHz at slow.
+   A servo in the DCO now holds its pins at 50%: a copy of the pins' pair, switched fully at 150
+   uA, reads their duty as a mean (10 mV a point), a 90 ns low pass and two pairs amplify it, and a
+   150 uA pair steers the pre-stage loads. The buffer's pins read 48.99 to 50.69% at slow (six
+   samples), 49.33 to 50.48% at tt and 49.54 to 50.29% at fast, and 49.29 to 50.55% at slow_cold
+   and 49.39 to 50.43% at ff, 2.625 V, 125 C (three samples each); the DCO's pins 49.51 to 50.33%
+   (scratch bench on decks.dco_code, and the outbuf bench of branch wip-duty-bench run on this
+   DCO). Three first cuts failed. Sensing the pins' mean with a linear chain read their uneven
+   levels as duty: the 1 mA stage is not fully switched at slow, and the pins' high and low
+   differential levels stood 8 to 10 mV apart in size (pins 49.29 to 49.84%). A 12.5 uA detector
+   could not follow the pins' edges (47.1 to 50.9%). A detector of eight instances a side put
+   enough junction charge on each edge to read uneven levels as 0.5 point of duty. Without dummies
+   the correcting pair's collector-base capacitance fed the pre-stage's swing back into its 8 kohm
+   drive (21 mV of ripple at 3 GHz), which cut the pre-stage's swing by 16%; with a 45 ns low pass
+   the loop rang for 15 ns after the ring started at slow. The servo draws 0.35 mA at tt; the pins'
+   swing at 3.57 GHz, slow, falls from 517 to 447 mV under the detector's load and the correcting
+   pairs' capacitance on the pre-stage, and the prescaler still divides by 2 with its 637 mV swing
+   unchanged.
+
 Phase detector
 --------------
 

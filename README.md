@@ -44,7 +44,7 @@ designing.
 | DCO lowest frequency | at most 1.5 GHz | 1.039 (tt), 0.889 (slow), 1.245 GHz (fast) (CI) | dco bench, schematic, band runs from the supply ramp |
 | DCO highest frequency | at least 3.0 GHz | 4.528 (tt), 3.562 (slow), 5.768 GHz (fast) | dco bench, schematic, band runs from the supply ramp |
 | band overlap | at least 25% | 37.15 (tt), 39.12 (slow), 34.92% (fast) | dco bench, schematic, band runs from the supply ramp |
-| output duty cycle at 3.0 GHz | 47 to 53% | 49.46 to 49.94 (tt), 49.19 to 49.95 (slow), 49.58 to 49.96% (fast), 3 mismatch samples each (CI) | outbuf bench, schematic, CML source in place of the DCO |
+| output duty cycle at 3.0 GHz | 47 to 53% | 49.33 to 50.48 (tt), 48.94 to 50.68 (slow), 49.55 to 50.29% (fast), 3 mismatch samples each, met; before the DCO's duty servo 48.14 (tt) and 44.93% (slow, sample 3), missed | outbuf bench, schematic: the IP's own DCO with its bias and prescaler load drives the buffer at the code found for 3.0 GHz on each sample |
 | lock error, last 16 cycles | at most 30 ps | 11.88 ps at tt, met (CI), from a start of -78.38 ps at the IP's reference pin (intended -80) | loop bench, whole IP on transistors, tt, schematic, 6 ps step |
 | power at 2.975 GHz | at most 60 mW | 56.01 mW (tt, CI) | loop bench, tt, schematic, as above |
 | lock at every corner, hold count and sign, model agreement | 30 ps, 0, 0, 20% | the hold bench runs in CI at every corner. Slow (CI): model settling 0.41 ps, transistor start -59.95 ps (intended -60), 2 count errors (the counter's missed bit-2 borrow at Ndiv 14), 0 sign errors, agreement 100.7%, not met; tt and fast (CI): stopped by the bench's 60-minute time-out after the model settled (0.45 and 0.50 ps). Fast outside CI (same bench, first form of its span table, 83.7 CPU minutes): start -59.23 ps, 0 count and 0 sign errors, agreement 4.9%, model 0.61 ps | hold bench, model and schematic, 6 ps step |
@@ -83,10 +83,10 @@ from that run's `phase_noise.txt`.
 
 | block | figures | run |
 |---|---|---|
-| dco | DCO within 100 ppm of its final frequency 33.50 ns (tt), 40.40 ns (slow) and 21.15 ns (fast) after the supply ramp, with no initial condition; 4.20 mA (tt); fine LSB 36.7 (tt), 37.7 (slow) and 36.5 ppm (fast) at 2.975 GHz | dco bench, schematic |
+| dco | DCO within 100 ppm of its final frequency 33.63 ns (tt), 40.12 ns (slow) and 20.88 ns (fast) after the supply ramp, with no initial condition; 4.08 (tt), 4.02 (slow), 4.29 mA (fast), the mean over the band runs; fine LSB 36.8 (tt), 37.6 (slow) and 36.5 ppm (fast) at 2.975 GHz. A duty servo (a limiting copy of the pins, low-passed and amplified into the pre-stage loads, 350 uA) holds its own outputs at 49.51 to 50.33% on every mismatch sample at tt, slow and fast, where without it they read 44.63 to 52.43% at slow: the ring's and pre-stage's single-HBT pairs carry several mV of offset against a ring swing of 120 to 220 mV | dco bench; outbuf bench's dco_duty_pct, schematic |
 | bias | 101 uA an output; outputs within 0.1% of final 27, 31 and 12 ns after the supply ramp (tt, slow, fast) | bias bench (tt) and bias-only decks, schematic |
 | pd | offset -0.53, +0.11, -1.45 ps (tt, slow, fast); no decision out of order beyond 1 ps about the offset | pd bench, schematic, with the first bias block |
-| outbuf | 3.70 to 3.98 mA into 100 fF a side | outbuf bench, tt, 3 samples, schematic |
+| outbuf | 3.57 to 4.06 mA into 100 fF a side (tt, slow, fast); 339 to 456 mV differential peak; its own offsets move the duty by up to 0.9 point from the DCO's | outbuf bench, 3 samples a corner, schematic, driven by the DCO |
 | dline | coarse steps x1.37, fine a share of the coarse width; every span 600 to 1470 ps reached 64 LSB from both rails at tt, slow and fast (uncovered 0 ps), overlap 54.4, 52.0, 56.7%; a coarse step settles to 2 ps in 10.1, 12.2, 8.5 ns; fine LSB at 672 ps 0.372, 0.459, 0.481 ps and at 1333 ps 0.767, 0.820, 1.169 ps; 9.05 to 10.25 mW | dline bench, schematic |
 | dldet | arbiter for late: flips at +0.65, +0.59, +0.43 ps (tt, slow, fast) and +0.58, +0.69, +0.62, +0.48 ps (slow_cold, fast_hot, slow_bcs, fast_wcs) at the taps, no wrong decision beyond 1 ps; 0.90 mA at tt (0.6 budgeted) | dldet bench, schematic (slow_cold through benches/crossings.toml) |
 | pmux | ring of eight taps, walked the short way; every tap drives one always-on buffer, so the line's taps barely move with the position (chain decks at fast and slow, 1.5 GHz: t0 within 0.6 ps; taps bench at tt: the t0 to t8 span moves 1.9 and 3.8 ps peak to peak at 2.975 and 1.5 GHz, servo dither included); pmux bench 0 errors at tt, slow, fast and the four crossed corners since its boundary latches got their own clock follower; 5.94 to 6.05 mA at tt, slow and fast (about 1.8 mA for the buffers) | pmux bench, chain decks and taps bench, schematic |
@@ -135,7 +135,7 @@ Crossings (signoff sim on benches/crossings.toml, schematic; outbuf 3 mismatch s
 |---|---|---|---|---|
 | bias, uA an output | 81.9 | 127.3 | 126.4 | 83.7 |
 | prescaler | divides 0.5 to 5.6 GHz | divides (after its bench gained a supply ramp: it had no operating point) | divides | divides |
-| outbuf duty, % | 49.37 to 49.87 | 49.47 to 50.02 | 49.35 to 50.01 | 49.56 to 49.90 |
+| outbuf duty, driven by the DCO, % | 49.29 to 50.55 | 49.35 to 50.44 | 49.18 to 50.58 | 49.49 to 50.39 |
 | fcount at 1.75 GHz | 350 | 350 | 350 | 350 |
 | dldet late flip, ps | +0.58, 0 wrong | +0.69, 0 wrong | +0.62, 0 wrong | +0.48, 0 wrong |
 | pd offset, ps (decisions out of order) | -2.48 (0) | -0.25 (0) | +0.06 (0) | -0.42 (0) |
@@ -144,8 +144,9 @@ Crossings (signoff sim on benches/crossings.toml, schematic; outbuf 3 mismatch s
 | accum | 0 errors (Npi 3, 5) | 0 | 0 | 0 |
 | pmux errors (mA) | 0 (4.79) | 0 (7.43) | 0 (7.32) | 0 (5.00) |
 
-pmux, pd, dldet and c2c were rerun in this tree (make crossings CROSSED_BENCHES="pmux pd dldet c2c");
-the rest are from earlier revisions' runs. The phase mux's four errors at fast_wcs came from its
+pmux, pd, dldet and c2c were rerun in the previous revision's tree (make crossings
+CROSSED_BENCHES="pmux pd dldet c2c"), and outbuf, with the DCO driving it and its duty servo, in
+this one (CROSSED_BENCHES=outbuf); the rest are from earlier revisions' runs. The phase mux's four errors at fast_wcs came from its
 boundary latches, which opened late because their clock follower also drove the output's sixteen
 bases; they now have a follower of their own. The phase detector's offset is a figure: a bang-bang
 loop absorbs a static offset, so its bench fails only on a decision out of order by more than 1 ps
@@ -174,7 +175,8 @@ expected near 6200 s (not run whole). CI is past the 80 minutes asked.
 | divider | stopped at 13.3 ns of its line-code deck (time step too small in the phase mux) | 41.9 | stopped by its 55-minute time-out | yes | 30: the walks, 16 cycles an end at Ndiv 7, are 242 ns at the 6 ps step |
 | model | 18.1 | 14.7 | 19.5 | yes | 15: its two transistor decks (12 to 15) |
 | dco | about 40 wall | about 40 wall | about 49 wall | yes | 15: eight band runs, each from its own supply ramp and 60 ns start, and a 300 ns settle run |
-| outbuf, fcount, logic | under 2 wall each | under 2 | under 2 | yes | |
+| outbuf | 1.97 to 2.04 a sample | 1.92 to 2.01 | 2.83 to 2.92 | yes | 2: one stepped transient a sample, the DCO's code search and 10 ns read on at the code (run alone, three side by side) |
+| fcount, logic | under 2 wall each | under 2 | under 2 | yes | |
 | taps | 17.4 and 18.2 a sample (branch wip-taps, samples 1 and 2) | | | no | 15: its 37 ns start and the servo's first reversal; its nine runs would come before the loop's in signoff's order |
 
 ## Registers
