@@ -71,23 +71,26 @@ Output duty off 50% under mismatch
    crossing 0.29 to 0.52 point at r2, 0.11 to 0.22 at the pre-stage's output and 0.06 to 0.12 at
    the pins, against 0.03 at the buffer's pins. More instances in the ring would load it, and the
    DCO reaches only 3.56 GHz at slow.
-   A servo in the DCO now holds its pins at 50%: a copy of the pins' pair, switched fully at 150
-   uA, reads their duty as a mean (10 mV a point), a 90 ns low pass and two pairs amplify it, and a
-   150 uA pair steers the pre-stage loads. The buffer's pins read 48.99 to 50.69% at slow (six
-   samples), 49.33 to 50.48% at tt and 49.54 to 50.29% at fast, and 49.29 to 50.55% at slow_cold
-   and 49.39 to 50.43% at ff, 2.625 V, 125 C (three samples each); the DCO's pins 49.51 to 50.33%
-   (scratch bench on decks.dco_code, and the outbuf bench of branch wip-duty-bench run on this
-   DCO). Three first cuts failed. Sensing the pins' mean with a linear chain read their uneven
+
+   A servo in the DCO now holds its pins at 50%: a copy of the pins' pair, switched fully at
+   150 uA, reads their duty as a mean (10 mV a point), a 90 ns low pass and two pairs amplify it,
+   and a 150 uA pair steers the pre-stage loads. The buffer's pins read 48.99 to 50.69% at slow
+   (six samples), 49.33 to 50.48% at tt and 49.54 to 50.29% at fast, and 49.29 to 50.55% at
+   slow_cold and 49.39 to 50.43% at ff, 2.625 V, 125 C (three samples each); the DCO's pins 49.51
+   to 50.33% (scratch bench on decks.dco_code, and the outbuf bench of branch wip-duty-bench run on
+   this DCO). Earlier cuts failed. Sensing the pins' mean with a linear chain read their uneven
    levels as duty: the 1 mA stage is not fully switched at slow, and the pins' high and low
    differential levels stood 8 to 10 mV apart in size (pins 49.29 to 49.84%). A 12.5 uA detector
    could not follow the pins' edges (47.1 to 50.9%). A detector of eight instances a side put
    enough junction charge on each edge to read uneven levels as 0.5 point of duty. Without dummies
    the correcting pair's collector-base capacitance fed the pre-stage's swing back into its 8 kohm
    drive (21 mV of ripple at 3 GHz), which cut the pre-stage's swing by 16%; with a 45 ns low pass
-   the loop rang for 15 ns after the ring started at slow. The servo draws 0.35 mA at tt; the pins'
-   swing at 3.57 GHz, slow, falls from 517 to 447 mV under the detector's load and the correcting
-   pairs' capacitance on the pre-stage, and the prescaler still divides by 2 with its 637 mV swing
-   unchanged.
+   the loop rang for 15 ns after the ring started at slow. The DCO draws 4.08 mA at tt, 0.30 mA
+   more (dco bench); the pins' swing at 3.57 GHz, slow, falls from 517 to 447 mV under the
+   detector's load and the correcting pairs' capacitance on the pre-stage, and the prescaler still
+   divides by 2 with its 637 mV swing unchanged. The dco bench still gives 1.040 / 4.533 GHz and
+   37.09% overlap at tt, 0.889 / 3.564 GHz and 38.97% at slow, 1.245 / 5.774 GHz and 34.70% at
+   fast, and a fine LSB of 36.8, 37.6 and 36.5 ppm at 2.975 GHz.
 
 Phase detector
 --------------
