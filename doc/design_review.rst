@@ -361,12 +361,11 @@ bang-bang loop with the noise budget's DCO spectrum. P2 is a fault of the fix fo
        stepped transient, each bench keeps to its CPU budget (see N3), and CI stays within
        80 minutes wall.
      - CI wall time printed by .ci/run and the CPU table of the project overview. Partly met in
-       this revision: codes are one stepped transient each (DCO about 3.5, line about 5 to 12 CPU
-       minutes), and the divider and hold benches run in CI. The taps bench does not (its nine
-       runs come before the loop bench's in signoff's order and would take CI past its cut), the
-       loop (89), hold (52.7 at slow, the 60-minute time-out at tt and fast), divider (41.9 at
-       slow) and dco benches stay over their budgets, and the clean-clone run's benches took
-       100 minutes wall, past the 80 asked.
+       this revision: codes are one stepped transient each, and the divider and hold benches run
+       in CI. The taps bench does not (its nine runs come before the loop bench's in signoff's
+       order). The clean-clone run took 3128 s, the loop 40.0, hold 22.2 to 32.3, divider 18.8
+       and 24.5 (slow, fast) and model 5.9 to 7.7 CPU minutes; the previous revision's run, with
+       every bench about twice as slow, took 5912 s.
    * - P4
      - Tap INL of 18.6 ps at 2.975 GHz against 3 ps, and 12.0 ps without mismatch. Tap t6
        carries the detector's clock followers while every other tap carries a 1.2 fF stand-in,
@@ -445,10 +444,10 @@ bang-bang loop with the noise budget's DCO spectrum. P2 is a fault of the fix fo
      - The transistor half places its reference from the IP's pin as in P1, prints
        hold_start_err_ps, and fails when the start is further than 50 ps from the intended step.
      - Rows hold_count, hold_sign and model_agree at every corner, hold bench. Clean-clone run of
-       this revision: at slow the start is -59.95 ps (intended -60) and the ten cycles show 2 count
-       errors, 0 sign errors and 100.7% disagreement: the counter misses its bit-2 borrow in the
-       walked period at Ndiv 14 (the 5133 ps start came from the same miscount); at tt and fast
-       the bench reached its 60-minute time-out. Fast outside CI: start -59.23 ps, 0, 0 and 4.9%.
+       this revision: starts -58.42, -60.04 and -58.47 ps (tt, slow, fast; intended -60), 0 sign
+       errors at each corner, 0 count errors and 5.9 and 4.9% disagreement at tt and fast. At
+       slow 2 count errors and 100.7%: the counter misses its bit-2 borrow in the walked period
+       at Ndiv 14 (the 5133 ps start came from the same miscount).
    * - P11
      - The IP's own DCO driving the output buffer under mismatch: 44.93% duty at slow.
      - misses duty_3g0
@@ -502,12 +501,11 @@ follower copies on seven taps (54 to 56 mW at tt) holding.
        to match. The sum with the build stays under 550 CPU minutes, and CI within 80 minutes
        wall.
      - CI wall time printed by .ci/run and the CPU table of the project overview. Partly met in
-       this revision: codes are one stepped transient each (DCO about 3.5, line about 5 to 12 CPU
-       minutes), and the divider and hold benches run in CI. The taps bench does not (its nine
-       runs come before the loop bench's in signoff's order and would take CI past its cut), the
-       loop (89), hold (52.7 at slow, the 60-minute time-out at tt and fast), divider (41.9 at
-       slow) and dco benches stay over their budgets, and the clean-clone run's benches took
-       100 minutes wall, past the 80 asked.
+       this revision: codes are one stepped transient each, and the divider and hold benches run
+       in CI. The taps bench does not (its nine runs come before the loop bench's in signoff's
+       order). The clean-clone run took 3128 s, the loop 40.0, hold 22.2 to 32.3, divider 18.8
+       and 24.5 (slow, fast) and model 5.9 to 7.7 CPU minutes; the previous revision's run, with
+       every bench about twice as slow, took 5912 s.
    * - N4
      - Relock at 1.5 GHz at slow with 25% overlap (256 LSB). A 0.2 us count is 150 edges, so one
        count is 181 LSB. The held code 480 needs 700 after the drift, and the count predicts

@@ -41,21 +41,21 @@ designing.
 
 | row | limit | figure | run |
 |---|---|---|---|
-| DCO lowest frequency | at most 1.5 GHz | 1.039 (tt), 0.889 (slow), 1.245 GHz (fast) (CI) | dco bench, schematic, band runs from the supply ramp |
-| DCO highest frequency | at least 3.0 GHz | 4.528 (tt), 3.562 (slow), 5.768 GHz (fast) | dco bench, schematic, band runs from the supply ramp |
-| band overlap | at least 25% | 37.15 (tt), 39.12 (slow), 34.92% (fast) | dco bench, schematic, band runs from the supply ramp |
-| output duty cycle at 3.0 GHz | 47 to 53% | 49.33 to 50.48 (tt), 48.94 to 50.68 (slow), 49.55 to 50.29% (fast), 3 mismatch samples each, met; before the DCO's duty servo 48.14 (tt) and 44.93% (slow, sample 3), missed | outbuf bench, schematic: the IP's own DCO with its bias and prescaler load drives the buffer at the code found for 3.0 GHz on each sample |
-| lock error, last 16 cycles | at most 30 ps | 11.88 ps at tt, met (CI), from a start of -78.38 ps at the IP's reference pin (intended -80) | loop bench, whole IP on transistors, tt, schematic, 6 ps step |
-| power at 2.975 GHz | at most 60 mW | 56.01 mW (tt, CI) | loop bench, tt, schematic, as above |
-| lock at every corner, hold count and sign, model agreement | 30 ps, 0, 0, 20% | the hold bench runs in CI at every corner. Slow (CI): model settling 0.41 ps, transistor start -59.95 ps (intended -60), 2 count errors (the counter's missed bit-2 borrow at Ndiv 14), 0 sign errors, agreement 100.7%, not met; tt and fast (CI): stopped by the bench's 60-minute time-out after the model settled (0.45 and 0.50 ps). Fast outside CI (same bench, first form of its span table, 83.7 CPU minutes): start -59.23 ps, 0 count and 0 sign errors, agreement 4.9%, model 0.61 ps | hold bench, model and schematic, 6 ps step |
-| divider ratio errors | 0 | slow 0 wrong, worst edge 15.7 ps (CI, 41.9 CPU minutes); tt stopped in its line-code deck (time step too small in the mended phase mux at 13.3 ns, CI); fast stopped by its 55-minute time-out (CI); tt met on the divider's branch before the mux was mended (0 wrong, 10.8 / 12.9 ps against 21.0 / 41.7 ps quarter taps) | divider bench, schematic, smooth clock source |
+| DCO lowest frequency | at most 1.5 GHz | 1.040 (tt), 0.889 (slow), 1.245 GHz (fast) (CI) | dco bench, schematic, band runs from the supply ramp |
+| DCO highest frequency | at least 3.0 GHz | 4.533 (tt), 3.564 (slow), 5.774 GHz (fast) (CI) | dco bench, schematic, band runs from the supply ramp |
+| band overlap | at least 25% | 37.09 (tt), 38.97 (slow), 34.70% (fast) (CI) | dco bench, schematic, band runs from the supply ramp |
+| output duty cycle at 3.0 GHz | 47 to 53% | 49.33 to 50.48 (tt), 48.94 to 50.68 (slow), 49.55 to 50.29% (fast), 3 mismatch samples each, met (CI); before the DCO's duty servo 48.14 (tt) and 44.93% (slow, sample 3), missed | outbuf bench, schematic: the IP's own DCO with its bias and prescaler load drives the buffer at the code found for 3.0 GHz on each sample |
+| lock error, last 16 cycles | at most 30 ps | 12.96 ps at tt, met (CI), from a start of -78.37 ps at the IP's reference pin (intended -80) | loop bench, whole IP on transistors, tt, schematic, 6 ps step |
+| power at 2.975 GHz | at most 60 mW | 56.87 mW (tt, CI), the DCO's duty servo included | loop bench, tt, schematic, as above |
+| lock at every corner, hold count and sign, model agreement | 30 ps, 0, 0, 20% | lock met at every corner: model settling 0.57 (tt), 0.44 (slow), 0.58 ps (fast) (CI). Ten transistor cycles from a start of -58.42, -60.04 and -58.47 ps (intended -60): 0, 2 and 0 count errors, 0 sign errors at each corner, agreement 5.9, 100.7 and 4.9%; slow misses hold_count and model_agree through the counter's missed bit-2 borrow at Ndiv 14 | hold bench, model and schematic, 6 ps step |
+| divider ratio errors | 0 | slow 0 wrong, worst edge 15.7 ps, and fast 0 wrong, 11.7 ps (CI); tt stopped in its line-code deck (time step too small in the mended phase mux at 13.3 ns, CI); tt met on the divider's branch before the mux was mended (0 wrong, 10.8 / 12.9 ps against 21.0 / 41.7 ps quarter taps) | divider bench, schematic, smooth clock source |
 | logic bench failures | 0 | 0 of 322 checks (seeds 1 to 6 alike), on the redesigned line's fitted law at every corner | logic bench, RTL in Icarus around the model's equations |
 | logic reset | 0 unknown bits | 0 of 62 output bits, in every reset case | logic bench, Icarus |
 | frequency counter at 1.75 GHz | 349 to 351 counts (the project's own row) | 350 at tt, slow and fast | fcount bench, schematic |
-| cold lock (1.5 and 3.0 GHz, band search included) | at most 10 us | 8.74 (tt), 8.43 (slow), 8.45 us (fast), met (CI) | model bench: the RTL in Icarus around the DCO and line laws fitted to transistor runs at the corner |
-| relock after 30 C, worst wake phase | at most 2 us (stretch 1) | 1.78 (tt), 1.74 (slow), 1.40 us (fast), met (CI); stretch missed | model bench, the DCO's and line's drift measured on transistors at the corner |
-| tracking bandwidth | at most 3 MHz | 0.87 (tt), 1.29 (slow), 0.81 MHz (fast) (CI), read with the budget's detector jitter alone injected, while the row asks for the DCO's noise in the loop too (pending track-bw-method) | model bench |
-| random jitter, 10 kHz to 50 MHz | at most 15 ps (stretch 12) | not met: estimate 741 (tt), 1340 (slow), 958 ps (fast) (CI) | model/noise.py: .noise at 12 points of the DCO's cycle, 22 charge kicks for its impulse sensitivity, the linearised bang-bang loop; an estimate, not a periodic-noise analysis |
+| cold lock (1.5 and 3.0 GHz, band search included) | at most 10 us | 8.67 (tt), 8.39 (slow), 8.56 us (fast), met (CI) | model bench: the RTL in Icarus around the DCO and line laws fitted to transistor runs at the corner |
+| relock after 30 C, worst wake phase | at most 2 us (stretch 1) | 1.43 (tt), 1.60 (slow), 1.53 us (fast), met (CI); stretch missed | model bench, the DCO's and line's drift measured on transistors at the corner |
+| tracking bandwidth | at most 3 MHz | 0.87 (tt), 1.24 (slow), 0.86 MHz (fast) (CI), read with the budget's detector jitter alone injected, while the row asks for the DCO's noise in the loop too (pending track-bw-method) | model bench |
+| random jitter, 10 kHz to 50 MHz | at most 15 ps (stretch 12) | not met: estimate 739 (tt), 1322 (slow), 948 ps (fast) (CI) | model/noise.py: .noise at 12 points of the DCO's cycle, 22 charge kicks for its impulse sensitivity, the linearised bang-bang loop; an estimate, not a periodic-noise analysis |
 | tap INL at 2.975 / 1.5 GHz | at most 3 / 5 ps | not met: 17.4 / 28.6 ps at tt on mismatch sample 1, 7.5 / 13.2 ps on sample 2; the line's t5 to t6 stage is long (t6 carries the detector's load); not in CI (pending tap_inl_2g975) | taps bench on branch wip-taps (not merged), tt, schematic |
 | fractional spur | at most -30 dBc | -55.7 dBc at tt on sample 1, -58.2 on sample 2; slow and fast not run; not in CI | spur-only model on the taps bench's taps (branch wip-taps) |
 | logic flow (setup, hold, routing) | | not built: see the pending list | |
@@ -108,10 +108,10 @@ read at 65 ns, after the two cycles without fraction that follow release. The re
 from the IP's pin: a replica of the pin's path (the kit buffer, the deck's wire and the pin's load
 in pd) toggles before the pause and gives the source's delay to the pin in the same run, and the
 bench fails on a start outside 50 to 150 ps. In this revision's clean-clone run (tt, schematic) the
-codes were band 46 and fine 649 (37.4 ppm a fine LSB) and delay code 1/243 (0.480 ps a fine LSB);
-the run started -78.38 ps from the reference at the pin (intended -80), its largest error over the
-last 16 cycles was 11.88 ps, met, and the whole IP drew 56.01 mW, in 10.7 CPU minutes for the codes
-and 78.4 for the loop. The previous revision's run started -210 ps off, its source placed from the
+codes were band 46 and fine 638 (36.8 ppm a fine LSB) and delay code 1/243 (0.480 ps a fine LSB);
+the run started -78.37 ps from the reference at the pin (intended -80), its largest error over the
+last 16 cycles was 12.96 ps, met, and the whole IP drew 56.87 mW, in 4.4 CPU minutes for the codes
+and 35.6 for the loop. An earlier revision's run started -210 ps off, its source placed from the
 divider's edge with the pin's 151 ps left out, and read 72.2 ps.
 
 ![reference-to-divider error of the transistor loop at tt](doc/lock_transient.png)
@@ -127,7 +127,7 @@ The sweeps run as make targets; their last results, failures too:
 |---|---|---|
 | make taps | the line's servo (dl_servo through d_cosim) settles from a short search, then the tap edges through the mux at 2.975 and 1.5 GHz, the wrap step, and the spur-only model on those taps | on branch wip-taps (a short search from a preset at each corner, each clock's part stopped once the servo has reversed and a sweep is read; not merged): tt sample 1 INL 17.4 ps (2.975 GHz) and 28.6 ps (1.5 GHz), spur -55.7 dBc, 17.4 CPU minutes; sample 2 7.5 and 13.2 ps, -58.2 dBc, 18.2 CPU minutes; its last servo logic was not run to the end. On main the bench is the one-deck form (about 30 CPU minutes a sample: 18.6 and 28.4 ps at tt sample 1) |
 | make loop-corners | the whole transistor loop at slow and fast | not run yet; the hold bench stands in at those corners |
-| make crossings | each block's own bench at four crossed corners (benches/crossings.toml): slow_cold (ss, -40 C) and fast_hot (ff, 125 C) at 2.375/1.14 V, slow_bcs (ss transistors, fast passives) and fast_wcs (the reverse) | see the table below; pmux, pd, dldet and c2c rerun in this revision |
+| make crossings | each block's own bench at four crossed corners (benches/crossings.toml): slow_cold (ss, -40 C) and fast_hot (ff, 125 C) at 2.375/1.14 V, slow_bcs (ss transistors, fast passives) and fast_wcs (the reverse) | see the table below; outbuf rerun in this revision, driven by the DCO |
 
 Crossings (signoff sim on benches/crossings.toml, schematic; outbuf 3 mismatch samples):
 
@@ -151,33 +151,30 @@ boundary latches, which opened late because their clock follower also drove the 
 bases; they now have a follower of their own. The phase detector's offset is a figure: a bang-bang
 loop absorbs a static offset, so its bench fails only on a decision out of order by more than 1 ps
 about it, and at slow_cold its two "wrong" decisions were the -2.48 ps offset itself. The line and
-the DCO were not run at the crossed corners, and the mended pmux has run in the loop, hold and
-divider benches only in this revision's CI run.
+the DCO's own bench were not run at the crossed corners; the DCO ran there only inside the outbuf
+bench.
 
 ### CPU by bench and corner
 
 CPU minutes of one run, single-threaded ngspice, from this revision's clean-clone run of .ci/run
-(commit 60798e7, empty HOME), where signoff ran eight benches side by side on the 8-core machine;
-side by side a bench takes about a third more CPU than alone. signoff starts its runs in the order
-of the specification's rows: the dco bench's three runs, the divider's three and the outbuf's nine
-come first, then the loop, the hold bench's three and the model's three. In the clean-clone run
-the specification's benches took 6000 s (100 minutes, ended when the hold bench at fast reached
-its time-out), after about 2 minutes of build and unit tests; the planted faults followed, the
-model-row fault among them (three more model-bench runs), which the committed configuration
-leaves out so that CI ends inside its 120-minute cut (pending fault-circuit-a): the three faults
-took 1685 s and were all caught, and the whole run took 7745 s, so the committed configuration is
-expected near 6200 s (not run whole). CI is past the 80 minutes asked.
+(empty HOME), where signoff ran up to eight benches side by side on the 8-core machine. signoff
+starts its runs in the order of the specification's rows: the dco bench's three runs, the
+divider's three and the outbuf's nine come first, then the loop, the hold bench's three and the
+model's three. The loop bench started 8 minutes in, and the whole run took 3128 s (52 minutes),
+the specification's benches 3057 s and the two planted faults 34 s. The previous revision's
+clean-clone run, on the same benches but for the outbuf bench, took 5912 s, with every bench
+taking about twice the CPU it takes here, so these figures hold for this machine and load only.
 
 | bench | tt | slow | fast | in CI | over the plan's budget, and why |
 |---|---|---|---|---|---|
-| loop | 89.1 (codes 10.7, 30 cycles 78.4), 89 minutes wall | | | yes | 60: 30 reference cycles at about 2.6 CPU minutes a cycle side by side (2.1 alone); the judged 16 need the 14 before them to settle from an 80 ps start |
-| hold | stopped by its 60-minute time-out | 52.7 (codes 15.7, model 0.9, ten transistor cycles 36.1) | stopped by its 60-minute time-out | yes | 35: the transistor run from the supply ramp, 65 ns of start and ten cycles, is 36 alone |
-| divider | stopped at 13.3 ns of its line-code deck (time step too small in the phase mux) | 41.9 | stopped by its 55-minute time-out | yes | 30: the walks, 16 cycles an end at Ndiv 7, are 242 ns at the 6 ps step |
-| model | 18.1 | 14.7 | 19.5 | yes | 15: its two transistor decks (12 to 15) |
-| dco | about 40 wall | about 40 wall | about 49 wall | yes | 15: eight band runs, each from its own supply ramp and 60 ns start, and a 300 ns settle run |
-| outbuf | 1.97 to 2.04 a sample | 1.92 to 2.01 | 2.83 to 2.92 | yes | 2: one stepped transient a sample, the DCO's code search and 10 ns read on at the code (run alone, three side by side) |
+| loop | 40.0 (codes 4.4, 30 cycles 35.6), 39 minutes wall | | | yes | |
+| hold | 25.2 (codes 7.2, model 0.5, ten transistor cycles 17.5) | 22.2 | 32.3 | yes | |
+| divider | stopped at 13.3 ns of its line-code deck (time step too small in the phase mux) | 18.8 | 24.5 | yes | |
+| model | 6.8 | 5.9 | 7.7 | yes | |
+| dco | 19 wall | 18 wall | 22 wall | yes | 15: eight band runs, each from its own supply ramp and 60 ns start, and a 300 ns settle run |
+| outbuf | 1.96 to 2.14 a sample | 1.67 to 2.00 | 2.50 to 2.72 | yes | |
 | fcount, logic | under 2 wall each | under 2 | under 2 | yes | |
-| taps | 17.4 and 18.2 a sample (branch wip-taps, samples 1 and 2) | | | no | 15: its 37 ns start and the servo's first reversal; its nine runs would come before the loop's in signoff's order |
+| taps | 17.4 and 18.2 a sample (branch wip-taps, samples 1 and 2, an earlier run) | | | no | 15: its 37 ns start and the servo's first reversal; its nine runs would come before the loop's in signoff's order |
 
 ## Registers
 
@@ -223,7 +220,7 @@ Every row and part not met or not built is on `signoff/pending`, which CI prints
 random jitter (the 0.25 LSB tracking gear is far below the ring's own wander, and the noise
 budget's two errors are not mended yet; design review P2, P5, N1), the tap INL rows and the
 spur, whose taps bench is not in CI (its nine runs come ahead of the loop bench in signoff's
-order and would take CI past its cut), the hold rows at slow, where the counter misses a borrow
+order and would take CI past its cut), the hold count and model agreement at slow, where the counter misses a borrow
 in the walked period at Ndiv 14, loss of lock on a moved reference, the synchronous reset
 release, the relock band step near a rail, the logic's OpenROAD flow, the standby circuits, the
 layout of the line and the detector, and the layout fault.
