@@ -4,7 +4,7 @@
 * point, and none of these dissipates over 0.3 mW.
 
 * one sampler: a CML master latch and a MOS slave latch
-.subckt dldet_sampler vcc vddl vss ib d dn cp cn q
+.subckt dldet_sampler vcc vddl vss pd pg ib d dn cp cn q
 
 * clock followers, 15 uA: the clock pairs sit a Vbe under the data pairs
 * In guard the master's outputs follow t0 about 20 ps late, and the followers' current-limited
@@ -40,8 +40,23 @@ xms1 sn mp st vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.
 xms2 sp mn st vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xms3 sn sp sh vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xms4 sp sn sh vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrs1 vcc sp vss rppd w=0.5u l=35u b=0
-xrs2 vcc sn vss rppd w=0.5u l=35u b=0
+xrs1 sv sp vss rppd w=0.5u l=35u b=0
+xrs2 sv sn vss rppd w=0.5u l=35u b=0
+
+* supply switches of the slave's loads (sv) and the output followers (sf): on while pg is low,
+* off in power-down, when xmd1 to xmd3 take sp, sn and sf to vss and the followers, gates and outputs
+* below follow them down with no current. With the loads left on vcc, the followers, bases at
+* vcc, lift go1/go2 to about 2 V, over the thin nmos' 1.6 V; a pull-down on the gates alone
+* would draw their current through the resistors. Every follower stays within its 1.6 V Vce with
+* collector, base and emitter at vss. The switches sit on the supply side, away from the gates,
+* whose 20 uA would be slowed by a pass's capacitance. sv carries the slave's 60 uA tail, the
+* same whichever side it steers, and drops about 16 mV at tt, which xro1/xro2 make up; the
+* followers draw their edges' charge from sf alone, where a dip moves no signal.
+xps sv pg vcc vcc sg13_hv_pmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u
+xpf sf pg vcc vcc sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xmd1 sp pd vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmd2 sn pd vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmd3 sf pd vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * to 1.2 V: each slave output, a Vbe and an I*R drop down through a follower and a resistor,
 * gates a thin nmos of a cross-coupled pair on vddl
@@ -49,26 +64,32 @@ xrs2 vcc sn vss rppd w=0.5u l=35u b=0
 * at slow_cold (2.375 V, -40 C, Vbe 0.83 V at 20 uA), where a 2u thin nmos needs 0.63 V for
 * 20 uA, and it never overturned the pmos: late never flipped. The resistor's drop is the
 * bias current in an rppd, which goes as 0.5 + 0.5 T/300 K, and grows with temperature as
-* the Vbe shrinks: the gate swings from 0 to about 0.98 V at slow_cold, 1.1 V at tt, 0.98 V at
-* slow and 1.23 V at fast (estimated from the Vbe read at each corner), under vddl at every
-* corner and well over the nmos threshold. 20 uA pulls each gate down, as before.
-xfo1 vcc sp fo1 vss npn13G2 Nx=1 selft=0
-* 32.5 kohm at 20 uA: 0.65 V at 27 C
-xro1 fo1 go1 vss rppd w=0.5u l=61u b=0
+* the Vbe shrinks. Read on the dldet bench's circuit with the sampler holding, the gate swings
+* from 0.19 to 0.86 V at slow_cold, 0.24 to 0.98 V at tt, 0.19 to 0.86 V at slow and 0.33 to
+* 1.08 V at fast: under vddl at every corner and well over the nmos threshold. 20 uA pulls each
+* gate down, as before.
+xfo1 sf sp fo1 vss npn13G2 Nx=1 selft=0
+* 31.7 kohm at 20 uA: 0.63 V at 27 C, with the load switch's drop
+xro1 fo1 go1 vss rppd w=0.5u l=59.5u b=0
 * 50 fF across the resistor passes the edges (the gate side is about 6 fF, so 0.9 of the
 * swing); the resistor sets the level and settles it in 1.8 ns
 xco1 fo1 go1 cap_cmim w=5.77u l=5.77u
 xmo1 go1 ib vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xfo2 vcc sn fo2 vss npn13G2 Nx=1 selft=0
-xro2 fo2 go2 vss rppd w=0.5u l=61u b=0
+* in power-down the gates are held at vss, so that no leakage lifts them: both thin nmos off
+xmz1 go1 pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xfo2 sf sn fo2 vss npn13G2 Nx=1 selft=0
+xro2 fo2 go2 vss rppd w=0.5u l=59.5u b=0
 xco2 fo2 go2 cap_cmim w=5.77u l=5.77u
 xmo2 go2 ib vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmz2 go2 pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * nmos four times the pmos width, so that a 0.7 V gate still overturns a pmos at full vddl;
 * the cross-coupled pmos then pull the other side up with no static current
 xno1 q go1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xno2 qb go2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpo1 q qb vddl vddl sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpo2 qb q vddl vddl sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* with both nmos off in power-down, q reads 0: the logic's input does not float
+xmq q pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * wire loads
 xcw1 kp vss cparasitic c=2f
@@ -89,6 +110,8 @@ xcw17 fo1 vss cparasitic c=1f
 xcw18 fo2 vss cparasitic c=1f
 xcw14 q vss cparasitic c=3f
 xcw19 qb vss cparasitic c=3f
+xcw20 sv vss cparasitic c=2f
+xcw21 sf vss cparasitic c=2f
 .ends dldet_sampler
 
 * arbiter: two CML NAND gates, cross-coupled, one on t0 (a) and one on t8 (b)
@@ -154,6 +177,13 @@ xcw12 fbn vss cparasitic c=2f
 xmb ib ib vss vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
 xmpd ib pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* the samplers' supply switches: pg low while the bias runs, at vcc in power-down
+* A long pmos pulls pg up with about 2.5 uA (1.3 at slow, 3.8 at fast); a sink mirrored from ib,
+* 10 uA, holds it at 30 to 40 mV while ib runs. With ib stopped the pull-up takes pg to vcc and
+* nothing draws current: pg needs no level shifter from the 1.2 V pd.
+xmpu pg vss vcc vcc sg13_hv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmpn pg ib vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * late: the arbiter races t0 against t8; the sampler reads it at t6's falling edge
 * t6 rises 3/4 of the span after t0 and falls half a period later: a quarter period after t0
 * and t8 rise, when the race is over and both inputs are still high. The sampler's inputs are
@@ -163,18 +193,19 @@ xmpd ib pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 * before t0 falls for every span between 2/3 and 4/3 Tpre (less the arbiter's settling at the
 * ends), which is where guard reads 0 and the only place the servo uses late.
 xarb vcc vss ib t0p t0n t8p t8n yt0p yt0n yt8p yt8n dldet_arbiter
-xlate vcc vddl vss ib yt0p yt8p t6n t6p late dldet_sampler
+xlate vcc vddl vss pd pg ib yt0p yt8p t6n t6p late dldet_sampler
 
 * guard: t0 sampled at t6's rising edge; the output stage inverts, so it takes t0 the other way round
 * Its data pair loads t0 alone. t0's load sets only the buffer stage's delay, which is outside
 * the span and the taps' spacing; a copy of the pair on t8 (tried) slowed the last stage by
 * about 8 ps and moved every tap. The bench reads the flip at the taps, where t0's extra load
 * counts: +0.65 ps at tt without the copy, against -0.4 ps with it.
-xguard vcc vddl vss ib t0n t0p t6p t6n guard dldet_sampler
+xguard vcc vddl vss pd pg ib t0n t0p t6p t6n guard dldet_sampler
 
 * wire loads
 xcw1 ib vss cparasitic c=5f
-xcw2 pd vss cparasitic c=3f
+xcw2 pd vss cparasitic c=5f
+xcw3 pg vss cparasitic c=3f
 xcw4 late vss cparasitic c=3f
 xcw5 guard vss cparasitic c=3f
 .ends dldet
