@@ -102,7 +102,7 @@ loop-corners: all
 # tree (spec/table.md in the output folder holds every figure); a subset and fewer cores with e.g.
 # make crossings CROSSED_BENCHES="pmux pd dldet c2c" CROSSED_JOBS=2
 CROSSED := slow_cold,fast_hot,slow_bcs,fast_wcs
-CROSSED_BENCHES ?= bias prescaler pd c2c counter accum fcount outbuf dldet pmux dco
+CROSSED_BENCHES ?= bias prescaler pd c2c counter accum fcount outbuf dldet pmux dco standby
 CROSSED_JOBS ?= 4
 crossings: all
 	$(SIGNOFF) sim benches/crossings.toml $(CROSSED_BENCHES) \

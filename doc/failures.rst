@@ -252,6 +252,20 @@ Stage into t6 slowed by the detector's clock followers (open)
    behind the 6 kohm buffer outputs. Not merged: no taps, loop or hold run on it. A bare pair with
    35 fF on its collectors could not stand in for the ninth stage (-1.85 of -2.85 ps at slow).
 
+Detector gates lifted past 1.6 V in power-down
+   With pd = 1 the samplers' slave outputs rested at vcc and the output followers lifted the
+   thin-oxide output nmos to 1.999 (tt), 2.080 (slow) and 1.986 V (fast) gate to source, over the
+   kit's 1.6 V (standby bench), with both latch nmos on: the output latches drew 0.27 to 0.61 mA
+   from vddl. A pmos pass between follower and level resistor conducts only in the high state,
+   so the falling follower lost its sink and late never toggled at slow_cold; an nmos pass at the
+   gate end delayed late's edges by 75 to 190 ps; switching the slave's loads alone would leave
+   the followers at Vce = vcc; one switch for loads and followers moved the late flip at
+   fast_hot from +0.69 to -0.33 ps. Fix: separate supply switches for the slave loads and the
+   followers, off in power-down (gate pulled to vcc, its 10 uA sink mirrored from ib), with
+   sp, sn, the followers' supply and the gates taken to vss. Running levels within 8 mV, flips
+   unchanged at tt, slow and fast and one 0.25 ps step earlier at slow_cold (dldet bench);
+   standby vddl current under 2 nA.
+
 Hold bench stopped in the line's span table
    delay_table read each window 8 ns after a 512 LSB fine step (D x 1.3, as large as a coarse
    step), when at slow the span was still 19 ps short of its final value (then 2.85 ps at
@@ -331,6 +345,19 @@ c2c dead at slow_cold
    tt, slow and fast: with the faster gate edges the rise and fall delays now differ by up to
    23 ps (fast), so a 250 ps low pulse would come out near 227 ps there (open). A 7.5 kohm drop, which held the first cut's level at tt,
    narrowed the pulse at slow_cold to 228.7 ps, and was not kept.
+
+c2c gates lifted past 1.6 V in power-down
+   With pd = 1 the bias stops, the mux outputs rest at vcc and the followers held the core
+   pair's thin-oxide gates at 1.98 (tt), 2.00 (slow) and 1.98 V (fast) to bulk, over the kit's
+   1.6 V (standby bench); c2c had no pd input. An hv pmos pass between each follower's emitter
+   and its level resistor, the first fix, either dropped the low level as the emitter fell
+   (-62 mV at slow_cold, 20 um) or, at 80 um, put about 20 fF of n-well (which the MOS model
+   leaves out) on the emitter and made the rise 55 ps later; an hv nmos pass at the gate end
+   lost its drive at slow, 125 C (-160 mV high level at 5 um). Fix: c2c takes pd, a 5 um pass in
+   each follower's base line (base current only) opens in power-down and the bases and core
+   gates go to vss. Levels move under 1 mV; both output edges come 17 to 39 ps later (c2c bench
+   at the seven corners) and the narrowest pulse moves by -6.3 to +1.5 ps. Standby bench: c2c's
+   worst device at vddl.
 
 Counter too slow at slow
    The decrement and compare chains missed 1.5 GHz at slow. Borrows into bits 2 and 3 are now
