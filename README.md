@@ -48,7 +48,7 @@ designing.
 | lock error, last 16 cycles | at most 30 ps | 12.96 ps at tt, met (CI), from a start of -78.37 ps at the IP's reference pin (intended -80) | loop bench, whole IP on transistors, tt, schematic, 6 ps step |
 | power at 2.975 GHz | at most 60 mW | 56.87 mW (tt, CI), the DCO's duty servo included | loop bench, tt, schematic, as above |
 | lock at every corner, hold count and sign, model agreement | 30 ps, 0, 0, 20% | lock met at every corner: model settling 0.57 (tt), 0.44 (slow), 0.58 ps (fast) (CI). Ten transistor cycles from a start of -58.42, -60.04 and -58.47 ps (intended -60): 0, 2 and 0 count errors, 0 sign errors at each corner, agreement 5.9, 100.7 and 4.9%; slow misses hold_count and model_agree through the counter's missed bit-2 borrow at Ndiv 14 | hold bench, model and schematic, 6 ps step |
-| divider ratio errors | 0 | slow 0 wrong, worst edge 15.7 ps, and fast 0 wrong, 11.7 ps (CI); tt stopped in its line-code deck (time step too small in the mended phase mux at 13.3 ns, CI); tt met on the divider's branch before the mux was mended (0 wrong, 10.8 / 12.9 ps against 21.0 / 41.7 ps quarter taps) | divider bench, schematic, smooth clock source |
+| divider ratio errors | 0 | 0 wrong at every corner, met: tt worst edge 13.16 ps and slow 15.98 ps (CI), fast 11.88 ps (divider bench outside CI on the same tree). tt had stopped in its line-code deck (time step too small in the phase mux at 13.3 ns) before c2c's base-line passes; it now runs to its end | divider bench, schematic, smooth clock source |
 | logic bench failures | 0 | 0 of 322 checks (seeds 1 to 6 alike), on the redesigned line's fitted law at every corner | logic bench, RTL in Icarus around the model's equations |
 | logic reset | 0 unknown bits | 0 of 62 output bits, in every reset case | logic bench, Icarus |
 | frequency counter at 1.75 GHz | 349 to 351 counts (the project's own row) | 350 at tt, slow and fast | fcount bench, schematic |
@@ -159,20 +159,22 @@ bench.
 
 ### CPU by bench and corner
 
-CPU minutes of one run, single-threaded ngspice, from this revision's clean-clone run of .ci/run
-(empty HOME), where signoff ran up to eight benches side by side on the 8-core machine. signoff
-starts its runs in the order of the specification's rows: the dco bench's three runs, the
+CPU minutes of one run, single-threaded ngspice, from the previous revision's clean-clone run of
+.ci/run (empty HOME), where signoff ran up to eight benches side by side on the 8-core machine.
+signoff starts its runs in the order of the specification's rows: the dco bench's three runs, the
 divider's three and the outbuf's nine come first, then the loop, the hold bench's three and the
 model's three. The loop bench started 8 minutes in, and the whole run took 3128 s (52 minutes),
-the specification's benches 3057 s and the two planted faults 34 s. The previous revision's
-clean-clone run, on the same benches but for the outbuf bench, took 5912 s, with every bench
-taking about twice the CPU it takes here, so these figures hold for this machine and load only.
+the specification's benches 3057 s and the two planted faults 34 s. In this revision's
+clean-clone run the machine ran at about half that speed (outbuf 4.4 to 6.8 CPU minutes a
+sample), as it did for the run before those 3128 s (5912 s): the divider and standby rows below
+are from this revision, the rest from the previous one, so these figures hold for that machine
+and load only.
 
 | bench | tt | slow | fast | in CI | over the plan's budget, and why |
 |---|---|---|---|---|---|
 | loop | 40.0 (codes 4.4, 30 cycles 35.6), 39 minutes wall | | | yes | |
 | hold | 25.2 (codes 7.2, model 0.5, ten transistor cycles 17.5) | 22.2 | 32.3 | yes | |
-| divider | stopped at 13.3 ns of its line-code deck (time step too small in the phase mux) | 18.8 | 24.5 | yes | |
+| divider | 46.1 (a machine at about half its usual speed: see below) | 42.3 | 50.1 (outside CI) | yes | 30: the walks, 16 cycles an end at Ndiv 7 |
 | model | 6.8 | 5.9 | 7.7 | yes | |
 | dco | 19 wall | 18 wall | 22 wall | yes | 15: eight band runs, each from its own supply ramp and 60 ns start, and a 300 ns settle run |
 | outbuf | 1.96 to 2.14 a sample | 1.67 to 2.00 | 2.50 to 2.72 | yes | |
