@@ -151,8 +151,8 @@ Second review
        every divider edge checked to half a tap.
      - Built and merged: the accumulator works a divider cycle ahead, and the walk takes at most
        four steps (L1). Divider bench, every edge held to a quarter tap: 0 wrong at tt, slow and
-       fast. In CI: 0 wrong at tt (13.16 ps) and slow (15.98 ps) in this revision's clean-clone
-       run, and at fast (11.88 ps) outside CI on the same tree.
+       fast. In CI: 0 wrong at tt, slow and fast (13.16, 15.98 and 11.88 ps) in this revision's
+       clean-clone run.
    * - S5
      - An 8-bit frequency count wraps at the fast corner (280 to 348 counts) and band search
        goes the wrong way.

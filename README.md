@@ -48,7 +48,7 @@ designing.
 | lock error, last 16 cycles | at most 30 ps | 12.96 ps at tt, met (CI), from a start of -78.37 ps at the IP's reference pin (intended -80) | loop bench, whole IP on transistors, tt, schematic, 6 ps step |
 | power at 2.975 GHz | at most 60 mW | 56.87 mW (tt, CI), the DCO's duty servo included | loop bench, tt, schematic, as above |
 | lock at every corner, hold count and sign, model agreement | 30 ps, 0, 0, 20% | lock met at every corner: model settling 0.57 (tt), 0.44 (slow), 0.58 ps (fast) (CI). Ten transistor cycles from a start of -58.42, -60.04 and -58.47 ps (intended -60): 0, 2 and 0 count errors, 0 sign errors at each corner, agreement 5.9, 100.7 and 4.9%; slow misses hold_count and model_agree through the counter's missed bit-2 borrow at Ndiv 14 | hold bench, model and schematic, 6 ps step |
-| divider ratio errors | 0 | 0 wrong at every corner, met: tt worst edge 13.16 ps and slow 15.98 ps (CI), fast 11.88 ps (divider bench outside CI on the same tree). tt had stopped in its line-code deck (time step too small in the phase mux at 13.3 ns) before c2c's base-line passes; it now runs to its end | divider bench, schematic, smooth clock source |
+| divider ratio errors | 0 | 0 wrong at every corner, met: worst edge 13.16 (tt), 15.98 (slow) and 11.88 ps (fast) (CI). tt had stopped in its line-code deck (time step too small in the phase mux at 13.3 ns) before c2c's base-line passes; it now runs to its end | divider bench, schematic, smooth clock source |
 | logic bench failures | 0 | 0 of 322 checks (seeds 1 to 6 alike), on the redesigned line's fitted law at every corner | logic bench, RTL in Icarus around the model's equations |
 | logic reset | 0 unknown bits | 0 of 62 output bits, in every reset case | logic bench, Icarus |
 | frequency counter at 1.75 GHz | 349 to 351 counts (the project's own row) | 350 at tt, slow and fast | fcount bench, schematic |
@@ -174,7 +174,7 @@ and load only.
 |---|---|---|---|---|---|
 | loop | 40.0 (codes 4.4, 30 cycles 35.6), 39 minutes wall | | | yes | |
 | hold | 25.2 (codes 7.2, model 0.5, ten transistor cycles 17.5) | 22.2 | 32.3 | yes | |
-| divider | 46.1 (a machine at about half its usual speed: see below) | 42.3 | 50.1 (outside CI) | yes | 30: the walks, 16 cycles an end at Ndiv 7 |
+| divider | 46.1 (a machine at about half its usual speed: see above) | 42.3 | 56.6 | yes | 30: the walks, 16 cycles an end at Ndiv 7 |
 | model | 6.8 | 5.9 | 7.7 | yes | |
 | dco | 19 wall | 18 wall | 22 wall | yes | 15: eight band runs, each from its own supply ramp and 60 ns start, and a 300 ns settle run |
 | outbuf | 1.96 to 2.14 a sample | 1.67 to 2.00 | 2.50 to 2.72 | yes | |
