@@ -1,5 +1,5 @@
 * CML to 1.2 V CMOS for the counter clock
-.subckt c2c vcc vddl vss pd ib inp inn out
+.subckt c2c vcc vddl vss ib inp inn out
 
 * bias, 100 uA in a 10u/1u diode
 xmb ib ib vss vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
@@ -11,13 +11,13 @@ xmb ib ib vss vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
 * -40 C), under the 0.7 V Vgs of the core pair there: both Vbe grow cold, and the core nmos
 * threshold grows with them. One Vbe and the drop of the bias current in an rppd, which goes
 * as 0.5 + 0.5 T/300 K, move the opposite ways with temperature.
-xq1 vcc bp b1p vss npn13G2 Nx=1 selft=0
-xq2 vcc bn b1n vss npn13G2 Nx=1 selft=0
+xq1 vcc inp b1p vss npn13G2 Nx=1 selft=0
+xq2 vcc inn b1n vss npn13G2 Nx=1 selft=0
 * 6.5 kohm at 100 uA: 0.65 V at 27 C, tracking the bias resistor's corner. The high level is
 * 0.95 V at slow_cold (against the first cut's 0.69 V), 1.06 V at tt, 0.94 V at slow and
-* 1.19 V at fast, under vddl everywhere. The output's rise delay is then 12 ps over its fall
-* delay at slow_cold, 3 ps under it at slow, 12 ps under it at tt and 24 ps at fast (bench
-* pulses 237, 246, 266 and 276 ps for 250; the first cut's 251.5 ps at tt). A 7.5 kohm cut
+* 1.19 V at fast, under vddl everywhere. The output's rise delay is then 7 ps over its fall
+* delay at slow_cold, 8 ps under it at slow, 15 ps under it at tt and 23 ps at fast (bench
+* pulses 241, 252, 267 and 275 ps for 250; the first cut's 251.5 ps at tt). A 7.5 kohm cut
 * held the first cut's level at tt, but the pulse at slow_cold narrowed to 229 ps: the slow
 * corner, where the counter is short of time, gets the wider pulse.
 xr1 b1p b2p vss rppd w=1u l=24.6u b=0
@@ -30,31 +30,6 @@ xc2 b1n b2n cap_cmim w=8.165u l=8.165u
 * 0.33 V down in 60 ps; the two followers draw what the first cut's four did
 xm3 b2p ib vss vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
 xm4 b2n ib vss vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
-
-* power-down (pd = 1): the followers' bases go to vss, so nothing lifts the core gates
-* The mux outputs rest at vcc in power-down, and the followers would hold the core gates at vcc
-* less a Vbe (2.0 V on a 1.6 V gate). A pass in each base line opens there, carrying only the base
-* current while running (under 1 uA, so the level moves by under 1 mV at every corner), and
-* xmz pull the bases to vss: the followers are off and draw nothing. Its on-resistance and gate
-* between the mux output and the base delay both output edges, by 17 to 39 ps (bench: 25 and 22
-* ps at tt, 39 and 33 at slow, 17 and 17 at fast); 5 um delays least, 2 um and 10 um more.
-xmp1 bp pgp inp vcc sg13_hv_pmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
-xmp2 bn pgn inn vcc sg13_hv_pmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
-xmz1 bp pd vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmz2 bn pd vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* the core gates held at vss too, so that no leakage lifts them while the followers are off
-xmk1 b2p pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmk2 b2n pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* pass gates: a 1 uA pull-up (0.75 to 1.8 uA over the corners) against a pull-down of about
-* 40 kohm while running holds pgp under 0.1 V, yet lets it follow the input's edges, so the
-* gate does not load them (tied hard to vss, the gate added 17 ps more at slow_cold); each side
-* has its own, since one line for both would stay still between opposite edges. In power-down
-* pdb = 0 and pgp rises to vcc: the pass is off and nothing draws current.
-xipd pdb pd vddl vss sg13g2_inv_1
-xmu1 pgp vss vcc vcc sg13_hv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmu2 pgn vss vcc vcc sg13_hv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmd1 pgp pdb vss vss sg13_hv_nmos w=0.3u l=1u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xmd2 pgn pdb vss vss sg13_hv_nmos w=0.3u l=1u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * core tail bias: 50 uA turned round into a core diode
 * A thick-oxide tail would need 0.3 V under the pair, which the 1.14 V supply does not leave.
@@ -91,10 +66,4 @@ xcw11 a vss cparasitic c=2f
 xcw12 o1 vss cparasitic c=2f
 xcw13 o2 vss cparasitic c=2f
 xcw14 out vss cparasitic c=10f
-xcw15 bp vss cparasitic c=1f
-xcw16 bn vss cparasitic c=1f
-xcw17 pgp vss cparasitic c=1f
-xcw18 pgn vss cparasitic c=1f
-xcw19 pd vss cparasitic c=2f
-xcw20 pdb vss cparasitic c=1f
 .ends c2c

@@ -23,7 +23,7 @@ xdline vcc vddl vss pd ibdl prep pren dlc0 dlc1
 xdldet vcc vddl vss pd ibdet t0p t0n t6p t6n t8p t8n late guard dldet
 xpmux vcc vddl vss pd ibmux hold tsel0 tsel1 tsel2 bwd
 + t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n muxp muxn pmux
-xc2c vcc vddl vss pd ibc2c muxp muxn mck c2c
+xc2c vcc vddl vss ibc2c muxp muxn mck c2c
 xcounter vddl vss mck rst n0 n1 n2 n3 bwd div adv counter
 xaccum vddl vss adv rst npi0 npi1 npi2 tsel0 tsel1 tsel2 bwd accum
 xfcount vddl vss mck fcen fcclr fq0 fq1 fq2 fq3 fq4 fq5 fq6 fq7 fq8 fq9 fcount

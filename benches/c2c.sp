@@ -23,7 +23,7 @@ xrsn sn inn 0 rppd w=2u l=7.8u b=0
 xcwp inp 0 cparasitic c=5f
 xcwn inn 0 cparasitic c=5f
 
-xdut vcc vddl 0 0 ib inp inn ck c2c
+xdut vcc vddl 0 ib inp inn ck c2c
 
 * loads: the counter and the frequency counter on the clock net
 xcnt vddl 0 ck 0 vddl vddl vddl 0 0 div adv counter

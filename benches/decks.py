@@ -509,7 +509,7 @@ def divider_chain(counter=True):
         f"xdline vcc vddl 0 pd ibdl prep pren {ports('dlc')} {ports('dlf')} {TAPS} dline",
         "xdldet vcc vddl 0 pd ibdet t0p t0n t6p t6n t8p t8n late guard dldet",
         "xpmux vcc vddl 0 pd ibmux hold tsel0 tsel1 tsel2 bwd " + " ".join(f"t{k}p t{k}n" for k in range(9)) + " muxp muxn pmux",
-        "xc2c vcc vddl 0 pd ibc2c muxp muxn mck c2c",
+        "xc2c vcc vddl 0 ibc2c muxp muxn mck c2c",
     ]
     if counter:
         lines += [
