@@ -44,7 +44,7 @@ prescaler  vcc vss pd ib inp inn outp outn                                      
 dline      vcc vddl vss pd ib inp inn dlc0 dlc1 dlf0..dlf9 t0p t0n .. t8p t8n        4 mA
 dldet      vcc vddl vss pd ib t0p t0n t6p t6n t8p t8n late guard                     0.9 mA
 pmux       vcc vddl vss pd ib hold tsel0 tsel1 tsel2 bwd t0p t0n .. t7p t7n outp outn 2 mA
-c2c        vcc vddl vss pd ib inp inn out                                           0.5 mA
+c2c        vcc vddl vss ib inp inn out                                              0.5 mA
 counter    vddl vss clk rst n0 n1 n2 n3 cin div adv                                  1 mA (vddl)
 accum      vddl vss clk rst npi0 npi1 npi2 tsel0 tsel1 tsel2 bwd                     (vddl)
 fcount     vddl vss clk en clr q0..q9                                                (vddl)

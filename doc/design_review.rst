@@ -40,9 +40,9 @@ First review
        2.925 GHz), which the converter and counter lose.
      - misses ratio row
      - Single-tap steps: narrowest pulse 3/8 of a period, 250 ps at 3.0 GHz.
-     - c2c bench (schematic): 266.2, 245.5, 276.1 and 236.7 ps out for a 250 ps pulse in (tt, slow,
-       fast, slow_cold through benches/crossings.toml); divider bench as R1. Rise and fall delays
-       differ by up to 23.5 ps (fast), so a 250 ps low pulse would come out near 227 ps there; open.
+     - c2c bench (schematic): 267.4, 252.3, 275.1 and 241.4 ps out for a 250 ps pulse in (tt, slow,
+       fast, slow_cold through make crossings); divider bench as R1. Rise and fall delays differ by
+       up to 23 ps (fast), so a 250 ps low pulse would come out near 227 ps there; open.
    * - R4
      - 32 bands of 4.7% with 25% overlap cover 3.06:1 where 3.125:1 is needed; at slow 3.0 GHz
        sits on the last band and fine code.
@@ -151,8 +151,7 @@ Second review
        every divider edge checked to half a tap.
      - Built and merged: the accumulator works a divider cycle ahead, and the walk takes at most
        four steps (L1). Divider bench, every edge held to a quarter tap: 0 wrong at tt, slow and
-       fast. In CI: 0 wrong at tt, slow and fast (13.16, 15.98 and 11.88 ps) in this revision's
-       clean-clone run.
+       fast. It runs outside CI, so row div_ratio stays on the pending list.
    * - S5
      - An 8-bit frequency count wraps at the fast corner (280 to 348 counts) and band search
        goes the wrong way.
@@ -457,8 +456,8 @@ bang-bang loop with the noise budget's DCO spectrum. P2 is a fault of the fix fo
    * - P12
      - In power-down followers lift dldet's and c2c's thin-oxide gates to 2.08 V (kit: 1.6 V).
      - misses pd_thin_oxide
-     - dldet switches its samplers' supplies; c2c opens its follower bases; gates held at vss.
-     - Row pd_thin_oxide: 1.14 to 1.26 V, standby bench.
+     - dldet switches its samplers' supplies, gates held at vss; c2c not mended.
+     - Row pd_thin_oxide, standby bench: c2c 2.00 V; dldet at vddl.
 
 Review of the plan revised for P1 to P9
 ---------------------------------------

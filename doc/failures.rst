@@ -346,18 +346,18 @@ c2c dead at slow_cold
    23 ps (fast), so a 250 ps low pulse would come out near 227 ps there (open). A 7.5 kohm drop, which held the first cut's level at tt,
    narrowed the pulse at slow_cold to 228.7 ps, and was not kept.
 
-c2c gates lifted past 1.6 V in power-down
-   With pd = 1 the bias stops, the mux outputs rest at vcc and the followers held the core
+c2c gates lifted past 1.6 V in power-down (open)
+   With pd = 1 the bias stops, the mux outputs rest at vcc and the followers hold the core
    pair's thin-oxide gates at 1.98 (tt), 2.00 (slow) and 1.98 V (fast) to bulk, over the kit's
-   1.6 V (standby bench); c2c had no pd input. An hv pmos pass between each follower's emitter
-   and its level resistor, the first fix, either dropped the low level as the emitter fell
-   (-62 mV at slow_cold, 20 um) or, at 80 um, put about 20 fF of n-well (which the MOS model
-   leaves out) on the emitter and made the rise 55 ps later; an hv nmos pass at the gate end
-   lost its drive at slow, 125 C (-160 mV high level at 5 um). Fix: c2c takes pd, a 5 um pass in
-   each follower's base line (base current only) opens in power-down and the bases and core
-   gates go to vss. Levels move under 1 mV; both output edges come 17 to 39 ps later (c2c bench
-   at the seven corners) and the narrowest pulse moves by -6.3 to +1.5 ps. Standby bench: c2c's
-   worst device at vddl.
+   1.6 V (standby bench); c2c has no pd input. An hv pmos pass between each follower's emitter
+   and its level resistor either dropped the low level as the emitter fell (-62 mV at
+   slow_cold, 20 um) or, at 80 um, put about 20 fF of n-well (which the MOS model leaves out) on
+   the emitter and made the rise 55 ps later; an hv nmos pass at the gate end lost its drive at
+   slow, 125 C (-160 mV high level at 5 um). A 5 um pass in each follower's base line, open in
+   power-down with the bases and gates at vss, met the row (1.200, 1.140, 1.260 V) with levels
+   within 1 mV, but both output edges came 17 to 39 ps later (c2c bench, seven corners) and in
+   the clean-clone run the hold bench at slow started 2628 ps off, its counter miscounting, so
+   row hold_sign went unmeasured there. Not kept (branch wip-c2c).
 
 Counter too slow at slow
    The decrement and compare chains missed 1.5 GHz at slow. Borrows into bits 2 and 3 are now

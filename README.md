@@ -48,11 +48,11 @@ designing.
 | lock error, last 16 cycles | at most 30 ps | 12.96 ps at tt, met (CI), from a start of -78.37 ps at the IP's reference pin (intended -80) | loop bench, whole IP on transistors, tt, schematic, 6 ps step |
 | power at 2.975 GHz | at most 60 mW | 56.87 mW (tt, CI), the DCO's duty servo included | loop bench, tt, schematic, as above |
 | lock at every corner, hold count and sign, model agreement | 30 ps, 0, 0, 20% | lock met at every corner: model settling 0.57 (tt), 0.44 (slow), 0.58 ps (fast) (CI). Ten transistor cycles from a start of -58.42, -60.04 and -58.47 ps (intended -60): 0, 2 and 0 count errors, 0 sign errors at each corner, agreement 5.9, 100.7 and 4.9%; slow misses hold_count and model_agree through the counter's missed bit-2 borrow at Ndiv 14 | hold bench, model and schematic, 6 ps step |
-| divider ratio errors | 0 | 0 wrong at every corner, met: worst edge 13.16 (tt), 15.98 (slow) and 11.88 ps (fast) (CI). tt had stopped in its line-code deck (time step too small in the phase mux at 13.3 ns) before c2c's base-line passes; it now runs to its end | divider bench, schematic, smooth clock source |
+| divider ratio errors | 0 | slow 0 wrong, worst edge 15.7 ps, and fast 0 wrong, 11.7 ps (CI); tt stopped in its line-code deck (time step too small in the mended phase mux at 13.3 ns, CI); tt met on the divider's branch before the mux was mended (0 wrong, 10.8 / 12.9 ps against 21.0 / 41.7 ps quarter taps) | divider bench, schematic, smooth clock source |
 | logic bench failures | 0 | 0 of 322 checks (seeds 1 to 6 alike), on the redesigned line's fitted law at every corner | logic bench, RTL in Icarus around the model's equations |
 | logic reset | 0 unknown bits | 0 of 62 output bits, in every reset case | logic bench, Icarus |
 | frequency counter at 1.75 GHz | 349 to 351 counts (the project's own row) | 350 at tt, slow and fast | fcount bench, schematic |
-| thin-oxide devices in power-down, largest terminal-pair voltage | at most 1.6 V, the kit's sg13_lv limit (the project's own row) | 1.200 (tt), 1.140 (slow), 1.260 V (fast), met: no sg13_lv device above vddl there; 1.163, 1.140, 1.140, 1.260 V at slow_cold, fast_hot, slow_bcs, fast_wcs. Before dldet's supply switches and c2c's base-line passes, 1.999, 2.080 and 1.986 V: the 2.5 V followers lifted the thin-oxide gates | standby bench: the whole IP with pd = 1, read at the end of a 1 ms transient from the supply ramp, schematic |
+| thin-oxide devices in power-down, largest terminal-pair voltage | at most 1.6 V, the kit's sg13_lv limit (the project's own row) | not met: 1.980 (tt), 2.002 (slow), 1.980 V (fast), c2c's core pair gate to bulk, lifted by its followers from the mux outputs at vcc; dldet mended (its devices at vddl; before, 1.999, 2.080, 1.986 V) | standby bench: the whole IP with pd = 1, read at the end of a 1 ms transient from the supply ramp, schematic |
 | cold lock (1.5 and 3.0 GHz, band search included) | at most 10 us | 8.67 (tt), 8.39 (slow), 8.56 us (fast), met (CI) | model bench: the RTL in Icarus around the DCO and line laws fitted to transistor runs at the corner |
 | relock after 30 C, worst wake phase | at most 2 us (stretch 1) | 1.43 (tt), 1.60 (slow), 1.53 us (fast), met (CI); stretch missed | model bench, the DCO's and line's drift measured on transistors at the corner |
 | tracking bandwidth | at most 3 MHz | 0.87 (tt), 1.24 (slow), 0.86 MHz (fast) (CI), read with the budget's detector jitter alone injected, while the row asks for the DCO's noise in the loop too (pending track-bw-method) | model bench |
@@ -91,7 +91,7 @@ from that run's `phase_noise.txt`.
 | dline | coarse steps x1.37, fine a share of the coarse width; every span 600 to 1470 ps reached 64 LSB from both rails at tt, slow and fast (uncovered 0 ps), overlap 54.4, 52.0, 56.7%; a coarse step settles to 2 ps in 10.1, 12.2, 8.5 ns; fine LSB at 672 ps 0.372, 0.459, 0.481 ps and at 1333 ps 0.767, 0.820, 1.169 ps; 9.05 to 10.25 mW | dline bench, schematic |
 | dldet | arbiter for late: flips at +0.65, +0.59, +0.43 ps (tt, slow, fast) and +0.33, +0.69 ps (slow_cold, fast_hot) at the taps, no wrong decision beyond 1 ps; 0.90 mA at tt (0.6 budgeted). In power-down the samplers' supply switches open and their thin-oxide gates and outputs go to vss: under 2 nA from vddl, where the lifted gates drew 0.27 to 0.61 mA | dldet bench, schematic (crossed corners through benches/crossings.toml) |
 | pmux | ring of eight taps, walked the short way; every tap drives one always-on buffer, so the line's taps barely move with the position (chain decks at fast and slow, 1.5 GHz: t0 within 0.6 ps; taps bench at tt: the t0 to t8 span moves 1.9 and 3.8 ps peak to peak at 2.975 and 1.5 GHz, servo dither included); pmux bench 0 errors at tt, slow, fast and the four crossed corners since its boundary latches got their own clock follower; 5.94 to 6.05 mA at tt, slow and fast (about 1.8 mA for the buffers) | pmux bench, chain decks and taps bench, schematic |
-| c2c | narrowest pulse out 266.2, 245.5, 276.1, 236.7 ps for 250 ps in (tt, slow, fast, slow_cold); rise delay 207.6, 293.1, 158.4, 274.8 ps and fall delay 219.6, 295.7, 181.9, 263.2 ps, 17 to 39 ps more than before the passes in its followers' base lines, which open in power-down | c2c bench, schematic, with the first bias block (slow_cold through benches/crossings.toml) |
+| c2c | narrowest pulse out 267.4, 252.3, 275.1, 241.4 ps for 250 ps in (tt, slow, fast, slow_cold); rise delay 181, 253, 141, 244 ps and fall delay 196, 261, 164, 237 ps | c2c bench, schematic, with the first bias block (slow_cold through benches/crossings.toml) |
 | counter | counts 7, 8, 15, 16 (Ndiv + bwd), and 8.0002 cycles on a walked clock (583 ps periods with about 210 ps low, as a backward walk gives) at slow; clock buffer inv_2 into inv_8. At Ndiv 14 it misses its bit-2 borrow in the period a backward walk shortens: 18.84 periods against 15 at slow, not mended (pending counter-walk-borrow) | counter and counter_walk benches, schematic |
 | accum | no error for Npi 3 and 5 at slow; bwd = Npi >= 5 | accum bench, schematic |
 | fcount | 350 counts at 1.75 GHz for 0.2 us at every corner | fcount bench, schematic |
@@ -128,7 +128,7 @@ The sweeps run as make targets; their last results, failures too:
 |---|---|---|
 | make taps | the line's servo (dl_servo through d_cosim) settles from a short search, then the tap edges through the mux at 2.975 and 1.5 GHz, the wrap step, and the spur-only model on those taps | on branch wip-taps (a short search from a preset at each corner, each clock's part stopped once the servo has reversed and a sweep is read; not merged): tt sample 1 INL 17.4 ps (2.975 GHz) and 28.6 ps (1.5 GHz), spur -55.7 dBc, 17.4 CPU minutes; sample 2 7.5 and 13.2 ps, -58.2 dBc, 18.2 CPU minutes; its last servo logic was not run to the end. On main the bench is the one-deck form (about 30 CPU minutes a sample: 18.6 and 28.4 ps at tt sample 1) |
 | make loop-corners | the whole transistor loop at slow and fast | not run yet; the hold bench stands in at those corners |
-| make crossings | each block's own bench at four crossed corners (benches/crossings.toml): slow_cold (ss, -40 C) and fast_hot (ff, 125 C) at 2.375/1.14 V, slow_bcs (ss transistors, fast passives) and fast_wcs (the reverse) | see the table below |
+| make crossings | each block's own bench at four crossed corners (benches/crossings.toml): slow_cold (ss, -40 C) and fast_hot (ff, 125 C) at 2.375/1.14 V, slow_bcs (ss transistors, fast passives) and fast_wcs (the reverse) | see the table below; outbuf rerun in this revision, driven by the DCO |
 
 Crossings (signoff sim on benches/crossings.toml, schematic; outbuf 3 mismatch samples):
 
@@ -140,16 +140,14 @@ Crossings (signoff sim on benches/crossings.toml, schematic; outbuf 3 mismatch s
 | fcount at 1.75 GHz | 350 | 350 | 350 | 350 |
 | dldet late flip, ps | +0.33, 0 wrong | +0.69, 0 wrong | +0.62, 0 wrong (before the supply switches) | +0.48, 0 wrong (before the supply switches) |
 | pd offset, ps (decisions out of order) | -2.48 (0) | -0.25 (0) | +0.06 (0) | -0.42 (0) |
-| c2c, narrowest pulse out for 250 ps in | 236.7 ps | 268.2 ps | 246.7 ps | 280.7 ps |
-| standby, largest thin-oxide terminal-pair voltage with pd = 1 | 1.163 V | 1.140 V | 1.140 V | 1.260 V |
+| c2c, narrowest pulse out for 250 ps in | 240.8 ps | 268.9 ps | 252.3 ps | 279.2 ps |
 | counter | counts 7, 8, 15 and 16 | right | right | right |
 | accum | 0 errors (Npi 3, 5) | 0 | 0 | 0 |
 | pmux errors (mA) | 0 (4.79) | 0 (7.43) | 0 (7.32) | 0 (5.00) |
 
-In this revision c2c (all four), dldet (slow_cold and fast_hot) and standby (all four) were rerun
-after the power-down mend of dldet and c2c, and outbuf after the DCO's duty servo; dldet at
-slow_bcs and fast_wcs is from before the mend, and pmux and pd from an earlier revision's tree
-(make crossings CROSSED_BENCHES="pmux pd dldet c2c"); the rest are from earlier revisions' runs. The phase mux's four errors at fast_wcs came from its
+pmux, pd, dldet and c2c were rerun in the previous revision's tree (make crossings
+CROSSED_BENCHES="pmux pd dldet c2c"), and outbuf, with the DCO driving it and its duty servo, in
+this one (CROSSED_BENCHES=outbuf); the rest are from earlier revisions' runs. The phase mux's four errors at fast_wcs came from its
 boundary latches, which opened late because their clock follower also drove the output's sixteen
 bases; they now have a follower of their own. The phase detector's offset is a figure: a bang-bang
 loop absorbs a static offset, so its bench fails only on a decision out of order by more than 1 ps
@@ -159,27 +157,25 @@ bench.
 
 ### CPU by bench and corner
 
-CPU minutes of one run, single-threaded ngspice, from the previous revision's clean-clone run of
-.ci/run (empty HOME), where signoff ran up to eight benches side by side on the 8-core machine.
-signoff starts its runs in the order of the specification's rows: the dco bench's three runs, the
+CPU minutes of one run, single-threaded ngspice, from this revision's clean-clone run of .ci/run
+(empty HOME), where signoff ran up to eight benches side by side on the 8-core machine. signoff
+starts its runs in the order of the specification's rows: the dco bench's three runs, the
 divider's three and the outbuf's nine come first, then the loop, the hold bench's three and the
 model's three. The loop bench started 8 minutes in, and the whole run took 3128 s (52 minutes),
-the specification's benches 3057 s and the two planted faults 34 s. In this revision's
-clean-clone run the machine ran at about half that speed (outbuf 4.4 to 6.8 CPU minutes a
-sample), as it did for the run before those 3128 s (5912 s): the divider and standby rows below
-are from this revision, the rest from the previous one, so these figures hold for that machine
-and load only.
+the specification's benches 3057 s and the two planted faults 34 s. The previous revision's
+clean-clone run, on the same benches but for the outbuf bench, took 5912 s, with every bench
+taking about twice the CPU it takes here, so these figures hold for this machine and load only.
 
 | bench | tt | slow | fast | in CI | over the plan's budget, and why |
 |---|---|---|---|---|---|
 | loop | 40.0 (codes 4.4, 30 cycles 35.6), 39 minutes wall | | | yes | |
 | hold | 25.2 (codes 7.2, model 0.5, ten transistor cycles 17.5) | 22.2 | 32.3 | yes | |
-| divider | 46.1 (a machine at about half its usual speed: see above) | 42.3 | 56.6 | yes | 30: the walks, 16 cycles an end at Ndiv 7 |
+| divider | stopped at 13.3 ns of its line-code deck (time step too small in the phase mux) | 18.8 | 24.5 | yes | |
 | model | 6.8 | 5.9 | 7.7 | yes | |
 | dco | 19 wall | 18 wall | 22 wall | yes | 15: eight band runs, each from its own supply ramp and 60 ns start, and a 300 ns settle run |
 | outbuf | 1.96 to 2.14 a sample | 1.67 to 2.00 | 2.50 to 2.72 | yes | |
 | fcount, logic | under 2 wall each | under 2 | under 2 | yes | |
-| standby | 0.24 | 0.28 | 0.27 | yes | |
+| standby | under 1 | under 1 | under 1 | yes | |
 | taps | 17.4 and 18.2 a sample (branch wip-taps, samples 1 and 2, an earlier run) | | | no | 15: its 37 ns start and the servo's first reversal; its nine runs would come before the loop's in signoff's order |
 
 ## Registers
@@ -228,7 +224,7 @@ budget's two errors are not mended yet; design review P2, P5, N1), the tap INL r
 spur, whose taps bench is not in CI (its nine runs come ahead of the loop bench in signoff's
 order and would take CI past its cut), the hold count and model agreement at slow, where the counter misses a borrow
 in the walked period at Ndiv 14, loss of lock on a moved reference, the synchronous reset
-release, the relock band step near a rail, the logic's OpenROAD flow, the standby circuits' bias keeper and wake time, the
+release, the relock band step near a rail, the logic's OpenROAD flow, the standby circuits, c2c's thin-oxide gates in power-down, the
 layout of the line and the detector, the layout fault, and HBT voltages, which no bench checks
 (dldet's output followers run at about 1.7 V collector to emitter against the card's 1.6 V).
 
