@@ -175,7 +175,7 @@ taking about twice the CPU it takes here, so these figures hold for this machine
 | dco | 19 wall | 18 wall | 22 wall | yes | 15: eight band runs, each from its own supply ramp and 60 ns start, and a 300 ns settle run |
 | outbuf | 1.96 to 2.14 a sample | 1.67 to 2.00 | 2.50 to 2.72 | yes | |
 | fcount, logic | under 2 wall each | under 2 | under 2 | yes | |
-| standby | 0.24 (signoff sim, this session) | 0.28 | 0.27 | yes | |
+| standby | 0.24 (signoff sim this session, with the c2c passes since reverted) | 0.28 | 0.27 | yes | |
 | taps | 17.4 and 18.2 a sample (branch wip-taps, samples 1 and 2, an earlier run) | | | no | 15: its 37 ns start and the servo's first reversal; its nine runs would come before the loop's in signoff's order |
 
 ## Registers
